@@ -1,0 +1,28 @@
+* bandwidth at full control, high range, 0.5 pF on each output
+
+* supply and reference
+vdd vdd 0 {vdd}
+iiref vdd iref dc 10u
+riref vdd iref 10meg
+
+* differential AC input from 100 Ohm per side
+vinp sp 0 dc 0.9 ac 0.5
+vinn sn 0 dc 0.9 ac -0.5
+rinp sp inp 100
+rinn sn inn 100
+
+vctl csrc 0 dc 1.3
+rctl csrc vctrl 100
+vrange rsrc 0 dc {vdd}
+rrange rsrc range 1k
+
+xdut inp inn vctrl range voutp voutn iref vdd 0 vga_top
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+.control
+option num_threads=1
+ac dec 40 100k 3g
+write ac.raw v(voutp) v(voutn) v(inp) v(inn)
+.endc
+.end

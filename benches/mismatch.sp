@@ -1,0 +1,44 @@
+* untrimmed output offset at full control and span, one sample
+
+* supply and reference
+vdd vdd 0 {vdd}
+iiref vdd iref dc 10u
+riref vdd iref 10meg
+
+* input at rest, AC drive for the gain points
+vinp sp 0 dc 0.9 ac 0.5
+vinn sn 0 dc 0.9 ac -0.5
+rinp sp inp 100
+rinn sn inn 100
+
+vctl csrc 0 dc 1.3
+rctl csrc vctrl 100
+vrange rsrc 0 dc {vdd}
+rrange rsrc range 1k
+
+xdut inp inn vctrl range voutp voutn iref vdd 0 vga_top
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+.control
+option num_threads=1
+op
+let offset = v(voutp) - v(voutn)
+set offset_v = "$&offset"
+ac lin 1 5meg 5meg
+let full = db(mag(v(voutp) - v(voutn)) / mag(v(inp) - v(inn)))
+set full_db = "$&full"
+alter vctl dc=0.3
+ac lin 1 5meg 5meg
+let least = db(mag(v(voutp) - v(voutn)) / mag(v(inp) - v(inn)))
+let span = $full_db - least
+op
+let control_mv = 1000 * (v(xdut.v3) - v(xdut.v4))
+let offset_mv = 1000 * $offset_v
+let pass = (abs(offset_mv) le 40) and (span ge 20)
+echo "offset_mv = $&offset_mv"
+echo "span_db = $&span"
+echo "pass = $&pass"
+echo "control_mv = $&control_mv"
+.endc
+.end

@@ -1,0 +1,37 @@
+* supply power at full control in each range
+
+* supply and reference
+vdd vdd 0 {vdd}
+iiref vdd iref dc 10u
+riref vdd iref 10meg
+
+* input at rest
+vinp sp 0 dc 0.9
+vinn sn 0 dc 0.9
+rinp sp inp 100
+rinn sn inn 100
+
+* high range to 6 us, then low
+vctl csrc 0 dc 1.3
+rctl csrc vctrl 100
+vrange rsrc 0 pulse({vdd} 0 6u 1n 1n 1 2)
+rrange rsrc range 1k
+
+xdut inp inn vctrl range voutp voutn iref vdd 0 vga_top
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+* the idle current is taken from a transient, because a failed operating
+* point would silently turn into one anyway
+.control
+option num_threads=1
+tran 10n 12u
+meas tran supply_high avg i(vdd) from=4u to=6u
+meas tran supply_low avg i(vdd) from=10u to=12u
+let supply = v(vdd)[0]
+let high_mw = -1000 * supply_high * supply
+let low_mw = -1000 * supply_low * supply
+echo "power_mw = $&high_mw"
+echo "power_mw = $&low_mw"
+.endc
+.end

@@ -1,0 +1,29 @@
+* slow control ramp through the whole channel, high range
+
+* supply and reference
+vdd vdd 0 {vdd}
+iiref vdd iref dc 10u
+riref vdd iref 10meg
+
+* 5 MHz input, 100 mVpp differential from 100 Ohm per side
+vinp sp 0 dc 0.9 sin(0.9 0.025 5meg)
+vinn sn 0 dc 0.9 sin(0.9 -0.025 5meg)
+rinp sp inp 100
+rinn sn inn 100
+
+* control held at 0.3 V, ramped from 2 to 20 us, held at 1.3 V
+vctl csrc 0 pwl(0 0.3 2u 0.3 20u 1.3 22u 1.3)
+rctl csrc vctrl 100
+vrange rsrc 0 dc {vdd}
+rrange rsrc range 1k
+
+xdut inp inn vctrl range voutp voutn iref vdd 0 vga_top
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+.control
+option num_threads=1
+tran 1n 22u 0 1n
+write ramp.raw v(voutp) v(voutn)
+.endc
+.end

@@ -1,0 +1,59 @@
+* servo loop gain of the replica that sets vtop
+.include ../circuits/vga_cell.spice
+.include ../circuits/vga_core.spice
+.include ../circuits/vga_ctrl.spice
+.include ../circuits/vga_replica.spice
+.include ../circuits/vga_bias.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iiref vdd iref dc 10u
+riref vdd iref 10meg
+
+* full control through a 1 kOhm source
+vctl csrc 0 dc 1.3
+rctl csrc vctrl 1k
+
+* blocks, core gates at vdd as in the top level
+xbias iref nb nbias pbias vdd 0 vga_bias
+xctrl vctrl v3 v4 vtop nbias pbias vdd 0 vga_ctrl
+xrep vtop nbias pbias vdd 0 vga_replica
+xcore vdd vdd v3 v4 outa outb nb vdd 0 vga_core
+
+* output stage fold diodes, same size as in vga_out
+xda1 outa outa 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xda2 outa outa 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdb1 outb outb 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdb2 outb outb 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* Middlebrook double injection, measurement only. The break sits across the replica's sense
+* resistor (s to sg) ahead of a gate, so the 0 V source carries no DC current and closes the DC loop.
+vinj xrep.sg xrep.s dc 0 ac 1
+iinj 0 xrep.sg dc 0 ac 0
+
+.control
+set num_threads=1
+save xrep.s xrep.sg i(vinj)
+
+* voltage injection
+ac dec 40 10 10g
+let tv = -v(xrep.s) / v(xrep.sg)
+
+* current injection
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 40 10 10g
+let ix = i(vinj)
+let ti = ix / (1 - ix)
+
+* combined loop gain
+let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let loopdb = db(loop)
+let loopph = cph(loop) * 180 / pi
+meas ac unity when loopdb = 0 cross = 1
+meas ac phase find loopph at = unity
+let phase_margin_deg = 180 + phase
+let unity_mhz = unity / 1e6
+print phase_margin_deg unity_mhz
+.endc
+.end

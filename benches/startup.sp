@@ -1,0 +1,32 @@
+* start-up after the supply ramp, with iref on time and late
+
+* supply ramps in 1 us; iref follows it, or arrives at 5 us
+.param late=0
+vdd vdd 0 pwl(0 0 1u {vdd})
+iiref vdd iref pwl(0 0 {1u + late*4u} 0 {1.1u + late*4u} 10u)
+riref vdd iref 10meg
+
+vinp sp 0 dc 0
+vinn sn 0 dc 0
+rinp sp inp 100
+rinn sn inn 100
+
+vctl csrc 0 pwl(0 0 1u 0.8)
+rctl csrc vctrl 100
+vrange rsrc 0 pwl(0 0 1u {vdd})
+rrange rsrc range 1k
+
+xdut inp inn vctrl range voutp voutn iref vdd 0 vga_top
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+.control
+option num_threads=1
+tran 5n 25u uic
+write startup.raw v(voutp) v(voutn) v(xdut.v3) v(xdut.v4)
+alterparam late=1
+reset
+tran 5n 25u uic
+write startup_late.raw v(voutp) v(voutn) v(xdut.v3) v(xdut.v4)
+.endc
+.end

@@ -1,0 +1,39 @@
+* gain against control in each range
+
+* supply and reference
+vdd vdd 0 {vdd}
+iiref vdd iref dc 10u
+riref vdd iref 10meg
+
+* differential AC input from 100 Ohm per side
+vinp sp 0 dc 0.9 ac 0.5
+vinn sn 0 dc 0.9 ac -0.5
+rinp sp inp 100
+rinn sn inn 100
+
+.param level=1
+vctl csrc 0 dc 0.3
+rctl csrc vctrl 100
+vrange rsrc 0 dc {level*vdd}
+rrange rsrc range 1k
+
+xdut inp inn vctrl range voutp voutn iref vdd 0 vga_top
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+.control
+option num_threads=1
+set appendwrite
+foreach level 1 0
+  alterparam level=$level
+  reset
+  foreach control 0 0.2 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3
+    alter vctl dc=$control
+    op
+    write sweep.raw v(vctrl) v(range) v(vdd)
+    ac lin 1 5meg 5meg
+    write sweep.raw v(voutp) v(voutn) v(inp) v(inn)
+  end
+end
+.endc
+.end

@@ -1,0 +1,29 @@
+* tone through the whole channel with the range pin toggled
+
+* supply and reference
+vdd vdd 0 {vdd}
+iiref vdd iref dc 10u
+riref vdd iref 10meg
+
+* 5 MHz input, 100 mVpp differential from 100 Ohm per side
+vinp sp 0 dc 0.9 sin(0.9 0.025 5meg)
+vinn sn 0 dc 0.9 sin(0.9 -0.025 5meg)
+rinp sp inp 100
+rinn sn inn 100
+
+* mid control, range high until 3 us
+vctl csrc 0 dc 0.8
+rctl csrc vctrl 100
+vrange rsrc 0 pulse({vdd} 0 3u 1n 1n 1 2)
+rrange rsrc range 1k
+
+xdut inp inn vctrl range voutp voutn iref vdd 0 vga_top
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+.control
+option num_threads=1
+tran 0.5n 6u 0 0.5n
+write tone.raw v(voutp) v(voutn)
+.endc
+.end

@@ -1,0 +1,29 @@
+* vga_bias: bias lines nb, nbias and pbias from the reference current
+.subckt vga_bias iref nb nbias pbias vdd vss
+
+* reference input, wide-swing cascode biased by the resistor drop
+XR1 iref ref vss sky130_fd_pr__res_high_po w=0.69 l=40 ; about 19 kOhm, its 0.19 V drop sets the Vds of XMN0 and XMNA
+XMC0a ref iref foot vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode unit, weak inversion for low Vdsat
+XMC0b ref iref foot vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; two units carry iref
+XMN0a foot ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; master unit, l=2 for matching
+XMN0b foot ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; two units carry iref
+
+* half copy into the pbias diode
+XMNA tap ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one master unit, 5 uA
+XMCA pbias iref tap vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same Vds as MN0, fits under pbias at ss_cold
+
+* pbias line
+XMP0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; the pbias unit itself at 5 uA
+
+* nb and nbias lines fed by plain pMOS copies
+XMP1 nb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; l=2 pfet output is flat within 1 %, no cascode needed
+XMP2 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; l=2 pfet output is flat within 1 %, no cascode needed
+XMB1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; nb unit, 2.5 uA
+XMB2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; nb unit, 2.5 uA
+XMB3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the nbias unit itself at 5 uA
+
+Cw_iref iref vss 10f ; estimated wire load
+Cw_nb nb vss 20f ; estimated wire load
+Cw_nbias nbias vss 20f ; estimated wire load
+Cw_pbias pbias vss 20f ; estimated wire load
+.ends vga_bias

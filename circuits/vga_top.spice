@@ -1,0 +1,21 @@
+* variable-gain IF amplifier, whole channel
+.subckt vga_top inp inn vctrl range voutp voutn iref vdd vss
+
+* input coupling
+XCP inp v1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, with 100 kOhm a high-pass corner near 0.8 MHz
+XCN inn v2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; matches XCP
+XRP vdd v1 vss sky130_fd_pr__res_high_po w=0.35 l=100 ; 100 kOhm holds the composite gates at vdd
+XRN vdd v2 vss sky130_fd_pr__res_high_po w=0.35 l=100 ; matches XRP
+
+* bias and gain control
+xbias iref nb nbias pbias vdd vss vga_bias
+xctrl vctrl v3 v4 vtop nbias pbias vdd vss vga_ctrl
+xreplica vtop nbias pbias vdd vss vga_replica
+
+* multiplier core
+xcore v1 v2 v3 v4 outa outb nb vdd vss vga_core
+
+* output stage and common-mode loop
+xout outa outb voutp voutn mid cmc range vdd vss vga_out
+xcmfb mid cmc nbias vdd vss vga_cmfb
+.ends vga_top

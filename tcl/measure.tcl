@@ -1,0 +1,256 @@
+# Measurements on simulated curves
+
+namespace eval measure {}
+
+proc measure::CheckNumbers {what values {least 1}} {
+    if {[llength $values] < $least} {
+        error "measure: $what needs at least $least values, got [llength $values]"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value
+            || [string match -nocase *inf* $value]} {
+            error "measure: $what holds a value that is no finite number: $value"
+        }
+    }
+}
+
+# Least-squares line through (x, y): returns {slope intercept}
+proc measure::linfit {xs ys} {
+    measure::CheckNumbers "linfit x" $xs 2
+    measure::CheckNumbers "linfit y" $ys 2
+    if {[llength $xs] != [llength $ys]} {
+        error "measure: linfit needs as many x as y values"
+    }
+    set count [llength $xs]
+    set sumX 0.0
+    set sumY 0.0
+    foreach x $xs y $ys {
+        set sumX [expr {$sumX + $x}]
+        set sumY [expr {$sumY + $y}]
+    }
+    set meanX [expr {$sumX / $count}]
+    set meanY [expr {$sumY / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $meanX) ** 2}]
+        set sxy [expr {$sxy + ($x - $meanX) * ($y - $meanY)}]
+    }
+    if {$sxx == 0} {
+        error "measure: linfit needs at least two distinct x values"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$meanY - $slope * $meanX}]]
+}
+
+# Largest deviation from the best-fit line, in percent of full scale.
+# Full scale is half the peak-to-peak span of the fitted line over the
+# sweep, which for a sweep symmetric about zero is the output amplitude.
+proc measure::linearity_error {xs ys} {
+    lassign [measure::linfit $xs $ys] slope intercept
+    set worst 0.0
+    set low Inf
+    set high -Inf
+    foreach x $xs y $ys {
+        set fit [expr {$slope * $x + $intercept}]
+        set worst [expr {max($worst, abs($y - $fit))}]
+        set low [expr {min($low, $fit)}]
+        set high [expr {max($high, $fit)}]
+    }
+    set scale [expr {($high - $low) / 2.0}]
+    if {$scale <= 0} {
+        error "measure: linearity_error found a flat fitted line"
+    }
+    return [expr {100.0 * $worst / $scale}]
+}
+
+# Span of a gain table in control order: last minus first, in dB
+proc measure::span {gains} {
+    measure::CheckNumbers "span" $gains 2
+    return [expr {[lindex $gains end] - [lindex $gains 0]}]
+}
+
+# Smallest increase between neighbouring entries of a gain table
+proc measure::min_step {gains} {
+    measure::CheckNumbers "min_step" $gains 2
+    set smallest Inf
+    for {set index 1} {$index < [llength $gains]} {incr index} {
+        set step [expr {[lindex $gains $index] - [lindex $gains $index-1]}]
+        set smallest [expr {min($smallest, $step)}]
+    }
+    return $smallest
+}
+
+# Worst of a set: the least value for a figure bound from below (min),
+# the greatest for one bound from above (max)
+proc measure::worst {values bound} {
+    measure::CheckNumbers "worst" $values
+    switch -- $bound {
+        min {return [tcl::mathfunc::min {*}$values]}
+        max {return [tcl::mathfunc::max {*}$values]}
+        default {error "measure: worst takes min or max, not $bound"}
+    }
+}
+
+proc measure::db {value} {
+    if {$value <= 0} {
+        error "measure: db of a value that is not positive: $value"
+    }
+    return [expr {20.0 * log10($value)}]
+}
+
+# Upper -3 dB frequency of a magnitude response, relative to its peak,
+# interpolated on a log frequency axis. Fails when the response never
+# falls 3 dB above the peak.
+proc measure::bandwidth {freqs magnitudes} {
+    measure::CheckNumbers "bandwidth frequency" $freqs 2
+    measure::CheckNumbers "bandwidth magnitude" $magnitudes 2
+    if {[llength $freqs] != [llength $magnitudes]} {
+        error "measure: bandwidth needs as many frequencies as magnitudes"
+    }
+    set peak [tcl::mathfunc::max {*}$magnitudes]
+    set top [lsearch -exact -real $magnitudes $peak]
+    if {$peak <= 0} {
+        error "measure: bandwidth of a response with no gain"
+    }
+    set level [expr {$peak / sqrt(2.0)}]
+    for {set index [expr {$top + 1}]} {$index < [llength $freqs]} {incr index} {
+        set here [lindex $magnitudes $index]
+        if {$here <= $level} {
+            set before [lindex $magnitudes $index-1]
+            set f0 [expr {log10([lindex $freqs $index-1])}]
+            set f1 [expr {log10([lindex $freqs $index])}]
+            set share [expr {($before - $level) / ($before - $here)}]
+            return [expr {10.0 ** ($f0 + $share * ($f1 - $f0))}]
+        }
+    }
+    error "measure: bandwidth found no -3 dB point above the peak (sweep ends at [lindex $freqs end])"
+}
+
+# Amplitude of the tone at frequency over the window [start, stop], by a
+# least-squares fit of offset, cosine and sine weighted by the time step,
+# so a variable simulator step does not bias it.
+proc measure::amplitude {times values frequency start stop} {
+    measure::CheckNumbers "amplitude time" $times 2
+    measure::CheckNumbers "amplitude value" $values 2
+    if {$stop <= $start} {
+        error "measure: amplitude needs a window that ends after it starts"
+    }
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    foreach name {s11 s12 s13 s22 s23 s33 r1 r2 r3} {
+        set $name 0.0
+    }
+    set used 0
+    set last [expr {[llength $times] - 1}]
+    for {set index 0} {$index <= $last} {incr index} {
+        set time [lindex $times $index]
+        if {$time < $start || $time > $stop} {
+            continue
+        }
+        set previous [lindex $times [expr {max($index - 1, 0)}]]
+        set next [lindex $times [expr {min($index + 1, $last)}]]
+        set weight [expr {(min($next, $stop) - max($previous, $start)) / 2.0}]
+        set c [expr {cos($omega * $time)}]
+        set s [expr {sin($omega * $time)}]
+        set y [lindex $values $index]
+        set s11 [expr {$s11 + $weight}]
+        set s12 [expr {$s12 + $weight * $c}]
+        set s13 [expr {$s13 + $weight * $s}]
+        set s22 [expr {$s22 + $weight * $c * $c}]
+        set s23 [expr {$s23 + $weight * $c * $s}]
+        set s33 [expr {$s33 + $weight * $s * $s}]
+        set r1 [expr {$r1 + $weight * $y}]
+        set r2 [expr {$r2 + $weight * $y * $c}]
+        set r3 [expr {$r3 + $weight * $y * $s}]
+        incr used
+    }
+    if {$used < 8} {
+        error "measure: amplitude window holds only $used points"
+    }
+    lassign [measure::Solve3 \
+        [list $s11 $s12 $s13 $s12 $s22 $s23 $s13 $s23 $s33] [list $r1 $r2 $r3]] \
+        offset a b
+    return [expr {hypot($a, $b)}]
+}
+
+# Solve a 3x3 system (row-major matrix) by Cramer's rule
+proc measure::Solve3 {m r} {
+    lassign $m a b c d e f g h i
+    set det [expr {$a*($e*$i - $f*$h) - $b*($d*$i - $f*$g) + $c*($d*$h - $e*$g)}]
+    if {abs($det) < 1e-300} {
+        error "measure: the fit is singular"
+    }
+    lassign $r p q s
+    set x [expr {($p*($e*$i - $f*$h) - $b*($q*$i - $f*$s) + $c*($q*$h - $e*$s)) / $det}]
+    set y [expr {($a*($q*$i - $f*$s) - $p*($d*$i - $f*$g) + $c*($d*$s - $q*$g)) / $det}]
+    set z [expr {($a*($e*$s - $q*$h) - $b*($d*$s - $q*$g) + $p*($d*$h - $e*$g)) / $det}]
+    return [list $x $y $z]
+}
+
+# Last time at which a waveform lies outside final +- tolerance, measured
+# from start; final is the waveform's last value, and the waveform must
+# stay inside for the last tenth of the run at least
+proc measure::settle {times values tolerance start} {
+    measure::CheckNumbers "settle time" $times 2
+    measure::CheckNumbers "settle value" $values 2
+    set final [lindex $values end]
+    set settled $start
+    foreach time $times value $values {
+        if {$time >= $start && abs($value - $final) > $tolerance} {
+            set settled $time
+        }
+    }
+    # the settled stretch must cover at least the last tenth of the run
+    set end [lindex $times end]
+    if {$settled > $start + 0.9 * ($end - $start)} {
+        error "measure: the waveform has not settled by the end of the run"
+    }
+    return [expr {$settled - $start}]
+}
+
+# Phase margin from a loop gain given as complex values: 180 degrees plus
+# the phase where the magnitude crosses 1. Returns {margin crossover}.
+proc measure::phase_margin {freqs loop} {
+    measure::CheckNumbers "phase_margin frequency" $freqs 2
+    set magnitudes {}
+    set phases {}
+    set unwrap 0.0
+    set previous ""
+    foreach value $loop {
+        if {[llength $value] != 2} {
+            error "measure: phase_margin needs complex loop gain values"
+        }
+        lassign $value re im
+        lappend magnitudes [expr {hypot($re, $im)}]
+        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+        if {$previous ne ""} {
+            while {$phase + $unwrap - $previous > 180} {set unwrap [expr {$unwrap - 360}]}
+            while {$phase + $unwrap - $previous < -180} {set unwrap [expr {$unwrap + 360}]}
+        }
+        set previous [expr {$phase + $unwrap}]
+        lappend phases $previous
+    }
+    # the loop gain of a negative-feedback loop, taken as its return
+    # ratio, starts near 0 degrees; near 180 means a sign slip in the bench
+    if {abs([lindex $phases 0]) > 90} {
+        error "measure: phase_margin found the loop gain's low-frequency phase at [lindex $phases 0] degrees"
+    }
+    if {[lindex $magnitudes 0] <= 1} {
+        error "measure: phase_margin found a loop gain under 1 at the lowest frequency"
+    }
+    for {set index 1} {$index < [llength $freqs]} {incr index} {
+        set here [lindex $magnitudes $index]
+        if {$here <= 1} {
+            set before [lindex $magnitudes $index-1]
+            set share [expr {log10($before) / (log10($before) - log10($here))}]
+            set f0 [expr {log10([lindex $freqs $index-1])}]
+            set f1 [expr {log10([lindex $freqs $index])}]
+            set crossover [expr {10.0 ** ($f0 + $share * ($f1 - $f0))}]
+            set p0 [lindex $phases $index-1]
+            set p1 [lindex $phases $index]
+            set phase [expr {$p0 + $share * ($p1 - $p0)}]
+            return [list [expr {180.0 + $phase}] $crossover]
+        }
+    }
+    error "measure: phase_margin found no unity crossing (sweep ends at [lindex $freqs end])"
+}

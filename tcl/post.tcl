@@ -1,0 +1,187 @@
+#!/usr/bin/env tclsh
+# Figures of the benches from their raw files: tclsh tcl/post.tcl BENCH [DIR]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl raw.tcl]
+source [file join $root tcl measure.tcl]
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc rawfile {folder name} {
+    return [raw::read [file join $folder $name]]
+}
+
+# Differential voltage of two vectors
+proc difference {plus minus} {
+    set result {}
+    foreach a $plus b $minus {
+        if {[llength $a] == 2} {
+            lappend result [list [expr {[lindex $a 0] - [lindex $b 0]}] \
+                [expr {[lindex $a 1] - [lindex $b 1]}]]
+        } else {
+            lappend result [expr {$a - $b}]
+        }
+    }
+    return $result
+}
+
+proc average {plus minus} {
+    set result {}
+    foreach a $plus b $minus {
+        lappend result [expr {($a + $b) / 2.0}]
+    }
+    return $result
+}
+
+# Gain of each AC plot: |voutp - voutn| / |inp - inn|
+proc gain_db {plot} {
+    set out [raw::magnitude [difference [raw::vector $plot v(voutp)] [raw::vector $plot v(voutn)]]]
+    set in [raw::magnitude [difference [raw::vector $plot v(inp)] [raw::vector $plot v(inn)]]]
+    set gains {}
+    foreach a $out b $in {
+        lappend gains [measure::db [expr {$a / $b}]]
+    }
+    return $gains
+}
+
+# Gain table per range from pairs of operating-point and AC plots
+proc sweep {folder} {
+    set plots [rawfile $folder sweep.raw]
+    if {[llength $plots] % 2 != 0 || [llength $plots] == 0} {
+        error "post: sweep.raw holds [llength $plots] plots, not pairs of op and ac"
+    }
+    set tables [dict create high {} low {}]
+    foreach {op ac} $plots {
+        if {![string match -nocase "*operating*" [dict get $op plotname]]
+            || ![string match -nocase "*ac*" [dict get $ac plotname]]} {
+            error "post: sweep.raw pairs [dict get $op plotname] with [dict get $ac plotname]"
+        }
+        # the pin sits a few mV under the set point, so it is put on the
+        # deck's 50 mV grid
+        set control [expr {round(20.0 * [lindex [raw::vector $op v(vctrl)] 0]) / 20.0}]
+        set level [lindex [raw::vector $op v(range)] 0]
+        set supply [lindex [raw::vector $op v(vdd)] 0]
+        set range [expr {$level > $supply / 2 ? "high" : "low"}]
+        dict lappend tables $range [list $control [lindex [gain_db $ac] 0]]
+    }
+    foreach range {high low} {
+        set table [lsort -real -index 0 [dict get $tables $range]]
+        set inside {}
+        foreach row $table {
+            lassign $row control gain
+            if {$control >= 0.3 - 1e-9 && $control <= 1.3 + 1e-9} {
+                lappend inside $gain
+            }
+        }
+        if {[llength $inside] < 11} {
+            error "post: the $range range has [llength $inside] points from 0.3 to 1.3 V"
+        }
+        dict set results $range span [measure::span $inside]
+        dict set results $range step [measure::min_step $inside]
+        dict set results $range table $table
+    }
+    foreach range {high low} {
+        figure span_db [dict get $results $range span]
+    }
+    foreach range {high low} {
+        figure min_step_db [dict get $results $range step]
+    }
+    # gain below the control range, printed for review only
+    foreach range {high low} {
+        foreach row [dict get $results $range table] {
+            lassign $row control gain
+            if {$control < 0.25} {
+                figure [format "gain_%s_%.0fmv_db" $range [expr {1000 * $control}]] $gain
+            }
+        }
+        figure gain_${range}_max_db [lindex [dict get $results $range table] end 1]
+    }
+}
+
+proc linearity {folder} {
+    set plot [lindex [rawfile $folder linearity.raw] 0]
+    set input [difference [raw::vector $plot v(v1)] [raw::vector $plot v(v2)]]
+    set output [difference [raw::vector $plot v(voutp)] [raw::vector $plot v(voutn)]]
+    figure error_pct [measure::linearity_error $input $output]
+    figure full_scale_mv [expr {1000 * [tcl::mathfunc::max {*}[raw::magnitude $output]]}]
+}
+
+proc ac {folder} {
+    set plot [lindex [rawfile $folder ac.raw] 0]
+    set freqs [raw::real [raw::vector $plot frequency]]
+    set out [raw::magnitude [difference [raw::vector $plot v(voutp)] [raw::vector $plot v(voutn)]]]
+    set in [raw::magnitude [difference [raw::vector $plot v(inp)] [raw::vector $plot v(inn)]]]
+    set gains {}
+    foreach a $out b $in {
+        lappend gains [expr {$a / $b}]
+    }
+    figure bw_mhz [expr {[measure::bandwidth $freqs $gains] / 1e6}]
+    figure peak_gain_db [measure::db [tcl::mathfunc::max {*}$gains]]
+}
+
+# Tone amplitude in two windows of one transient run
+proc tone_windows {folder file frequency first second} {
+    set plot [lindex [rawfile $folder $file] 0]
+    set times [raw::vector $plot time]
+    set output [difference [raw::vector $plot v(voutp)] [raw::vector $plot v(voutn)]]
+    set a [measure::amplitude $times $output $frequency {*}$first]
+    set b [measure::amplitude $times $output $frequency {*}$second]
+    return [list $a $b]
+}
+
+# high range from 1.5 to 2.9 us, low range from 4.5 to 5.9 us
+proc tone {folder} {
+    lassign [tone_windows $folder tone.raw 5e6 {1.5e-6 2.9e-6} {4.5e-6 5.9e-6}] high low
+    figure step_db [expr {[measure::db $high] - [measure::db $low]}]
+    figure high_mv [expr {1000 * $high}]
+    figure low_mv [expr {1000 * $low}]
+}
+
+# control held at 0.3 V until 2 us and at 1.3 V from 20 us
+proc ramp {folder} {
+    lassign [tone_windows $folder ramp.raw 5e6 {0.6e-6 2.0e-6} {20.4e-6 21.8e-6}] start end
+    figure span_db [expr {[measure::db $end] - [measure::db $start]}]
+    figure start_mv [expr {1000 * $start}]
+    figure end_mv [expr {1000 * $end}]
+}
+
+# settling of the output and V3/V4 common modes, from the later of the
+# supply ramp and iref: 1.1 us on time, 5.1 us late
+proc startup {folder} {
+    foreach file {startup.raw startup_late.raw} arrival {1.1e-6 5.1e-6} {
+        set plot [lindex [rawfile $folder $file] 0]
+        set times [raw::vector $plot time]
+        set output [average [raw::vector $plot v(voutp)] [raw::vector $plot v(voutn)]]
+        set control [average [raw::vector $plot v(xdut.v3)] [raw::vector $plot v(xdut.v4)]]
+        set worst [measure::worst [list \
+            [measure::settle $times $output 0.02 $arrival] \
+            [measure::settle $times $control 0.02 $arrival]] max]
+        figure settle_us [expr {$worst * 1e6}]
+    }
+}
+
+set bench [lindex $argv 0]
+set folder [lindex $argv 1]
+if {$folder eq ""} {
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "post: no folder given and SIGNOFF_DIR is not set"
+        exit 2
+    }
+    set folder $env(SIGNOFF_DIR)
+}
+if {[catch {
+    switch -- $bench {
+        sweep {sweep $folder}
+        linearity {linearity $folder}
+        ac {ac $folder}
+        tone {tone $folder}
+        ramp {ramp $folder}
+        startup {startup $folder}
+        default {error "post: no bench named $bench"}
+    }
+} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -1,0 +1,319 @@
+#!/usr/bin/env tclsh
+# Tests of the raw reader and the measurements
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl raw.tcl]
+source [file join $root tcl measure.tcl]
+
+set passed 0
+set failed 0
+set misses {}
+
+# Cases that fail today but stay in; each is printed and does not fail the run
+set known_misses {}
+
+proc check {name body} {
+    global passed failed misses known_misses
+    if {[catch {uplevel 1 $body} message]} {
+        if {$name in $known_misses} {
+            lappend misses $name
+            puts "MISS $name: $message"
+        } else {
+            incr failed
+            puts "FAIL $name: $message"
+        }
+    } else {
+        incr passed
+        puts "ok   $name"
+    }
+}
+
+proc near {got want tolerance} {
+    if {abs($got - $want) > $tolerance} {
+        error "got $got, want $want within $tolerance"
+    }
+}
+
+proc fails {body pattern} {
+    if {![catch {uplevel 1 $body} message]} {
+        error "no error raised"
+    }
+    if {![string match $pattern $message]} {
+        error "wrong message: $message"
+    }
+}
+
+# simulated inputs
+set work [file join [pwd] build tests]
+file delete -force $work
+file mkdir $work
+set deck [file join $root tests cases rc_lowpass.sp]
+if {[catch {exec sh -c "cd '$work' && ngspice -b '$deck'" 2>@1} output]} {
+    if {![file exists [file join $work rc_ac_binary.raw]]} {
+        puts "FAIL ngspice run of rc_lowpass.sp: $output"
+        incr failed
+    }
+}
+
+# raw reader
+check raw_binary_ac {
+    set plot [lindex [raw::read [file join $work rc_ac_binary.raw]] 0]
+    if {![dict get $plot complex]} {error "not complex"}
+    set f [raw::vector $plot frequency]
+    set m [raw::magnitude [raw::vector $plot v(out)]]
+    near [lindex $m 0] 1.0 1e-3
+    near [llength $f] 201 0
+}
+check raw_ascii_equals_binary {
+    set binary [lindex [raw::read [file join $work rc_ac_binary.raw]] 0]
+    set ascii [lindex [raw::read [file join $work rc_ac_ascii.raw]] 0]
+    foreach a [raw::magnitude [raw::vector $binary v(out)]] b [raw::magnitude [raw::vector $ascii v(out)]] {
+        near $a $b 1e-12
+    }
+}
+check raw_binary_tran {
+    set plot [lindex [raw::read [file join $work rc_tran_binary.raw]] 0]
+    set out [raw::vector $plot v(out)]
+    near [lindex $out end] 1.0 1e-3
+}
+check raw_truncated_fails {
+    set source [file join $work rc_tran_binary.raw]
+    set channel [open $source rb]
+    set text [read $channel]
+    close $channel
+    set cut [file join $work truncated.raw]
+    set channel [open $cut wb]
+    puts -nonewline $channel [string range $text 0 end-100]
+    close $channel
+    fails {raw::read $cut} "*truncated*"
+}
+check raw_ascii_truncated_fails {
+    set channel [open [file join $work rc_ac_ascii.raw] rb]
+    set text [read $channel]
+    close $channel
+    set cut [file join $work truncated_ascii.raw]
+    set channel [open $cut wb]
+    puts -nonewline $channel [string range $text 0 [expr {[string length $text] / 2}]]
+    close $channel
+    fails {raw::read $cut} "*truncated*"
+}
+check raw_garbled_header_fails {
+    set channel [open [file join $work rc_ac_ascii.raw] rb]
+    set text [read $channel]
+    close $channel
+    set bad [file join $work garbled.raw]
+    set channel [open $bad wb]
+    puts -nonewline $channel [string map {"No. Points: 201" "No. Points: two hundred"} $text]
+    close $channel
+    fails {raw::read $bad} "*bad point count*"
+}
+check raw_garbled_value_fails {
+    set channel [open [file join $work rc_ac_ascii.raw] rb]
+    set text [read $channel]
+    close $channel
+    set bad [file join $work garbled_value.raw]
+    set channel [open $bad wb]
+    set at [string last "e+00" $text]
+    puts -nonewline $channel [string replace $text $at [expr {$at + 3}] "x+00"]
+    close $channel
+    fails {raw::read $bad} "*no number*"
+}
+check raw_missing_file_fails {
+    fails {raw::read [file join $work absent.raw]} "*cannot read*"
+}
+check raw_missing_vector_fails {
+    set plot [lindex [raw::read [file join $work rc_ac_binary.raw]] 0]
+    fails {raw::vector $plot v(nowhere)} "*no vector*"
+}
+
+# linearity: an ideal square law K/2 (Vov + x)^2 on a uniform grid of N
+# points over +-h. The fitted line's slope is K Vov and the largest
+# deviation, at the ends, is K/2 (h^2 - m) with m = h^2 (N+1) / (3 (N-1)),
+# so the error is (h^2 - m) / (2 Vov h) of full scale: 16.3333 % here.
+check linearity_square_law {
+    set xs {}
+    set ys {}
+    set count 51
+    set h 0.25
+    set vov 0.5
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {-$h + 2.0 * $h * $i / ($count - 1)}]
+        lappend xs $x
+        lappend ys [expr {1.5e-3 / 2 * ($vov + $x) ** 2}]
+    }
+    set m [expr {$h * $h * ($count + 1) / (3.0 * ($count - 1))}]
+    set want [expr {100.0 * ($h * $h - $m) / (2.0 * $vov * $h)}]
+    near $want 16.3333333 1e-6
+    near [measure::linearity_error $xs $ys] $want 1e-9
+}
+check linearity_line_is_zero {
+    near [measure::linearity_error {-1 0 1 2} {-3 -1 1 3}] 0.0 1e-12
+}
+check linearity_sign_free {
+    set xs {-0.2 -0.1 0 0.1 0.2}
+    set up {}
+    set down {}
+    foreach x $xs {
+        lappend up [expr {$x + 0.5 * $x ** 3}]
+        lappend down [expr {-$x - 0.5 * $x ** 3}]
+    }
+    near [measure::linearity_error $xs $up] [measure::linearity_error $xs $down] 1e-12
+}
+check linearity_flat_fails {
+    fails {measure::linearity_error {0 1 2} {1 1 1}} "*flat*"
+}
+check linearity_garbled_fails {
+    fails {measure::linearity_error {0 1 2} {1 nan 3}} "*no finite number*"
+}
+
+# gain tables: span, smallest step and the worst of two ranges
+set high {-21.0 -15.0 -9.0 -4.0 0.9}
+set low {-33.5 -27.0 -21.2 -16.0 -12.0}
+check span_high {near [measure::span $high] 21.9 1e-9}
+check span_low {near [measure::span $low] 21.5 1e-9}
+check worst_span_both_orders {
+    set a [measure::worst [list [measure::span $high] [measure::span $low]] min]
+    set b [measure::worst [list [measure::span $low] [measure::span $high]] min]
+    near $a 21.5 1e-9
+    near $b 21.5 1e-9
+}
+check min_step_both_orders {
+    set a [measure::worst [list [measure::min_step $high] [measure::min_step $low]] min]
+    set b [measure::worst [list [measure::min_step $low] [measure::min_step $high]] min]
+    near $a 4.0 1e-9
+    near $b 4.0 1e-9
+}
+check min_step_catches_fall {
+    near [measure::min_step {-10 -5 -6 0}] -1.0 1e-9
+}
+check worst_max_both_orders {
+    near [measure::worst {1.2 0.4} max] 1.2 0
+    near [measure::worst {0.4 1.2} max] 1.2 0
+}
+check worst_bad_bound_fails {
+    fails {measure::worst {1 2} median} "*min or max*"
+}
+check span_short_fails {
+    fails {measure::span {3.0}} "*at least 2*"
+}
+
+# bandwidth: the simulated 40 MHz RC pole, and a band-pass whose lower
+# edge must not be taken for the upper one
+check bandwidth_rc_pole {
+    set plot [lindex [raw::read [file join $work rc_ac_binary.raw]] 0]
+    set f [raw::real [raw::vector $plot frequency]]
+    set m [raw::magnitude [raw::vector $plot v(out)]]
+    near [expr {[measure::bandwidth $f $m] / 1e6}] 40.0 0.2
+}
+check bandwidth_band_pass_upper_edge {
+    set freqs {}
+    set mags {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set f [expr {10.0 ** (3 + $i / 80.0)}]
+        lappend freqs $f
+        set high [expr {($f / 1e5) / sqrt(1 + ($f / 1e5) ** 2)}]
+        set low [expr {1.0 / sqrt(1 + ($f / 40e6) ** 2)}]
+        lappend mags [expr {2.0 * $high * $low}]
+    }
+    # the peak is 0.25 % under the plateau, so the edge sits at 40.2 MHz
+    near [expr {[measure::bandwidth $freqs $mags] / 1e6}] 40.2 0.05
+}
+check bandwidth_no_edge_fails {
+    fails {measure::bandwidth {1 10 100} {1.0 0.99 0.98}} "*no -3 dB point*"
+}
+
+# tone amplitude on an uneven time grid, and the range step it gives
+proc tone {amplitude1 amplitude2} {
+    set times {}
+    set values {}
+    set time 0.0
+    set index 0
+    while {$time < 2e-6} {
+        lappend times $time
+        set amplitude [expr {$time < 1e-6 ? $amplitude1 : $amplitude2}]
+        lappend values [expr {0.9 + $amplitude * sin(2 * acos(-1) * 5e6 * $time + 0.3)}]
+        set time [expr {$time + ($index % 3 == 0 ? 0.4e-9 : 1.1e-9)}]
+        incr index
+    }
+    return [list $times $values]
+}
+check amplitude_known {
+    lassign [tone 0.3 0.3] times values
+    near [measure::amplitude $times $values 5e6 0.2e-6 0.8e-6] 0.3 1e-4
+}
+check amplitude_step_12db {
+    lassign [tone 0.3 0.075] times values
+    set high [measure::amplitude $times $values 5e6 0.2e-6 0.8e-6]
+    set low [measure::amplitude $times $values 5e6 1.2e-6 1.8e-6]
+    near [expr {[measure::db $high] - [measure::db $low]}] 12.0412 1e-3
+}
+check amplitude_empty_window_fails {
+    lassign [tone 0.3 0.3] times values
+    fails {measure::amplitude $times $values 5e6 3e-6 4e-6} "*only 0 points*"
+}
+
+# settling
+check settle_known {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 1e-8}]
+        lappend times $t
+        lappend values [expr {0.9 * (1 - exp(-$t / 1e-6))}]
+    }
+    # 0.9 exp(-t/tau) = 0.02 at t = tau ln 45
+    near [measure::settle $times $values 0.02 0.0] [expr {1e-6 * log(45)}] 2e-8
+}
+check settle_never_fails {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 100} {incr i} {
+        lappend times [expr {$i * 0.02}]
+        lappend values [expr {$i * 0.01}]
+    }
+    fails {measure::settle $times $values 0.01 0} "*not settled*"
+}
+
+# phase margin of a two-pole loop gain A / ((1 + s/p1)(1 + s/p2))
+proc two_pole {gain p1 p2} {
+    set freqs {}
+    set loop {}
+    for {set i 0} {$i <= 600} {incr i} {
+        set f [expr {10.0 ** (2 + $i / 75.0)}]
+        lappend freqs $f
+        set a1 [expr {$f / $p1}]
+        set a2 [expr {$f / $p2}]
+        set re [expr {1 - $a1 * $a2}]
+        set im [expr {$a1 + $a2}]
+        set d [expr {$re * $re + $im * $im}]
+        lappend loop [list [expr {$gain * $re / $d}] [expr {-$gain * $im / $d}]]
+    }
+    return [list $freqs $loop]
+}
+check phase_margin_two_pole {
+    lassign [two_pole 1000.0 1e4 1e7] freqs loop
+    lassign [measure::phase_margin $freqs $loop] margin crossover
+    # |L| = 1 where (f/p1)^2 (1 + (f/p2)^2) = A^2 with f >> p1
+    set f 7.861514e6
+    near [expr {$crossover / 1e6}] [expr {$f / 1e6}] 0.05
+    set degrees [expr {180 / acos(-1)}]
+    near $margin [expr {180 - atan($f / 1e4) * $degrees - atan($f / 1e7) * $degrees}] 0.1
+}
+check phase_margin_sign_slip_fails {
+    lassign [two_pole 1000.0 1e4 1e7] freqs loop
+    set inverted {}
+    foreach value $loop {
+        lappend inverted [list [expr {-[lindex $value 0]}] [expr {-[lindex $value 1]}]]
+    }
+    fails {measure::phase_margin $freqs $inverted} "*low-frequency phase*"
+}
+check phase_margin_low_gain_fails {
+    lassign [two_pole 0.5 1e4 1e7] freqs loop
+    fails {measure::phase_margin $freqs $loop} "*under 1*"
+}
+
+foreach name $misses {
+    puts "listed miss: $name"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
