@@ -1,4 +1,4 @@
-* saturation margins of the headroom lines, at full control and full input
+* margins of the headroom lines at full control and full input; gates nothing
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -30,6 +30,42 @@ cloadn voutn 0 0.5p
 .control
 option num_threads=1
 op
-print @m.xcore.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xcore.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* MP1 drain: D must stay under Y + |Vtp| - 50 mV (cells 1 to 4)
+let m1 = 1000 * (v(xcore.x1.y) + @m.xcore.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth] - 0.05 - v(outa))
+let m2 = 1000 * (v(xcore.x2.y) + @m.xcore.x2.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth] - 0.05 - v(outb))
+let m3 = 1000 * (v(xcore.x3.y) + @m.xcore.x3.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth] - 0.05 - v(outb))
+let m4 = 1000 * (v(xcore.x4.y) + @m.xcore.x4.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth] - 0.05 - v(outa))
+echo "mp1_drain_margin_mv = $&m1"
+echo "mp1_drain_margin_mv = $&m2"
+echo "mp1_drain_margin_mv = $&m3"
+echo "mp1_drain_margin_mv = $&m4"
+
+* IB sink: at least 75 mV across it
+let s1 = 1000 * (v(xcore.x1.y) - 0.075)
+let s2 = 1000 * (v(xcore.x2.y) - 0.075)
+let s3 = 1000 * (v(xcore.x3.y) - 0.075)
+let s4 = 1000 * (v(xcore.x4.y) - 0.075)
+echo "sink_margin_mv = $&s1"
+echo "sink_margin_mv = $&s2"
+echo "sink_margin_mv = $&s3"
+echo "sink_margin_mv = $&s4"
+
+* servo pass device: vdd - vtop at least 0.15 V
+let pass = 1000 * (v(vdd) - v(vtop) - 0.15)
+echo "pass_margin_mv = $&pass"
+
+* fold diode voltage at the peak cell current
+let folda = 1000 * v(outa)
+let foldb = 1000 * v(outb)
+echo "fold_diode_mv = $&folda"
+echo "fold_diode_mv = $&foldb"
+
+* range switch: overdrive at least 0.2 V in the low range
+alterparam level=0
+reset
+op
+let switch = 1000 * (v(xout.low) - v(mid) - @m.xout.xswp.msky130_fd_pr__nfet_01v8_lvt[vth] - 0.2)
+echo "switch_margin_mv = $&switch"
 .endc
 .end

@@ -32,13 +32,15 @@ alter vctl dc=0.3
 ac lin 1 5meg 5meg
 let least = db(mag(v(voutp) - v(voutn)) / mag(v(inp) - v(inn)))
 let span = $full_db - least
-op
-let control_mv = 1000 * (v(xdut.v3) - v(xdut.v4))
 let offset_mv = 1000 * $offset_v
 let pass = (abs(offset_mv) le 40) and (span ge 20)
 echo "offset_mv = $&offset_mv"
 echo "span_db = $&span"
 echo "pass = $&pass"
+
+* control difference at the low end, for the offset budget
+op
+let control_mv = 1000 * (v(xdut.v3) - v(xdut.v4))
 echo "control_mv = $&control_mv"
 .endc
 .end

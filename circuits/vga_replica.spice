@@ -17,7 +17,7 @@ XDW3 vss x sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=26 rs_int=0 ; MP1 n-well
 * The 10 uA sink copies one cascoded control half rather than an nbias unit. An l=2 nbias sink
 * at s runs 15 % high, and each 1 % error here moves the cell current by about 1.3 %.
 XRL vtop s vss sky130_fd_pr__res_high_po w=2.85 l=174 ; same 20 kOhm device as the control loads
-XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; control tail copy, 10 uA
+XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=6 nf=6 ad=15.66 as=15.66 pd=54.6 ps=54.6 ; control tail copy, 10 uA
 XMTP fold vss tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; control pair device copy, keeps the tail drain near its control voltage
 XMLD fold fold vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=6 ad=58 as=58 pd=400.58 ps=400.58 ; control fold diode copy
 XML sink fold vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=6 ad=58 as=58 pd=400.58 ps=400.58 ; control fold output copy, so s tracks V3 and V4

@@ -1,0 +1,39 @@
+* sign of the gain at the low end of the control range, one sample
+
+* supply and reference
+vdd vdd 0 {vdd}
+iiref vdd iref dc 10u
+riref vdd iref 10meg
+
+* differential AC input from 100 Ohm per side
+vinp sp 0 dc 0.9 ac 0.5
+vinn sn 0 dc 0.9 ac -0.5
+rinp sp inp 100
+rinn sn inn 100
+
+vctl csrc 0 dc 0.3
+rctl csrc vctrl 100
+vrange rsrc 0 dc {vdd}
+rrange rsrc range 1k
+
+xdut inp inn vctrl range voutp voutn iref vdd 0 vga_top
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+* at 5 MHz the in-band phase is within 20 degrees of zero, so the real
+* part of the gain carries its sign
+.control
+option num_threads=1
+ac lin 1 5meg 5meg
+let gain = (v(voutp) - v(voutn)) / (v(inp) - v(inn))
+let positive = real(gain) gt 0
+let gain_db = db(mag(gain))
+echo "positive = $&positive"
+echo "gain_db = $&gain_db"
+alter vctl dc=0
+ac lin 1 5meg 5meg
+let gain = (v(voutp) - v(voutn)) / (v(inp) - v(inn))
+let positive_at_zero = real(gain) gt 0
+echo "positive_at_zero = $&positive_at_zero"
+.endc
+.end
