@@ -18,6 +18,8 @@ tcl-test:
 	tclsh tests/run.tcl
 
 signoff:
+	@echo "== open items (signoff/pending)"
+	@grep -v '^#' signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

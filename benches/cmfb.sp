@@ -16,7 +16,7 @@ riref vdd iref 10meg
 xrp vdd v1 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrn vdd v2 0 sky130_fd_pr__res_high_po w=0.35 l=100
 
-* mid control through a 1 kOhm source
+* mid control through a 100 Ohm source
 vctl csrc 0 dc 0.8
 rctl csrc vctrl 100
 

@@ -4,13 +4,15 @@
 .include ../circuits/vga_ctrl.spice
 .include ../circuits/vga_replica.spice
 .include ../circuits/vga_bias.spice
+.include ../circuits/vga_out.spice
+.include ../circuits/vga_cmfb.spice
 
 * supply and reference
 vdd vdd 0 {vdd}
 iiref vdd iref dc 10u
 riref vdd iref 10meg
 
-* full control through a 1 kOhm source
+* full control through a 100 Ohm source
 vctl csrc 0 dc 1.3
 rctl csrc vctrl 1k
 
@@ -20,11 +22,13 @@ xctrl vctrl v3 v4 vtop nbias pbias vdd 0 vga_ctrl
 xrep vtop nbias pbias vdd 0 vga_replica
 xcore vdd vdd v3 v4 outa outb nb vdd 0 vga_core
 
-* output stage fold diodes, same size as in vga_out
-xda1 outa outa 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xda2 outa outa 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xdb1 outb outb 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xdb2 outb outb 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* output stage as the core's load, high range
+xout outa outb voutp voutn mid cmc range vdd 0 vga_out
+xcmfb mid cmc nbias vdd 0 vga_cmfb
+vrange rsrc 0 dc {vdd}
+rrange rsrc range 1k
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
 
 * Middlebrook double injection, measurement only. The break sits across the replica's sense
 * resistor (s to sg) ahead of a gate, so the 0 V source carries no DC current and closes the DC loop.

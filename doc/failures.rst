@@ -1,0 +1,52 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. They are in the order in which they were met during the first cut of the channel.
+
+Kit well diodes inject false current
+   The p-well and n-well junction diodes (sky130_fd_pr__diode_pw2nd_05v5, diode_pd2nw_05v5) have a default series resistance near 1e-9 Ohm, so their internal node has a conductance near 1e11 S and round-off injects up to 20 uA. A composite cell showed 12.6 uA with G - S = 0, and the output common mode moved 38 mV. Every such diode now carries ``rs_int=0``. The parasitic pw2dn and pd2nw models hard-code their resistance and are not used.
+
+Fold diodes at 2 uA per square miss the MP1 drain line
+   At 180 uA in ss_cold, 96 squares of nfet_01v8_lvt at l=0.5 put outa at 0.656 V, over the 0.63 V at which the weakest MP1 keeps its margin. The lvt threshold at that length is 0.58 V there. The diodes now have 192 squares (about 1 uA per square).
+
+Range switch at minimum length
+   At l=0.15 the nfet_01v8_lvt switch had 0.145 V of overdrive at ss_cold, because its short-channel threshold is 0.665 V. It is now w=60 l=0.5, with 0.23 V of overdrive and about 100 Ohm.
+
+Range ratio short of 12 dB
+   With 1.08 kOhm low-range resistors the ratio was 3.67 (11.3 dB), because the output resistance of about 27 kOhm per side shunts the high range more than the low one. The low-range resistors were shortened to 0.95 kOhm.
+
+Standard pMOS output sources leave the CMFB amplifier no room
+   pfet_01v8 sources need 1.32 V of Vsg at ss_cold, which puts cmc near 0.3 V. The sources are pfet_01v8_lvt.
+
+Control clamp too weak
+   A plain nMOS follower on the halved control node let it fall to 79 mV at vctrl = 0, and V3 - V4 went to -15 mV. A follower cannot switch from full hold to off within the few mV between the clamp level and the 0.3 V point. The clamp is now a small amplifier driving an lvt nMOS into the node, which holds it within 1.7 mV of its level.
+
+Control pair near triode at ff_hot
+   With the pair gates near 0.13 V and the lvt threshold near 0.27 V, the pair drains must stay under about 0.45 V. A standard fold diode left the pair in triode, k fell to 0.189 with 1.3 % nonlinearity and the zero moved 22 mV. The fold devices are now weakly inverted nfet_01v8_lvt at w=200 l=6.
+
+Model width bins
+   A pfet_01v8 at w=16 nf=1 on pbias gave 9.6 uA instead of 10 uA, and an nfet_01v8 at w=64 nf=1 on nb gave 20.5 uA. Devices that copy a bias unit are drawn with fingers of the unit width.
+
+DIBL in the control fold and the servo error mirror
+   With the fold output at V3 and its diode at 0.45 V, each load carried 10.8 uA, which put the common mode 16 mV under its target. The servo's error mirror was 3 to 9 % off for the same reason. Both have lvt cascodes on a stacked-diode bias.
+
+Control tails dominate the V3 - V4 offset
+   The first tails (pfet_01v8 w=16 l=2) alone gave 2.7 mV of offset sigma at ss_cold, against a budget of 1.7 mV for the whole interface. They are now w=54 l=6 nf=6, ten times the area, and the interface offset at vctrl = 0.3 V is 1.8 mV sigma. The yield row is still unmet (signoff/pending).
+
+Replica load sink from an nbias unit runs high
+   An nbias unit at the replica's S node carried 11.5 uA instead of 10 uA, because its drain sat 0.5 V above the nbias diode. The replica cell then ran at 39 uA. The sink is now a copy of one cascoded control half.
+
+Servo loop margin
+   A loop-gain break between the error node and the pass gate gave a meaningless phase, because it also opened the Miller capacitor's own loop. The break was moved into the sense path (XRG in vga_replica). With l=2 error mirrors the d pole fell and the margin dropped from 56 to 42 deg, so they are back at l=1, and a 0.5 pF Miller capacitor gave 41 deg, so it is 1 pF.
+
+Pass device headroom at ff_hot
+   With MN2 at w=40, vdd - vtop was 0.172 V at ff_hot. MN2 is now w=80, which gives 0.22 V.
+
+Linearity at ss_cold
+   The channel showed 2.24 % at ss_cold against the 2 % limit, with the core alone at 0.98 %. The rest came from the output stage, where the l=0.5 mirror ratio and the l=1 pMOS sources move with the 0.4 V output swing of the cold corner. The mirrors are now l=0.75 and the sources l=2 (1.95 %). This costs bandwidth at 85 C and 1.62 V (63 to 54.5 MHz) and CMFB phase margin (66 to 53.5 deg at tt). Mirrors at l=1 gave 1.89 % but only 49 MHz at 85 C.
+
+Control source impedance in the benches
+   With 1 kOhm in series, the vctrl pin sat up to 13 mV under the source, and the sweep's post-processing dropped the 0.3 and 1.3 V points from the span. The benches now drive vctrl through 100 Ohm, and the sweep puts the pin voltage on the deck's 50 mV grid.
+
+ngspice pitfalls
+   ``option num_threads=1`` as a netlist line stops ngspice, so it is given inside ``.control``. A vector made with ``let`` belongs to the plot that was current, and after a later analysis it is gone or refers to the wrong plot, so the mismatch and range benches keep values in string variables or print them before the next analysis.

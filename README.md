@@ -1,0 +1,93 @@
+# Aloft-Gain: variable-gain IF amplifier on SKY130
+
+Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a portable receiver. Its core is a four-quadrant multiplier of four low-voltage composite transistors, which multiplies the IF input (V1 - V2) by a control difference (V3 - V4). The product current is folded into res_high_po loads, and a range pin scales the load by 4:1, so each range gives more than 20 dB of continuous gain span and the low range sits 12 dB under the high one. It runs from 1.62 to 1.98 V over -20 to 85 C and takes a 10 uA reference current.
+
+```
+            +---------------------------- vga_top ----------------------------+
+ inp  --||--+-> v1  +-----------+ outa  +----------+                          |
+ inn  --||--+-> v2  | vga_core  |------>| vga_out  |--------------> voutp     |
+  (2 pF MIM, 100 k  | 4 cells,  | outb  | fold,    |--------------> voutn     |
+   res_high_po      | IB sinks  |------>| loads,   |  mid                     |
+   to vdd)          +-----------+       | range sw |-----+        range <-----|
+                       ^ v3  ^ v4       +----------+     |                    |
+ vctrl --> +----------+|     |               ^ cmc  +----v-----+              |
+           | vga_ctrl |+-----+               +------| vga_cmfb |              |
+           +----------+                             +----------+              |
+                ^ vtop                                                        |
+           +-------------+     +----------+                                   |
+           | vga_replica |<----| vga_bias |<------------------------- iref    |
+           +-------------+     +----------+  nb, nbias, pbias to every block  |
+            +-----------------------------------------------------------------+
+```
+
+| pin | use |
+|---|---|
+| inp, inn | IF input, AC-coupled through 2 pF, full scale +-0.25 V differential at full control |
+| vctrl | gain control, 0.3 to 1.3 V, gain rises with vctrl (input resistance 120 kOhm) |
+| range | CMOS level: 1 selects the high range, 0 the low range, 12 dB down |
+| voutp, voutn | differential output, common mode vdd/2, specified with 0.5 pF on each |
+| iref | 10 uA flowing into the pin |
+| vdd, vss | 1.62 to 1.98 V |
+
+## Results
+
+Every figure below is from `signoff run signoff/vga.toml`, the run that CI makes, on the schematic netlists of every block (no block is drawn yet, so the rows that the specification judges with the core extracted are still judged on its schematic). The span, monotonic, bandwidth at 85 C and ramp rows run at the corner's process and temperature with the supply shown.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| power, either range (mW) | at most 1.5 | 1.28 | | | | |
+| span at 1.62 V, high / low range (dB) | at least 20 | 22.15 / 22.22 | 21.93 / 22.05 | 22.22 / 22.29 | 22.07 / 22.15 | 23.23 / 23.27 |
+| smallest step at 1.62 V, high / low (dB) | at least 0 | 0.37 / 0.38 | 0.36 / 0.37 | 0.38 / 0.39 | 0.36 / 0.37 | 0.39 / 0.39 |
+| range step at 0.8 V control (dB) | 12 within 1.5 | 12.27 | | | | |
+| linearity at full control (% of full scale) | at most 2 | 1.47 | 1.95 | 1.33 | 1.69 | 1.15 |
+| bandwidth, 0.5 pF per output (MHz) | at least 30 | 64.5 | 60.1 | 54.5 | 77.3 | 70.1 |
+| bandwidth at 85 C, 1.62 V (MHz, stretch) | at least 50 | 61.0 | 54.5 | 54.5 | 69.6 | 69.6 |
+| yield, 40 samples (share) | at least 0.95 | | **0.925, unmet** | | | |
+| model against transistors (dB) | at most 0.5 | not built | not built | not built | not built | not built |
+| HD3 at 10 MHz, 400 mVpp (dBc, stretch) | at most -45 | not built | | | | |
+| tone step, whole channel (dB) | 12 within 1.5 | 12.27 | 12.01 | 12.05 | 12.39 | 12.39 |
+| ramp span, whole channel (dB) | at least 20 | 25.07 | 21.94 | 22.23 | 29.72 | 30.64 |
+| CMFB phase margin, high / low (deg) | at least 45 | 53.5 / 56.0 | 57.9 / 60.3 | 58.3 / 60.2 | 48.8 / 51.7 | 49.8 / 52.1 |
+| servo phase margin (deg) | at least 45 | 50.5 | 50.8 | 52.0 | 48.9 | 54.1 |
+| start-up, on time / late iref (us) | at most 10 | 1.18 / 1.12 | 1.26 / 1.22 | 1.13 / 1.08 | 1.21 / 1.15 | 1.08 / 1.01 |
+| gain sign at 0.3 V control, 1.98 V, 40 samples (share) | at least 0.95 | | | | 1.0 | 0.975 |
+
+The last row is the project's own, added for the sign of the gain at the high supply. The yield row is unmet and stays on the pending list (signoff/pending) with its reason. The start-up time is counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late).
+
+The headroom bench gates nothing and shows the margin of each line of the headroom table in the architecture (Architecture of the variable-gain IF amplifier, section Headroom and device flavours). At tt, from `signoff sim signoff/vga.toml headroom --corner tt` on the schematic:
+
+| line | limit | margin at tt |
+|---|---|---|
+| MP1 drain, D under Y + abs(Vtp) - 50 mV at the peak cell current | above 0 | 468 mV (worst cell) |
+| IB sink drain voltage | at least 75 mV | 567 mV above it |
+| servo pass device, vdd - vtop | at least 0.15 V | 240 mV above it |
+| fold diode voltage at the peak current | about 0.63 V | 0.55 V |
+| range switch overdrive in the low range | at least 0.2 V | 187 mV above it |
+
+## Commands
+
+    make            # the main job: a 5 MHz tone through the channel at tt, range toggled
+    make test       # Tcl tests, then signoff run on every configuration in signoff/
+
+`make BENCH CORNER=ss_cold` runs one bench at one corner (power, sweep, range, linearity, ac, mismatch, tone, ramp, cmfb, servo, startup, headroom, polarity).
+
+## Tools
+
+The project needs ngspice (45), Tcl 8.6, GNU make, the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` runs every bench at every corner and with fixed-seed mismatch, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which is where the project stands now. CI prints that list before the run.
+
+## Device flavours
+
+The specification names nfet_01v8 and pfet_01v8 for the composite cell. With those devices the composite gate must sit 2.1 V above ground at tt and 2.2 V at ss, 1.62 V, -20 C, which is above the supply, so no standard-threshold build can work. The cell therefore uses the low-threshold devices of the same 1.8 V family: MN1 and MN2 are nfet_01v8_lvt, each in its own isolated p-well tied to its source, and MP1 is pfet_01v8_lvt with its n-well tied to its source. The IF input is AC-coupled so that the composite gates can sit at vdd.
+
+## Netlists
+
+Every block is a hand-written ngspice subcircuit in circuits/, with the reason for each size beside the device. Resistors and capacitors are the PDK's (res_high_po, cap_mim_m3_1). Each block port carries a plain capacitor named `Cw_<port>`, an estimated wire load that goes away once the block is drawn and extracted. Junction areas are given on every device, and the kit's well diodes carry `rs_int=0` (see doc/failures.rst).
+
+| path | contents |
+|---|---|
+| circuits/ | vga_cell, vga_core, vga_ctrl, vga_replica, vga_out, vga_cmfb, vga_bias, vga_top |
+| benches/ | one ngspice deck per figure |
+| tcl/ | raw file reader, measurements and the benches' post-processing |
+| tests/ | Tcl tests (tests/run.tcl), their inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and design failures |
