@@ -2,8 +2,8 @@
 .subckt vga_cell g s d nb vdd vss
 
 * composite stack
-XMN1 vdd g x x sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; wide enough to sit near weak inversion, MP1 then carries most of Veff
-XMP1 d y x x sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; Veff of the stack near 0.26 V at 50 uA in ss_cold, 0.30 V at tt
+XMN1 vdd g x x sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; near weak inversion so MP1 carries most of Veff, l=1 for VTeq matching
+XMP1 d y x x sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; Veff of the stack near 0.26 V at 50 uA in ss_cold, l=1 because MP1 sets most of the VTeq mismatch
 XMN2 vdd s y y sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; wide, low Vgs keeps S and vtop down at ff_hot
 
 * IB sink

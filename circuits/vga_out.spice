@@ -2,28 +2,28 @@
 .subckt vga_out outa outb voutp voutn mid cmc range vdd vss
 
 * fold diodes at outa
-XMDA1 outa outa vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; 4 units make 192 squares, outa stays under 0.63 V at 180 uA in ss_cold
-XMDA2 outa outa vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; unit
-XMDA3 outa outa vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; unit
-XMDA4 outa outa vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; unit
+XMDA1 outa outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 4 units make 192 squares, outa stays under 0.63 V at 180 uA in ss_cold
+XMDA2 outa outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMDA3 outa outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMDA4 outa outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 
 * outa mirror into voutp
-XMSA1 voutp outa vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; same unit as the diode, l=0.75 so the copy ratio moves less with the output swing
-XMSA2 voutp outa vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; unit
-XMSA3 voutp outa vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; unit
-XMSA4 voutp outa vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; unit
+XMSA1 voutp outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; same unit as the diode, l=0.625 so the copy ratio moves less with the output swing
+XMSA2 voutp outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMSA3 voutp outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMSA4 voutp outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 
 * fold diodes at outb
-XMDB1 outb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; as XMDA
-XMDB2 outb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; unit
-XMDB3 outb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; unit
-XMDB4 outb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; unit
+XMDB1 outb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; as XMDA
+XMDB2 outb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMDB3 outb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMDB4 outb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 
 * outb mirror into voutn
-XMSB1 voutn outb vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; same unit as the diode, l=0.75 so the copy ratio moves less with the output swing
-XMSB2 voutn outb vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; unit
-XMSB3 voutn outb vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; unit
-XMSB4 voutn outb vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; unit
+XMSB1 voutn outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; same unit as the diode, l=0.625 so the copy ratio moves less with the output swing
+XMSB2 voutn outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMSB3 voutn outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMSB4 voutn outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 
 * pMOS sources
 XMPA1 voutp cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; lvt keeps cmc near 0.75 V at ss_cold, above the error amplifier floor

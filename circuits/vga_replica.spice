@@ -2,8 +2,8 @@
 .subckt vga_replica vtop nbias pbias vdd vss
 
 * quarter-size replica cell, G at vdd
-XMN1 vdd vdd x x sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; quarter of the cell's MN1
-XMP1 d y x x sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; quarter of the cell's MP1
+XMN1 vdd vdd x x sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; quarter of the cell's MN1
+XMP1 d y x x sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; quarter of the cell's MP1
 XMN2 vdd sg y y sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; quarter of the cell's MN2
 XMB y nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one nbias unit, 5 uA is a quarter of IB
 
@@ -38,7 +38,7 @@ XMCL low low vss vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=1 ad=2.78 as=2.78 pd=19
 
 * pass device
 XMP vtop err vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; lvt keeps err high enough for the cascode, wide for 0.15 V headroom at ff_hot
-XCC vtop err sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; Miller capacitor, about 1 pF
+XCC vtop err sky130_fd_pr__cap_mim_m3_1 w=26 l=26 ; Miller capacitor, about 1.4 pF, for 45 deg at ff_cold with the l=1 replica
 
 Cw_vtop vtop vss 10f ; estimated wire load
 Cw_nbias nbias vss 5f ; estimated wire load

@@ -31,7 +31,7 @@ DIBL in the control fold and the servo error mirror
    With the fold output at V3 and its diode at 0.45 V, each load carried 10.8 uA, which put the common mode 16 mV under its target. The servo's error mirror was 3 to 9 % off for the same reason. Both have lvt cascodes on a stacked-diode bias.
 
 Control tails dominate the V3 - V4 offset
-   The first tails (pfet_01v8 w=16 l=2) alone gave 2.7 mV of offset sigma at ss_cold, against a budget of 1.7 mV for the whole interface. They are now w=54 l=6 nf=6, ten times the area, and the interface offset at vctrl = 0.3 V is 1.8 mV sigma. The yield row is still unmet (signoff/pending).
+   The first tails (pfet_01v8 w=16 l=2) alone gave 2.7 mV of offset sigma at ss_cold, against a budget of 1.7 mV for the whole interface. They are now w=54 l=6 nf=6, ten times the area, and the interface offset at vctrl = 0.3 V is 1.8 mV sigma.
 
 Replica load sink from an nbias unit runs high
    An nbias unit at the replica's S node carried 11.5 uA instead of 10 uA, because its drain sat 0.5 V above the nbias diode. The replica cell then ran at 39 uA. The sink is now a copy of one cascoded control half.
@@ -43,7 +43,10 @@ Pass device headroom at ff_hot
    With MN2 at w=40, vdd - vtop was 0.172 V at ff_hot. MN2 is now w=80, which gives 0.22 V.
 
 Linearity at ss_cold
-   The channel showed 2.24 % at ss_cold against the 2 % limit, with the core alone at 0.98 %. The rest came from the output stage, where the l=0.5 mirror ratio and the l=1 pMOS sources move with the 0.4 V output swing of the cold corner. The mirrors are now l=0.75 and the sources l=2 (1.95 %). This costs bandwidth at 85 C and 1.62 V (63 to 54.5 MHz) and CMFB phase margin (66 to 53.5 deg at tt). Mirrors at l=1 gave 1.89 % but only 49 MHz at 85 C.
+   The channel showed 2.24 % at ss_cold against the 2 % limit, with the core alone at 0.98 %. The rest came from the output stage, where the l=0.5 mirror ratio and the l=1 pMOS sources move with the 0.4 V output swing of the cold corner. The sources are now l=2, and the mirrors went to l=0.75 (1.95 %). Mirrors at l=1 gave 1.89 % but only 49 MHz at ss, 85 C, 1.62 V. After the cell change below, the mirrors went back to l=0.625 (1.87 %, 51.9 MHz at that corner). The longer sources cost CMFB phase margin (66 to 54 deg at tt).
+
+Yield at ss_cold short of 38 of 40
+   With the enlarged control tails, 36 and then 37 of 40 samples passed at ss_cold, all failures on span. The span margin at V0 = 0.219 V is about 5 mV of V3 - V4, and the core's VTeq mismatch added about 2.5 mV of sigma to the interface's 1.8 mV, most of it from MP1 at w=40 l=0.5. MP1 and then MN1 went to l=1 at the same W/L (four times the area), and 39 of 40 samples pass. The replica cell follows at a quarter of the width, and its larger capacitance took the servo margin to 44.7 deg at ff_cold, so the servo's Miller capacitor went from 1 to 1.4 pF (53 deg).
 
 Control source impedance in the benches
    With 1 kOhm in series, the vctrl pin sat up to 13 mV under the source, and the sweep's post-processing dropped the 0.3 and 1.3 V points from the span. The benches now drive vctrl through 100 Ohm, and the sweep puts the pin voltage on the deck's 50 mV grid.

@@ -35,33 +35,33 @@ Every figure below is from `signoff run signoff/vga.toml`, the run that CI makes
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| power, either range (mW) | at most 1.5 | 1.28 | | | | |
-| span at 1.62 V, high / low range (dB) | at least 20 | 22.15 / 22.22 | 21.93 / 22.05 | 22.22 / 22.29 | 22.07 / 22.15 | 23.23 / 23.27 |
-| smallest step at 1.62 V, high / low (dB) | at least 0 | 0.37 / 0.38 | 0.36 / 0.37 | 0.38 / 0.39 | 0.36 / 0.37 | 0.39 / 0.39 |
-| range step at 0.8 V control (dB) | 12 within 1.5 | 12.27 | | | | |
-| linearity at full control (% of full scale) | at most 2 | 1.47 | 1.95 | 1.33 | 1.69 | 1.15 |
-| bandwidth, 0.5 pF per output (MHz) | at least 30 | 64.5 | 60.1 | 54.5 | 77.3 | 70.1 |
-| bandwidth at 85 C, 1.62 V (MHz, stretch) | at least 50 | 61.0 | 54.5 | 54.5 | 69.6 | 69.6 |
-| yield, 40 samples (share) | at least 0.95 | | **0.925, unmet** | | | |
+| power, either range (mW) | at most 1.5 | 1.29 | | | | |
+| span at 1.62 V, high / low range (dB) | at least 20 | 22.15 / 22.24 | 21.95 / 22.09 | 22.22 / 22.30 | 22.09 / 22.18 | 23.22 / 23.27 |
+| smallest step at 1.62 V, high / low (dB) | at least 0 | 0.37 / 0.38 | 0.36 / 0.38 | 0.38 / 0.39 | 0.36 / 0.37 | 0.39 / 0.39 |
+| range step at 0.8 V control (dB) | 12 within 1.5 | 12.24 | | | | |
+| linearity at full control (% of full scale) | at most 2 | 1.43 | 1.87 | 1.33 | 1.57 | 1.11 |
+| bandwidth, 0.5 pF per output (MHz) | at least 30 | 61.2 | 57.8 | 51.9 | 72.7 | 64.9 |
+| bandwidth at 85 C, 1.62 V (MHz, stretch) | at least 50 | 57.1 | 51.9 | 51.9 | 64.0 | 64.0 |
+| yield, 40 samples (share) | at least 0.95 | | 0.975 | | | |
 | model against transistors (dB) | at most 0.5 | not built | not built | not built | not built | not built |
 | HD3 at 10 MHz, 400 mVpp (dBc, stretch) | at most -45 | not built | | | | |
-| tone step, whole channel (dB) | 12 within 1.5 | 12.27 | 12.01 | 12.05 | 12.39 | 12.39 |
-| ramp span, whole channel (dB) | at least 20 | 25.07 | 21.94 | 22.23 | 29.72 | 30.64 |
-| CMFB phase margin, high / low (deg) | at least 45 | 53.5 / 56.0 | 57.9 / 60.3 | 58.3 / 60.2 | 48.8 / 51.7 | 49.8 / 52.1 |
-| servo phase margin (deg) | at least 45 | 50.5 | 50.8 | 52.0 | 48.9 | 54.1 |
-| start-up, on time / late iref (us) | at most 10 | 1.18 / 1.12 | 1.26 / 1.22 | 1.13 / 1.08 | 1.21 / 1.15 | 1.08 / 1.01 |
-| gain sign at 0.3 V control, 1.98 V, 40 samples (share) | at least 0.95 | | | | 1.0 | 0.975 |
+| tone step, whole channel (dB) | 12 within 1.5 | 12.24 | 11.98 | 12.02 | 12.37 | 12.36 |
+| ramp span, whole channel (dB) | at least 20 | 25.08 | 21.96 | 22.22 | 29.74 | 30.64 |
+| CMFB phase margin, high / low (deg) | at least 45 | 54.2 / 56.6 | 58.4 / 60.8 | 58.9 / 60.8 | 49.6 / 52.4 | 50.6 / 52.9 |
+| servo phase margin (deg) | at least 45 | 54.4 | 54.9 | 55.4 | 53.2 | 54.7 |
+| start-up, on time / late iref (us) | at most 10 | 1.18 / 1.12 | 1.26 / 1.22 | 1.13 / 1.08 | 1.22 / 1.15 | 1.08 / 1.01 |
+| gain sign at 0.3 V control, 1.98 V, 40 samples (share) | at least 0.95 | | | | 1.0 | 1.0 |
 
-The last row is the project's own, added for the sign of the gain at the high supply. The yield row is unmet and stays on the pending list (signoff/pending) with its reason. The start-up time is counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late).
+The last row is the project's own, added for the sign of the gain at the high supply. The model row and the HD3 row wait for the real-number model and stay on the pending list (signoff/pending). The start-up time is counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late).
 
 The headroom bench gates nothing and shows the margin of each line of the headroom table in the architecture (Architecture of the variable-gain IF amplifier, section Headroom and device flavours). At tt, from `signoff sim signoff/vga.toml headroom --corner tt` on the schematic:
 
 | line | limit | margin at tt |
 |---|---|---|
-| MP1 drain, D under Y + abs(Vtp) - 50 mV at the peak cell current | above 0 | 468 mV (worst cell) |
-| IB sink drain voltage | at least 75 mV | 567 mV above it |
-| servo pass device, vdd - vtop | at least 0.15 V | 240 mV above it |
-| fold diode voltage at the peak current | about 0.63 V | 0.55 V |
+| MP1 drain, D under Y + abs(Vtp) - 50 mV at the peak cell current | above 0 | 469 mV (worst cell) |
+| IB sink drain voltage | at least 75 mV | 533 mV above it |
+| servo pass device, vdd - vtop | at least 0.15 V | 275 mV above it |
+| fold diode voltage at the peak current | about 0.63 V | 0.56 V |
 | range switch overdrive in the low range | at least 0.2 V | 187 mV above it |
 
 ## Commands
