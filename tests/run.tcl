@@ -76,46 +76,37 @@ check raw_binary_tran {
     set out [raw::vector $plot v(out)]
     near [lindex $out end] 1.0 1e-3
 }
-check raw_truncated_fails {
-    set source [file join $work rc_tran_binary.raw]
+# A damaged copy of a simulated raw file: edit is applied to its text
+proc damaged {source target edit} {
     set channel [open $source rb]
     set text [read $channel]
     close $channel
-    set cut [file join $work truncated.raw]
-    set channel [open $cut wb]
-    puts -nonewline $channel [string range $text 0 end-100]
+    set channel [open $target wb]
+    puts -nonewline $channel [apply [list text $edit] $text]
     close $channel
+    return $target
+}
+
+check raw_truncated_fails {
+    set cut [damaged [file join $work rc_tran_binary.raw] [file join $work truncated.raw] \
+        {string range $text 0 end-100}]
     fails {raw::read $cut} "*truncated*"
 }
 check raw_ascii_truncated_fails {
-    set channel [open [file join $work rc_ac_ascii.raw] rb]
-    set text [read $channel]
-    close $channel
-    set cut [file join $work truncated_ascii.raw]
-    set channel [open $cut wb]
-    puts -nonewline $channel [string range $text 0 [expr {[string length $text] / 2}]]
-    close $channel
+    set cut [damaged [file join $work rc_ac_ascii.raw] [file join $work truncated_ascii.raw] \
+        {string range $text 0 [expr {[string length $text] / 2}]}]
     fails {raw::read $cut} "*truncated*"
 }
 check raw_garbled_header_fails {
-    set channel [open [file join $work rc_ac_ascii.raw] rb]
-    set text [read $channel]
-    close $channel
-    set bad [file join $work garbled.raw]
-    set channel [open $bad wb]
-    puts -nonewline $channel [string map {"No. Points: 201" "No. Points: two hundred"} $text]
-    close $channel
+    set bad [damaged [file join $work rc_ac_ascii.raw] [file join $work garbled.raw] \
+        {string map {"No. Points: 201" "No. Points: two hundred"} $text}]
     fails {raw::read $bad} "*bad point count*"
 }
 check raw_garbled_value_fails {
-    set channel [open [file join $work rc_ac_ascii.raw] rb]
-    set text [read $channel]
-    close $channel
-    set bad [file join $work garbled_value.raw]
-    set channel [open $bad wb]
-    set at [string last "e+00" $text]
-    puts -nonewline $channel [string replace $text $at [expr {$at + 3}] "x+00"]
-    close $channel
+    set bad [damaged [file join $work rc_ac_ascii.raw] [file join $work garbled_value.raw] {
+        set at [string last "e+00" $text]
+        string replace $text $at [expr {$at + 3}] "x+00"
+    }]
     fails {raw::read $bad} "*no number*"
 }
 check raw_missing_file_fails {

@@ -71,13 +71,13 @@ The headroom bench gates nothing and shows the margin of each line of the headro
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (power, sweep, range, linearity, ac, mismatch, tone, ramp, cmfb, servo, startup, headroom, polarity).
 
-## Tools
-
-The project needs ngspice (45), Tcl 8.6, GNU make, the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` runs every bench at every corner and with fixed-seed mismatch, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which is where the project stands now. CI prints that list before the run.
-
 ## Device flavours
 
 The specification names nfet_01v8 and pfet_01v8 for the composite cell. With those devices the composite gate must sit 2.1 V above ground at tt and 2.2 V at ss, 1.62 V, -20 C, which is above the supply, so no standard-threshold build can work. The cell therefore uses the low-threshold devices of the same 1.8 V family: MN1 and MN2 are nfet_01v8_lvt, each in its own isolated p-well tied to its source, and MP1 is pfet_01v8_lvt with its n-well tied to its source. The IF input is AC-coupled so that the composite gates can sit at vdd.
+
+## Tools
+
+The project needs ngspice (45), Tcl 8.6, GNU make, the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` runs every bench at every corner and with fixed-seed mismatch, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which is where the project stands now. CI prints that list before the run.
 
 ## Netlists
 
