@@ -6,12 +6,12 @@ XRV1 vctrl half vss sky130_fd_pr__res_high_po w=0.69 l=127 ; 60 kOhm, halves vct
 XRV2 half vss vss sky130_fd_pr__res_high_po w=0.69 l=127 ; 60 kOhm, same device as XRV1 so the ratio holds at every corner
 
 * reference chain, ref = V0/2 and cref = clamp level
-XRA1 vdd top1 vss sky130_fd_pr__res_high_po w=0.69 l=117 ; five segments make the 278 kOhm top, 6 uA in the chain
-XRA2 top1 top2 vss sky130_fd_pr__res_high_po w=0.69 l=117 ; top segment
-XRA3 top2 top3 vss sky130_fd_pr__res_high_po w=0.69 l=117 ; top segment
-XRA4 top3 top4 vss sky130_fd_pr__res_high_po w=0.69 l=117 ; top segment
-XRA5 top4 cref vss sky130_fd_pr__res_high_po w=0.69 l=117 ; top segment
-XRB cref ref vss sky130_fd_pr__res_high_po w=0.69 l=2.07 ; 1.5 kOhm, clamp point at vctrl = 0.145 vdd, still under 0.3 V at 1.98 V
+XRA1 vdd top1 vss sky130_fd_pr__res_high_po w=0.69 l=116.78 ; five segments make the 277 kOhm top, 6 uA in the chain
+XRA2 top1 top2 vss sky130_fd_pr__res_high_po w=0.69 l=116.78 ; top segment
+XRA3 top2 top3 vss sky130_fd_pr__res_high_po w=0.69 l=116.78 ; top segment
+XRA4 top3 top4 vss sky130_fd_pr__res_high_po w=0.69 l=116.78 ; top segment
+XRA5 top4 cref vss sky130_fd_pr__res_high_po w=0.69 l=116.78 ; top segment
+XRB cref ref vss sky130_fd_pr__res_high_po w=0.69 l=2.8 ; 2 kOhm, clamp point at vctrl = 0.1475 vdd, 8 mV of vctrl under 0.3 V at 1.98 V
 XRC ref vss vss sky130_fd_pr__res_high_po w=0.69 l=41.9 ; 20.3 kOhm sets ref to 0.0675 vdd
 
 * degenerated pair
@@ -40,7 +40,7 @@ XRL4 vtop v4 vss sky130_fd_pr__res_high_po w=2.85 l=174 ; 20 kOhm, wide for matc
 
 * clamp amplifier
 * The clamp level is a fixed fraction of vdd like ref, so it cannot be held at 0.3 V exactly.
-* It sits about 18 mV of vctrl above V0 and leaves vctrl >= 0.3 V untouched at 1.98 V.
+* It sits 20 to 25 mV of vctrl above V0 and leaves vctrl >= 0.3 V untouched at 1.98 V.
 XMCT ctail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one pbias unit, 5 uA
 XMC1 gate half ctail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; well at vdd, the body effect leaves room under the drain, area for offset
 XMC2 dm cref ctail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; well at vdd, the body effect leaves room under the drain, area for offset

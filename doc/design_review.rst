@@ -50,8 +50,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR-7
      - vctrl under V0 (an AGC overshoot to 0 V): V3 - V4 changes sign and the gain rises with inverted phase
      - risk
-     - an active clamp on the divided control node, at vctrl = 0.145 vdd
-     - sweep bench prints the gain at vctrl = 0 and 0.2 V: at tt and 1.62 V it is -36.7 dB against -22.0 dB at 0.3 V, so the sign holds without mismatch but the gain is not held at its 0.3 V value (see V0-2)
+     - an active clamp on the divided control node, at vctrl = 0.1475 vdd
+     - sweep bench prints the gain at vctrl = 0 and 0.2 V: at tt and 1.62 V it is -34.8 dB against -22.0 dB at 0.3 V, so the sign holds without mismatch but the gain is not held at its 0.3 V value (see V0-2)
    * - R2-1
      - 1.98 V, vctrl = 0.3 V: with V0 = 0.26 V x vdd / 1.8 V the control difference is 2.8 mV against 2.6 mV of offset sigma, and one part in seven starts inverted
      - breaks function at the high supply
@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - V0-2
      - a clamp at a fixed fraction of vdd must go from full hold to off within about 5 mV on the halved node at 1.98 V, so below 0.3 V the sign is not held under mismatch
      - major
-     - **open**. The clamp is an amplifier, but its level sits only about 18 mV of vctrl above V0. The suggested fix takes the clamp level from the V0 string at V0 + 30 mV of vctrl.
-     - polarity bench prints positive_at_zero (not gated): about one sample in ten at ff_hot is inverted at vctrl = 0
+     - **open**. The clamp is an amplifier, and its level was raised from 18 to 20 to 25 mV of vctrl above V0 (0.1475 vdd), as far as a fixed fraction of vdd allows under 0.3 V at 1.98 V. The suggested fix, a clamp level at V0 + 30 mV of vctrl for every supply, needs an offset that does not scale with vdd.
+     - polarity bench prints positive_at_zero (not gated): one sample in 40 at ff_hot and at ff_cold is inverted at vctrl = 0 (four in 40 before the change)
    * - V0-3
      - a systematic ratio error of -2 % in the V0 divider uses up the rest of the span margin
      - minor

@@ -36,7 +36,7 @@ Every figure below is from `signoff run signoff/vga.toml`, the run that CI makes
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | power, either range (mW) | at most 1.5 | 1.29 | | | | |
-| span at 1.62 V, high / low range (dB) | at least 20 | 22.15 / 22.24 | 21.95 / 22.09 | 22.22 / 22.30 | 22.09 / 22.18 | 23.22 / 23.27 |
+| span at 1.62 V, high / low range (dB) | at least 20 | 22.16 / 22.25 | 21.96 / 22.10 | 22.23 / 22.31 | 22.10 / 22.19 | 23.23 / 23.28 |
 | smallest step at 1.62 V, high / low (dB) | at least 0 | 0.37 / 0.38 | 0.36 / 0.38 | 0.38 / 0.39 | 0.36 / 0.37 | 0.39 / 0.39 |
 | range step at 0.8 V control (dB) | 12 within 1.5 | 12.24 | | | | |
 | linearity at full control (% of full scale) | at most 2 | 1.43 | 1.87 | 1.33 | 1.57 | 1.11 |
@@ -46,7 +46,7 @@ Every figure below is from `signoff run signoff/vga.toml`, the run that CI makes
 | model against transistors (dB) | at most 0.5 | not built | not built | not built | not built | not built |
 | HD3 at 10 MHz, 400 mVpp (dBc, stretch) | at most -45 | not built | | | | |
 | tone step, whole channel (dB) | 12 within 1.5 | 12.24 | 11.98 | 12.02 | 12.37 | 12.36 |
-| ramp span, whole channel (dB) | at least 20 | 25.08 | 21.96 | 22.22 | 29.74 | 30.64 |
+| ramp span, whole channel (dB) | at least 20 | 25.10 | 21.97 | 22.24 | 29.78 | 30.67 |
 | CMFB phase margin, high / low (deg) | at least 45 | 54.2 / 56.6 | 58.4 / 60.8 | 58.9 / 60.8 | 49.6 / 52.4 | 50.6 / 52.9 |
 | servo phase margin (deg) | at least 45 | 54.4 | 54.9 | 55.4 | 53.2 | 54.7 |
 | start-up, on time / late iref (us) | at most 10 | 1.18 / 1.12 | 1.26 / 1.22 | 1.13 / 1.08 | 1.22 / 1.15 | 1.08 / 1.01 |
