@@ -14,7 +14,7 @@ riref vdd iref 10meg
 
 * full control through a 100 Ohm source
 vctl csrc 0 dc 1.3
-rctl csrc vctrl 1k
+rctl csrc vctrl 100
 
 * blocks, core gates at vdd as in the top level
 xbias iref nb nbias pbias vdd 0 vga_bias

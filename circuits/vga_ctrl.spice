@@ -15,7 +15,7 @@ XRB cref ref vss sky130_fd_pr__res_high_po w=0.69 l=2.8 ; 2 kOhm, clamp point at
 XRC ref vss vss sky130_fd_pr__res_high_po w=0.69 l=41.9 ; 20.3 kOhm sets ref to 0.0675 vdd
 
 * degenerated pair
-XMT1 sa pbias vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=6 nf=6 ad=15.66 as=15.66 pd=54.6 ps=54.6 ; 10 uA, ten times the area of two units so its mismatch stays under 1 mV of V3 - V4
+XMT1 sa pbias vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=6 nf=6 ad=15.66 as=15.66 pd=54.6 ps=54.6 ; 10 uA, ten times the area of two units, about 0.9 mV of V3 - V4 offset sigma by area scaling
 XMT2 sb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=6 nf=6 ad=15.66 as=15.66 pd=54.6 ps=54.6 ; as XMT1
 XMPA da half sa sa sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; own well at its source, so no body effect bends k
 XMPB db ref sb sb sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; own well at its source, so no body effect bends k

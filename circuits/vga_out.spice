@@ -26,7 +26,7 @@ XMSB3 voutn outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 
 XMSB4 voutn outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 
 * pMOS sources
-XMPA1 voutp cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; lvt keeps cmc near 0.75 V at ss_cold, above the error amplifier floor
+XMPA1 voutp cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; lvt keeps cmc near 0.71 V at ss_cold, above the error amplifier floor
 XMPA2 voutp cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 4 units, same W/L as the amplifier load, l=2 for output resistance at full swing
 XMPA3 voutp cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; unit
 XMPA4 voutp cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; unit

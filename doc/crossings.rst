@@ -47,4 +47,4 @@ The sign-off corners tie the supply to the process (slow at 1.62 V, fast at 1.98
      - 1.08
      - 29.8
 
-Every block kept working at these crossings and no row was missed. The span rows of the sign-off already run the fast corners at 1.62 V, so their figures are quoted from that run. The headroom bench at ff, 85 C, 1.62 V shows 0.29 V across the servo pass device.
+Every block kept working at these crossings and no row was missed. The span rows of the sign-off already run the fast corners at 1.62 V, so their figures are quoted from that run. The headroom bench at ff, 85 C, 1.62 V shows 0.29 V across the servo pass device. The clamp level was raised after these runs; that change acts only below vctrl = 0.3 V, and the two spans at 1.98 V were run again with it (29.6 and 29.8 dB, as above).
