@@ -1,0 +1,412 @@
+# Multiplier core: four composite cells as eight half-cell tiles, 1 2 3 4 over 4 3 2 1
+
+# device sizes (finger width and length; every device has four active fingers a half cell)
+set fingers 4
+set mn1_w 15
+set mn1_l 1
+set mp1_w 10
+set mp1_l 1
+set mn2_w 10
+set mn2_l 0.5
+set mb_w 8
+set mb_l 1
+
+set out_gds [file join [pwd] build gds vga_core.gds]
+
+# geometry helpers
+# every coordinate lands on the 5 nm grid
+proc on_grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc um {value} {
+    return [format %.3fum [on_grid $value]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xl [expr {min($x1, $x2)}]
+    set xh [expr {max($x1, $x2)}]
+    set yl [expr {min($y1, $y2)}]
+    set yh [expr {max($y1, $y2)}]
+    box [um $xl] [um $yl] [um $xh] [um $yh]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via stack centred on (x, y) from metal `low` up to metal `high` (1 to 4)
+proc stack {x y low high} {
+    set pad {0 0.18 0.19 0.21}
+    set cut {0 0.13 0.14 0.16}
+    for {set level $low} {$level <= $high} {incr level} {
+        set half 0
+        if {$level > $low} { set half [lindex $pad [expr {$level - 1}]] }
+        if {$level < $high} { set half [expr {max($half, [lindex $pad $level])}] }
+        square m$level $x $y $half
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        square via$level $x $y [lindex $cut $level]
+    }
+}
+
+# device frame: v runs from the device centre toward its gate pads
+proc frame {kind w l} {
+    set pitch [expr {$l + 0.29}]
+    if {$kind eq "p"} {
+        return [dict create pitch $pitch off 0.18 pad_lo 0.205 pad_hi 0.435 ring_top 0.75 \
+                    ring_half_h [expr {$w / 2.0 + 0.74}]]
+    }
+    return [dict create pitch $pitch off 0.155 pad_lo 0.16 pad_hi 0.39 ring_top 0.70 \
+                ring_half_h [expr {$w / 2.0 + 0.715}]]
+}
+
+# One device row of nf = fingers + 2, the two end fingers being dummies tied to the source.
+# Sources and the guard ring (body tie) are joined, gates share a bar on the pad side, drains
+# share a metal2 bar at height y_drain. Returns the bars in tile coordinates.
+proc device {name model kind w l cx cy dir y_drain} {
+    global fingers
+    set nf [expr {$fingers + 2}]
+    set f [frame $kind $w $l]
+    set pitch [dict get $f pitch]
+    if {$dir > 0} { set pads {topc 1 botc 0} } else { set pads {topc 0 botc 1} }
+
+    box [um $cx] [um $cy] [um $cx] [um $cy]
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 1 {*}$pads
+    select cell $name
+    set bounds [box values]
+    set x0 [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 400.0}]
+    set y0 [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 400.0}]
+    move e [um [expr {$cx - $x0}]]
+    move n [um [expr {$cy - $y0}]]
+    select clear
+
+    set top [expr {$w / 2.0 - [dict get $f off]}]
+    set bottom [expr {-$w / 2.0 - [dict get $f off]}]
+    set pad_lo [expr {$top + [dict get $f pad_lo]}]
+    set pad_hi [expr {$top + [dict get $f pad_hi]}]
+    set pad_half [expr {($l - 0.04) / 2.0}]
+    set strip0 [expr {-$nf / 2.0 * $pitch}]
+    set ys [list]
+    foreach v [list $top $bottom $pad_lo $pad_hi [expr {$bottom - 0.40}] [expr {$bottom - 0.17}] \
+                   [expr {$bottom - 0.39}]] {
+        lappend ys [expr {$cy + $dir * $v}]
+    }
+    lassign $ys y_top y_bottom y_pad_lo y_pad_hi y_bar_lo y_bar_hi y_ring
+
+    # dummy gates to their outer strips
+    foreach side {-1 1} {
+        set strip [expr {$cx + $side * -$strip0}]
+        set pad [expr {$cx + $side * ($nf - 1) / 2.0 * $pitch}]
+        rect m1 [expr {$strip - 0.115}] $y_pad_lo [expr {$pad - $side * $pad_half}] $y_pad_hi
+        rect m1 [expr {$strip - 0.115}] [expr {$y_top - $dir * 0.1}] [expr {$strip + 0.115}] $y_pad_hi
+    }
+
+    # gate bar
+    set gate_left [expr {$cx + ($strip0 + 1.5 * $pitch) - $pad_half}]
+    set gate_right [expr {$cx - ($strip0 + 1.5 * $pitch) + $pad_half}]
+    rect m1 $gate_left $y_pad_lo $gate_right $y_pad_hi
+
+    # source bar, source strips to the bar and to the guard ring
+    rect m1 [expr {$cx + $strip0 - 0.115}] $y_bar_lo [expr {$cx - $strip0 + 0.115}] $y_bar_hi
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {$i % 2 == 0 && $i != 0 && $i != $nf} { continue }
+        set x [expr {$cx + $strip0 + $i * $pitch}]
+        rect m1 [expr {$x - 0.115}] $y_bar_lo [expr {$x + 0.115}] [expr {$y_bottom + $dir * 0.1}]
+        rect li [expr {$x - 0.085}] [expr {$y_ring - $dir * 0.05}] [expr {$x + 0.085}] [expr {$y_bottom + $dir * 0.1}]
+    }
+
+    # drain bar
+    set drains [list]
+    for {set i 2} {$i < $nf} {incr i 2} {
+        set x [expr {$cx + $strip0 + $i * $pitch}]
+        lappend drains $x
+        stack $x $y_drain 1 2
+    }
+    rect m2 [expr {[lindex $drains 0] - 0.18}] [expr {$y_drain - 0.18}] \
+        [expr {[lindex $drains end] + 0.18}] [expr {$y_drain + 0.18}]
+
+    return [dict create gate [list $gate_left $gate_right $y_pad_lo $y_pad_hi] \
+                source [list [expr {$cx + $strip0 - 0.115}] [expr {$cx - $strip0 + 0.115}] $y_bar_lo $y_bar_hi] \
+                drain [list [expr {[lindex $drains 0] - 0.18}] [expr {[lindex $drains end] + 0.18}] $y_drain] \
+                ring_half_w [expr {-$strip0 + 0.655}] ring_half_h [dict get $f ring_half_h]]
+}
+
+# tile plan (row 0 tile; y = 0 is the array's centre line, the pockets face it)
+set pocket_margin 0.2
+set half_strip 0.7
+set half_fingers [expr {($fingers + 2) / 2.0}]
+set ring_mn1 [expr {$half_fingers * ($mn1_l + 0.29) + 0.655}]
+set ring_mn2 [expr {$half_fingers * ($mn2_l + 0.29) + 0.655}]
+set ring_mp1 [expr {$half_fingers * ($mp1_l + 0.29) + 0.655}]
+set ring_mb [expr {$half_fingers * ($mb_l + 0.29) + 0.655}]
+set gap 0.85
+set x_a [expr {$gap / 2 + $ring_mp1 + 0.18}]
+set x_b [expr {$x_a + $ring_mp1 + 0.18 + $gap + $ring_mb + 0.125}]
+set tile_w [expr {$x_b + $ring_mb + 0.125 + $gap / 2}]
+
+set pocket_a [list [expr {$x_a - $ring_mn1 - $pocket_margin}] [expr {$x_a + $ring_mn1 + $pocket_margin}]]
+set pocket_b [list [expr {$x_b - $ring_mn2 - $pocket_margin}] [expr {$x_b + $ring_mn2 + $pocket_margin}]]
+if {[lindex $pocket_b 0] - [lindex $pocket_a 1] < 1.5 || \
+        $tile_w + [lindex $pocket_a 0] - [lindex $pocket_b 1] < 1.5} {
+    error "p-well pockets leave no room for the n-well strips between them"
+}
+
+set h_mn1 [expr {$mn1_w / 2.0 + 0.715}]
+set h_mn2 [expr {$mn2_w / 2.0 + 0.715}]
+set h_mp1 [expr {$mp1_w / 2.0 + 0.74}]
+set h_mb [expr {$mb_w / 2.0 + 0.715}]
+set y_mn1 [expr {$half_strip + $pocket_margin + $h_mn1}]
+set y_mn2 [expr {$half_strip + $pocket_margin + $h_mn2}]
+set pocket_top_a [expr {$half_strip + 2 * ($h_mn1 + $pocket_margin)}]
+set pocket_top_b [expr {$half_strip + 2 * ($h_mn2 + $pocket_margin)}]
+set dnwell_top [expr {max($pocket_top_a, $pocket_top_b) + 1.03}]
+set nwell_top [expr {$dnwell_top + 0.4}]
+set y_mb [expr {$nwell_top + 0.3 + $h_mb}]
+set y_mp1 [expr {$dnwell_top + 4.5 + 0.18 + $h_mp1}]
+set tile_top [expr {max($y_mp1 + $h_mp1 + 0.18, $y_mb + $h_mb + 0.125)}]
+
+# drain rows: vdd across the pockets, D low in MP1, Y low in MB
+set y_vdd [expr {$half_strip + $pocket_margin + 0.17 + 0.70 + ($mn2_w / 2.0)}]
+set y_d [expr {$y_mp1 - $mp1_w / 2.0 + 0.5}]
+set y_y [expr {$y_mb - 0.3}]
+
+# half cell
+load vga_core_half -silent
+set mn1 [device mn1 nfet_01v8_lvt n $mn1_w $mn1_l $x_a $y_mn1 -1 $y_vdd]
+set mn2 [device mn2 nfet_01v8_lvt n $mn2_w $mn2_l $x_b $y_mn2 -1 $y_vdd]
+set mp1 [device mp1 pfet_01v8_lvt p $mp1_w $mp1_l $x_a $y_mp1 1 $y_d]
+set mb [device mb nfet_01v8 n $mb_w $mb_l $x_b $y_mb 1 $y_y]
+
+# vdd and nb rows run through every tile
+rect m2 0 [expr {$y_vdd - 0.18}] $tile_w [expr {$y_vdd + 0.18}]
+lassign [dict get $mb gate] gl gr glo ghi
+set y_nb [expr {$glo + 0.18}]
+stack $x_b $y_nb 1 2
+rect m2 0 $glo $tile_w [expr {$glo + 0.36}]
+
+# X: MN1 source to MP1 source
+set x_strap [list [expr {$x_a - 0.4}] [expr {$x_a + 2.0}]]
+rect m1 [lindex $x_strap 0] [lindex [dict get $mn1 source] 3] [lindex $x_strap 1] [lindex [dict get $mp1 source] 3]
+
+# Y: MP1 gate, MB drain and MN2 source on one metal3 line
+set x_y [expr {$x_b + 2.5}]
+lassign [dict get $mp1 gate] gl gr glo ghi
+set y_gate_p [expr {$glo + 0.18}]
+stack [expr {$x_a + 1.0}] $y_gate_p 1 2
+rect m2 [expr {$x_a + 1.0}] $glo $x_y [expr {$glo + 0.36}]
+stack $x_y $y_gate_p 2 3
+lassign [dict get $mb drain] dl dr dy
+rect m2 $dl [expr {$dy - 0.18}] [expr {$x_y + 0.19}] [expr {$dy + 0.18}]
+stack $x_y $dy 2 3
+lassign [dict get $mn2 source] sl sr slo shi
+set y_source_b [expr {min($slo, $shi) + 0.18}]
+stack $x_y $y_source_b 1 3
+rect m3 [expr {$x_y - 0.15}] $y_source_b [expr {$x_y + 0.15}] $y_gate_p
+
+# vss: MB's dummy ties up to the rail along the tile's outer edge
+set rail [list [expr {$tile_top - 0.2}] [expr {$tile_top + 0.4}]]
+foreach side {-1 1} {
+    set outer [expr {$x_b + $side * ($half_fingers * ($mb_l + 0.29) + 0.115)}]
+    set inner [expr {$x_b + $side * ($half_fingers * ($mb_l + 0.29) - 0.67)}]
+    rect m1 $outer [lindex [dict get $mb gate] 2] $inner [lindex $rail 0]
+}
+rect m1 0 [lindex $rail 0] $tile_w [lindex $rail 1]
+
+select top cell
+set tile_box [box values]
+
+# the array
+load vga_core -silent
+set columns 4
+set tiles {}
+foreach row {0 1} sign {1 -1} {
+    for {set col 0} {$col < $columns} {incr col} {
+        set x [expr {round($col * $tile_w * 200) + [lindex $tile_box 0]}]
+        if {$row == 0} {
+            set cell [expr {$col + 1}]
+            set y [lindex $tile_box 1]
+            set flip {}
+        } else {
+            set cell [expr {$columns - $col}]
+            set y [expr {-[lindex $tile_box 3]}]
+            set flip v
+        }
+        box ${x}i ${y}i ${x}i ${y}i
+        getcell vga_core_half {*}$flip
+        lappend tiles [list $sign [expr {$col * $tile_w}] $cell]
+    }
+}
+set array_w [expr {$columns * $tile_w}]
+
+# wells: one deep n-well, an n-well ring and strips, a p-well pocket for each MN1 and MN2
+set left [expr {[lindex $pocket_a 0] - 1.03}]
+set right [expr {($columns - 1) * $tile_w + [lindex $pocket_b 1] + 1.03}]
+rect dnwell $left [expr {-$dnwell_top}] $right $dnwell_top
+rect nwell [expr {$left - 0.4}] [expr {-$nwell_top}] [expr {$right + 0.4}] $nwell_top
+foreach tile $tiles {
+    lassign $tile sign x cell
+    rect pwell [expr {$x + [lindex $pocket_a 0]}] [expr {$sign * $half_strip}] \
+        [expr {$x + [lindex $pocket_a 1]}] [expr {$sign * $pocket_top_a}]
+    rect pwell [expr {$x + [lindex $pocket_b 0]}] [expr {$sign * $half_strip}] \
+        [expr {$x + [lindex $pocket_b 1]}] [expr {$sign * $pocket_top_b}]
+}
+
+# n-taps of the deep n-well, tied to vdd where they cross the vdd rows
+proc ntap {x1 y1 x2 y2} {
+    rect nsd $x1 $y1 $x2 $y2
+    tap_contacts nsc $x1 $y1 $x2 $y2
+}
+
+# contacts 0.12 inside the tap, li 0.08 past the contacts along the line
+proc tap_contacts {contact x1 y1 x2 y2} {
+    if {$x2 - $x1 > $y2 - $y1} {
+        rect li [expr {$x1 + 0.04}] [expr {$y1 + 0.12}] [expr {$x2 - 0.04}] [expr {$y2 - 0.12}]
+    } else {
+        rect li [expr {$x1 + 0.12}] [expr {$y1 + 0.04}] [expr {$x2 - 0.12}] [expr {$y2 - 0.04}]
+    }
+    rect $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+}
+set ring_x1 [expr {[lindex $pocket_a 0] - 0.715}]
+set ring_x2 [expr {($columns - 1) * $tile_w + [lindex $pocket_b 1] + 0.715}]
+set ring_y [expr {$pocket_top_a + 0.715}]
+set strips [list $ring_x1 $ring_x2]
+for {set col 0} {$col < $columns} {incr col} {
+    set x [expr {$col * $tile_w}]
+    lappend strips [on_grid [expr {$x + ([lindex $pocket_a 1] + [lindex $pocket_b 0]) / 2.0}]]
+    if {$col < $columns - 1} {
+        lappend strips [on_grid [expr {$x + ([lindex $pocket_b 1] + $tile_w + [lindex $pocket_a 0]) / 2.0}]]
+    }
+}
+foreach y [list [expr {-$ring_y}] 0 $ring_y] {
+    ntap [expr {$ring_x1 - 0.205}] [expr {$y - 0.205}] [expr {$ring_x2 + 0.205}] [expr {$y + 0.205}]
+}
+foreach x $strips {
+    ntap [expr {$x - 0.205}] [expr {-$ring_y - 0.205}] [expr {$x + 0.205}] [expr {$ring_y + 0.205}]
+    foreach y [list [expr {-$y_vdd}] $y_vdd] {
+        square mcon $x $y 0.085
+        stack $x $y 1 2
+    }
+}
+
+# tracks: inputs next to the centre line, then the X and Y joins of the two halves
+set track [dict create v1 1.2 v2 0.4 v3 -0.4 v4 -1.2 \
+               x1 2.0 x2 2.8 x3 3.6 x4 4.4 y1 -2.0 y2 -2.8 y3 -3.6 y4 -4.4]
+set gate_net {1 v1 2 v1 3 v2 4 v2}
+set source_net {1 v3 2 v4 3 v3 4 v4}
+set drain_net {1 outa 2 outb 3 outb 4 outa}
+set y_gate [expr {max([lindex [dict get $mn1 gate] 2], [lindex [dict get $mn1 gate] 3]) - 0.18}]
+set y_strap [expr {[lindex [dict get $mn1 source] 2] + 1.0}]
+set y_out [dict create outa [expr {$tile_top - 4.0}] outb [expr {$tile_top - 3.0}]]
+
+set x_vdd -2.0
+set x_outa -3.0
+set x_label -3.4
+set x_nb [expr {$array_w + 1.0}]
+set x_outb [expr {$array_w + 2.0}]
+
+proc drop {x y_from low net} {
+    global track spans
+    set y_to [dict get $track $net]
+    stack $x $y_from $low 3
+    rect m3 [expr {$x - 0.15}] $y_from [expr {$x + 0.15}] $y_to
+    stack $x $y_to 3 4
+    dict lappend spans $net $x
+}
+
+set spans [dict create]
+foreach tile $tiles {
+    lassign $tile sign x cell
+    set near [expr {$sign > 0 ? 0 : 1}]
+    drop [expr {$x + $x_a - 2.0 + $near}] [expr {$sign * $y_gate}] 1 [dict get $gate_net $cell]
+    drop [expr {$x + $x_b - 1.2 + 0.8 * $near}] [expr {$sign * $y_gate}] 1 [dict get $source_net $cell]
+    drop [expr {$x + $x_a + 0.5 + 0.8 * $near}] [expr {$sign * $y_strap}] 1 x$cell
+    drop [expr {$x + $x_b + 0.5 + $near}] [expr {$sign * $y_source_b}] 1 y$cell
+
+    set net [dict get $drain_net $cell]
+    set y_trunk [dict get $y_out $net]
+    if {$sign < 0} { set y_trunk [expr {-[dict get $y_out [expr {$net eq "outa" ? "outb" : "outa"}]]}] }
+    stack [expr {$x + $x_a}] [expr {$sign * $y_d}] 2 3
+    rect m3 [expr {$x + $x_a - 0.15}] [expr {$sign * $y_d}] [expr {$x + $x_a + 0.15}] $y_trunk
+    stack [expr {$x + $x_a}] $y_trunk 3 4
+}
+foreach net [dict keys $spans] {
+    set y [dict get $track $net]
+    if {[string match v* $net]} {
+        rect m4 $x_label [expr {$y - 0.15}] [expr {$array_w - 0.5}] [expr {$y + 0.15}]
+    } else {
+        set xs [lsort -real [dict get $spans $net]]
+        rect m4 [lindex $xs 0] [expr {$y - 0.15}] [lindex $xs end] [expr {$y + 0.15}]
+    }
+}
+
+# outputs as a matched pair: trunks swap order between the rows, outa turns left, outb right
+foreach y [list [dict get $y_out outa] [dict get $y_out outb] [expr {-[dict get $y_out outa]}] [expr {-[dict get $y_out outb]}]] {
+    rect m4 $x_outa [expr {$y - 0.2}] $x_outb [expr {$y + 0.2}]
+}
+set outa_top [dict get $y_out outa]
+set outa_bottom [expr {-[dict get $y_out outb]}]
+set outb_top [dict get $y_out outb]
+set outb_bottom [expr {-[dict get $y_out outa]}]
+foreach {x y1 y2} [list $x_outa $outa_bottom $outa_top $x_outb $outb_bottom $outb_top] {
+    stack $x $y1 3 4
+    stack $x $y2 3 4
+    rect m3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+# vdd rows to the left edge, nb rows to the right edge
+foreach y [list [expr {-$y_vdd}] $y_vdd] {
+    rect m2 $x_vdd [expr {$y - 0.18}] 0 [expr {$y + 0.18}]
+    stack $x_vdd $y 2 3
+}
+rect m3 [expr {$x_vdd - 0.15}] [expr {-$y_vdd}] [expr {$x_vdd + 0.15}] $y_vdd
+foreach y [list [expr {-$y_nb}] $y_nb] {
+    rect m2 $array_w [expr {$y - 0.18}] $x_nb [expr {$y + 0.18}]
+    stack $x_nb $y 2 3
+}
+rect m3 [expr {$x_nb - 0.15}] [expr {-$y_nb}] [expr {$x_nb + 0.15}] $y_nb
+
+# vss ring: p-tap, joined to the rails along the tiles' outer edges
+set ring_left [expr {$x_outa - 1.2}]
+set ring_right [expr {$x_outb + 1.2}]
+set ring_top [expr {$tile_top + 0.45}]
+proc ptap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    tap_contacts psc $x1 $y1 $x2 $y2
+}
+foreach y [list [expr {-$ring_top}] $ring_top] {
+    ptap [expr {$ring_left - 0.205}] [expr {$y - 0.205}] [expr {$ring_right + 0.205}] [expr {$y + 0.205}]
+    rect mcon [expr {$ring_left + 0.2}] [expr {$y - 0.085}] [expr {$ring_right - 0.2}] [expr {$y + 0.085}]
+    rect m1 $ring_left [expr {$y - 0.3}] $ring_right [expr {$y + 0.3}]
+}
+foreach x [list $ring_left $ring_right] {
+    ptap [expr {$x - 0.205}] [expr {-$ring_top - 0.205}] [expr {$x + 0.205}] [expr {$ring_top + 0.205}]
+    rect mcon [expr {$x - 0.085}] [expr {-$ring_top + 0.2}] [expr {$x + 0.085}] [expr {$ring_top - 0.2}]
+    rect m1 [expr {$x - 0.3}] [expr {-$ring_top}] [expr {$x + 0.3}] $ring_top
+}
+
+# ports
+proc pin {name layer x y} {
+    square $layer $x $y 0.15
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name center $layer
+    port make
+}
+set index 0
+foreach net {v1 v2 v3 v4} {
+    pin $net m4 [expr {$x_label + 0.2}] [dict get $track $net]
+}
+pin outa m3 $x_outa 0
+pin outb m3 $x_outb 0
+pin nb m3 $x_nb 0
+pin vdd m3 $x_vdd 0
+pin vss m1 $ring_left 0
+
+select top cell
+set bounds [box values]
+puts [format "vga_core: %.2f x %.2f um" [expr {([lindex $bounds 2] - [lindex $bounds 0]) / 200.0}] \
+          [expr {([lindex $bounds 3] - [lindex $bounds 1]) / 200.0}]]
+file mkdir [file dirname $out_gds]
+gds write $out_gds
+quit -noprompt
