@@ -5,8 +5,11 @@ CONFIG := signoff/vga.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := power sweep range linearity ac mismatch tone ramp cmfb servo startup headroom
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all tone test tcl-test signoff $(BENCHES)
+.PHONY: all tone test tcl-test signoff layout picture $(BENCHES)
 
 # the main job: a 5 MHz tone through the channel with the range toggled
 all: tone
@@ -17,7 +20,17 @@ $(BENCHES):
 tcl-test:
 	tclsh tests/run.tcl
 
-signoff:
+# the drawn core, always redrawn so that a stale GDS is never signed off
+layout:
+	@mkdir -p build/gds
+	rm -f build/gds/vga_core.gds
+	$(MAGIC) layout/vga_core.tcl < /dev/null > build/vga_core.magic.log 2>&1 || { tail -20 build/vga_core.magic.log; exit 1; }
+	@test -s build/gds/vga_core.gds || { grep -i error build/vga_core.magic.log; echo "layout/vga_core.tcl wrote no GDS"; exit 1; }
+
+picture: layout
+	$(PYTHON_EXE) doc/vga_core_picture.py build/gds/vga_core.gds doc/vga_core.png
+
+signoff: layout
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending
 	@for config in $(CONFIGS); do \

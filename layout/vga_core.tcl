@@ -65,9 +65,14 @@ proc frame {kind w l} {
 # One device row of nf = fingers + 2, the two end fingers being dummies tied to the source.
 # Sources and the guard ring (body tie) are joined, gates share a bar on the pad side, drains
 # share a metal2 bar at height y_drain. Returns the bars in tile coordinates.
-proc device {name model kind w l cx cy dir y_drain} {
+# A dummy row (nf given) has every strip and gate on the ring's net, with optional via1 taps
+# on every strip at y_drain.
+proc device {name model kind w l cx cy dir y_drain {nf 0}} {
     global fingers
-    set nf [expr {$fingers + 2}]
+    set dummy [expr {$nf > 0}]
+    set cx [on_grid $cx]
+    set cy [on_grid $cy]
+    if {!$dummy} { set nf [expr {$fingers + 2}] }
     set f [frame $kind $w $l]
     set pitch [dict get $f pitch]
     if {$dir > 0} { set pads {topc 1 botc 0} } else { set pads {topc 0 botc 1} }
@@ -104,17 +109,29 @@ proc device {name model kind w l cx cy dir y_drain} {
     }
 
     # gate bar
-    set gate_left [expr {$cx + ($strip0 + 1.5 * $pitch) - $pad_half}]
-    set gate_right [expr {$cx - ($strip0 + 1.5 * $pitch) + $pad_half}]
+    set first [expr {$dummy ? 0.5 : 1.5}]
+    set gate_left [expr {$cx + ($strip0 + $first * $pitch) - $pad_half}]
+    set gate_right [expr {$cx - ($strip0 + $first * $pitch) + $pad_half}]
     rect m1 $gate_left $y_pad_lo $gate_right $y_pad_hi
 
     # source bar, source strips to the bar and to the guard ring
     rect m1 [expr {$cx + $strip0 - 0.115}] $y_bar_lo [expr {$cx - $strip0 + 0.115}] $y_bar_hi
     for {set i 0} {$i <= $nf} {incr i} {
-        if {$i % 2 == 0 && $i != 0 && $i != $nf} { continue }
+        if {!$dummy && $i % 2 == 0 && $i != 0 && $i != $nf} { continue }
         set x [expr {$cx + $strip0 + $i * $pitch}]
         rect m1 [expr {$x - 0.115}] $y_bar_lo [expr {$x + 0.115}] [expr {$y_bottom + $dir * 0.1}]
         rect li [expr {$x - 0.085}] [expr {$y_ring - $dir * 0.05}] [expr {$x + 0.085}] [expr {$y_bottom + $dir * 0.1}]
+    }
+
+    if {$dummy} {
+        if {$y_drain ne ""} {
+            for {set i 0} {$i <= $nf} {incr i} {
+                stack [expr {$cx + $strip0 + $i * $pitch}] $y_drain 1 2
+            }
+        }
+        return [dict create gate [list $gate_left $gate_right $y_pad_lo $y_pad_hi] \
+                    source [list [expr {$cx + $strip0 - 0.115}] [expr {$cx - $strip0 + 0.115}] $y_bar_lo $y_bar_hi] \
+                    ring_half_w [expr {-$strip0 + 0.655}] ring_half_h [dict get $f ring_half_h]]
     }
 
     # drain bar
@@ -240,9 +257,43 @@ foreach row {0 1} sign {1 -1} {
 }
 set array_w [expr {$columns * $tile_w}]
 
+# dummies: at each end of every band a two-finger copy of the neighbour a tile would have
+# there, then one long row above and below the array
+proc ring_half {l nf} {
+    return [expr {$nf / 2.0 * ($l + 0.29) + 0.655}]
+}
+set x_dummy_mn2 [expr {[lindex $pocket_b 1] - $tile_w - $pocket_margin - [ring_half $mn2_l 2]}]
+set x_dummy_mb [expr {$x_b - $tile_w + $ring_mb - [ring_half $mb_l 2]}]
+set x_dummy_mn1 [expr {$array_w + [lindex $pocket_a 0] + $pocket_margin + [ring_half $mn1_l 2]}]
+set x_dummy_mp1 [expr {$array_w + $x_a - $ring_mp1 + [ring_half $mp1_l 2]}]
+set dummy_pocket_left [expr {$x_dummy_mn2 - [ring_half $mn2_l 2] - $pocket_margin}]
+set dummy_pocket_right [expr {$x_dummy_mn1 + [ring_half $mn1_l 2] + $pocket_margin}]
+foreach sign {1 -1} name {top bottom} {
+    set y_rail [expr {$sign * [lindex $rail 0]}]
+    device dummy_mn2_$name nfet_01v8_lvt n $mn2_w $mn2_l $x_dummy_mn2 [expr {$sign * $y_mn2}] [expr {-$sign}] [expr {$sign * $y_vdd}] 2
+    device dummy_mn1_$name nfet_01v8_lvt n $mn1_w $mn1_l $x_dummy_mn1 [expr {$sign * $y_mn1}] [expr {-$sign}] [expr {$sign * $y_vdd}] 2
+    foreach {dummy model kind w l x} [list mb nfet_01v8 n $mb_w $mb_l $x_dummy_mb mp1 pfet_01v8_lvt p $mp1_w $mp1_l $x_dummy_mp1] {
+        set bars [device dummy_${dummy}_$name $model $kind $w $l $x [expr {$sign * ($dummy eq "mb" ? $y_mb : $y_mp1)}] $sign "" 2]
+        rect m1 [expr {$x - 0.4}] [lindex [dict get $bars gate] 2] [expr {$x + 0.4}] $y_rail
+    }
+}
+set left_edge [expr {min($x_dummy_mb - [ring_half $mb_l 2] - 0.125, $dummy_pocket_left - 1.43)}]
+set right_edge [expr {max($x_dummy_mp1 + [ring_half $mp1_l 2] + 0.18, $dummy_pocket_right + 1.43)}]
+
+set row_w 2
+set row_pitch [expr {$mb_l + 0.29}]
+set row_fingers [expr {int(($right_edge - $left_edge - 1.31) / $row_pitch)}]
+set y_row [expr {$tile_top + 0.3 + $row_w / 2.0 + 0.715}]
+foreach sign {1 -1} name {top bottom} {
+    set bars [device dummy_row_$name nfet_01v8 n $row_w $mb_l [expr {($left_edge + $right_edge) / 2.0}] \
+                  [expr {$sign * $y_row}] $sign "" $row_fingers]
+    rect m1 [expr {$left_edge - 3.0}] [expr {$sign * [lindex $rail 0]}] [expr {$right_edge + 3.0}] [lindex [dict get $bars source] 3]
+}
+set dummy_top [expr {$y_row + $row_w / 2.0 + 0.715}]
+
 # wells: one deep n-well, an n-well ring and strips, a p-well pocket for each MN1 and MN2
-set left [expr {[lindex $pocket_a 0] - 1.03}]
-set right [expr {($columns - 1) * $tile_w + [lindex $pocket_b 1] + 1.03}]
+set left [expr {$dummy_pocket_left - 1.03}]
+set right [expr {$dummy_pocket_right + 1.03}]
 rect dnwell $left [expr {-$dnwell_top}] $right $dnwell_top
 rect nwell [expr {$left - 0.4}] [expr {-$nwell_top}] [expr {$right + 0.4}] $nwell_top
 foreach tile $tiles {
@@ -251,6 +302,10 @@ foreach tile $tiles {
         [expr {$x + [lindex $pocket_a 1]}] [expr {$sign * $pocket_top_a}]
     rect pwell [expr {$x + [lindex $pocket_b 0]}] [expr {$sign * $half_strip}] \
         [expr {$x + [lindex $pocket_b 1]}] [expr {$sign * $pocket_top_b}]
+}
+foreach sign {1 -1} {
+    rect pwell $dummy_pocket_left [expr {$sign * $half_strip}] [expr {[lindex $pocket_b 1] - $tile_w}] [expr {$sign * $pocket_top_b}]
+    rect pwell [expr {$array_w + [lindex $pocket_a 0]}] [expr {$sign * $half_strip}] $dummy_pocket_right [expr {$sign * $pocket_top_a}]
 }
 
 # n-taps of the deep n-well, tied to vdd where they cross the vdd rows
@@ -268,16 +323,16 @@ proc tap_contacts {contact x1 y1 x2 y2} {
     }
     rect $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
 }
-set ring_x1 [expr {[lindex $pocket_a 0] - 0.715}]
-set ring_x2 [expr {($columns - 1) * $tile_w + [lindex $pocket_b 1] + 0.715}]
+set ring_x1 [on_grid [expr {$dummy_pocket_left - 0.715}]]
+set ring_x2 [on_grid [expr {$dummy_pocket_right + 0.715}]]
 set ring_y [expr {$pocket_top_a + 0.715}]
 set strips [list $ring_x1 $ring_x2]
-for {set col 0} {$col < $columns} {incr col} {
+for {set col -1} {$col < $columns} {incr col} {
     set x [expr {$col * $tile_w}]
-    lappend strips [on_grid [expr {$x + ([lindex $pocket_a 1] + [lindex $pocket_b 0]) / 2.0}]]
-    if {$col < $columns - 1} {
-        lappend strips [on_grid [expr {$x + ([lindex $pocket_b 1] + $tile_w + [lindex $pocket_a 0]) / 2.0}]]
+    if {$col >= 0} {
+        lappend strips [on_grid [expr {$x + ([lindex $pocket_a 1] + [lindex $pocket_b 0]) / 2.0}]]
     }
+    lappend strips [on_grid [expr {$x + ([lindex $pocket_b 1] + $tile_w + [lindex $pocket_a 0]) / 2.0}]]
 }
 foreach y [list [expr {-$ring_y}] 0 $ring_y] {
     ntap [expr {$ring_x1 - 0.205}] [expr {$y - 0.205}] [expr {$ring_x2 + 0.205}] [expr {$y + 0.205}]
@@ -300,11 +355,11 @@ set y_gate [expr {max([lindex [dict get $mn1 gate] 2], [lindex [dict get $mn1 ga
 set y_strap [expr {[lindex [dict get $mn1 source] 2] + 1.0}]
 set y_out [dict create outa [expr {$tile_top - 4.0}] outb [expr {$tile_top - 3.0}]]
 
-set x_vdd -2.0
-set x_outa -3.0
-set x_label -3.4
-set x_nb [expr {$array_w + 1.0}]
-set x_outb [expr {$array_w + 2.0}]
+set x_vdd [on_grid [expr {$left_edge - 0.8}]]
+set x_outa [expr {$x_vdd - 1.0}]
+set x_label [expr {$x_outa - 0.4}]
+set x_nb [on_grid [expr {$right_edge + 0.8}]]
+set x_outb [expr {$x_nb + 1.0}]
 
 proc drop {x y_from low net} {
     global track spans
@@ -357,7 +412,7 @@ foreach {x y1 y2} [list $x_outa $outa_bottom $outa_top $x_outb $outb_bottom $out
 
 # vdd rows to the left edge, nb rows to the right edge
 foreach y [list [expr {-$y_vdd}] $y_vdd] {
-    rect m2 $x_vdd [expr {$y - 0.18}] 0 [expr {$y + 0.18}]
+    rect m2 $x_vdd [expr {$y - 0.18}] $right_edge [expr {$y + 0.18}]
     stack $x_vdd $y 2 3
 }
 rect m3 [expr {$x_vdd - 0.15}] [expr {-$y_vdd}] [expr {$x_vdd + 0.15}] $y_vdd
@@ -370,7 +425,7 @@ rect m3 [expr {$x_nb - 0.15}] [expr {-$y_nb}] [expr {$x_nb + 0.15}] $y_nb
 # vss ring: p-tap, joined to the rails along the tiles' outer edges
 set ring_left [expr {$x_outa - 1.2}]
 set ring_right [expr {$x_outb + 1.2}]
-set ring_top [expr {$tile_top + 0.45}]
+set ring_top [expr {$dummy_top + 0.6}]
 proc ptap {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
     tap_contacts psc $x1 $y1 $x2 $y2
