@@ -386,14 +386,12 @@ foreach tile $tiles {
     rect m3 [expr {$x + $x_a - 0.15}] [expr {$sign * $y_d}] [expr {$x + $x_a + 0.15}] $y_trunk
     stack [expr {$x + $x_a}] $y_trunk 3 4
 }
+# every join runs the full width, so X and Y load all four cells alike
+set xs [lsort -real [concat {*}[dict values $spans]]]
 foreach net [dict keys $spans] {
     set y [dict get $track $net]
-    if {[string match v* $net]} {
-        rect m4 $x_label [expr {$y - 0.15}] [expr {$array_w - 0.5}] [expr {$y + 0.15}]
-    } else {
-        set xs [lsort -real [dict get $spans $net]]
-        rect m4 [lindex $xs 0] [expr {$y - 0.15}] [lindex $xs end] [expr {$y + 0.15}]
-    }
+    set x1 [expr {[string match v* $net] ? $x_label : [lindex $xs 0]}]
+    rect m4 $x1 [expr {$y - 0.15}] [lindex $xs end] [expr {$y + 0.15}]
 }
 
 # outputs as a matched pair: trunks swap order between the rows, outa turns left, outb right
