@@ -13,8 +13,7 @@ set mb_l 1
 
 set out_gds [file join [pwd] build gds vga_core.gds]
 
-# geometry helpers
-# every coordinate lands on the 5 nm grid
+# geometry helpers, every coordinate on the 5 nm grid
 proc on_grid {value} {
     return [expr {round($value * 200) / 200.0}]
 }
@@ -55,11 +54,14 @@ proc stack {x y low high} {
 proc frame {kind w l} {
     set pitch [expr {$l + 0.29}]
     if {$kind eq "p"} {
-        return [dict create pitch $pitch off 0.18 pad_lo 0.205 pad_hi 0.435 ring_top 0.75 \
-                    ring_half_h [expr {$w / 2.0 + 0.74}]]
+        return [dict create pitch $pitch off 0.18 pad_lo 0.205 pad_hi 0.435]
     }
-    return [dict create pitch $pitch off 0.155 pad_lo 0.16 pad_hi 0.39 ring_top 0.70 \
-                ring_half_h [expr {$w / 2.0 + 0.715}]]
+    return [dict create pitch $pitch off 0.155 pad_lo 0.16 pad_hi 0.39]
+}
+
+# half width of a generated device's guard ring
+proc ring_half {l nf} {
+    return [expr {$nf / 2.0 * ($l + 0.29) + 0.655}]
 }
 
 # One device row of nf = fingers + 2, the two end fingers being dummies tied to the source.
@@ -130,8 +132,7 @@ proc device {name model kind w l cx cy dir y_drain {nf 0}} {
             }
         }
         return [dict create gate [list $gate_left $gate_right $y_pad_lo $y_pad_hi] \
-                    source [list [expr {$cx + $strip0 - 0.115}] [expr {$cx - $strip0 + 0.115}] $y_bar_lo $y_bar_hi] \
-                    ring_half_w [expr {-$strip0 + 0.655}] ring_half_h [dict get $f ring_half_h]]
+                    source [list [expr {$cx + $strip0 - 0.115}] [expr {$cx - $strip0 + 0.115}] $y_bar_lo $y_bar_hi]]
     }
 
     # drain bar
@@ -146,18 +147,16 @@ proc device {name model kind w l cx cy dir y_drain {nf 0}} {
 
     return [dict create gate [list $gate_left $gate_right $y_pad_lo $y_pad_hi] \
                 source [list [expr {$cx + $strip0 - 0.115}] [expr {$cx - $strip0 + 0.115}] $y_bar_lo $y_bar_hi] \
-                drain [list [expr {[lindex $drains 0] - 0.18}] [expr {[lindex $drains end] + 0.18}] $y_drain] \
-                ring_half_w [expr {-$strip0 + 0.655}] ring_half_h [dict get $f ring_half_h]]
+                drain [list [expr {[lindex $drains 0] - 0.18}] [expr {[lindex $drains end] + 0.18}] $y_drain]]
 }
 
 # tile plan (row 0 tile; y = 0 is the array's centre line, the pockets face it)
 set pocket_margin 0.2
 set half_strip 0.7
-set half_fingers [expr {($fingers + 2) / 2.0}]
-set ring_mn1 [expr {$half_fingers * ($mn1_l + 0.29) + 0.655}]
-set ring_mn2 [expr {$half_fingers * ($mn2_l + 0.29) + 0.655}]
-set ring_mp1 [expr {$half_fingers * ($mp1_l + 0.29) + 0.655}]
-set ring_mb [expr {$half_fingers * ($mb_l + 0.29) + 0.655}]
+set ring_mn1 [ring_half $mn1_l [expr {$fingers + 2}]]
+set ring_mn2 [ring_half $mn2_l [expr {$fingers + 2}]]
+set ring_mp1 [ring_half $mp1_l [expr {$fingers + 2}]]
+set ring_mb [ring_half $mb_l [expr {$fingers + 2}]]
 set gap 0.85
 set x_a [expr {$gap / 2 + $ring_mp1 + 0.18}]
 set x_b [expr {$x_a + $ring_mp1 + 0.18 + $gap + $ring_mb + 0.125}]
@@ -225,8 +224,8 @@ rect m3 [expr {$x_y - 0.15}] $y_source_b [expr {$x_y + 0.15}] $y_gate_p
 # vss: MB's dummy ties up to the rail along the tile's outer edge
 set rail [list [expr {$tile_top - 0.2}] [expr {$tile_top + 0.4}]]
 foreach side {-1 1} {
-    set outer [expr {$x_b + $side * ($half_fingers * ($mb_l + 0.29) + 0.115)}]
-    set inner [expr {$x_b + $side * ($half_fingers * ($mb_l + 0.29) - 0.67)}]
+    set outer [expr {$x_b + $side * ($ring_mb - 0.54)}]
+    set inner [expr {$x_b + $side * ($ring_mb - 1.325)}]
     rect m1 $outer [lindex [dict get $mb gate] 2] $inner [lindex $rail 0]
 }
 rect m1 0 [lindex $rail 0] $tile_w [lindex $rail 1]
@@ -259,9 +258,6 @@ set array_w [expr {$columns * $tile_w}]
 
 # dummies: at each end of every band a two-finger copy of the neighbour a tile would have
 # there, then one long row above and below the array
-proc ring_half {l nf} {
-    return [expr {$nf / 2.0 * ($l + 0.29) + 0.655}]
-}
 set x_dummy_mn2 [expr {[lindex $pocket_b 1] - $tile_w - $pocket_margin - [ring_half $mn2_l 2]}]
 set x_dummy_mb [expr {$x_b - $tile_w + $ring_mb - [ring_half $mb_l 2]}]
 set x_dummy_mn1 [expr {$array_w + [lindex $pocket_a 0] + $pocket_margin + [ring_half $mn1_l 2]}]
@@ -446,7 +442,6 @@ proc pin {name layer x y} {
     label $name center $layer
     port make
 }
-set index 0
 foreach net {v1 v2 v3 v4} {
     pin $net m4 [expr {$x_label + 0.2}] [dict get $track $net]
 }
