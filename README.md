@@ -31,7 +31,7 @@ Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a
 
 ## Results
 
-Every figure below is from `signoff run signoff/vga.toml`, the run that CI makes, on the schematic netlists of every block (no block is drawn yet, so the rows that the specification judges with the core extracted are still judged on its schematic). The span, monotonic, bandwidth at 85 C and ramp rows run at the corner's process and temperature with the supply shown.
+Every figure below is from `signoff run signoff/vga.toml`, the run that CI makes, on the schematic netlists of every block. The core is drawn (see The drawn core), but signoff/vga.toml does not give it its layout yet, so the rows that the specification judges with the core extracted are still judged on its schematic. The table was taken before the core's netlists lost their estimated wire loads and well diodes. The span, monotonic, bandwidth at 85 C and ramp rows run at the corner's process and temperature with the supply shown.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -67,9 +67,30 @@ The headroom bench gates nothing and shows the margin of each line of the headro
 ## Commands
 
     make            # the main job: a 5 MHz tone through the channel at tt, range toggled
-    make test       # Tcl tests, then signoff run on every configuration in signoff/
+    make test       # Tcl tests, the core's layout, then signoff run on every configuration in signoff/
+    make layout     # draws the core into build/gds/vga_core.gds
+    make picture    # redraws the core and renders doc/vga_core.png
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (power, sweep, range, linearity, ac, mismatch, tone, ramp, cmfb, servo, startup, headroom, polarity).
+
+## The drawn core
+
+The multiplier core (vga_core) is the one drawn block. layout/vga_core.tcl draws it in Magic from the kit's device generators and writes build/gds/vga_core.gds, which is never committed. Each composite cell is split into two half cells, and the half cell is drawn once as a tile and placed eight times, 1 2 3 4 over 4 3 2 1 with the lower row mirrored, so the four cells share one centroid.
+
+![vga_core](doc/vga_core.png)
+
+| device | fingers in a tile | finger W / L (um) | well and body |
+|---|---|---|---|
+| MN1 | 4, plus a dummy at each end | 15 / 1 | own p-well pocket, tapped to X |
+| MN2 | 4, plus a dummy at each end | 10 / 0.5 | own p-well pocket, tapped to Y |
+| MP1 | 4, plus a dummy at each end | 10 / 1 | own n-well, tapped to X |
+| MB | 4, plus a dummy at each end | 8 / 1 | substrate, vss guard ring |
+
+The sixteen pockets sit in the middle band over one deep n-well, with n-well strips between them whose n-taps go to vdd. MP1's n-well must stay 4.5 um from the deep n-well (nwell.7), so MB sits beside MP1 and fills that gap. The end fingers of every device have gate, source and drain on the source net, and LVS drops them. Around the array there is a two-finger dummy of the neighbouring device at both ends of every band (the pocket dummies on vdd, the MB and MP1 dummies on vss) and a long row of nfet_01v8 dummies (W = 2, L = 1) above and below, all inside the vss p-tap ring.
+
+The inputs v1 to v4 run on metal4 tracks beside the centre line. Every track spans the full array and has four drops whose lengths add up to the same total, so the four inputs see the same wiring. The X and Y joins between the two halves of a cell use eight more full-width tracks, so no cell gets a shorter join than another. outa and outb are a matched pair of trunks above and below the array (their order swaps between the rows), with outa closing on the left and outb on the right. vdd and nb leave on metal3 at the left and right edges, and vss is the outer ring.
+
+The core measures 100.9 x 79.1 um, an area of 7,991 um2 (vga_core.area_um2). `signoff run signoff/core.toml --only drc,lvs` is clean in KLayout and Magic and matches the schematic. The planted layout fault (tests/faults/core_y_join.patch) is caught by LVS.
 
 ## Device flavours
 
@@ -77,7 +98,7 @@ The specification names nfet_01v8 and pfet_01v8 for the composite cell. With tho
 
 ## Tools
 
-The project needs ngspice (45), Tcl 8.6, GNU make, the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` runs every bench at every corner and with fixed-seed mismatch, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which is where the project stands now. CI prints that list before the run.
+The project needs ngspice (45), Tcl 8.6, GNU make, Magic (8.3), KLayout with its Python module (for the picture), the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` runs every bench at every corner and with fixed-seed mismatch, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which is where the project stands now. CI prints that list before the run.
 
 ## Netlists
 
