@@ -409,7 +409,8 @@ foreach y [list [expr {-$y_vdd}] $y_vdd] {
     rect m2 $x_vdd [expr {$y - 0.18}] $right_edge [expr {$y + 0.18}]
     stack $x_vdd $y 2 3
 }
-rect m3 [expr {$x_vdd - 0.15}] [expr {-$y_vdd}] [expr {$x_vdd + 0.15}] $y_vdd
+# the vdd line runs as far as the nb line, so outa and outb see the same neighbours
+rect m3 [expr {$x_vdd - 0.15}] [expr {-$y_nb}] [expr {$x_vdd + 0.15}] $y_nb
 foreach y [list [expr {-$y_nb}] $y_nb] {
     rect m2 $array_w [expr {$y - 0.18}] $x_nb [expr {$y + 0.18}]
     stack $x_nb $y 2 3
@@ -433,6 +434,13 @@ foreach x [list $ring_left $ring_right] {
     ptap [expr {$x - 0.205}] [expr {-$ring_top - 0.205}] [expr {$x + 0.205}] [expr {$ring_top + 0.205}]
     rect mcon [expr {$x - 0.085}] [expr {-$ring_top + 0.2}] [expr {$x + 0.085}] [expr {$ring_top - 0.2}]
     rect m1 [expr {$x - 0.3}] [expr {-$ring_top}] [expr {$x + 0.3}] $ring_top
+}
+
+# vss shields beside the outermost join tracks, tied to the ring
+foreach y {5.2 -5.2} {
+    rect m4 $ring_left [expr {$y - 0.15}] [lindex $xs end] [expr {$y + 0.15}]
+    stack $ring_left $y 1 4
+    square m3 $ring_left $y 0.25
 }
 
 # ports

@@ -88,7 +88,7 @@ The multiplier core (vga_core) is the one drawn block. layout/vga_core.tcl draws
 
 The sixteen pockets sit in the middle band over one deep n-well, with n-well strips between them whose n-taps go to vdd. MP1's n-well must stay 4.5 um from the deep n-well (nwell.7), so MB sits beside MP1 and fills that gap. The end fingers of every device have gate, source and drain on the source net, and LVS drops them. Around the array there is a two-finger dummy of the neighbouring device at both ends of every band (the pocket dummies on vdd, the MB and MP1 dummies on vss) and a long row of nfet_01v8 dummies (W = 2, L = 1) above and below, all inside the vss p-tap ring.
 
-The inputs v1 to v4 run on metal4 tracks beside the centre line. Every track spans the full array and has four drops whose lengths add up to the same total, so the four inputs see the same wiring. The X and Y joins between the two halves of a cell use eight more full-width tracks, so no cell gets a shorter join than another. outa and outb are a matched pair of trunks above and below the array (their order swaps between the rows), with outa closing on the left and outb on the right. vdd and nb leave on metal3 at the left and right edges, and vss is the outer ring.
+The inputs v1 to v4 run on metal4 tracks beside the centre line. Every track spans the full array and has four drops whose lengths add up to the same total, so the four inputs see the same wiring. The X and Y joins between the two halves of a cell use eight more full-width tracks, so no cell gets a shorter join than another, and two vss lines flank the outermost ones. In the extracted core the X nodes of the four cells carry 119.8 to 120.0 fF, the Y nodes 82.7 to 82.9 fF, outa 61.1 fF and outb 60.8 fF. outa and outb are a matched pair of trunks above and below the array (their order swaps between the rows), with outa closing on the left and outb on the right. vdd and nb leave on metal3 at the left and right edges, and vss is the outer ring.
 
 The core measures 100.9 x 79.1 um, an area of 7,991 um2 (vga_core.area_um2). `signoff run signoff/core.toml --only drc,lvs` is clean in KLayout and Magic and matches the schematic. The planted layout fault (tests/faults/core_y_join.patch) is caught by LVS.
 
