@@ -1,4 +1,5 @@
 * bandwidth at full control, high range, 0.5 pF on each output
+.include ../circuits/vga_top.spice
 
 * supply and reference
 vdd vdd 0 {vdd}

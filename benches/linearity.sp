@@ -1,4 +1,9 @@
 * DC transfer of the core at full control, V1 - V2 over +-0.25 V about vdd
+.include ../circuits/vga_bias.spice
+.include ../circuits/vga_ctrl.spice
+.include ../circuits/vga_replica.spice
+.include ../circuits/vga_out.spice
+.include ../circuits/vga_cmfb.spice
 
 * supply and reference
 vdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
 * untrimmed output offset at full control and span, one sample
+.include ../circuits/vga_top.spice
 
 * supply and reference
 vdd vdd 0 {vdd}

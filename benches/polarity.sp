@@ -1,4 +1,5 @@
 * sign of the gain at the low end of the control range, one sample
+.include ../circuits/vga_top.spice
 
 * supply and reference
 vdd vdd 0 {vdd}

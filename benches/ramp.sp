@@ -1,4 +1,5 @@
 * slow control ramp through the whole channel, high range
+.include ../circuits/vga_top.spice
 
 * supply and reference
 vdd vdd 0 {vdd}

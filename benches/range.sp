@@ -1,4 +1,5 @@
 * range step at mid control
+.include ../circuits/vga_top.spice
 
 * supply and reference
 vdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
 * start-up after the supply ramp, with iref on time and late
+.include ../circuits/vga_top.spice
 
 * supply ramps in 1 us; iref follows it, or arrives at 5 us
 .param late=0

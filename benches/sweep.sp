@@ -1,4 +1,5 @@
 * gain against control in each range
+.include ../circuits/vga_top.spice
 
 * supply and reference
 vdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
 * tone through the whole channel with the range pin toggled
+.include ../circuits/vga_top.spice
 
 * supply and reference
 vdd vdd 0 {vdd}
