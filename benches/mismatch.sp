@@ -38,9 +38,19 @@ echo "offset_mv = $&offset_mv"
 echo "span_db = $&span"
 echo "pass = $&pass"
 
-* control difference at the low end, for the offset budget
+* control difference at the low end, and its offset from the nominal
 op
 let control_mv = 1000 * (v(xdut.v3) - v(xdut.v4))
 echo "control_mv = $&control_mv"
+set control_v = "$&control_mv"
+
+* The nominal comes last because it turns the kit's mismatch off for the
+* rest of the run.
+alterparam mismatch_factor=0
+reset
+alter vctl dc=0.3
+op
+let control_offset_mv = $control_v - 1000 * (v(xdut.v3) - v(xdut.v4))
+echo "control_offset_mv = $&control_offset_mv"
 .endc
 .end
