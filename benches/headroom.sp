@@ -61,6 +61,21 @@ let foldb = 1000 * v(outb)
 echo "fold_diode_mv = $&folda"
 echo "fold_diode_mv = $&foldb"
 
+* cell current against the replica's target
+* Taken with no input and vctrl = 0.3 V, where V3 and V4 nearly meet, so every cell sits at the
+* replica's G - S. The fold diodes carry the four cells' D currents.
+alter vdiff dc = 0
+alter vctl dc = 0.3
+op
+let folda = @m.xout.xmda1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xout.xmda2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xout.xmda3.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xout.xmda4.msky130_fd_pr__nfet_01v8_lvt[id]
+let foldb = @m.xout.xmdb1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xout.xmdb2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xout.xmdb3.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xout.xmdb4.msky130_fd_pr__nfet_01v8_lvt[id]
+let cell = 1e6 * (folda + foldb) / 4
+let target = 4e6 * (@m.xreplica.xmn1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xreplica.xmn1b.msky130_fd_pr__nfet_01v8_lvt[id])
+let spread = 100 * (cell / target - 1)
+echo "cell_current_ua = $&cell"
+echo "replica_target_ua = $&target"
+echo "cell_replica_pct = $&spread"
+
 * range switch: overdrive at least 0.2 V in the low range
 alterparam level=0
 reset

@@ -1,29 +1,53 @@
 * vga_out: current fold, output loads and range switch
 .subckt vga_out outa outb voutp voutn mid cmc range vdd vss
 
-* fold diodes at outa
-XMDA1 outa outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 4 units make 192 squares, outa stays under 0.63 V at 180 uA in ss_cold
-XMDA2 outa outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
-XMDA3 outa outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
-XMDA4 outa outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+* fold diodes at outa, cascoded
+XMDA1 kina outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 4 units make 192 squares, outa stays under 0.63 V at 180 uA in ss_cold
+XMDA2 kina outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMDA3 kina outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMDA4 kina outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XKIA1 outa cb kina vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; cascode holds the diode drain near n1, the same Vds as the mirror
+XKIA2 outa cb kina vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XKIA3 outa cb kina vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XKIA4 outa cb kina vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 
-* outa mirror into voutp
-XMSA1 voutp outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; same unit as the diode, l=0.625 so the copy ratio moves less with the output swing
-XMSA2 voutp outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
-XMSA3 voutp outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
-XMSA4 voutp outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+* outa mirror into voutp, cascoded
+XMSA1 kouta outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; same unit as the diode
+XMSA2 kouta outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMSA3 kouta outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMSA4 kouta outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XKOA1 voutp cb kouta vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; keeps the copy ratio flat over the output swing, 0.3 V Vds left at ss_cold
+XKOA2 voutp cb kouta vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XKOA3 voutp cb kouta vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XKOA4 voutp cb kouta vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 
-* fold diodes at outb
-XMDB1 outb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; as XMDA
-XMDB2 outb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
-XMDB3 outb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
-XMDB4 outb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+* fold diodes at outb, cascoded
+XMDB1 kinb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; as XMDA
+XMDB2 kinb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMDB3 kinb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMDB4 kinb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XKIB1 outb cb kinb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; as XKIA
+XKIB2 outb cb kinb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XKIB3 outb cb kinb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XKIB4 outb cb kinb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 
-* outb mirror into voutn
-XMSB1 voutn outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; same unit as the diode, l=0.625 so the copy ratio moves less with the output swing
-XMSB2 voutn outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
-XMSB3 voutn outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
-XMSB4 voutn outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+* outb mirror into voutn, cascoded
+XMSB1 koutb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; as XMSA
+XMSB2 koutb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMSB3 koutb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMSB4 koutb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XKOB1 voutn cb koutb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; as XKOA
+XKOB2 voutn cb koutb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XKOB3 voutn cb koutb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XKOB4 voutn cb koutb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+
+* cascode bias
+* cb sits one cascode Vgs above n1, and n1 takes a third of vdd - cb. The ratio of two
+* res_high_po pieces sets n1, so it does not move with the resistor corner.
+XRCT vdd cb vss sky130_fd_pr__res_high_po w=0.69 l=300 ; about 140 kOhm, 5 to 8 uA
+XKB cb cb n1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; cascode density at 5 uA, so the diode and mirror drains sit near n1
+XRCB n1 vss vss sky130_fd_pr__res_high_po w=0.69 l=100 ; about 47 kOhm, n1 near 0.27 V at ss_cold
+XCB cb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds cb against the cascode gate currents
 
 * pMOS sources
 XMPA1 voutp cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; lvt keeps cmc near 0.71 V at ss_cold, above the error amplifier floor
@@ -47,9 +71,10 @@ XRLN voutn lown vss sky130_fd_pr__res_high_po w=1.41 l=2.9 ; 0.95 kOhm
 * Both switches sit in one isolated p-well tied to mid, so their threshold carries no body effect at vdd/2.
 XSWP lowp low mid mid sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; l=0.5 has a lower threshold than l=0.15, 0.23 V overdrive and 100 Ohm at ss_cold
 XSWN lown low mid mid sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; as XSWP
-* rs_int=0 because the kit series resistance of about 1e-9 Ohm gives the diode an internal node near 1e11 S,
-* and its round-off injects about 20 uA of false current into mid.
-XDW mid vdd sky130_fd_pr__diode_pw2nd_05v5 area=300 perim=70 rs_int=0 ; p-well to deep n-well, estimated from both switches
+* The kit's pw2dn model hangs about 1e-11 Ohm of series resistance on the p-well, and round-off
+* across it injects tens of uA into mid. The n+ diffusion diode with rs_int=0 stands in, its area
+* set for the pw2dn zero-bias capacitance of the pocket.
+XDW mid vdd sky130_fd_pr__diode_pw2nd_05v5 area=104 perim=70 rs_int=0 ; switch p-well 300 um2 and 70 um, 141 fF as pw2dn
 
 * range inverter
 XMPI low range vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; charges both switch gates in a few ns

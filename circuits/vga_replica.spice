@@ -2,16 +2,23 @@
 .subckt vga_replica vtop nbias pbias vdd vss
 
 * quarter-size replica cell, G at vdd
-XMN1 vdd vdd x x sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; quarter of the cell's MN1
-XMP1 d y x x sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; quarter of the cell's MP1
-XMN2 vdd sg y y sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; quarter of the cell's MN2
+* Each device is a quarter of its core counterpart, built from the core's own finger width
+* and length, so the replica runs at the core's current density.
+XMN1A vdd vdd x x sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 2 of the core's 8 fingers of 15
+XMN1B vdd vdd x x sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; finger
+XMP1A d y x x sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2 of the core's 8 fingers of 10
+XMP1B d y x x sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; finger
+XMN2A vdd sg y y sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2 of the core's 8 fingers of 10
+XMN2B vdd sg y y sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; finger
 XMB y nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one nbias unit, 5 uA is a quarter of IB
 
 * replica wells
-* rs_int=0 because the default series resistance gives a false operating point.
-XDW1 x vdd sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=26 rs_int=0 ; MN1 p-well, 8 x 5 um
-XDW2 y vdd sky130_fd_pr__diode_pw2nd_05v5 area=48 perim=28 rs_int=0 ; MN2 p-well, 8 x 6 um
-XDW3 vss x sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=26 rs_int=0 ; MP1 n-well, 8 x 5 um
+* The kit's pw2dn model hangs a series resistance of about 1e-11 Ohm on the p-well, and round-off
+* across it injects tens of uA (see doc/failures.rst). The p-wells use the n+ diffusion diode
+* with rs_int=0 instead, its area set for the pw2dn zero-bias capacitance of the pocket.
+XDW1 x vdd sky130_fd_pr__diode_pw2nd_05v5 area=49 perim=50 rs_int=0 ; MN1 p-well 18 x 7 um, 66 fF as pw2dn
+XDW2 y vdd sky130_fd_pr__diode_pw2nd_05v5 area=33 perim=38 rs_int=0 ; MN2 p-well 13 x 6 um, 44 fF as pw2dn
+XDW3 vss x sky130_fd_pr__model__parasitic__diode_pd2nw area=91 perim=40 ; MP1 n-well over the substrate, 13 x 7 um
 
 * replica load branch
 * The 10 uA sink copies one cascoded control half rather than an nbias unit. An l=2 nbias sink
@@ -25,8 +32,8 @@ XMLK s cb sink vss sky130_fd_pr__nfet_01v8_lvt w=19.2 l=1 ad=5.57 as=5.57 pd=39.
 XRG s sg vss sky130_fd_pr__res_high_po w=1.41 l=2 ; carries no DC current, gives the stability bench its series break point
 
 * fold diode copy and error mirror
-XMD d d vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; same current density as the fold diode, so D sits at its voltage
-XMM mm d vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 1:1 copy, short enough to keep the d pole high
+XMD d d vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.625 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; half a fold diode unit, the core's density at a quarter cell
+XMM mm d vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.625 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 1:1 copy of XMD
 XMC err cb mm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; cascode holds mm at the d voltage
 XMR err pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 12.5 uA target, a quarter of the cell current
 
@@ -34,7 +41,7 @@ XMR err pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps
 * Without the cascodes the copies run 4 to 9 % off because err and s sit up to 1 V above d and fold.
 XMCS cb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one pbias unit, 5 uA
 XMCB cb cb low vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=1 ad=2.78 as=2.78 pd=19.78 ps=19.78 ; XMC density at 5 uA
-XMCL low low vss vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=1 ad=2.78 as=2.78 pd=19.78 ps=19.78 ; XMD density at 5 uA, so low sits at d
+XMCL low low vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.625 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; XMD density at 5 uA, so low sits at d
 
 * pass device
 XMP vtop err vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; lvt keeps err high enough for the cascode, wide for 0.15 V headroom at ff_hot
