@@ -61,6 +61,16 @@ let foldb = 1000 * v(outb)
 echo "fold_diode_mv = $&folda"
 echo "fold_diode_mv = $&foldb"
 
+* output fold: cascode and mirror above their saturation voltage
+let ca = 1000 * (v(voutp) - v(xout.kouta) - @m.xout.xkoa1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let cb = 1000 * (v(voutn) - v(xout.koutb) - @m.xout.xkob1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ma = 1000 * (v(xout.kouta) - @m.xout.xmsa1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let mb = 1000 * (v(xout.koutb) - @m.xout.xmsb1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "fold_cascode_margin_mv = $&ca"
+echo "fold_cascode_margin_mv = $&cb"
+echo "fold_mirror_margin_mv = $&ma"
+echo "fold_mirror_margin_mv = $&mb"
+
 * cell current against the replica's target
 * Taken with no input and vctrl = 0.3 V, where V3 and V4 nearly meet, so every cell sits at the
 * replica's G - S. The fold diodes carry the four cells' D currents.

@@ -60,8 +60,8 @@ XMPB3 voutn cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=
 XMPB4 voutn cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; unit
 
 * high range loads
-XRHP voutp mid vss sky130_fd_pr__res_high_po w=1.41 l=14 ; 3.5 kOhm including the contact head
-XRHN voutn mid vss sky130_fd_pr__res_high_po w=1.41 l=14 ; 3.5 kOhm
+XRHP voutp mid vss sky130_fd_pr__res_high_po w=1.41 l=13 ; about 3.3 kOhm including the contact head, the gain the stage had before its mirrors were cascoded
+XRHN voutn mid vss sky130_fd_pr__res_high_po w=1.41 l=13 ; about 3.3 kOhm
 
 * low range loads
 XRLP voutp lowp vss sky130_fd_pr__res_high_po w=1.41 l=2.9 ; 0.95 kOhm, with Ron and the output resistance the step is 12 dB
@@ -81,7 +81,7 @@ XMPI low range vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 XMNI low range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; minimum length
 
 * common-mode loop compensation
-XCC cmc mid sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF Miller capacitor from cmc to the output common mode, over 60 degrees in both ranges
+XCC cmc mid sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.5 pF Miller capacitor from cmc to the output common mode, 60 deg at ff_cold in both ranges
 
 Cw_outa outa vss 10f ; estimated wire load
 Cw_outb outb vss 10f ; estimated wire load
