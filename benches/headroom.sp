@@ -66,6 +66,10 @@ let ca = 1000 * (v(voutp) - v(xout.kouta) - @m.xout.xkoa1.msky130_fd_pr__nfet_01
 let cb = 1000 * (v(voutn) - v(xout.koutb) - @m.xout.xkob1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let ma = 1000 * (v(xout.kouta) - @m.xout.xmsa1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let mb = 1000 * (v(xout.koutb) - @m.xout.xmsb1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ia = 1000 * (v(outa) - v(xout.kina) - @m.xout.xkia1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ib = 1000 * (v(outb) - v(xout.kinb) - @m.xout.xkib1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "fold_input_cascode_margin_mv = $&ia"
+echo "fold_input_cascode_margin_mv = $&ib"
 echo "fold_cascode_margin_mv = $&ca"
 echo "fold_cascode_margin_mv = $&cb"
 echo "fold_mirror_margin_mv = $&ma"

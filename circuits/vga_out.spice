@@ -42,11 +42,12 @@ XKOB3 voutn cb koutb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd
 XKOB4 voutn cb koutb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 
 * cascode bias
-* cb sits one cascode Vgs above n1, and n1 takes a third of vdd - cb. The ratio of two
-* res_high_po pieces sets n1, so it does not move with the resistor corner.
-XRCT vdd cb vss sky130_fd_pr__res_high_po w=0.69 l=300 ; about 140 kOhm, 5 to 8 uA
+* cb sits one cascode Vgs above n1, and n1 takes a quarter of vdd - cb. The ratio of two
+* res_high_po pieces sets n1, so it does not move with the resistor corner. A larger share
+* leaves the input cascodes short of Vds at ff_hot, a smaller one starves the mirrors at ss_hot.
+XRCT vdd cb vss sky130_fd_pr__res_high_po w=0.69 l=400 ; about 190 kOhm, 4 to 7 uA
 XKB cb cb n1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; cascode density at 5 uA, so the diode and mirror drains sit near n1
-XRCB n1 vss vss sky130_fd_pr__res_high_po w=0.69 l=100 ; about 47 kOhm, n1 near 0.27 V at ss_cold
+XRCB n1 vss vss sky130_fd_pr__res_high_po w=0.69 l=100 ; about 47 kOhm, n1 near 0.2 V at ss_cold
 XCB cb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds cb against the cascode gate currents
 
 * pMOS sources
@@ -71,9 +72,9 @@ XRLN voutn lown vss sky130_fd_pr__res_high_po w=1.41 l=2.9 ; 0.95 kOhm
 * Both switches sit in one isolated p-well tied to mid, so their threshold carries no body effect at vdd/2.
 XSWP lowp low mid mid sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; l=0.5 has a lower threshold than l=0.15, 0.23 V overdrive and 100 Ohm at ss_cold
 XSWN lown low mid mid sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; as XSWP
-* The kit's pw2dn model hangs about 1e-11 Ohm of series resistance on the p-well, and round-off
-* across it injects tens of uA into mid. The n+ diffusion diode with rs_int=0 stands in, its area
-* set for the pw2dn zero-bias capacitance of the pocket.
+* The kit's pw2dn model puts a few pOhm of series resistance on the p-well, and round-off across
+* it injects false current into mid. The n+ diffusion diode with rs_int=0 stands in, its area set
+* for the pw2dn zero-bias capacitance of the pocket.
 XDW mid vdd sky130_fd_pr__diode_pw2nd_05v5 area=104 perim=70 rs_int=0 ; switch p-well 300 um2 and 70 um, 141 fF as pw2dn
 
 * range inverter

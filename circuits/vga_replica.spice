@@ -13,9 +13,9 @@ XMN2B vdd sg y y sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 p
 XMB y nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one nbias unit, 5 uA is a quarter of IB
 
 * replica wells
-* The kit's pw2dn model hangs a series resistance of about 1e-11 Ohm on the p-well, and round-off
-* across it injects tens of uA (see doc/failures.rst). The p-wells use the n+ diffusion diode
-* with rs_int=0 instead, its area set for the pw2dn zero-bias capacitance of the pocket.
+* The kit's pw2dn model puts a few pOhm of series resistance on the p-well, and round-off across
+* it injects false current (with pw2dn here the replica cell ran 9 % high). The p-wells use the
+* n+ diffusion diode with rs_int=0, its area set for the pw2dn zero-bias capacitance of the pocket.
 XDW1 x vdd sky130_fd_pr__diode_pw2nd_05v5 area=49 perim=50 rs_int=0 ; MN1 p-well 18 x 7 um, 66 fF as pw2dn
 XDW2 y vdd sky130_fd_pr__diode_pw2nd_05v5 area=33 perim=38 rs_int=0 ; MN2 p-well 13 x 6 um, 44 fF as pw2dn
 XDW3 vss x sky130_fd_pr__model__parasitic__diode_pd2nw area=91 perim=40 ; MP1 n-well over the substrate, 13 x 7 um
@@ -45,7 +45,7 @@ XMCL low low vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.625 ad=1.74 as=1.74 pd=
 
 * pass device
 XMP vtop err vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; lvt keeps err high enough for the cascode, wide for 0.15 V headroom at ff_hot
-XCC vtop err sky130_fd_pr__cap_mim_m3_1 w=26 l=26 ; Miller capacitor, about 1.4 pF, for 45 deg at ff_cold with the l=1 replica
+XCC vtop err sky130_fd_pr__cap_mim_m3_1 w=26 l=26 ; Miller capacitor, about 1.4 pF, 56 deg at ff_cold
 
 Cw_vtop vtop vss 10f ; estimated wire load
 Cw_nbias nbias vss 5f ; estimated wire load
