@@ -61,6 +61,35 @@ let foldb = 1000 * v(outb)
 echo "fold_diode_mv = $&folda"
 echo "fold_diode_mv = $&foldb"
 
+* output fold: cascode and mirror above their saturation voltage
+let ca = 1000 * (v(voutp) - v(xout.kouta) - @m.xout.xkoa1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let cb = 1000 * (v(voutn) - v(xout.koutb) - @m.xout.xkob1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ma = 1000 * (v(xout.kouta) - @m.xout.xmsa1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let mb = 1000 * (v(xout.koutb) - @m.xout.xmsb1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ia = 1000 * (v(outa) - v(xout.kina) - @m.xout.xkia1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ib = 1000 * (v(outb) - v(xout.kinb) - @m.xout.xkib1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "fold_input_cascode_margin_mv = $&ia"
+echo "fold_input_cascode_margin_mv = $&ib"
+echo "fold_cascode_margin_mv = $&ca"
+echo "fold_cascode_margin_mv = $&cb"
+echo "fold_mirror_margin_mv = $&ma"
+echo "fold_mirror_margin_mv = $&mb"
+
+* cell current against the replica's target
+* Taken with no input and vctrl = 0.3 V, where V3 and V4 nearly meet, so every cell sits at the
+* replica's G - S. The fold diodes carry the four cells' D currents.
+alter vdiff dc = 0
+alter vctl dc = 0.3
+op
+let folda = @m.xout.xmda1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xout.xmda2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xout.xmda3.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xout.xmda4.msky130_fd_pr__nfet_01v8_lvt[id]
+let foldb = @m.xout.xmdb1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xout.xmdb2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xout.xmdb3.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xout.xmdb4.msky130_fd_pr__nfet_01v8_lvt[id]
+let cell = 1e6 * (folda + foldb) / 4
+let target = 4e6 * (@m.xreplica.xmn1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xreplica.xmn1b.msky130_fd_pr__nfet_01v8_lvt[id])
+let spread = 100 * (cell / target - 1)
+echo "cell_current_ua = $&cell"
+echo "replica_target_ua = $&target"
+echo "cell_replica_pct = $&spread"
+
 * range switch: overdrive at least 0.2 V in the low range
 alterparam level=0
 reset
