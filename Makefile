@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all tone test tcl-test signoff layout picture $(BENCHES)
+.PHONY: all tone test tcl-test signoff layout picture wells $(BENCHES)
 
 # the main job: a 5 MHz tone through the channel with the range toggled
 all: tone
@@ -29,6 +29,11 @@ layout:
 
 picture: layout
 	$(PYTHON_EXE) doc/vga_core_picture.py build/gds/vga_core.gds doc/vga_core.png
+
+# bandwidth with the kit's pocket junction capacitance added to the extracted core, outside CI
+wells: layout
+	$(SIGNOFF) sim $(CONFIG) ac --corner $(CORNER) --out build/wells/$(CORNER)
+	tclsh tcl/wells.tcl build/wells/$(CORNER)/spec/ac/$(CORNER)
 
 signoff: layout
 	@echo "== open items (signoff/pending)"
