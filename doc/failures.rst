@@ -53,3 +53,27 @@ Control source impedance in the benches
 
 ngspice pitfalls
    ``option num_threads=1`` as a netlist line stops ngspice, so it is given inside ``.control``. A vector made with ``let`` belongs to the plot that was current, and after a later analysis it is gone or refers to the wrong plot, so the mismatch and range benches keep values in string variables or print them before the next analysis.
+
+Control fold mirrors set the span yield
+   With the yield at 39 of 40 (worst span 19.44 dB at ss_cold), runs that left out one group's mismatch at a time showed the weakly inverted l=6 fold mirrors of the control interface giving 1.48 mV of the 1.83 mV V3 - V4 offset sigma at vctrl = 0.3 V, the tails 0.83 mV and the pair 0.67 mV. The worst sample was about half fold mirrors and half core VTeq. The mirrors are now twice as wide with 4.5 kOhm of res_high_po source degeneration (45 mV at 10 uA), and the tails and pair have four times their area. The interface offset sigma fell to 0.78 mV and 40 of 40 samples pass, the worst spanning 20.94 dB. A degeneration of 55 mV at the old width was tried first and dropped, because it put the pair drains at 0.434 V at ff_hot and pushed the pair toward triode. The larger gate areas, charged from the 10 uA tails, took the start-up from about 1.2 to about 3.8 us.
+
+Output mirror shapes the linearity
+   The channel showed 1.87 % at ss_cold with the core current alone at 0.80 %. The uncascoded l=0.625 fold mirror had about 37 kOhm of output resistance that moved with the swing, which took about 9 % of the signal current, and its copy ratio bent by 1.65 % over the sweep. Both sides of the mirror now have lvt cascodes, biased inside vga_out from a res_high_po ratio, and the high-range loads went from l=14 to l=13 to give back the 0.5 dB of gain that the cascodes added. Linearity at ss_cold is now 1.07 % on the schematic. The cascode bias was first taken at a third of vdd - cb, which left the input cascodes 7 mV of Vds margin at ff_hot and 1.98 V. A quarter leaves 83 mV there.
+
+CMFB margin at ff_cold
+   Once the switch pocket's capacitance at mid was corrected, the common-mode loop had 45.2 deg at ff_cold. A 2 kOhm zero resistor in series with the 1 pF Miller capacitor gave 51.8 deg. The capacitor is now 1.5 pF, which gives 60.1 deg.
+
+Kit well-junction models inject false current
+   The kit's sky130_fd_pr__model__parasitic__diode_pw2dn has a fixed series resistance (rs = 900e-12), which ngspice scales by the area to a few pOhm. Round-off across it injects current: a node fed through 500 Ohm read 0.471 V instead of 0.460 V, a node fed through 1 MOhm gave a singular matrix, and the ac and range benches at ss_hot lost their operating point. With pw2dn at the three schematic pockets, the replica cell ran 9 % high and voutp moved 100 mV at tt. The schematic pockets of vga_out and vga_replica therefore keep the n+ diffusion diode with ``rs_int=0``, its area set for the pw2dn zero-bias capacitance of the pocket. The n-well of the replica's MP1 uses the kit's pd2nw (the ps2nw of the older library), which is safe only because its series resistance sits on the grounded substrate side. The drawn core has no diode at all, since Magic extracts the wells as area capacitance.
+
+Gmin stepping and the IKR warning
+   Every operating point of the channel needs gmin stepping, with or without the well diodes. The node that needs the help is the output common mode (mid, voutp, voutn), held only by the CMFB loop: with cmc fixed, or a nodeset on mid alone, the operating point converges at once. In the sign-off's HSPICE-compatible mode each point of a DC sweep restarts gmin stepping, which slows the linearity bench but gives the same result. The 'IKR too small' warning comes from ``ikr = 0`` in the kit's own diode cards, where zero turns the effect off, so it stays.
+
+Generator cells came out empty
+   In the first run of the layout script the device cells were empty and LVS saw no transistors. A helper procedure named ``snap`` had replaced Magic's own command of that name, which the kit's generators call. The procedure was renamed.
+
+Layout rule slips in the core
+   Midpoints between pockets fell on a 2.5 nm grid and li strips rounded to 0.165 um (li.1), so every coordinate is now rounded to the 5 nm grid. A 5 um wide metal1 X strap set off the 0.28 um wide-metal spacing (met1.3b) against strip ends 0.17 um away, so it was narrowed to 2.4 um. Crossing tap lines left li slivers at the ring corners (li.1, li.5), and a lone via-stack pad for the shield tie was under the metal3 minimum area (met3.6). Both were redrawn.
+
+Core fault lost its reach
+   The planted circuit fault swapped a gate of the core's schematic netlist. Once vga_core was signed off from its layout, the patched schematic no longer reached the simulation, and the fault check reported that no item failed. The circuit fault now sits in the output stage (a low-range resistor copied to the wrong output), caught by the range step, and the core carries a layout fault of its own, caught by LVS.
