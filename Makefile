@@ -1,5 +1,6 @@
 # Variable-gain IF amplifier: benches, tests and sign-off
 
+SHELL := /bin/bash
 SIGNOFF ?= signoff
 CONFIG := signoff/vga.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -9,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all tone test tcl-test signoff layout picture wells $(BENCHES)
+.PHONY: all tone test tcl-test signoff layout picture wells crossings $(BENCHES)
 
 # the main job: a 5 MHz tone through the channel with the range toggled
 all: tone
@@ -34,6 +35,13 @@ picture: layout
 wells: layout
 	$(SIGNOFF) sim $(CONFIG) ac --corner $(CORNER) --out build/wells/$(CORNER)
 	tclsh tcl/wells.tcl build/wells/$(CORNER)/spec/ac/$(CORNER)
+
+# short benches at the corners that the ranges allow beyond the sign-off's, outside CI;
+# the printout is kept in doc/crossings.txt
+CROSSINGS := ff_cold_low,ff_hot_low,ss_cold_high,ss_hot_high,ff_res_high,ss_res_low
+crossings: layout
+	set -o pipefail; $(SIGNOFF) sim benches/crossings.toml tone linearity ac cmfb servo startup sweep reference headroom \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings 2>&1 | tee doc/crossings.txt
 
 signoff: layout
 	@echo "== open items (signoff/pending)"
