@@ -5,14 +5,61 @@
 XRV1 vctrl half vss sky130_fd_pr__res_high_po w=0.69 l=127 ; 60 kOhm, halves vctrl with XRV2
 XRV2 half vss vss sky130_fd_pr__res_high_po w=0.69 l=127 ; 60 kOhm, same device as XRV1 so the ratio holds at every corner
 
-* reference chain, ref = V0/2 and cref = clamp level
-XRA1 vdd top1 vss sky130_fd_pr__res_high_po w=0.69 l=116.78 ; five segments make the 277 kOhm top, 6 uA in the chain
-XRA2 top1 top2 vss sky130_fd_pr__res_high_po w=0.69 l=116.78 ; top segment
-XRA3 top2 top3 vss sky130_fd_pr__res_high_po w=0.69 l=116.78 ; top segment
-XRA4 top3 top4 vss sky130_fd_pr__res_high_po w=0.69 l=116.78 ; top segment
-XRA5 top4 cref vss sky130_fd_pr__res_high_po w=0.69 l=116.08 ; top segment, shortened by what XRB gained
-XRB cref ref vss sky130_fd_pr__res_high_po w=0.69 l=3.5 ; 2.2 kOhm, clamp point at vctrl = 0.1497 vdd, 4 mV of vctrl under 0.3 V at 1.98 V
-XRC ref vss vss sky130_fd_pr__res_high_po w=0.69 l=41.9 ; 20.3 kOhm sets ref to 0.0675 vdd
+* reference core
+* The taps are I times a res_high_po string, and I is (VBE + (R2/R1) VT ln 8)/R2, so the taps
+* follow the bracket alone. R2/R1 near 10.3 makes the bracket flat from -20 to 85 C.
+XMR1 bga bgg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32 ; Vsg 1.19 V at ss_cold leaves the error pair 0.18 V, area for 0.7 % of current mismatch
+XMR2 bgb bgg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32 ; as XMR1
+XMR3 bgt bgg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32 ; string copy, its error goes straight into both taps
+XQ1 vss vss bga sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2A vss vss bgq sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2B vss vss bgq sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2C vss vss bgq sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2D vss vss bgq sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2E vss vss bgq sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2F vss vss bgq sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2G vss vss bgq sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2H vss vss bgq sky130_fd_pr__pnp_05v5_W3p40L3p40
+XRR1 bgb bgq vss sky130_fd_pr__res_high_po w=0.69 l=104 ; R1 49.5 kOhm, VT ln 8 across it
+XRR2A bga vss vss sky130_fd_pr__res_high_po w=0.69 l=1081.7 ; R2 510 kOhm, the VBE share of I
+XRR2B bgb vss vss sky130_fd_pr__res_high_po w=0.69 l=1081.7 ; as XRR2A
+
+* taps, ref = V0/2 and cref = clamp level
+* XRS3 only lifts bgt near the emitter nodes so that XMR3 copies at their Vsd.
+XRS3 bgt cref vss sky130_fd_pr__res_high_po w=0.69 l=389 ; 184 kOhm
+XRS2 cref ref vss sky130_fd_pr__res_high_po w=0.69 l=23.12 ; 11.4 kOhm, clamp point at vctrl = 0.300 V
+XRS1 ref vss vss sky130_fd_pr__res_high_po w=0.69 l=106.82 ; 50.8 kOhm, ref at 0.1225 V
+
+* error amplifier
+* pair of two in series, so DIBL cannot turn the 0.2 V between bge and bgd into offset
+XMA1 bge bga bgm1 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=8 nf=6 ad=6.96 as=6.96 pd=62.32 ps=62.32 ; weak inversion, 0.28 mV of pair offset sigma with its partner
+XMA3 bgm1 bga bgs vss sky130_fd_pr__nfet_01v8_lvt w=48 l=8 nf=6 ad=6.96 as=6.96 pd=62.32 ps=62.32
+XMA2 bgd bgb bgm2 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=8 nf=6 ad=6.96 as=6.96 pd=62.32 ps=62.32 ; as XMA1
+XMA4 bgm2 bgb bgs vss sky130_fd_pr__nfet_01v8_lvt w=48 l=8 nf=6 ad=6.96 as=6.96 pd=62.32 ps=62.32
+
+* load mirror, two in series for a 16 um channel, so it runs strongly inverted and its
+* mismatch reaches the input reduced by its low gm
+XMLA bgd bgd bgd1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLB bgd1 bgd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLC bge bgd bge1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLD bge1 bgd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAT bgs nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 1 uA, a plain sink because the tail has 0.17 V at ss_hot
+XCR bge vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=80 ; dominant pole
+XRR bge bgg vss sky130_fd_pr__res_high_po w=1.41 l=2 ; carries no DC current, gives the reference bench its series break point
+
+* start-up
+* A copy of I is compared with a fixed current from pbias. Below 1.67 uA the copy loses,
+* su rises and XMSG pulls the mirror gate down. Releasing on current rather than on an
+* emitter voltage keeps the pull on through the region where the PNPs barely conduct
+* and the amplifier sees under 1 mV.
+XMR4 bgk bgg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32 ; copy of I
+XMSA bgk bgk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units take I
+XMSB bgk bgk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
+XMSC su bgk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three units sink 1.5 I
+XMSD su bgk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
+XMSE su bgk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
+XMSP su pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half a pbias unit, 2.5 uA
+XMSG bge su vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pull-down, weak so the overshoot stays small
 
 * degenerated pair
 XMT1 sa pbias vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=12 nf=12 ad=31.32 as=31.32 pd=109.2 ps=109.2 ; 10 uA, forty times the area of two units, about 0.4 mV of V3 - V4 offset sigma
@@ -44,22 +91,20 @@ XRL3 vtop v3 vss sky130_fd_pr__res_high_po w=2.85 l=174 ; 20 kOhm, wide for matc
 XRL4 vtop v4 vss sky130_fd_pr__res_high_po w=2.85 l=174 ; 20 kOhm, wide for matching
 
 * clamp amplifier
-* The clamp level is a fixed fraction of vdd like ref, so it cannot be held at 0.3 V exactly.
-* It sits 24 to 29 mV of vctrl above V0. At ff_hot and 1.98 V its soft knee already lifts
-* half by 0.4 mV at vctrl = 0.3 V, which we accept for the sign margin at vctrl = 0.
+* cref is a bandgap tap, so the clamp point sits at vctrl = 0.300 V at every supply.
 XMCT ctail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one pbias unit, 5 uA
 XMC1 gate half ctail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; well at vdd, the body effect leaves room under the drain, area for offset
 XMC2 dm cref ctail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; well at vdd, the body effect leaves room under the drain, area for offset
 XMM1 dm dm vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; long for output resistance and matching
 XMM2 gate dm vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; pulls the clamp gate low when idle
-XMCL vdd gate half vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; sources the 5 uA needed at vctrl = 0 with little gate drive
-XCC gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pF dominant pole for the clamp loop
+XMCL vdd cg half vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; sources the 5 uA needed at vctrl = 0 with little gate drive
+XCC gate vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; about 0.4 pF dominant pole for the clamp loop
+XRK gate cg vss sky130_fd_pr__res_high_po w=1.41 l=2 ; carries no DC current, gives the reference bench its series break point
 
 Cw_vctrl vctrl vss 10f ; estimated wire load
 Cw_v3 v3 vss 10f ; estimated wire load
 Cw_v4 v4 vss 10f ; estimated wire load
 Cw_vtop vtop vss 10f ; estimated wire load
-* nbias feeds nothing here and stays for the common pinout
 Cw_nbias nbias vss 5f ; estimated wire load
 Cw_pbias pbias vss 10f ; estimated wire load
 .ends vga_ctrl
