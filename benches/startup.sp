@@ -25,9 +25,24 @@ cloadn voutn 0 0.5p
 option num_threads=1
 tran 5n 25u uic
 write startup.raw v(voutp) v(voutn) v(xdut.v3) v(xdut.v4)
+
+* bandgap tap within 1 % of its final value, from the arrival of iref
+let final = v(xdut.xctrl.ref)[length(v(xdut.xctrl.ref)) - 1]
+let band = abs(v(xdut.xctrl.ref) - final) gt 0.01 * final
+let reference_settle_us = 1e6 * vecmax(time * band) - 1.1
+let reference_mv = 1000 * final
+echo "reference_settle_us = $&reference_settle_us"
+echo "reference_mv = $&reference_mv"
+
 alterparam late=1
 reset
 tran 5n 25u uic
 write startup_late.raw v(voutp) v(voutn) v(xdut.v3) v(xdut.v4)
+let final = v(xdut.xctrl.ref)[length(v(xdut.xctrl.ref)) - 1]
+let band = abs(v(xdut.xctrl.ref) - final) gt 0.01 * final
+let reference_settle_us = 1e6 * vecmax(time * band) - 5.1
+let reference_mv = 1000 * final
+echo "reference_settle_us = $&reference_settle_us"
+echo "reference_mv = $&reference_mv"
 .endc
 .end
