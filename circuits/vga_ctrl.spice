@@ -8,9 +8,9 @@ XRV2 half vss vss sky130_fd_pr__res_high_po w=0.69 l=127 ; 60 kOhm, same device 
 * reference core
 * The taps are I times a res_high_po string, and I is (VBE + (R2/R1) VT ln 8)/R2, so the taps
 * follow the bracket alone. R2/R1 near 10.3 makes the bracket flat from -20 to 85 C.
-XMR1 bga bgg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32 ; Vsg 1.19 V at ss_cold leaves the error pair 0.18 V, area for 0.7 % of current mismatch
-XMR2 bgb bgg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32 ; as XMR1
-XMR3 bgt bgg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32 ; string copy, its error goes straight into both taps
+XMR1 bga bgg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 nf=8 ad=18.56 as=18.56 pd=68.64 ps=68.64 ; Vsg 1.19 V at ss_cold leaves the error pair 0.18 V, area for 0.35 % of current mismatch, which reaches the taps through XMR3
+XMR2 bgb bgg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 nf=8 ad=18.56 as=18.56 pd=68.64 ps=68.64 ; as XMR1
+XMR3 bgt bgg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 nf=8 ad=18.56 as=18.56 pd=68.64 ps=68.64 ; string copy, its error goes straight into both taps
 XQ1 vss vss bga sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2A vss vss bgq sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2B vss vss bgq sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -27,8 +27,8 @@ XRR2B bgb vss vss sky130_fd_pr__res_high_po w=0.69 l=1081.7 ; as XRR2A
 * taps, ref = V0/2 and cref = clamp level
 * XRS3 only lifts bgt near the emitter nodes so that XMR3 copies at their Vsd.
 XRS3 bgt cref vss sky130_fd_pr__res_high_po w=0.69 l=389 ; 184 kOhm
-XRS2 cref ref vss sky130_fd_pr__res_high_po w=0.69 l=23.12 ; 11.4 kOhm, clamp point at vctrl = 0.300 V
-XRS1 ref vss vss sky130_fd_pr__res_high_po w=0.69 l=106.82 ; 50.8 kOhm, ref at 0.1225 V
+XRS2 cref ref vss sky130_fd_pr__res_high_po w=0.69 l=23.04 ; 11.4 kOhm, clamp point at vctrl = 0.300 V
+XRS1 ref vss vss sky130_fd_pr__res_high_po w=0.69 l=106.46 ; 50.7 kOhm, ref at 0.1225 V
 
 * error amplifier
 * pair of two in series, so DIBL cannot turn the 0.2 V between bge and bgd into offset
@@ -44,7 +44,7 @@ XMLB bgd1 bgd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.5
 XMLC bge bgd bge1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLD bge1 bgd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAT bgs nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 1 uA, a plain sink because the tail has 0.17 V at ss_hot
-XCR bge vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=80 ; dominant pole
+XCR bge vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; about 5 pF beside the mirror gates, puts unity near 0.12 MHz, under the load mirror and emitter poles
 XRR bge bgg vss sky130_fd_pr__res_high_po w=1.41 l=2 ; carries no DC current, gives the reference bench its series break point
 
 * start-up
@@ -52,7 +52,7 @@ XRR bge bgg vss sky130_fd_pr__res_high_po w=1.41 l=2 ; carries no DC current, gi
 * su rises and XMSG pulls the mirror gate down. Releasing on current rather than on an
 * emitter voltage keeps the pull on through the region where the PNPs barely conduct
 * and the amplifier sees under 1 mV.
-XMR4 bgk bgg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32 ; copy of I
+XMR4 bgk bgg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 nf=8 ad=18.56 as=18.56 pd=68.64 ps=68.64 ; copy of I
 XMSA bgk bgk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units take I
 XMSB bgk bgk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
 XMSC su bgk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three units sink 1.5 I
