@@ -2,44 +2,66 @@
 .subckt vga_out outa outb voutp voutn mid cmc range vdd vss
 
 * fold diodes at outa, cascoded
-XMDA1 kina outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 4 units make 192 squares, outa stays under 0.63 V at 180 uA in ss_cold
-XMDA2 kina outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
-XMDA3 kina outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
-XMDA4 kina outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMDA1 kina outa sda1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 4 units make 192 squares, outa stays under 0.73 V at the peak current in ss_cold
+XMDA2 kina outa sda2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMDA3 kina outa sda3 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMDA4 kina outa sda4 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 XKIA1 outa cb kina vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; cascode holds the diode drain near n1, the same Vds as the mirror
 XKIA2 outa cb kina vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 XKIA3 outa cb kina vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 XKIA4 outa cb kina vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 
 * outa mirror into voutp, cascoded
-XMSA1 kouta outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; same unit as the diode
-XMSA2 kouta outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
-XMSA3 kouta outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
-XMSA4 kouta outa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMSA1 kouta outa ssa1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; same unit as the diode
+XMSA2 kouta outa ssa2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMSA3 kouta outa ssa3 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMSA4 kouta outa ssa4 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 XKOA1 voutp cb kouta vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; keeps the copy ratio flat over the output swing, about 0.4 V of Vds left at ss_cold
 XKOA2 voutp cb kouta vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 XKOA3 voutp cb kouta vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 XKOA4 voutp cb kouta vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 
 * fold diodes at outb, cascoded
-XMDB1 kinb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; as XMDA
-XMDB2 kinb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
-XMDB3 kinb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
-XMDB4 kinb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMDB1 kinb outb sdb1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; as XMDA
+XMDB2 kinb outb sdb2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMDB3 kinb outb sdb3 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMDB4 kinb outb sdb4 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 XKIB1 outb cb kinb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; as XKIA
 XKIB2 outb cb kinb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 XKIB3 outb cb kinb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 XKIB4 outb cb kinb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 
 * outb mirror into voutn, cascoded
-XMSB1 koutb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; as XMSA
-XMSB2 koutb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
-XMSB3 koutb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
-XMSB4 koutb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMSB1 koutb outb ssb1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; as XMSA
+XMSB2 koutb outb ssb2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMSB3 koutb outb ssb3 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+XMSB4 koutb outb ssb4 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 XKOB1 voutn cb koutb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; as XKOA
 XKOB2 voutn cb koutb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 XKOB3 voutn cb koutb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 XKOB4 voutn cb koutb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
+
+* fold degeneration
+* Every diode and mirror unit has its own source resistor. The lvt units sit near weak inversion,
+* where 1 % of threshold mismatch costs several mV at the output, and the resistors cut that by
+* about 2. The drop also lifts outa, so a larger resistor takes the MP1 drain margin at the peak
+* current in ss_cold.
+XRDA1 sda1 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; 1.54 kOhm and 47 mV at rest in ss_cold, gm R near 1 halves the threshold share
+XRDA2 sda2 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
+XRDA3 sda3 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
+XRDA4 sda4 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
+XRSA1 ssa1 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
+XRSA2 ssa2 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
+XRSA3 ssa3 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
+XRSA4 ssa4 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
+XRDB1 sdb1 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
+XRDB2 sdb2 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
+XRDB3 sdb3 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
+XRDB4 sdb4 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
+XRSB1 ssb1 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
+XRSB2 ssb2 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
+XRSB3 ssb3 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
+XRSB4 ssb4 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
 
 * cascode bias
 * cb sits one cascode Vgs above n1, and n1 takes a quarter of vdd - cb. The ratio of two
