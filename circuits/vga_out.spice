@@ -2,7 +2,7 @@
 .subckt vga_out outa outb voutp voutn mid cmc range vdd vss
 
 * fold diodes at outa, cascoded
-XMDA1 kina outa sda1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 4 units make 192 squares, outa stays under 0.73 V at the peak current in ss_cold
+XMDA1 kina outa sda1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 4 units make 192 squares, outa peaks near 0.7 V in ss_cold
 XMDA2 kina outa sda2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 XMDA3 kina outa sda3 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
 XMDA4 kina outa sda4 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit
@@ -43,25 +43,25 @@ XKOB4 voutn cb koutb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd
 
 * fold degeneration
 * Every diode and mirror unit has its own source resistor. The lvt units sit near weak inversion,
-* where 1 % of threshold mismatch costs several mV at the output, and the resistors cut that by
-* about 2. The drop also lifts outa, so a larger resistor takes the MP1 drain margin at the peak
-* current in ss_cold.
-XRDA1 sda1 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; 1.54 kOhm and 47 mV at rest in ss_cold, gm R near 1 halves the threshold share
-XRDA2 sda2 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
-XRDA3 sda3 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
-XRDA4 sda4 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
-XRSA1 ssa1 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
-XRSA2 ssa2 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
-XRSA3 ssa3 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
-XRSA4 ssa4 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
-XRDB1 sdb1 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
-XRDB2 sdb2 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
-XRDB3 sdb3 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
-XRDB4 sdb4 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
-XRSB1 ssb1 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
-XRSB2 ssb2 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
-XRSB3 ssb3 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
-XRSB4 ssb4 vss vss sky130_fd_pr__res_high_po w=5.7 l=23 ; unit
+* where their threshold mismatch set 7 to 8 mV of output offset sigma per group, and the resistors
+* take that under 4.5 mV. The drop also lifts outa, and at the peak current in ss_cold it eats the
+* MP1 drain margin and costs linearity, so we stopped at gm R near 0.75.
+XRDA1 sda1 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; 1.15 kOhm and 35 mV at rest in ss_cold, gm R of 0.74
+XRDA2 sda2 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
+XRDA3 sda3 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
+XRDA4 sda4 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
+XRSA1 ssa1 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
+XRSA2 ssa2 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
+XRSA3 ssa3 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
+XRSA4 ssa4 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
+XRDB1 sdb1 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
+XRDB2 sdb2 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
+XRDB3 sdb3 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
+XRDB4 sdb4 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
+XRSB1 ssb1 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
+XRSB2 ssb2 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
+XRSB3 ssb3 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
+XRSB4 ssb4 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
 
 * cascode bias
 * cb sits one cascode Vgs above n1, and n1 takes a quarter of vdd - cb. The ratio of two
