@@ -5,18 +5,22 @@ SIGNOFF ?= signoff
 CONFIG := signoff/vga.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BENCHES := power sweep range linearity ac mismatch tone ramp cmfb servo startup headroom
+BENCHES := power sweep range linearity ac mismatch tone ramp cmfb servo startup polarity reference
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all tone test tcl-test signoff layout picture wells crossings $(BENCHES)
+.PHONY: all tone test tcl-test signoff layout picture wells crossings headroom $(BENCHES)
 
 # the main job: a 5 MHz tone through the channel with the range toggled
 all: tone
 
 $(BENCHES):
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# The headroom bench reads device thresholds inside the core, which only the schematic names.
+headroom:
+	$(SIGNOFF) sim $(CONFIG) headroom --corner $(CORNER) --schematic
 
 tcl-test:
 	tclsh tests/run.tcl
@@ -40,8 +44,10 @@ wells: layout
 # the printout is kept in doc/crossings.txt
 CROSSINGS := ff_cold_low,ff_hot_low,ss_cold_high,ss_hot_high,ff_res_high,ss_res_low
 crossings: layout
-	set -o pipefail; $(SIGNOFF) sim benches/crossings.toml tone linearity ac cmfb servo startup sweep reference headroom \
-		--corner $(CROSSINGS) --samples 0 --out build/crossings 2>&1 | tee doc/crossings.txt
+	set -o pipefail; { $(SIGNOFF) sim benches/crossings.toml tone linearity ac cmfb servo startup sweep reference \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings && \
+		$(SIGNOFF) sim benches/crossings.toml headroom --corner $(CROSSINGS) --schematic --out build/crossings_headroom; } \
+		2>&1 | tee doc/crossings.txt
 
 signoff: layout
 	@echo "== open items (signoff/pending)"

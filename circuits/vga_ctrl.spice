@@ -93,12 +93,12 @@ XRL4 vtop v4 vss sky130_fd_pr__res_high_po w=2.85 l=174 ; 20 kOhm, wide for matc
 * clamp amplifier
 * cref is a bandgap tap, so the clamp point sits at vctrl = 0.300 V at every supply.
 XMCT ctail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one pbias unit, 5 uA
-XMC1 gate half ctail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; well at vdd, the body effect leaves room under the drain, area for offset
-XMC2 dm cref ctail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; well at vdd, the body effect leaves room under the drain, area for offset
+XMC1 gate half ctail vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; standard threshold lifts ctail so the pair stays saturated with the follower gate near 0.55 V
+XMC2 dm cref ctail vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; as XMC1
 XMM1 dm dm vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; long for output resistance and matching
 XMM2 gate dm vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; pulls the clamp gate low when idle
 XMCL vdd cg half vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; sources the 5 uA needed at vctrl = 0 with little gate drive
-XCC gate vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; about 0.4 pF dominant pole for the clamp loop
+XCC gate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; about 2 pF dominant pole, 60 deg at ff_cold once the standard-threshold pair gave the loop its full gain
 XRK gate cg vss sky130_fd_pr__res_high_po w=1.41 l=2 ; carries no DC current, gives the reference bench its series break point
 
 Cw_vctrl vctrl vss 10f ; estimated wire load

@@ -34,8 +34,12 @@ XMLK s cb sink vss sky130_fd_pr__nfet_01v8_lvt w=19.2 l=1 ad=5.57 as=5.57 pd=39.
 XRG s sg vss sky130_fd_pr__res_high_po w=1.41 l=2 ; carries no DC current, gives the stability bench its series break point
 
 * fold diode copy and error mirror
-XMD d d vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.625 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; half a fold diode unit, the core's density at a quarter cell
-XMM mm d vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.625 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 1:1 copy of XMD
+XMD d d sd vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.625 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; half a fold diode unit, the core's density at a quarter cell
+XRD1 sd sd1 vss sky130_fd_pr__res_high_po w=5.7 l=17 ; two fold source resistors in series, the fold's drop at half its current
+XRD2 sd1 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
+XMM mm d sm vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.625 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 1:1 copy of XMD
+XRM1 sm sm1 vss sky130_fd_pr__res_high_po w=5.7 l=17 ; as XRD1
+XRM2 sm1 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
 XMC err cb mm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; cascode holds mm at the d voltage
 XMR err pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 12.5 uA target, a quarter of the cell current
 
