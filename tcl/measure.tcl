@@ -81,6 +81,39 @@ proc measure::min_step {gains} {
     return $smallest
 }
 
+# Largest departure, in dB and with its sign, of the gains below a control knee from the
+# gain at the knee; rows are {control gain} in any order
+proc measure::hold {table knee} {
+    set at {}
+    set below {}
+    foreach row $table {
+        if {[llength $row] != 2} {
+            error "measure: hold takes rows of control and gain, not '$row'"
+        }
+        lassign $row control gain
+        measure::CheckNumbers "hold" [list $control $gain]
+        if {abs($control - $knee) < 1e-6} {
+            set at $gain
+        } elseif {$control < $knee} {
+            lappend below $gain
+        }
+    }
+    if {$at eq ""} {
+        error "measure: hold finds no gain at the knee $knee"
+    }
+    if {[llength $below] == 0} {
+        error "measure: hold finds no gain below the knee $knee"
+    }
+    set worst 0.0
+    foreach gain $below {
+        set departure [expr {$gain - $at}]
+        if {abs($departure) > abs($worst)} {
+            set worst $departure
+        }
+    }
+    return $worst
+}
+
 # Worst of a set: the least value for a figure bound from below (min),
 # the greatest for one bound from above (max)
 proc measure::worst {values bound} {

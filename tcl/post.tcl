@@ -88,6 +88,11 @@ proc sweep {folder} {
     foreach range {high low} {
         figure min_step_db [dict get $results $range step]
     }
+    # gain held below the control range, against its 0.3 V value
+    foreach range {high low} {
+        figure hold_db [measure::hold [dict get $results $range table] 0.3]
+    }
+
     # gain below the control range, printed for review only
     foreach range {high low} {
         foreach row [dict get $results $range table] {

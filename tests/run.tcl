@@ -177,6 +177,20 @@ check min_step_both_orders {
 check min_step_catches_fall {
     near [measure::min_step {-10 -5 -6 0}] -1.0 1e-9
 }
+check hold_picks_larger_departure_both_orders {
+    near [measure::hold {{0 -21.9} {0.2 -21.4} {0.3 -21.5} {0.35 -20.0}} 0.3] -0.4 1e-9
+    near [measure::hold {{0.35 -20.0} {0.3 -21.5} {0.2 -21.9} {0 -21.4}} 0.3] -0.4 1e-9
+    near [measure::hold {{0 -21.1} {0.2 -21.6} {0.3 -21.5}} 0.3] 0.4 1e-9
+}
+check hold_sign_of_rise {
+    near [measure::hold {{0 -9.0} {0.3 -21.0} {1.3 0.0}} 0.3] 12.0 1e-9
+}
+check hold_without_knee_fails {
+    fails {measure::hold {{0 -21.9} {0.2 -21.4} {0.35 -20.0}} 0.3} "*no gain at the knee*"
+}
+check hold_garbled_fails {
+    fails {measure::hold {{0 nan} {0.3 -21.5}} 0.3} "*no finite number*"
+}
 check worst_max_both_orders {
     near [measure::worst {1.2 0.4} max] 1.2 0
     near [measure::worst {0.4 1.2} max] 1.2 0
