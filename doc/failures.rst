@@ -77,3 +77,15 @@ Layout rule slips in the core
 
 Core fault lost its reach
    The planted circuit fault swapped a gate of the core's schematic netlist. Once vga_core was signed off from its layout, the patched schematic no longer reached the simulation, and the fault check reported that no item failed. The circuit fault now sits in the output stage (a low-range resistor copied to the wrong output), caught by the range step, and the core carries a layout fault of its own, caught by LVS.
+
+Output fold units set the output offset
+   With the core drawn, the yield row still passed 40 of 40 but the output offset sigma at ss_cold was 13.4 mV (worst sample +38.4 mV), over the 13 mV that a 40 mV limit at 3 sigma allows. Runs that kept one group's mismatch at a time gave 7.3 mV from the fold diodes, 7.9 mV from the fold mirrors, 6.3 mV from the core and 2.8 mV from the pMOS sources. The plan had counted 58 uA and 1 % per fold group, but each group carries about 123 uA near weak inversion at ss_cold (gm/I about 21 /V), so its 0.63 mV of threshold mismatch becomes 1.3 % of current. Every diode and mirror unit now has its own res_high_po source resistor of 1.15 kOhm (35 mV at rest). One resistor per unit halves the resistors' own share against one per group. 1.54 kOhm gave 8.5 mV but cost linearity (1.56 %) and MP1 drain margin (78 mV), and about 575 Ohm per group took the MP1 drain margin at ss_cold to 2.7 mV and the bandwidth at 85 C to 51.4 MHz. Wider fold units (w=45) took that bandwidth to 49.7 MHz. The offset sigma is now 6.9 mV with the core extracted, where the core is the largest share. The replica's fold copy got the same degeneration, because its tracking had gone from -0.8 to -1.2 %.
+
+Clamp point follows the supply
+   The clamp level and V0 both came from one res_high_po chain across vdd, and no fraction of vdd can put the clamp within the 4 to 9 mV of vctrl that holding the 0.3 V gain needs (first attempt at 0.1497 vdd: 11 to 12 dB under the 0.3 V gain at 1.62 V). A level from iref through a res_high_po resistor moves about 17 % over the corners and fails too. A current-mode bandgap in vga_ctrl now sets ref and cref (second attempt), which gave 0.5 to 0.8 dB at every corner but 1.71 dB at ff_hot. There half sat 3 mV under cref at vctrl = 0, because the clamp pair's lvt devices put its common source near 0.6 V while the follower gate needs 0.53 V, which left the pair in triode with a loop gain of about 20. The pair is now pfet_01v8, whose higher threshold lifts the common source and keeps it saturated (third attempt, 0.28 to 0.53 dB). The higher loop gain took the clamp margin to 35 deg, so its capacitor went from 0.4 to 2 pF (61 deg at ff_cold).
+
+Bandgap sizing
+   With R2/R1 of 15, the ratio that makes the branch current temperature-stable, the taps rose 6 % from -20 to 85 C, because they are that current through res_high_po with its own positive temperature coefficient. R2/R1 = 10.3 holds them within 0.1 %. A single-device error pair (nfet_01v8_lvt w=64 l=8) showed 0.6 to 2.2 mV of systematic offset from DIBL across the 0.2 V between its drains, and each mV moves the taps by about 1.15 %. The pair is now two devices in series on each side. The kit's MOS models stop at l=8, so longer devices are series stacks. The mirror at w=32 l=4 gave 2.5 mV of ref sigma at ss_cold, and w=64 l=8 gives 1.4 mV. Compensation of 1 pF gave 15 deg, 24 pF gave 70 deg but did not settle in 15 us at some corners, and the chosen 5 pF with a shorter load stack gives 59 to 65 deg and 5.7 to 8.8 us of start-up. A start-up release on the emitter voltage is unsafe, since the R2 resistors carry 40 % of the branch current before the amplifier sees 1 mV, so the start-up compares a copy of the branch current with 2.5 uA from pbias.
+
+Headroom bench on the extracted core
+   The headroom bench reads MP1's threshold inside the core (@m.xcore.x1.xmp1...), which the extracted netlist does not name, so it fails with the drawn core. It runs with the schematic core (``make headroom``, and the crossings target), and it gates nothing.
