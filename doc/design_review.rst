@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, each working concrete cases at the worst corner. Two later rounds looked at the control interface: a second reading of the plan found the sign fault at 1.98 V (R2-1), and the change made for it, V0 = 0.243 V x vdd / 1.8 V in place of 0.26 V x vdd / 1.8 V, was given to a fresh reviewer with the specification and the plan alone (V0-1 to V0-4). The table keeps each fault that was shown, its fix, and the bench that now covers it with what that bench gives at tt. Unless a line says otherwise, figures are from ``signoff run signoff/vga.toml`` on the schematic netlists, and "open" cases are on signoff/pending or printed by a bench that gates nothing.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, each working concrete cases at the worst corner. Two later rounds looked at the control interface: a second reading of the plan found the sign fault at 1.98 V (R2-1), and the change made for it, V0 = 0.243 V x vdd / 1.8 V in place of 0.26 V x vdd / 1.8 V, was given to a fresh reviewer with the specification and the plan alone (V0-1 to V0-4). The table keeps each fault that was shown, its fix, and the bench that covers it. Its figures are from ``signoff run signoff/vga.toml`` on the schematic netlists as they stood when the schematic channel first landed, except in DR-7, V0-2 and V0-3, which were closed later. The tables further down give the figures of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR-7
      - vctrl under V0 (an AGC overshoot to 0 V): V3 - V4 changes sign and the gain rises with inverted phase
      - risk
-     - an active clamp on the divided control node, at vctrl = 0.1475 vdd
-     - sweep bench prints the gain at vctrl = 0 and 0.2 V: at tt and 1.62 V it is -34.8 dB against -22.0 dB at 0.3 V, so the sign holds without mismatch but the gain is not held at its 0.3 V value (see V0-2)
+     - an active clamp on the divided control node, first at vctrl = 0.1475 vdd, now at 0.300 V from the bandgap (R7)
+     - sweep bench, row clamp_hold: the gain at vctrl = 0 and 0.2 V is 0.28 to 0.53 dB under its 0.3 V value at every corner (it was 12.8 dB under at tt)
    * - R2-1
      - 1.98 V, vctrl = 0.3 V: with V0 = 0.26 V x vdd / 1.8 V the control difference is 2.8 mV against 2.6 mV of offset sigma, and one part in seven starts inverted
      - breaks function at the high supply
@@ -65,15 +65,125 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - V0-2
      - a clamp at a fixed fraction of vdd must go from full hold to off within about 5 mV on the halved node at 1.98 V, so below 0.3 V the sign is not held under mismatch
      - major
-     - **open**. The clamp is an amplifier, and its level was raised from 18 to 20 to 25 mV of vctrl above V0 (0.1475 vdd), as far as a fixed fraction of vdd allows under 0.3 V at 1.98 V. The suggested fix, a clamp level at V0 + 30 mV of vctrl for every supply, needs an offset that does not scale with vdd.
-     - polarity bench prints positive_at_zero (not gated): one sample in 40 at ff_hot and at ff_cold is inverted at vctrl = 0 (four in 40 before the change)
+     - fixed with R7: V0 and the clamp point now come from one bandgap tap string, 55 mV of vctrl apart at every supply
+     - project row sign_at_zero_control: 40 of 40 samples keep the sign at vctrl = 0 at ff_cold and ff_hot (one in 40 was inverted at each before)
    * - V0-3
      - a systematic ratio error of -2 % in the V0 divider uses up the rest of the span margin
      - minor
-     - **open**. The V0 chain still uses unequal resistor lengths, so its ratio depends on the end resistance
-     - sweep bench: the control zero sits near its target at every corner (span 21.9 to 23.3 dB)
+     - the vdd chain is gone. The bandgap's tap string still uses unequal resistor lengths, so the tap voltages carry any error of the end resistance, which the corner runs bound
+     - reference bench: ref within 121.8 to 122.8 mV at every corner and temperature; span 25.2 to 26.2 dB at 1.62 V
    * - V0-4
      - with k = 0.2 the full-control difference grows to 216 mV and costs 3 mV of the stack's headroom at ss_cold
      - minor
      - none, because the lvt cell leaves 193 mV of MP1 drain margin at ss_cold
      - headroom bench at ss_cold
+
+Review of the first landing, and of the drawn core
+--------------------------------------------------
+
+A later review read the landed netlists and benches and ran the sign-off and the headroom bench (R1 to R8). The plan's new sections on the drawn core and the model were then read by a fresh reviewer (L1 to L4, of which L1 belongs to the model). Figures are from ``signoff run signoff/vga.toml`` with vga_core extracted from its layout and the other blocks as schematics, unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - id
+     - failing or thin case
+     - severity
+     - fix, or reason for none
+     - covering run, and what it shows
+   * - R1
+     - ss_cold, 40 samples: 39 pass, the failing sample spans 19.44 dB
+     - thin, breaks yield on another seed set
+     - runs with one group's mismatch left out found the control fold mirrors (1.48 of 1.83 mV of V3 - V4 offset sigma) and the core's VTeq; the fold mirrors are twice as wide with 45 mV of source degeneration, and the control tails and pair have four times their area (doc/failures.rst)
+     - mismatch bench prints offset_mv, span_db and control_offset_mv per sample: 40 of 40 pass at ss_cold, the worst span 22.78 dB, the output offset sigma 6.9 mV (worst -22.1 mV) after the fold units were degenerated too (doc/failures.rst), and the V3 - V4 offset sigma at 0.3 V 0.98 mV
+   * - R2
+     - ss_cold: linearity 1.87 % on the schematic
+     - thin once extracted
+     - the output fold mirrors are cascoded on both sides and the high-range loads shortened to l=13
+     - linearity bench: 1.30 % at ss_cold and 0.61 to 0.87 % at the other corners, the same in ``signoff run signoff/core.toml`` on the extracted core alone with the output stage as its load
+   * - R3
+     - ff_cold: CMFB phase margin 49.6 deg
+     - thin
+     - Miller capacitor from 1 to 1.5 pF
+     - cmfb bench: 60.2 deg at ff_cold and 64.6 to 68.7 deg elsewhere, in both ranges
+   * - R4
+     - the replica's fold-diode copy had another length than the fold diodes, so the replica's MP1 saw another drain voltage than the core's
+     - risk to gain spread
+     - the replica is a quarter copy of one core cell built from the core's own finger widths and lengths, with half a fold unit as its diode, and its load branch copies the control half as now sized
+     - headroom bench prints cell_replica_pct (not gated): -0.15 to -0.99 % between a core cell and the replica's target over the five corners (schematic core, ``make headroom``)
+   * - R5
+     - the well junctions were modelled with diffusion diodes, and any diode in the drawn core fails LVS
+     - wrong device, breaks LVS
+     - the drawn core holds only transistors and Magic extracts its wells as area capacitance. The kit's pw2dn model injects false current in ngspice (doc/failures.rst), so the schematic pockets of vga_out and vga_replica keep the diffusion diode with its area set for the pw2dn zero-bias capacitance, and the replica's n-well uses the kit's pd2nw
+     - ``make wells`` (outside CI) runs the ac bench again with the kit's missing pocket capacitance added at X and Y of the extracted core: 53.25 MHz extracted against 53.19 MHz with the kit's figure at ss_hot, and 63.24 against 63.16 MHz at tt, because X and Y are low-impedance nodes
+   * - R6
+     - maximum gain spans 7.3 dB over the corners, and no row bounds it
+     - datasheet item
+     - to be stated in the datasheet with the control voltage for 0 dB at each corner
+     - **open** with the datasheet (signoff/pending); the sweep bench prints peak_gain_db at every corner
+   * - R7
+     - below vctrl = 0.3 V the gain is not held at its 0.3 V value, and one sample in 40 at 1.98 V inverts at vctrl = 0
+     - risk to an AGC loop
+     - the clamp point and V0 now come from a bandgap inside vga_ctrl, so they no longer follow vdd (reviewed as BG-1 to BG-4 below), and the clamp pair is of standard threshold so that it stays saturated (three attempts in doc/failures.rst)
+     - the sweep prints hold_db, gated by the project's row clamp_hold (within 1 dB at 1.62 and 1.98 V): -0.28 to -0.53 dB at 1.62 V; the polarity bench keeps the sign at vctrl = 0 in 40 of 40 samples at ff_cold and ff_hot
+   * - R8
+     - signoff/vga.toml listed vga_top, a parent of vga_core, which would hide the drawn core
+     - breaks the extracted sign-off silently
+     - only leaf blocks are listed, and the benches include circuits/vga_top.spice themselves
+     - every run's cells.spice begins with "vga_core, extracted by Magic", and the run's notes name every other block as simulated from its netlist
+   * - L2
+     - the core alone needs a locked limits file of its own name
+     - breaks the lock check
+     - signoff/core.toml includes signoff/core.limits.toml, an unchanged copy of the locked file
+     - lock check passes in both configurations
+   * - L3
+     - whole cells in a 2x2 cross-quad leave a threshold gradient in the control's zero
+     - risk in silicon, no simulation shows it
+     - each cell is split into two half cells placed 1 2 3 4 over 4 3 2 1, so all four cells share one centroid
+     - layout/vga_core.tcl places the tiles; LVS in ``signoff run signoff/core.toml`` merges the halves and matches
+   * - L4
+     - a bench whose included top netlist also carried the schematic core would hold two vga_core definitions
+     - breaks the extracted sign-off silently
+     - no block netlist includes another file or holds another block's subcircuit
+     - circuits/ holds no .include, and each run's cells.spice holds one vga_core, the extracted one
+
+Review of the bandgap reference
+-------------------------------
+
+Holding the gain below 0.3 V needed a clamp point that does not follow vdd, so the control interface was given a small current-mode bandgap that sets both V0 and the clamp point. Before it was built, the change was given to a fresh reviewer with the specification, the plan and the proposal alone, who checked it by hand and with trial circuits of its own at the worst corners. The faults below were carried into the build. Figures in the last column are from ``signoff run signoff/vga.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering run, and what it shows
+   * - BG-1
+     - a clamp point at vctrl = 0.295 V already costs 0.83 dB, and each 1 % of common tap error costs about 0.47 dB more, so a 2 % error gives 1.74 dB
+     - minor, breaks the aim of holding the 0.3 V gain
+     - clamp point at 0.300 V nominal
+     - sweep bench, row clamp_hold: -0.28 to -0.53 dB over the corners
+   * - BG-2
+     - with a temperature-stable branch current the taps drift with the res_high_po temperature coefficient, 5.6 % from -20 to 85 C
+     - minor
+     - R2/R1 = 10.3, chosen by a temperature sweep, so that the tap voltages are stable
+     - reference bench: ref 121.8 to 122.8 mV over every corner at -20 and 85 C
+   * - BG-3
+     - the taps move about 1.15 % per mV of error amplifier offset, which the proposal did not budget
+     - risk
+     - the error pair is two nfet_01v8_lvt w=48 l=8 in series on each side, and the mirror is w=64 l=8
+     - project row reference_spread: ref sigma 1.16 % of its value over 40 samples at ss_cold; the clamp point spreads 297 to 314 mV
+   * - BG-4
+     - the proposal quoted 0.39 mW of power margin, where the plan's budget leaves 0.18 mW
+     - minor
+     - none needed, the bandgap adds about 14 uW
+     - power row: 1.28 mW at tt
+   * - BG-5
+     - with the PNPs nearly off the R2 resistors carry 40 % of the branch current while the amplifier sees under 1 mV, so a start-up released on the emitter voltage can stop short, and an nfet_01v8 sense device stayed on at 85 C in the reviewer's trial
+     - risk
+     - the start-up compares a copy of the branch current with 2.5 uA from pbias and pulls the mirror gate through a weak device
+     - project rows reference_startup (at most 10 us, with iref on time and late) and reference_stability; the reference bench also starts with 3 mV of adverse offset
