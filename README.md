@@ -31,38 +31,58 @@ Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a
 
 ## Results
 
-Every figure below is from `signoff run signoff/vga.toml`, the run that CI makes, on the schematic netlists of every block. The core is drawn (see The drawn core), but signoff/vga.toml does not give it its layout yet, so the rows that the specification judges with the core extracted are still judged on its schematic. The table was taken before the core's netlists lost their estimated wire loads and well diodes. The span, monotonic, bandwidth at 85 C and ramp rows run at the corner's process and temperature with the supply shown.
+Two configurations make the sign-off, and CI runs both. `signoff run signoff/vga.toml` simulates the whole channel with vga_core extracted from its drawn layout and every other block from its schematic netlist (each run's cells.spice begins with "vga_core, extracted by Magic", and the run's notes name the other blocks as simulated from their netlists). `signoff run signoff/core.toml` holds the drawn core alone to DRC, LVS and its linearity row on the extracted netlist, loaded by the output stage. The figures below are from the last of those runs. The span, monotonic, bandwidth at 85 C, ramp and hold rows run at the corner's process and temperature with the supply shown.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| power, either range (mW) | at most 1.5 | 1.29 | | | | |
-| span at 1.62 V, high / low range (dB) | at least 20 | 22.16 / 22.25 | 21.96 / 22.10 | 22.23 / 22.31 | 22.10 / 22.19 | 23.23 / 23.28 |
-| smallest step at 1.62 V, high / low (dB) | at least 0 | 0.37 / 0.38 | 0.36 / 0.38 | 0.38 / 0.39 | 0.36 / 0.37 | 0.39 / 0.39 |
-| range step at 0.8 V control (dB) | 12 within 1.5 | 12.24 | | | | |
-| linearity at full control (% of full scale) | at most 2 | 1.43 | 1.87 | 1.33 | 1.57 | 1.11 |
-| bandwidth, 0.5 pF per output (MHz) | at least 30 | 61.2 | 57.8 | 51.9 | 72.7 | 64.9 |
-| bandwidth at 85 C, 1.62 V (MHz, stretch) | at least 50 | 57.1 | 51.9 | 51.9 | 64.0 | 64.0 |
-| yield, 40 samples (share) | at least 0.95 | | 0.975 | | | |
+| power, either range (mW) | at most 1.5 | 1.28 | | | | |
+| span at 1.62 V, high / low range (dB), core extracted | at least 20 | 25.25 / 25.26 | 25.15 / 25.17 | 25.25 / 25.27 | 25.20 / 25.21 | 26.16 / 26.17 |
+| smallest step at 1.62 V, high / low (dB), core extracted | at least 0 | 0.39 / 0.39 | 0.39 / 0.39 | 0.40 / 0.40 | 0.39 / 0.39 | 0.40 / 0.40 |
+| range step at 0.8 V control (dB) | 12 within 1.5 | 12.32 | | | | |
+| linearity at full control (% of full scale), core extracted | at most 2 | 0.80 | 1.30 | 0.87 | 0.80 | 0.61 |
+| the same, core schematic | | 0.80 | 1.31 | 0.87 | 0.80 | 0.60 |
+| bandwidth, 0.5 pF per output (MHz), core extracted | at least 30 | 62.5 | 57.5 | 52.6 | 74.9 | 67.5 |
+| the same, core schematic | | 64.1 | 58.7 | 53.9 | 76.8 | 69.4 |
+| bandwidth at 85 C, 1.62 V (MHz, stretch), core extracted | at least 50 | 58.6 | 52.6 | 52.6 | 66.3 | 66.3 |
+| the same, core schematic | | 60.2 | 53.9 | 53.9 | 68.3 | 68.3 |
+| yield, 40 samples (share), core extracted | at least 0.95 | | 1.0 | | | |
 | model against transistors (dB) | at most 0.5 | not built | not built | not built | not built | not built |
 | HD3 at 10 MHz, 400 mVpp (dBc, stretch) | at most -45 | not built | | | | |
-| tone step, whole channel (dB) | 12 within 1.5 | 12.24 | 11.98 | 12.02 | 12.37 | 12.36 |
-| ramp span, whole channel (dB) | at least 20 | 25.10 | 21.97 | 22.24 | 29.78 | 30.67 |
-| CMFB phase margin, high / low (deg) | at least 45 | 54.2 / 56.6 | 58.4 / 60.8 | 58.9 / 60.8 | 49.6 / 52.4 | 50.6 / 52.9 |
-| servo phase margin (deg) | at least 45 | 54.4 | 54.9 | 55.4 | 53.2 | 54.7 |
-| start-up, on time / late iref (us) | at most 10 | 1.18 / 1.12 | 1.26 / 1.22 | 1.13 / 1.08 | 1.22 / 1.15 | 1.08 / 1.01 |
+| tone step, whole channel (dB) | 12 within 1.5 | 12.32 | 12.19 | 12.11 | 12.42 | 12.33 |
+| ramp span, whole channel (dB) | at least 20 | 25.27 | 25.16 | 25.26 | 25.25 | 26.20 |
+| CMFB phase margin, high / low (deg) | at least 45 | 64.6 / 65.2 | 68.2 / 68.7 | 68.4 / 68.7 | 60.2 / 61.1 | 61.0 / 61.6 |
+| servo phase margin (deg) | at least 45 | 56.0 | 56.3 | 56.8 | 55.2 | 56.2 |
+| start-up, iref on time / late (us) | at most 10 | 3.74 / 3.69 | 4.05 / 4.00 | 3.63 / 3.58 | 3.71 / 3.65 | 3.39 / 3.32 |
 | gain sign at 0.3 V control, 1.98 V, 40 samples (share) | at least 0.95 | | | | 1.0 | 1.0 |
+| gain sign at 0 V control, 1.98 V, 40 samples (share) | at least 0.95 | | | | 1.0 | 1.0 |
+| gain at 0 and 0.2 V control against 0.3 V, at 1.62 / 1.98 V (dB) | within 1 | -0.35 / -0.33 | -0.28 / -0.26 | -0.41 / -0.40 | -0.40 / -0.33 | -0.54 / -0.51 |
+| bandgap loop phase margin (deg) | at least 45 | 61.9 | 60.0 | 65.1 | 59.1 | 64.9 |
+| clamp loop phase margin at 0 V control (deg) | at least 45 | 64.7 | 64.9 | 68.6 | 60.7 | 65.7 |
+| bandgap start-up, iref on time / late (us) | at most 10 | 7.56 / 7.50 | 8.76 / 8.72 | 7.71 / 7.66 | 6.44 / 6.37 | 5.78 / 5.70 |
+| spread of the bandgap tap, 40 samples (sigma / mean) | at most 0.015 | | 0.0116 | | | |
 
-The last row is the project's own, added for the sign of the gain at the high supply. The model row and the HD3 row wait for the real-number model and stay on the pending list (signoff/pending). The start-up time is counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late).
+The figures marked core extracted come from `signoff run signoff/vga.toml`. The schematic lines of the same rows come from `signoff sim signoff/vga.toml sweep linearity ac --schematic`, run once outside CI; the schematic spans and steps agree with the extracted ones within 0.02 dB, so they are not repeated. `signoff run signoff/core.toml` gives the same linearity on the extracted core alone (0.80, 1.30, 0.87, 0.80 and 0.61 % over the five corners). The rows from the gain sign down are the project's own. The model row and the HD3 row wait for the real-number model and stay on the pending list (signoff/pending). The start-up times are counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late), the channel's when both output and V3/V4 common modes are within 20 mV of final, the bandgap's when its tap is within 1 % of final.
 
-The headroom bench gates nothing and shows the margin of each line of the headroom table in the architecture (Architecture of the variable-gain IF amplifier, section Headroom and device flavours). At tt, from `signoff sim signoff/vga.toml headroom --corner tt` on the schematic:
+In the yield run all 40 samples pass at ss_cold. The worst sample spans 22.78 dB, and the output offset at full control has a sigma of 6.9 mV, its worst sample at -22.1 mV. The V3 - V4 offset at vctrl = 0.3 V has a sigma of 0.98 mV. Every sample prints its offsets and span in the mismatch bench's log.
 
-| line | limit | margin at tt |
-|---|---|---|
-| MP1 drain, D under Y + abs(Vtp) - 50 mV at the peak cell current | above 0 | 469 mV (worst cell) |
-| IB sink drain voltage | at least 75 mV | 533 mV above it |
-| servo pass device, vdd - vtop | at least 0.15 V | 275 mV above it |
-| fold diode voltage at the peak current | about 0.63 V | 0.56 V |
-| range switch overdrive in the low range | at least 0.2 V | 187 mV above it |
+Magic extracts the p-well pockets only as area capacitance, 0.12 fF/um2 against the 0.29 fF/um2 of the kit's pw2dn junction at tt. `make wells CORNER=ss_hot` runs the ac bench again with the difference added at X and Y of every cell of the extracted core, as kit n+ diffusion diodes sized for the pw2dn zero-bias capacitance (the pw2dn model itself injects false current). The bandwidth moves from 53.25 to 53.19 MHz at ss_hot and from 63.24 to 63.16 MHz at tt, because X and Y are low-impedance nodes.
+
+The headroom bench gates nothing and shows the margin of each line of the headroom table in the architecture (Architecture of the variable-gain IF amplifier, section Headroom and device flavours), together with the lines the cascoded output mirrors added. It reads device thresholds inside the core, so `make headroom` runs it on the schematic core. At tt and ss_cold:
+
+| line | limit | tt | ss_cold |
+|---|---|---|---|
+| MP1 drain, D under Y + abs(Vtp) - 50 mV at the peak cell current | margin above 0 | 405 mV | 108 mV |
+| IB sink drain voltage | at least 75 mV | 532 mV above | 133 mV above |
+| servo pass device, vdd - vtop | at least 0.15 V | 281 mV above | 414 mV above |
+| fold input cascode, output cascode, mirror | margin above 0 | 237, 440, 130 mV | 355, 347, 78 mV |
+| range switch overdrive in the low range | at least 0.2 V | 187 mV above | 33 mV above |
+| core cell current against the replica's target | | -0.58 % | -0.92 % |
+
+The corners that the specification's ranges allow beyond the sign-off's own (fast process at 1.62 V, slow at 1.98 V, and passives against the process) are in doc/crossings.rst.
+
+## Control reference
+
+V0, the control voltage at which V3 - V4 crosses zero, and the clamp point below which the gain is held come from a small current-mode bandgap inside vga_ctrl, so neither follows the supply. Two PNPs (one against eight) and an error amplifier set a branch current of about 2 uA, whose copy flows through a tapped res_high_po string. The taps give ref = 122.5 mV (V0 = 0.245 V) and cref = 150 mV (the clamp point, vctrl = 0.300 V). The tap voltages stay within 121.8 to 122.8 mV over every corner at -20 and 85 C, because the ratio R2/R1 was chosen for stable tap voltages rather than a stable current. A clamp amplifier drives an nMOS follower into the halved control node, so below 0.3 V the gain stays within about 0.5 dB of its 0.3 V value, and it kept its sign in every mismatch sample at 1.98 V.
 
 ## Commands
 
@@ -71,7 +91,10 @@ The headroom bench gates nothing and shows the margin of each line of the headro
     make layout     # draws the core into build/gds/vga_core.gds
     make picture    # redraws the core and renders doc/vga_core.png
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner (power, sweep, range, linearity, ac, mismatch, tone, ramp, cmfb, servo, startup, headroom, polarity).
+    make wells      # the ac bench with the kit's pocket junction capacitance added to the extracted core
+    make crossings  # the short benches at the crossing corners, printout in doc/crossings.txt
+
+`make BENCH CORNER=ss_cold` runs one bench at one corner (power, sweep, range, linearity, ac, mismatch, tone, ramp, cmfb, servo, startup, polarity, reference, headroom).
 
 ## The drawn core
 
@@ -90,7 +113,7 @@ The sixteen pockets sit in the middle band over one deep n-well, with n-well str
 
 The inputs v1 to v4 run on metal4 tracks beside the centre line. Every track spans the full array and has four drops whose lengths add up to the same total, so the four inputs see the same wiring. The X and Y joins between the two halves of a cell use eight more full-width tracks, so no cell gets a shorter join than another, and two vss lines flank the outermost ones. In the extracted core the X nodes of the four cells carry 119.8 to 120.0 fF, the Y nodes 82.7 to 82.9 fF, outa 61.1 fF and outb 60.8 fF. outa and outb are a matched pair of trunks above and below the array (their order swaps between the rows), with outa closing on the left and outb on the right. vdd and nb leave on metal3 at the left and right edges, and vss is the outer ring.
 
-The core measures 100.9 x 79.1 um, an area of 7,991 um2 (vga_core.area_um2). `signoff run signoff/core.toml --only drc,lvs` is clean in KLayout and Magic and matches the schematic. The planted layout fault (tests/faults/core_y_join.patch) is caught by LVS.
+The core measures 100.9 x 79.1 um, an area of 7,991 um2 (vga_core.area_um2, reported by `signoff run signoff/core.toml` and bound by no row). In that run DRC is clean in KLayout and in Magic, LVS matches the schematic, and the planted layout fault (tests/faults/core_y_join.patch, a Y join of the two half cells drawn at the X strap's height) is caught by LVS. The planted circuit fault of signoff/vga.toml (tests/faults/out_low_load_slip.patch, a low-range resistor copied onto the wrong output) is caught by the range step.
 
 ## Device flavours
 
@@ -98,17 +121,18 @@ The specification names nfet_01v8 and pfet_01v8 for the composite cell. With tho
 
 ## Tools
 
-The project needs ngspice (45), Tcl 8.6, GNU make, Magic (8.3), KLayout with its Python module (for the picture), the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` runs every bench at every corner and with fixed-seed mismatch, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which is where the project stands now. CI prints that list before the run.
+The project needs ngspice (45), Tcl 8.6, GNU make, Magic (8.3), Netgen, KLayout (with its Python module for the picture), the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` runs every bench at every corner and with fixed-seed mismatch, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which is where the project stands now. CI prints that list before the run.
 
 ## Netlists
 
-Every block is a hand-written ngspice subcircuit in circuits/, with the reason for each size beside the device. Resistors and capacitors are the PDK's (res_high_po, cap_mim_m3_1). Each block port carries a plain capacitor named `Cw_<port>`, an estimated wire load that goes away once the block is drawn and extracted. Junction areas are given on every device, and the kit's well diodes carry `rs_int=0` (see doc/failures.rst).
+Every block is a hand-written ngspice subcircuit in circuits/, with the reason for each size beside the device. Resistors and capacitors are the PDK's (res_high_po, cap_mim_m3_1), and the bandgap's bipolars are its PNPs. Each schematic block's ports carry a plain capacitor named `Cw_<port>`, an estimated wire load. vga_cell and vga_core hold only transistors, because the core is drawn and signed off from its extraction, which brings its own wiring and well capacitance. Junction areas are given on every device. The schematic p-well pockets of vga_out and vga_replica are modelled by the kit's n+ diffusion diode with `rs_int=0`, its area set for the pw2dn junction capacitance, because the kit's pw2dn model injects false current in ngspice (see doc/failures.rst).
 
 | path | contents |
 |---|---|
 | circuits/ | vga_cell, vga_core, vga_ctrl, vga_replica, vga_out, vga_cmfb, vga_bias, vga_top |
-| benches/ | one ngspice deck per figure |
+| benches/ | one ngspice deck per figure, and the crossing corners (crossings.toml) |
 | tcl/ | raw file reader, measurements and the benches' post-processing |
 | tests/ | Tcl tests (tests/run.tcl), their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| layout/ | the Magic script that draws vga_core |
+| signoff/ | sign-off configurations (vga.toml, core.toml), the locked limits and the pending list |
+| doc/ | design review, design failures, corner crossings and the layout picture with its script |
