@@ -2,6 +2,8 @@
 .include ../circuits/vga_ctrl.spice
 .include ../circuits/vga_bias.spice
 .include ../circuits/vga_replica.spice
+.include ../circuits/vga_out.spice
+.include ../circuits/vga_cmfb.spice
 
 * supply and reference, at their DC values for op and ac, ramped for tran
 .param late=0
@@ -15,6 +17,15 @@ rctl csrc vctrl 100
 xbias iref nb nbias pbias vdd 0 vga_bias
 xctrl vctrl v3 v4 vtop nbias pbias vdd 0 vga_ctrl
 xrep vtop nbias pbias vdd 0 vga_replica
+
+* the core and output stage load v3, v4 and vtop as in the channel
+xcore vdd vdd v3 v4 outa outb nb vdd 0 vga_core
+xout outa outb voutp voutn mid cmc range vdd 0 vga_out
+xcmfb mid cmc nbias vdd 0 vga_cmfb
+vrange rsrc 0 dc {vdd}
+rrange rsrc range 1k
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
 
 * Middlebrook double injection, measurement only. Each break sits across a resistor that
 * carries no DC current: bge to bgg in the bandgap loop, gate to cg in the clamp loop.

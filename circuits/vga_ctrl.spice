@@ -33,9 +33,9 @@ XRS1 ref vss vss sky130_fd_pr__res_high_po w=0.69 l=106.46 ; 50.7 kOhm, ref at 0
 * error amplifier
 * pair of two in series, so DIBL cannot turn the 0.2 V between bge and bgd into offset
 XMA1 bge bga bgm1 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=8 nf=6 ad=6.96 as=6.96 pd=62.32 ps=62.32 ; weak inversion, 0.28 mV of pair offset sigma with its partner
-XMA3 bgm1 bga bgs vss sky130_fd_pr__nfet_01v8_lvt w=48 l=8 nf=6 ad=6.96 as=6.96 pd=62.32 ps=62.32
+XMA3 bgm1 bga bgs vss sky130_fd_pr__nfet_01v8_lvt w=48 l=8 nf=6 ad=6.96 as=6.96 pd=62.32 ps=62.32 ; lower half of the 16 um stack
 XMA2 bgd bgb bgm2 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=8 nf=6 ad=6.96 as=6.96 pd=62.32 ps=62.32 ; as XMA1
-XMA4 bgm2 bgb bgs vss sky130_fd_pr__nfet_01v8_lvt w=48 l=8 nf=6 ad=6.96 as=6.96 pd=62.32 ps=62.32
+XMA4 bgm2 bgb bgs vss sky130_fd_pr__nfet_01v8_lvt w=48 l=8 nf=6 ad=6.96 as=6.96 pd=62.32 ps=62.32 ; as XMA3
 
 * load mirror, two in series for a 16 um channel, so it runs strongly inverted and its
 * mismatch reaches the input reduced by its low gm

@@ -176,7 +176,7 @@ Holding the gain below 0.3 V needed a clamp point that does not follow vdd, so t
      - the taps move about 1.15 % per mV of error amplifier offset, which the proposal did not budget
      - risk
      - the error pair is two nfet_01v8_lvt w=48 l=8 in series on each side, and the mirror is w=64 l=8
-     - project row reference_spread: ref sigma 1.16 % of its value over 40 samples at ss_cold; the clamp point spreads 297 to 314 mV
+     - project row reference_spread: ref sigma 1.16 % of its value over 40 samples at ss_cold; in the same samples of the reference bench the clamp point spreads from 297 to 314 mV
    * - BG-4
      - the proposal quoted 0.39 mW of power margin, where the plan's budget leaves 0.18 mW
      - minor

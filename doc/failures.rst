@@ -85,7 +85,7 @@ Clamp point follows the supply
    The clamp level and V0 both came from one res_high_po chain across vdd, and no fraction of vdd can put the clamp within the 4 to 9 mV of vctrl that holding the 0.3 V gain needs (first attempt at 0.1497 vdd: 11 to 12 dB under the 0.3 V gain at 1.62 V). A level from iref through a res_high_po resistor moves about 17 % over the corners and fails too. A current-mode bandgap in vga_ctrl now sets ref and cref (second attempt), which gave 0.5 to 0.8 dB at every corner but 1.71 dB at ff_hot. There half sat 3 mV under cref at vctrl = 0, because the clamp pair's lvt devices put its common source near 0.6 V while the follower gate needs 0.53 V, which left the pair in triode with a loop gain of about 20. The pair is now pfet_01v8, whose higher threshold lifts the common source and keeps it saturated (third attempt, 0.28 to 0.53 dB). The higher loop gain took the clamp margin to 35 deg, so its capacitor went from 0.4 to 2 pF (61 deg at ff_cold).
 
 Bandgap sizing
-   With R2/R1 of 15, the ratio that makes the branch current temperature-stable, the taps rose 6 % from -20 to 85 C, because they are that current through res_high_po with its own positive temperature coefficient. R2/R1 = 10.3 holds them within 0.1 %. A single-device error pair (nfet_01v8_lvt w=64 l=8) showed 0.6 to 2.2 mV of systematic offset from DIBL across the 0.2 V between its drains, and each mV moves the taps by about 1.15 %. The pair is now two devices in series on each side. The kit's MOS models stop at l=8, so longer devices are series stacks. The mirror at w=32 l=4 gave 2.5 mV of ref sigma at ss_cold, and w=64 l=8 gives 1.4 mV. Compensation of 1 pF gave 15 deg, 24 pF gave 70 deg but did not settle in 15 us at some corners, and the chosen 5 pF with a shorter load stack gives 59 to 65 deg and 5.7 to 8.8 us of start-up. A start-up release on the emitter voltage is unsafe, since the R2 resistors carry 40 % of the branch current before the amplifier sees 1 mV, so the start-up compares a copy of the branch current with 2.5 uA from pbias.
+   With R2/R1 of 15, the ratio that makes the branch current temperature-stable, the taps rose 6 % from -20 to 85 C, because they are that current through res_high_po with its own positive temperature coefficient. R2/R1 = 10.3 holds them within 0.1 %. A single-device error pair (nfet_01v8_lvt w=64 l=8) showed 0.6 to 2.2 mV of systematic offset from DIBL across the 0.2 V between its drains, and each mV moves the taps by about 1.15 %. The pair is now two devices in series on each side. The kit's MOS models stop at l=8, so longer devices are series stacks. The mirror at w=32 l=4 gave 2.5 mV of ref sigma at ss_cold, and w=64 l=8 gives 1.4 mV. Compensation of 1 pF gave 15 deg, 24 pF gave 70 deg but did not settle in 15 us at some corners, and the chosen 5 pF with a shorter load stack gives 59 to 65 deg and 5.7 to 8.8 us of start-up. A start-up release on the emitter voltage is unsafe, since the R2 resistors carry 40 % of the branch current before the amplifier sees 1 mV, so the start-up compares a copy of the branch current with 2.5 uA from pbias. The first start-up runs with an adverse amplifier offset set the pair's delvto outright, which wiped out the corner's own threshold shift and gave taps of 92 and 140 mV at ff and ss; the bench now adds the offset to the value already there.
 
 Headroom bench on the extracted core
    The headroom bench reads MP1's threshold inside the core (@m.xcore.x1.xmp1...), which the extracted netlist does not name, so it fails with the drawn core. It runs with the schematic core (``make headroom``, and the crossings target), and it gates nothing.

@@ -82,7 +82,7 @@ The corners that the specification's ranges allow beyond the sign-off's own (fas
 
 ## Control reference
 
-V0, the control voltage at which V3 - V4 crosses zero, and the clamp point below which the gain is held come from a small current-mode bandgap inside vga_ctrl, so neither follows the supply. Two PNPs (one against eight) and an error amplifier set a branch current of about 2 uA, whose copy flows through a tapped res_high_po string. The taps give ref = 122.5 mV (V0 = 0.245 V) and cref = 150 mV (the clamp point, vctrl = 0.300 V). The tap voltages stay within 121.8 to 122.8 mV over every corner at -20 and 85 C, because the ratio R2/R1 was chosen for stable tap voltages rather than a stable current. A clamp amplifier drives an nMOS follower into the halved control node, so below 0.3 V the gain stays within about 0.5 dB of its 0.3 V value, and it kept its sign in every mismatch sample at 1.98 V.
+V0, the control voltage at which V3 - V4 crosses zero, and the clamp point below which the gain is held come from a small current-mode bandgap inside vga_ctrl, so neither follows the supply. Two PNPs (one against eight) and an error amplifier set a branch current of about 2 uA, whose copy flows through a tapped res_high_po string. The taps give ref = 122.5 mV (V0 = 0.245 V) and cref = 150 mV (the clamp point, vctrl = 0.300 V). In the reference bench of `signoff run signoff/vga.toml` the ref tap stays within 121.8 to 122.8 mV over every corner at -20 and 85 C, because the ratio R2/R1 was chosen for stable tap voltages rather than a stable current. A clamp amplifier drives an nMOS follower into the halved control node, so below 0.3 V the gain stays within about 0.5 dB of its 0.3 V value, and it kept its sign in every mismatch sample at 1.98 V.
 
 ## Commands
 
