@@ -11,6 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 PYTHON_EXE ?= python3
 
 .PHONY: all tone test tcl-test signoff layout picture wells crossings headroom $(BENCHES)
+.PHONY: noise im3 psrr hd3 datasheet-measurements
 
 # the main job: a 5 MHz tone through the channel with the range toggled
 all: tone
@@ -48,6 +49,34 @@ crossings: layout
 		--corner $(CROSSINGS) --samples 0 --out build/crossings && \
 		$(SIGNOFF) sim benches/crossings.toml headroom --corner $(CROSSINGS) --schematic --out build/crossings_headroom; } \
 		2>&1 | tee doc/crossings.txt
+
+# datasheet measurements at tt, outside CI; the printout is kept in doc/measurements.txt
+DATASHEET := benches/datasheet.toml
+MEASURED := build/datasheet
+MEASURE_CORES ?= 2
+PSRR_SAMPLES := 20
+MEASURE = $(SIGNOFF) sim $(DATASHEET) $(1) --corner tt -j $(MEASURE_CORES) --out $(MEASURED)/$(1) && \
+	tclsh tcl/datasheet.tcl record $(1) $(MEASURED)/$(1)
+# Nominal runs, on the schematic core and on the extracted one, show what the netlists leak
+# without mismatch, and the samples what mismatch adds.
+MEASURE_PSRR = $(SIGNOFF) sim $(DATASHEET) psrr --corner tt -j $(MEASURE_CORES) --out $(MEASURED)/psrr_nominal && \
+	$(SIGNOFF) sim $(DATASHEET) psrr --corner tt -j $(MEASURE_CORES) --schematic --out $(MEASURED)/psrr_schematic && \
+	$(SIGNOFF) sim $(DATASHEET) psrr --corner tt --samples $(PSRR_SAMPLES) -j $(MEASURE_CORES) --out $(MEASURED)/psrr && \
+	tclsh tcl/datasheet.tcl record psrr $(MEASURED)/psrr $(MEASURED)/psrr_nominal $(MEASURED)/psrr_schematic
+
+noise im3 hd3: layout
+	$(call MEASURE,$@)
+
+psrr: layout
+	$(MEASURE_PSRR)
+
+datasheet-measurements: layout
+	set -o pipefail; { status=0; \
+		echo "== make noise"; { $(call MEASURE,noise); } || status=1; \
+		echo "== make im3"; { $(call MEASURE,im3); } || status=1; \
+		echo "== make psrr"; { $(MEASURE_PSRR); } || status=1; \
+		echo "== make hd3"; { $(call MEASURE,hd3); } || status=1; \
+		exit $$status; } 2>&1 | tee doc/measurements.txt
 
 signoff: layout
 	@echo "== open items (signoff/pending)"

@@ -287,3 +287,96 @@ proc measure::phase_margin {freqs loop} {
     }
     error "measure: phase_margin found no unity crossing (sweep ends at [lindex $freqs end])"
 }
+
+# Peak amplitude of the component at frequency over [start, stop]: a DFT at
+# that one frequency, integrated by trapezoids over the simulator's own time
+# points. The window must hold whole periods of frequency, and of every other
+# tone present, or their leakage lands in the result.
+proc measure::dft {times values frequency start stop} {
+    measure::CheckNumbers "dft time" $times 2
+    measure::CheckNumbers "dft value" $values 2
+    if {[llength $times] != [llength $values]} {
+        error "measure: dft needs as many times as values"
+    }
+    if {$frequency <= 0 || $stop <= $start} {
+        error "measure: dft needs a positive frequency and a window that ends after it starts"
+    }
+    set periods [expr {($stop - $start) * $frequency}]
+    if {abs($periods - round($periods)) > 1e-6 * max(1.0, $periods) || round($periods) < 1} {
+        error "measure: dft window of [expr {$stop - $start}] s is not a whole number of periods at $frequency Hz"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "measure: dft window \[$start, $stop\] reaches beyond the run"
+    }
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set real 0.0
+    set imag 0.0
+    set used 0
+    set lastTime ""
+    set lastValue ""
+    foreach time $times value $values {
+        if {$lastTime ne "" && $time > $lastTime && $time > $start && $lastTime < $stop} {
+            # clip the interval to the window, interpolating at its edges
+            set from [expr {max($lastTime, $start)}]
+            set to [expr {min($time, $stop)}]
+            set slope [expr {($value - $lastValue) / ($time - $lastTime)}]
+            set a [expr {$lastValue + $slope * ($from - $lastTime)}]
+            set b [expr {$lastValue + $slope * ($to - $lastTime)}]
+            set half [expr {($to - $from) / 2.0}]
+            set real [expr {$real + $half * ($a * cos($omega * $from) + $b * cos($omega * $to))}]
+            set imag [expr {$imag - $half * ($a * sin($omega * $from) + $b * sin($omega * $to))}]
+            incr used
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    if {$used < 8 * round($periods)} {
+        error "measure: dft window holds only $used steps for [expr {round($periods)}] periods"
+    }
+    return [expr {2.0 * hypot($real, $imag) / ($stop - $start)}]
+}
+
+# Shortest and longest time step inside [start, stop]
+proc measure::steps {times start stop} {
+    measure::CheckNumbers "steps time" $times 2
+    set shortest Inf
+    set longest 0.0
+    set lastTime ""
+    foreach time $times {
+        if {$lastTime ne "" && $lastTime >= $start && $time <= $stop} {
+            set step [expr {$time - $lastTime}]
+            set shortest [expr {min($shortest, $step)}]
+            set longest [expr {max($longest, $step)}]
+        }
+        set lastTime $time
+    }
+    if {$longest == 0} {
+        error "measure: steps found no time step inside \[$start, $stop\]"
+    }
+    return [list $shortest $longest]
+}
+
+# Two-tone third-order figures from peak amplitudes: the worse of the two
+# products against the mean tone, in dBc, and the output intercept, the
+# per-tone peak amplitude at which the third-order products would equal the
+# tones (A^1.5 / sqrt(Aim3)). Returns {im3_dbc intercept}.
+proc measure::intermod {tone1 tone2 lower upper} {
+    measure::CheckNumbers "intermod" [list $tone1 $tone2 $lower $upper] 4
+    if {$tone1 <= 0 || $tone2 <= 0 || $lower <= 0 || $upper <= 0} {
+        error "measure: intermod needs positive amplitudes"
+    }
+    set tone [expr {($tone1 + $tone2) / 2.0}]
+    set product [expr {max($lower, $upper)}]
+    return [list [measure::db [expr {$product / $tone}]] [expr {$tone * sqrt($tone / $product)}]]
+}
+
+proc measure::median {values} {
+    measure::CheckNumbers "median" $values
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}

@@ -317,6 +317,89 @@ check phase_margin_low_gain_fails {
     fails {measure::phase_margin $freqs $loop} "*under 1*"
 }
 
+# single-frequency DFT on a fixed 0.2 ns grid: two tones, their 3rd-order
+# products and a harmonic, each found at its own amplitude
+proc two_tone {window {step 0.2e-9}} {
+    set times {}
+    set values {}
+    set pi [expr {acos(-1)}]
+    set count [expr {round($window / $step)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $step}]
+        lappend times $t
+        lappend values [expr {0.9 + 0.1 * sin(2 * $pi * 9.5e6 * $t) + 0.05 * cos(2 * $pi * 10.5e6 * $t + 1.0)
+            + 1e-3 * sin(2 * $pi * 8.5e6 * $t + 0.4) + 2e-3 * sin(2 * $pi * 11.5e6 * $t) + 5e-4 * sin(2 * $pi * 28.5e6 * $t)}]
+    }
+    return [list $times $values]
+}
+check dft_two_tones_known {
+    lassign [two_tone 4e-6] times values
+    near [measure::dft $times $values 9.5e6 0 4e-6] 0.1 1e-6
+    near [measure::dft $times $values 10.5e6 0 4e-6] 0.05 1e-6
+    near [measure::dft $times $values 8.5e6 0 4e-6] 1e-3 1e-6
+    near [measure::dft $times $values 11.5e6 0 4e-6] 2e-3 1e-6
+    near [measure::dft $times $values 28.5e6 0 4e-6] 5e-4 1e-6
+    near [measure::dft $times $values 9.75e6 0 4e-6] 0.0 1e-6
+}
+check dft_window_inside_run {
+    lassign [two_tone 4e-6] times values
+    near [measure::dft $times $values 9.5e6 2e-6 4e-6] 0.1 1e-6
+    near [measure::dft $times $values 11.5e6 1.5e-6 3.5e-6] 2e-3 1e-6
+}
+check dft_uneven_grid {
+    lassign [tone 0.3 0.3] times values
+    near [measure::dft $times $values 5e6 0.2e-6 0.8e-6] 0.3 1e-4
+}
+check dft_partial_period_fails {
+    lassign [two_tone 4e-6] times values
+    fails {measure::dft $times $values 9.5e6 0 1.1e-6} "*not a whole number of periods*"
+}
+check dft_beyond_run_fails {
+    lassign [two_tone 2e-6] times values
+    fails {measure::dft $times $values 9.5e6 0 4e-6} "*beyond the run*"
+}
+check dft_garbled_fails {
+    fails {measure::dft {0 1e-9 2e-9} {0 nan 0} 5e8 0 2e-9} "*no finite number*"
+    fails {measure::dft {} {} 1e6 0 1e-6} "*at least 2*"
+}
+check steps_fixed_grid {
+    lassign [two_tone 1e-6] times values
+    lassign [measure::steps $times 0.1e-6 0.9e-6] shortest longest
+    near $shortest 0.2e-9 1e-15
+    near $longest 0.2e-9 1e-15
+}
+
+# intermodulation: the worse product in both orders, and the intercept
+# A^1.5 / sqrt(Aim3), 100 mV tones with 1 mV products giving 1 V
+check intermod_worse_product_both_orders {
+    lassign [measure::intermod 0.1 0.1 1e-3 0.5e-3] a ia
+    lassign [measure::intermod 0.1 0.1 0.5e-3 1e-3] b ib
+    near $a -40.0 1e-9
+    near $b -40.0 1e-9
+    near $ia 1.0 1e-9
+    near $ib 1.0 1e-9
+}
+check intermod_slope_three {
+    # products grow 3 dB for each dB of the tones, so the intercept stays put
+    lassign [measure::intermod 0.2 0.2 8e-3 8e-3] dbc intercept
+    near $dbc [expr {20 * log10(0.04)}] 1e-9
+    near $intercept 1.0 1e-9
+}
+check intermod_zero_product_fails {
+    fails {measure::intermod 0.1 0.1 0 1e-3} "*positive*"
+}
+
+# median of unequal values in both orders
+check median_odd_and_even {
+    near [measure::median {30 10 20}] 20 0
+    near [measure::median {20 10 30}] 20 0
+    near [measure::median {40 10 30 20}] 25 0
+    near [measure::median {10 20 30 40}] 25 0
+}
+check median_garbled_fails {
+    fails {measure::median {1 inf 3}} "*no finite number*"
+}
+
 foreach name $misses {
     puts "listed miss: $name"
 }

@@ -1,0 +1,50 @@
+* third harmonic of a 10 MHz tone at 400 mVpp differential output, full control, high range
+.include ../circuits/vga_top.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iiref vdd iref dc 10u
+riref vdd iref 10meg
+
+* 10 MHz input from 100 Ohm per side, peak differential amplitude set below
+.param amplitude=0.2
+vinp sp 0 dc 0.9 sin(0.9 {amplitude/2} 10meg) ac 0.5
+vinn sn 0 dc 0.9 sin(0.9 {-amplitude/2} 10meg) ac -0.5
+rinp sp inp 100
+rinn sn inn 100
+
+vctl csrc 0 dc 1.3
+rctl csrc vctrl 100
+vrange rsrc 0 dc {vdd}
+rrange rsrc range 1k
+
+xdut inp inn vctrl range voutp voutn iref vdd 0 vga_top
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+.control
+option num_threads=1
+
+* first guess from the small-signal gain
+ac lin 1 10meg 10meg
+let gain = mag(v(voutp) - v(voutn)) / mag(v(sp) - v(sn))
+let first = 0.2 / gain
+set amplitude = "$&first"
+alterparam amplitude = $amplitude
+reset
+
+* One short run rescales the input to the output's own peak-to-peak, so
+* that compression does not leave the output short of 400 mV.
+tran 0.2n 4u 0 0.2n
+let output = v(voutp) - v(voutn)
+meas tran sizing_pp pp output from=3u to=4u
+let second = $amplitude * 0.4 / sizing_pp
+set amplitude = "$&second"
+alterparam amplitude = $amplitude
+reset
+
+* 3 us to settle, then 20 periods
+tran 0.2n 5u 0 0.2n
+write hd3.raw v(voutp) v(voutn) v(sp) v(sn)
+.endc
+.end

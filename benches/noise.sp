@@ -1,0 +1,45 @@
+* output and input-referred noise at full control, each range
+.include ../circuits/vga_top.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iiref vdd iref dc 10u
+riref vdd iref 10meg
+
+* differential source, 100 Ohm per side
+vinp sp 0 dc 0.9 ac 0.5
+vinn sn 0 dc 0.9 ac -0.5
+rinp sp inp 100
+rinn sn inn 100
+
+vctl csrc 0 dc 1.3
+rctl csrc vctrl 100
+vrange rsrc 0 dc {vdd}
+rrange rsrc range 1k
+
+xdut inp inn vctrl range voutp voutn iref vdd 0 vga_top
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+.control
+option num_threads=1
+set appendwrite
+
+* high range, then low
+foreach level 1 0
+  if $level = 0
+    alter vrange dc=0
+  end
+  op
+  write noise.raw v(range) v(vdd)
+  ac lin 191 1meg 20meg
+  write noise.raw v(voutp) v(voutn) v(sp) v(sn)
+  noise v(voutp,voutn) vinp lin 191 1meg 20meg 1
+  setplot noise1
+  write noise.raw onoise_spectrum onoise_rinp onoise_rinn
+  setplot noise2
+  write noise.raw all
+  destroy all
+end
+.endc
+.end
