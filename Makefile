@@ -72,6 +72,7 @@ psrr: layout
 
 datasheet-measurements: layout
 	set -o pipefail; { status=0; \
+		echo "Printout of make datasheet-measurements (benches/datasheet.toml, tcl/datasheet.tcl), generated"; \
 		echo "== make noise"; { $(call MEASURE,noise); } || status=1; \
 		echo "== make im3"; { $(call MEASURE,im3); } || status=1; \
 		echo "== make psrr"; { $(MEASURE_PSRR); } || status=1; \

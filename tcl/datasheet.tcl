@@ -194,6 +194,21 @@ proc tone_window {folder file} {
     return [list $times $output $input]
 }
 
+# Steps inside the window that differ from its longest, which is the fixed step
+proc uneven_steps {times start stop} {
+    lassign [measure::steps $times $start $stop] shortest longest
+    set count 0
+    set lastTime ""
+    foreach time $times {
+        if {$lastTime ne "" && $lastTime >= $start && $time <= $stop
+            && abs($time - $lastTime - $longest) > 1e-3 * $longest} {
+            incr count
+        }
+        set lastTime $time
+    }
+    return [list $longest $count]
+}
+
 proc swing {times values start stop} {
     set low Inf
     set high -Inf
@@ -233,7 +248,7 @@ proc im3_results {folder} {
             lappend halves [lindex [measure::intermod {*}$parts] 0]
         }
         set tone [expr {($tone1 + $tone2) / 2.0}]
-        lassign [measure::steps $times $start $stop] shortest longest
+        lassign [uneven_steps $times $start $stop] longest uneven
         return [dict create \
             im3_dbc $im3 \
             im3_lower_dbc [measure::db [expr {$lower / $tone}]] \
@@ -246,7 +261,7 @@ proc im3_results {folder} {
             floor_dbc [measure::db [expr {max($floor, 1e-15) / $tone}]] \
             settle_db [expr {[lindex $halves 1] - [lindex $halves 0]}] \
             step_ns [expr {1e9 * $longest}] \
-            step_spread [expr {($longest - $shortest) / $longest}]]
+            uneven_steps $uneven]
     }
 }
 
@@ -269,7 +284,7 @@ proc hd3_results {folder} {
         lappend halves [measure::db [expr {[measure::dft $times $output 30e6 $from $to] \
             / [measure::dft $times $output 10e6 $from $to]}]]
     }
-    lassign [measure::steps $times $start $stop] shortest longest
+    lassign [uneven_steps $times $start $stop] longest uneven
     return [dict create \
         hd3_dbc [measure::db [expr {$third / $first}]] \
         hd2_dbc [measure::db [expr {max($second, 1e-15) / $first}]] \
@@ -279,7 +294,7 @@ proc hd3_results {folder} {
         floor_dbc [measure::db [expr {max($floor, 1e-15) / $first}]] \
         settle_db [expr {[lindex $halves 1] - [lindex $halves 0]}] \
         step_ns [expr {1e9 * $longest}] \
-        step_spread [expr {($longest - $shortest) / $longest}]]
+        uneven_steps $uneven]
 }
 
 proc hd3 {folder} {
@@ -435,6 +450,7 @@ proc record {bench outdirs} {
                 floor_dbc "empty bin at 9.75 MHz (dBc)"
                 settle_db "IM3 of the second beat period less the first (dB)"
                 step_ns "time step (ns)"
+                uneven_steps "steps of another length in the window"
             } {
                 line "%-52s %10.4g" $words [dict get $results $key]
             }
@@ -454,6 +470,7 @@ proc record {bench outdirs} {
                 floor_dbc "empty bin at 25 MHz (dBc)"
                 settle_db "HD3 of the second microsecond less the first (dB)"
                 step_ns "time step (ns)"
+                uneven_steps "steps of another length in the window"
             } {
                 line "%-52s %10.4g" $words [dict get $results $key]
             }

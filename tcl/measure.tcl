@@ -305,7 +305,9 @@ proc measure::dft {times values frequency start stop} {
     if {abs($periods - round($periods)) > 1e-6 * max(1.0, $periods) || round($periods) < 1} {
         error "measure: dft window of [expr {$stop - $start}] s is not a whole number of periods at $frequency Hz"
     }
-    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+    # a run ends at its stop time give or take the last bit
+    set slack [expr {1e-9 * ($stop - $start)}]
+    if {$start < [lindex $times 0] - $slack || $stop > [lindex $times end] + $slack} {
         error "measure: dft window \[$start, $stop\] reaches beyond the run"
     }
     set omega [expr {2.0 * acos(-1) * $frequency}]

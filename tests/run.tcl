@@ -354,6 +354,11 @@ check dft_partial_period_fails {
     lassign [two_tone 4e-6] times values
     fails {measure::dft $times $values 9.5e6 0 1.1e-6} "*not a whole number of periods*"
 }
+check dft_window_to_last_bit {
+    lassign [two_tone 4e-6] times values
+    lset times end [expr {[lindex $times end] * (1 - 1e-16)}]
+    near [measure::dft $times $values 9.5e6 0 4e-6] 0.1 1e-6
+}
 check dft_beyond_run_fails {
     lassign [two_tone 2e-6] times values
     fails {measure::dft $times $values 9.5e6 0 4e-6} "*beyond the run*"

@@ -78,7 +78,7 @@ The headroom bench gates nothing and shows the margin of each line of the headro
 | range switch overdrive in the low range | at least 0.2 V | 187 mV above | 33 mV above |
 | core cell current against the replica's target | | -0.58 % | -0.92 % |
 
-The corners that the specification's ranges allow beyond the sign-off's own (fast process at 1.62 V, slow at 1.98 V, and passives against the process) are in doc/crossings.rst.
+The corners that the specification's ranges allow beyond the sign-off's own (fast process at 1.62 V, slow at 1.98 V, and passives against the process) are in doc/crossings.rst. The noise, intermodulation, HD3 and supply rejection that the datasheet quotes are measured at tt outside CI and described in doc/measurements.rst.
 
 ## Control reference
 
@@ -93,6 +93,7 @@ V0, the control voltage at which V3 - V4 crosses zero, and the clamp point below
 
     make wells      # the ac bench with the kit's pocket junction capacitance added to the extracted core
     make crossings  # the short benches at the crossing corners, printout in doc/crossings.txt
+    make datasheet-measurements  # noise, IM3, supply rejection and HD3 at tt, printout in doc/measurements.txt
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (power, sweep, range, linearity, ac, mismatch, tone, ramp, cmfb, servo, startup, polarity, reference, headroom).
 
