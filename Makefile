@@ -58,3 +58,39 @@ signoff: layout
 	done
 
 test: tcl-test signoff
+
+# Datasheet plots from runs at the five corners, outside CI. The model plot is drawn
+# from MODEL_RUN when it is given, else from the default folder when a model run is there.
+PLOT_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+PLOT_DIR := build/plots
+PLOT_DATA := $(PLOT_DIR)/data
+PLOT_SUPPLY := 1.62
+MODEL_DEFAULT := $(PLOT_DIR)/model/spec/model/tt
+MODEL_RUN ?=
+PLOT_CORNER_LIST := $(shell echo $(PLOT_CORNERS) | tr ' ' ,)
+plot_folders = $(foreach corner,$(PLOT_CORNERS),$(PLOT_DIR)/$(1)/spec/$(1)/$(corner)$(2))
+plot_draw = gnuplot -e "data='$(PLOT_DATA)'; figure='$(1)'; out='$(2)'" doc/plots.gp
+
+.PHONY: plots
+plots: layout
+	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is missing (apt-get install gnuplot-nox)"; exit 1; }
+	@if [ -n "$(MODEL_RUN)" ] && [ ! -d "$(MODEL_RUN)" ]; then echo "plots: MODEL_RUN $(MODEL_RUN) is no folder"; exit 1; fi
+	rm -rf $(PLOT_DIR)/sweep $(PLOT_DIR)/ac $(PLOT_DIR)/linearity $(PLOT_DATA)
+	$(SIGNOFF) sim $(CONFIG) sweep --corner $(PLOT_CORNER_LIST) --at vdd=$(PLOT_SUPPLY) --out $(PLOT_DIR)/sweep -j 2
+	$(SIGNOFF) sim $(CONFIG) ac --corner $(PLOT_CORNER_LIST) --out $(PLOT_DIR)/ac -j 2
+	$(SIGNOFF) sim $(CONFIG) linearity --corner $(PLOT_CORNER_LIST) --out $(PLOT_DIR)/linearity -j 2
+	tclsh tcl/plotdata.tcl gain $(PLOT_DATA) $(call plot_folders,sweep,_vdd_$(PLOT_SUPPLY))
+	tclsh tcl/plotdata.tcl frequency $(PLOT_DATA) $(call plot_folders,ac)
+	tclsh tcl/plotdata.tcl linearity $(PLOT_DATA) $(call plot_folders,linearity)
+	$(call plot_draw,gain,doc/plot_gain_control.png)
+	$(call plot_draw,frequency,doc/plot_frequency.png)
+	$(call plot_draw,linearity,doc/plot_linearity.png)
+	@model="$(MODEL_RUN)"; \
+	if [ -z "$$model" ] && [ -d $(MODEL_DEFAULT) ]; then model=$(MODEL_DEFAULT); fi; \
+	if [ -z "$$model" ]; then \
+		echo "plots: no model run in $(MODEL_DEFAULT) and no MODEL_RUN given, so doc/plot_model.png is not redrawn"; \
+	else \
+		echo "tclsh tcl/plotdata.tcl model $(PLOT_DATA) $$model"; \
+		tclsh tcl/plotdata.tcl model $(PLOT_DATA) $$model && \
+		$(call plot_draw,model,doc/plot_model.png); \
+	fi

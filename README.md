@@ -93,6 +93,9 @@ V0, the control voltage at which V3 - V4 crosses zero, and the clamp point below
 
     make wells      # the ac bench with the kit's pocket junction capacitance added to the extracted core
     make crossings  # the short benches at the crossing corners, printout in doc/crossings.txt
+    make plots      # the sweep, ac and linearity benches at the five corners, drawn into doc/plot_*.png
+
+The plots are generated files, drawn by doc/plots.gp from the data that tcl/plotdata.tcl takes from the runs, and each names its run, the commit and the core's netlist in its title. The gain plot is taken at 1.62 V, the supply of the span row, and the frequency and linearity plots at each corner's own supply. `make plots` also redraws doc/plot_model.png from a model run, either the folder given as `MODEL_RUN=...` or build/plots/model/spec/model/tt when that exists. It needs gnuplot (`apt-get install gnuplot-nox` on Debian).
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (power, sweep, range, linearity, ac, mismatch, tone, ramp, cmfb, servo, startup, polarity, reference, headroom).
 
@@ -121,7 +124,7 @@ The specification names nfet_01v8 and pfet_01v8 for the composite cell. With tho
 
 ## Tools
 
-The project needs ngspice (45), Tcl 8.6, GNU make, Magic (8.3), Netgen, KLayout (with its Python module for the picture), the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` runs every bench at every corner and with fixed-seed mismatch, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which is where the project stands now. CI prints that list before the run.
+The project needs ngspice (45), Tcl 8.6, GNU make, Magic (8.3), Netgen, KLayout (with its Python module for the picture), gnuplot for the plots, the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` runs every bench at every corner and with fixed-seed mismatch, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which is where the project stands now. CI prints that list before the run.
 
 ## Netlists
 
