@@ -67,14 +67,16 @@ PLOT_DATA := $(PLOT_DIR)/data
 PLOT_SUPPLY := 1.62
 MODEL_DEFAULT := $(PLOT_DIR)/model/spec/model/tt
 MODEL_RUN ?=
-PLOT_CORNER_LIST := $(shell echo $(PLOT_CORNERS) | tr ' ' ,)
+PLOT_COMMA := ,
+PLOT_CORNER_LIST := $(subst $() ,$(PLOT_COMMA),$(strip $(PLOT_CORNERS)))
 plot_folders = $(foreach corner,$(PLOT_CORNERS),$(PLOT_DIR)/$(1)/spec/$(1)/$(corner)$(2))
 plot_draw = gnuplot -e "data='$(PLOT_DATA)'; figure='$(1)'; out='$(2)'" doc/plots.gp
 
 .PHONY: plots
-plots: layout
+plots:
 	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is missing (apt-get install gnuplot-nox)"; exit 1; }
-	@if [ -n "$(MODEL_RUN)" ] && [ ! -d "$(MODEL_RUN)" ]; then echo "plots: MODEL_RUN $(MODEL_RUN) is no folder"; exit 1; fi
+	@if [ -n "$(MODEL_RUN)" ] && [ ! -d "$(MODEL_RUN)" ]; then echo "plots: the model run folder $(MODEL_RUN) does not exist"; exit 1; fi
+	$(MAKE) layout
 	rm -rf $(PLOT_DIR)/sweep $(PLOT_DIR)/ac $(PLOT_DIR)/linearity $(PLOT_DATA)
 	$(SIGNOFF) sim $(CONFIG) sweep --corner $(PLOT_CORNER_LIST) --at vdd=$(PLOT_SUPPLY) --out $(PLOT_DIR)/sweep -j 2
 	$(SIGNOFF) sim $(CONFIG) ac --corner $(PLOT_CORNER_LIST) --out $(PLOT_DIR)/ac -j 2

@@ -52,6 +52,7 @@ if (figure eq "gain") {
     set ylabel "deviation from best-fit line (% of full scale)"
     set xrange [-250:250]
     set xtics 50
+    set yrange [-2:2]
     set key bottom center title "worst deviation" left
     plot for [i=1:words(corners)] data.'/linearity_'.word(corners, i).'.dat' \
         using 1:2 with linespoints pt 7 ps 0.4 lw 1.5 lc rgb colours[i] title labels[i]
