@@ -94,7 +94,10 @@ test: tcl-test signoff
 PLOT_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 PLOT_DIR := build/plots
 PLOT_DATA := $(PLOT_DIR)/data
-PLOT_SUPPLY := 1.62
+# each corner at its own supply, so the gain law reads as the part runs
+PLOT_SWEEPS := $(PLOT_DIR)/sweep/nominal/spec/sweep/tt_vdd_1.8 \
+	$(PLOT_DIR)/sweep/low/spec/sweep/ss_cold_vdd_1.62 $(PLOT_DIR)/sweep/low/spec/sweep/ss_hot_vdd_1.62 \
+	$(PLOT_DIR)/sweep/high/spec/sweep/ff_cold_vdd_1.98 $(PLOT_DIR)/sweep/high/spec/sweep/ff_hot_vdd_1.98
 MODEL_DEFAULT := $(PLOT_DIR)/model/spec/model/tt
 MODEL_RUN ?=
 PLOT_COMMA := ,
@@ -108,10 +111,12 @@ plots:
 	@if [ -n "$(MODEL_RUN)" ] && [ ! -d "$(MODEL_RUN)" ]; then echo "plots: the model run folder $(MODEL_RUN) does not exist"; exit 1; fi
 	$(MAKE) layout
 	rm -rf $(PLOT_DIR)/sweep $(PLOT_DIR)/ac $(PLOT_DIR)/linearity $(PLOT_DATA)
-	$(SIGNOFF) sim $(CONFIG) sweep --corner $(PLOT_CORNER_LIST) --at vdd=$(PLOT_SUPPLY) --out $(PLOT_DIR)/sweep -j 2
+	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --at vdd=1.8 --out $(PLOT_DIR)/sweep/nominal
+	$(SIGNOFF) sim $(CONFIG) sweep --corner ss_cold,ss_hot --at vdd=1.62 --out $(PLOT_DIR)/sweep/low -j 2
+	$(SIGNOFF) sim $(CONFIG) sweep --corner ff_cold,ff_hot --at vdd=1.98 --out $(PLOT_DIR)/sweep/high -j 2
 	$(SIGNOFF) sim $(CONFIG) ac --corner $(PLOT_CORNER_LIST) --out $(PLOT_DIR)/ac -j 2
 	$(SIGNOFF) sim $(CONFIG) linearity --corner $(PLOT_CORNER_LIST) --out $(PLOT_DIR)/linearity -j 2
-	tclsh tcl/plotdata.tcl gain $(PLOT_DATA) $(call plot_folders,sweep,_vdd_$(PLOT_SUPPLY))
+	tclsh tcl/plotdata.tcl gain $(PLOT_DATA) $(PLOT_SWEEPS)
 	tclsh tcl/plotdata.tcl frequency $(PLOT_DATA) $(call plot_folders,ac)
 	tclsh tcl/plotdata.tcl linearity $(PLOT_DATA) $(call plot_folders,linearity)
 	$(call plot_draw,gain,doc/plot_gain_control.png)

@@ -160,10 +160,42 @@ proc gain {out folders} {
             }
             write_table [file join $out gain_[corner $folder]_$range.dat] "vctrl_v gain_db" \
                 [lmap row $rows {format "%.3f %.4f" {*}$row}]
+            lappend law [list [conditions $folder] $range {*}[gain_law $rows]]
         }
         lappend labels [conditions $folder]
     }
     write_settings $out gain sweep $folders $labels
+
+    set channel [open [file join $out gainlaw.txt] w]
+    puts $channel "# gain at vctrl = 1.3 V and the control that gives 0 dB, [run_name [lindex $folders 0]] and the other sweep runs"
+    foreach row $law {
+        puts $channel [format "%-26s %-4s %7.2f dB  %s" {*}$row]
+    }
+    close $channel
+}
+
+# Gain at full control, and the control at which the gain crosses 0 dB,
+# straight between the grid points
+proc gain_law {rows} {
+    set full {}
+    set crossing "none up to 1.3 V"
+    set previous {}
+    foreach row $rows {
+        lassign $row control gain
+        if {abs($control - 1.3) < 1e-6} {
+            set full $gain
+        }
+        if {$previous ne "" && $control >= 0.3 - 1e-6 && $control <= 1.3 + 1e-6
+            && [lindex $previous 1] < 0 && $gain >= 0 && [string match none* $crossing]} {
+            lassign $previous before below
+            set crossing [format "%.3f V" [expr {$before + ($control - $before) * (-$below) / ($gain - $below)}]]
+        }
+        set previous $row
+    }
+    if {$full eq ""} {
+        error "plotdata: the sweep has no point at vctrl = 1.3 V"
+    }
+    return [list $full $crossing]
 }
 
 # Frequency response, with the -3 dB bandwidth of each corner in its legend title
