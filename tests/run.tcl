@@ -4,6 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl raw.tcl]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl model_fit.tcl]
 
 set passed 0
 set failed 0
@@ -51,6 +52,13 @@ set deck [file join $root tests cases rc_lowpass.sp]
 if {[catch {exec sh -c "cd '$work' && ngspice -b '$deck'" 2>@1} output]} {
     if {![file exists [file join $work rc_ac_binary.raw]]} {
         puts "FAIL ngspice run of rc_lowpass.sp: $output"
+        incr failed
+    }
+}
+set deck [file join $root tests cases control_divider.sp]
+if {[catch {exec sh -c "cd '$work' && ngspice -b '$deck'" 2>@1} output]} {
+    if {![file exists [file join $work control_ascii.raw]]} {
+        puts "FAIL ngspice run of control_divider.sp: $output"
         incr failed
     }
 }
@@ -315,6 +323,127 @@ check phase_margin_sign_slip_fails {
 check phase_margin_low_gain_fails {
     lassign [two_pole 0.5 1e4 1e7] freqs loop
     fails {measure::phase_margin $freqs $loop} "*under 1*"
+}
+
+# model fit: an ideal square law K/2 (v - VT)^2, cut off below VT
+check square_law_recovers_k_and_threshold {
+    set voltages {}
+    set currents {}
+    for {set i 0} {$i <= 200} {incr i} {
+        set v [expr {$i * 0.005}]
+        lappend voltages $v
+        lappend currents [expr {$v > 0.34 ? 1.2e-3 / 2 * ($v - 0.34) ** 2 : 0.0}]
+    }
+    lassign [fit::square_law $voltages $currents 10e-6 120e-6] k threshold
+    near $k 1.2e-3 1e-12
+    near $threshold 0.34 1e-9
+}
+check square_law_empty_window_fails {
+    fails {fit::square_law {0.1 0.2 0.3} {1e-9 2e-9 3e-9} 1e-6 1e-5} "*points between*"
+}
+
+# product coefficient: slopes -(Keq d + b) at two control differences, where b is a
+# core offset that the difference of the two must cancel
+check product_coefficient_known {
+    set keq 1.8e-3
+    set b 4e-7
+    set s1 [expr {-($keq * 0.011 + $b)}]
+    set s2 [expr {-($keq * 0.211 + $b)}]
+    near [fit::product_coefficient $s1 0.011 $s2 0.211] $keq 1e-12
+    near [fit::product_coefficient $s2 0.211 $s1 0.011] $keq 1e-12
+}
+check product_coefficient_wrong_sign_fails {
+    fails {fit::product_coefficient 2e-5 0.011 4e-4 0.211} "*wrong sign*"
+}
+check cubic_recovers_terms {
+    set xs {}
+    set ys {}
+    for {set i -25} {$i <= 25} {incr i} {
+        set x [expr {$i * 0.01}]
+        lappend xs $x
+        lappend ys [expr {1e-6 - 3.8e-4 * $x + 2e-6 * $x * $x + 1.1e-4 * $x ** 3}]
+    }
+    lassign [fit::cubic $xs $ys] a0 a1 a2 a3
+    near $a0 1e-6 1e-15
+    near $a1 -3.8e-4 1e-14
+    near $a2 2e-6 1e-13
+    near $a3 1.1e-4 1e-12
+}
+check slope_at_zero_both_orders {
+    near [fit::slope_at_zero {-0.01 -0.005 0.005 0.01} {-3 -1 2 4}] 300.0 1e-9
+    near [fit::slope_at_zero {0.01 0.005 -0.005 -0.01} {4 2 -1 -3}] 300.0 1e-9
+}
+
+# control table look-up on rows of unequal steps, given in both orders
+set rising {{0.0 1.2 1.2} {0.3 1.205 1.195} {0.5 1.215 1.185} {1.0 1.24 1.16} {1.8 1.28 1.12}}
+check lookup_unequal_steps_both_orders {
+    set falling [lreverse $rising]
+    foreach x {0.0 0.15 0.3 0.42 0.75 1.0 1.55 1.8} {
+        set a [fit::lookup $rising $x]
+        set b [fit::lookup $falling $x]
+        near [lindex $a 0] [lindex $b 0] 1e-15
+        near [lindex $a 1] [lindex $b 1] 1e-15
+    }
+    lassign [fit::lookup $falling 0.75] v3 v4
+    near [expr {$v3 - $v4}] 0.055 1e-12
+    lassign [fit::lookup $rising 0.42] v3 v4
+    near $v3 1.211 1e-12
+}
+check lookup_outside_fails {
+    fails {fit::lookup $rising 1.81} "*outside the table*"
+}
+check lookup_repeated_control_fails {
+    fails {fit::lookup {{0 1 1} {0.5 1 1} {0.5 2 2}} 0.2} "*repeats*"
+}
+
+# control table from a simulated sweep, and damaged copies of it
+check control_table_from_sweep {
+    set table [fit::control_table [file join $work control_ascii.raw] 1.8]
+    near [llength $table] 19 0
+    lassign [fit::lookup $table 0.95] v3 v4
+    near $v3 0.475 1e-9
+    near $v4 0.2375 1e-9
+}
+check control_table_truncated_fails {
+    set cut [damaged [file join $work control_ascii.raw] [file join $work control_truncated.raw] \
+        {string range $text 0 end-40}]
+    fails {fit::control_table $cut 1.8} "*truncated*"
+}
+check control_table_garbled_fails {
+    set bad [damaged [file join $work control_ascii.raw] [file join $work control_garbled.raw] {
+        set at [string last "e-01" $text]
+        string replace $text $at [expr {$at + 3}] "nan"
+    }]
+    fails {fit::control_table $bad 1.8} "*no number*"
+}
+check control_table_missing_vector_fails {
+    fails {fit::control_table [file join $work control_short.raw] 1.8} "*no vector v(v4)*"
+}
+check control_table_short_span_fails {
+    fails {fit::control_table [file join $work control_ascii.raw] 1.98} "*not 0 to 1.98 V*"
+}
+
+# the model in Icarus: known gains from tests/cases/model_known.par and its pin reports
+check model_known_gain_in_icarus {
+    set binary [file join $work model_check.vvp]
+    exec iverilog -g2012 -o $binary [file join $root model vga_model.sv] [file join $root tests model_check.sv] 2>@1
+    set output [exec sh -c "cd '$root' && vvp -n '$binary'" 2>@1]
+    set passes [regexp -all -line {^ok } $output]
+    if {$passes != 6 || [regexp -line {^FAIL.*$} $output line]} {
+        error "model_check: $passes of 6 checks passed\n$output"
+    }
+    foreach pattern {
+        {vctrl = 2.0000 V lies outside the supply (0 to 1.8000 V)}
+        {vctrl = -0.1000 V lies outside the supply (0 to 1.8000 V)}
+        {inp = 1.9500 V lies outside the supply (0 to 1.8000 V)}
+    } {
+        if {[string first $pattern $output] < 0} {
+            error "model_check: no report '$pattern'\n$output"
+        }
+    }
+    if {[regexp -all -line {^ERROR} $output] != 3} {
+        error "model_check: expected exactly three reports\n$output"
+    }
 }
 
 foreach name $misses {

@@ -1,0 +1,483 @@
+#!/usr/bin/env tclsh
+# Model bench: fits the real-number model at the corner and compares it with the channel
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl raw.tcl]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl model_fit.tcl]
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; the bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+set folder [setting SIGNOFF_DIR]
+set header [setting SIGNOFF_HEADER]
+set netlist [setting SIGNOFF_NETLIST]
+set corner [setting SIGNOFF_CORNER]
+set vdd [setting SIGNOFF_VDD]
+set top [file join $root circuits vga_top.spice]
+foreach path [list $header $netlist $top] {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+}
+
+# Write a deck in the run folder, run ngspice on it and return the plots of
+# its raw file. Any error line in the log, a missing raw file or the wrong
+# number of plots stops the bench.
+proc simulate {name body plots} {
+    global folder header netlist vdd
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel "* model bench: $name"
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    puts $channel [string map [list @VDD@ $vdd @RAW@ $name.raw] $body]
+    puts $channel ".end"
+    close $channel
+
+    set log [file join $folder $name.log]
+    file delete -force [file join $folder $name.raw]
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1"} message]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {error|singular|too small.*timestep|timestep too small|aborted|no such vector|not found} $line]
+            && ![regexp {IKR too small} $line]} {
+            fail "ngspice run $name: $line (see $log)"
+        }
+    }
+    if {$status} {
+        fail "ngspice run $name failed: $message (see $log)"
+    }
+    if {[catch {raw::read [file join $folder $name.raw]} result]} {
+        fail "ngspice run $name: $result"
+    }
+    if {[llength $result] != $plots} {
+        fail "ngspice run $name wrote [llength $result] plots, $plots expected"
+    }
+    return $result
+}
+
+# A vector of a plot, every value a finite number
+proc vector {plot name} {
+    if {[catch {raw::vector $plot $name} values]} {
+        fail $values
+    }
+    foreach value $values {
+        foreach part $value {
+            if {![string is double -strict $part] || $part != $part || [string match -nocase *inf* $part]} {
+                fail "vector $name of [dict get $plot plotname] holds $part"
+            }
+        }
+    }
+    return $values
+}
+
+proc difference {plus minus} {
+    set result {}
+    foreach a $plus b $minus {
+        if {[llength $a] == 2} {
+            lappend result [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+        } else {
+            lappend result [expr {$a - $b}]
+        }
+    }
+    return $result
+}
+
+# Magnitude and phase in degrees of the first complex value of a over b
+proc complex_ratio {a b} {
+    lassign [lindex $a 0] ar ai
+    lassign [lindex $b 0] br bi
+    set denominator [expr {$br * $br + $bi * $bi}]
+    if {$denominator == 0} {
+        fail "a complex ratio over zero"
+    }
+    set re [expr {($ar * $br + $ai * $bi) / $denominator}]
+    set im [expr {($ai * $br - $ar * $bi) / $denominator}]
+    return [list [expr {hypot($re, $im)}] [expr {atan2($im, $re) * 180 / acos(-1)}]]
+}
+
+# Run the model's testbench on a list of points; returns the fields of each
+# "point" line: range vctrl frequency amplitude fundamental phase third
+proc icarus {points} {
+    global folder root vdd
+    set parameters [file join $folder vga_model.par]
+    set binary [file join $folder vga_model_tb.vvp]
+    set log [file join $folder icarus.log]
+    if {[catch {exec iverilog -g2012 -o $binary -Pvga_model_tb.PARAMETER_FILE="$parameters" \
+            [file join $root model vga_model.sv] [file join $root model vga_model_tb.sv] 2>@1} message]} {
+        fail "iverilog: $message"
+    }
+    if {[catch {exec vvp -n $binary +points=$points +vdd=$vdd 2>@1} output]} {
+        fail "vvp: $output"
+    }
+    set channel [open $log a]
+    puts $channel $output
+    close $channel
+    set results {}
+    foreach line [split $output \n] {
+        if {[regexp {^(ERROR|FATAL|WARNING)} $line]} {
+            fail "vvp: $line (see $log)"
+        }
+        if {[lindex $line 0] eq "point"} {
+            set fields [lrange $line 1 end]
+            if {[llength $fields] != 7} {
+                fail "vvp printed an unreadable point: $line"
+            }
+            fit::CheckNumbers "model point" $fields 7
+            lappend results $fields
+        }
+    }
+    return $results
+}
+
+set bench_supply {
+vdd vdd 0 {vdd}
+iiref vdd iref dc 10u
+riref vdd iref 10meg
+}
+
+# control table
+set plots [simulate control "$bench_supply
+vctl vctrl 0 dc 0
+xbias iref nb nbias pbias vdd 0 vga_bias
+xctrl vctrl v3 v4 vtop nbias pbias vdd 0 vga_ctrl
+xreplica vtop nbias pbias vdd 0 vga_replica
+
+.control
+option num_threads=1
+dc vctl 0 @VDD@ [expr {$vdd / 72.0}]
+write @RAW@ v(vctrl) v(v3) v(v4)
+.endc" 1]
+if {[catch {fit::control_table [file join $folder control.raw] $vdd} table]} {
+    fail $table
+}
+
+proc control_difference {control} {
+    lassign [fit::lookup $::table $control] v3 v4
+    return [expr {$v3 - $v4}]
+}
+
+# core product and linearity, V3 and V4 forced to the table at 0.3 and 1.3 V
+set low_control 0.3
+set high_control 1.3
+lassign [fit::lookup $table $low_control] v3_low v4_low
+lassign [fit::lookup $table $high_control] v3_high v4_high
+set plots [simulate core "$bench_supply
+vdiff dp vdd dc 0
+ediff dn vdd dp vdd -1
+vv3 v3 0 dc $v3_low
+vv4 v4 0 dc $v4_low
+vrange range 0 dc {vdd}
+xbias iref nb nbias pbias vdd 0 vga_bias
+xcore dp dn v3 v4 corea coreb nb vdd 0 vga_core
+vammeter_a corea outa dc 0
+vammeter_b coreb outb dc 0
+xout outa outb voutp voutn mid cmc range vdd 0 vga_out
+xcmfb mid cmc nbias vdd 0 vga_cmfb
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+.control
+option num_threads=1
+set appendwrite
+dc vdiff -0.01 0.01 0.005
+write @RAW@ v(dp) v(dn) i(vammeter_a) i(vammeter_b) v(outa)
+alter vv3 dc=$v3_high
+alter vv4 dc=$v4_high
+dc vdiff -0.125 0.125 0.005
+write @RAW@ v(dp) v(dn) i(vammeter_a) i(vammeter_b) v(outa)
+.endc" 2]
+
+proc core_sweep {plot} {
+    set inputs {}
+    foreach a [vector $plot v(dp)] b [vector $plot v(dn)] {
+        lappend inputs [expr {$a - $b}]
+    }
+    set currents {}
+    set totals {}
+    foreach a [vector $plot i(vammeter_a)] b [vector $plot i(vammeter_b)] {
+        lappend currents [expr {$a - $b}]
+        lappend totals [expr {$a + $b}]
+    }
+    return [list $inputs $currents $totals]
+}
+lassign [core_sweep [lindex $plots 0]] inputs currents
+set slope_low [fit::slope_at_zero $inputs $currents]
+lassign [core_sweep [lindex $plots 1]] inputs currents totals
+set slope_high [fit::slope_at_zero $inputs $currents]
+set difference_low [expr {$v3_low - $v4_low}]
+set difference_high [expr {$v3_high - $v4_high}]
+if {[catch {fit::product_coefficient $slope_low $difference_low $slope_high $difference_high} keq]} {
+    fail $keq
+}
+
+# c3 from the cubic term over the linear one, full control
+lassign [fit::cubic $inputs $currents] offset linear square cubic
+set c3 [expr {-$cubic / $linear}]
+
+# quiescent cell current and the fold-diode voltage at V1 = V2
+set middle [lsearch -exact -real [lmap x $inputs {expr {round($x * 1e6)}}] 0]
+if {$middle < 0} {
+    fail "the core sweep has no point at V1 = V2"
+}
+set cell_current [expr {[lindex $totals $middle] / 4.0}]
+set fold_voltage [lindex [vector [lindex $plots 1] v(outa)] $middle]
+
+# one cell for VTeq, D held at the fold-diode voltage
+set plots [simulate cell "$bench_supply
+vg g 0 dc {vdd}
+vs s 0 dc {vdd}
+vd d 0 dc $fold_voltage
+xbias iref nb nbias pbias vdd 0 vga_bias
+xcell g s d nb vdd 0 vga_cell
+
+.control
+option num_threads=1
+dc vs [expr {$vdd - 1.0}] @VDD@ 0.005
+write @RAW@ v(g) v(s) i(vd)
+.endc" 1]
+set plot [lindex $plots 0]
+set overdrives {}
+foreach g [vector $plot v(g)] s [vector $plot v(s)] {
+    lappend overdrives [expr {$g - $s}]
+}
+set cell_currents [vector $plot i(vd)]
+if {[catch {fit::square_law $overdrives $cell_currents [expr {0.25 * $cell_current}] [expr {2.25 * $cell_current}]} result]} {
+    fail $result
+}
+lassign $result cell_k vteq
+
+# output stage fed a differential current step about the core's quiescent current
+set side_current [expr {2.0 * $cell_current}]
+set current_step 5e-6
+set steps [list [expr {-$current_step}] 0.0 $current_step]
+set lines {}
+foreach level {1 0} {
+    lappend lines "alterparam level=$level" "reset"
+    foreach step $steps {
+        lappend lines "alter ia dc=[expr {$side_current + $step / 2}]" \
+            "alter ib dc=[expr {$side_current - $step / 2}]" "op" \
+            "write @RAW@ v(voutp) v(voutn) v(range) v(vdd)"
+    }
+}
+set plots [simulate output "$bench_supply
+.param level=1
+vrange range 0 dc {level*vdd}
+ia vdd outa dc $side_current
+ib vdd outb dc $side_current
+xbias iref nb nbias pbias vdd 0 vga_bias
+xout outa outb voutp voutn mid cmc range vdd 0 vga_out
+xcmfb mid cmc nbias vdd 0 vga_cmfb
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+.control
+option num_threads=1
+set appendwrite
+[join $lines \n]
+.endc" 6]
+set index 0
+foreach range {high low} {
+    set outputs {}
+    foreach step $steps {
+        set plot [lindex $plots $index]
+        incr index
+        set level [lindex [vector $plot v(range)] 0]
+        if {($level > $vdd / 2) != ($range eq "high")} {
+            fail "the output run's range pin reads $level V in the $range range"
+        }
+        set p [lindex [vector $plot v(voutp)] 0]
+        set n [lindex [vector $plot v(voutn)] 0]
+        lappend outputs [expr {$p - $n}]
+        if {$step == 0 && $range eq "high"} {
+            set output_cm [expr {($p + $n) / 2}]
+        }
+    }
+    set rm($range) [expr {([lindex $outputs 2] - [lindex $outputs 0]) / (2 * $current_step)}]
+}
+
+# whole channel at full control, high range: input coupling and pole
+set channel_bench "$bench_supply
+vinp sp 0 dc 0.9 ac 0.5
+vinn sn 0 dc 0.9 ac -0.5
+rinp sp inp 100
+rinn sn inn 100
+.param level=1
+vctl vctrl 0 dc 1.3
+vrange rsrc 0 dc {level*vdd}
+rrange rsrc range 1k
+xdut inp inn vctrl range voutp voutn iref vdd 0 vga_top
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+.include $top"
+set plots [simulate channel_ac "$channel_bench
+
+.control
+option num_threads=1
+ac dec 20 100k 1g
+write @RAW@ v(voutp) v(voutn) v(inp) v(inn) v(xdut.v1) v(xdut.v2)
+.endc" 1]
+set plot [lindex $plots 0]
+set freqs [raw::real [vector $plot frequency]]
+set pins [raw::magnitude [difference [vector $plot v(inp)] [vector $plot v(inn)]]]
+set gates [raw::magnitude [difference [vector $plot v(xdut.v1)] [vector $plot v(xdut.v2)]]]
+set outputs [raw::magnitude [difference [vector $plot v(voutp)] [vector $plot v(voutn)]]]
+
+# The coupling is a capacitive divider with a high-pass corner, so 1/|g|^2 is a straight
+# line in 1/f^2 whose intercept gives the mid-band gain and whose slope gives the corner.
+set xs {}
+set ys {}
+foreach f $freqs pin $pins gate $gates {
+    if {$f >= 1e6 && $f <= 20e6} {
+        lappend xs [expr {1.0 / ($f * $f)}]
+        lappend ys [expr {($pin / $gate) ** 2}]
+    }
+}
+lassign [measure::linfit $xs $ys] slope intercept
+if {$intercept <= 0 || $slope <= 0} {
+    fail "the input coupling fit gives intercept $intercept and slope $slope"
+}
+set input_gain [expr {1.0 / sqrt($intercept)}]
+set input_corner [expr {sqrt($slope / $intercept)}]
+
+set core_gains {}
+foreach gate $gates output $outputs {
+    lappend core_gains [expr {$output / $gate}]
+}
+if {[catch {measure::bandwidth $freqs $core_gains} pole]} {
+    fail $pole
+}
+
+# parameter file
+set parameters [file join $folder vga_model.par]
+set channel [open $parameters w]
+puts $channel "# vga_model parameters at $corner, fitted by tcl/model.tcl"
+foreach {name value} [list vdd $vdd keq $keq vteq $vteq c3 $c3 rm_high $rm(high) rm_low $rm(low) \
+        pole_hz $pole input_gain $input_gain input_corner_hz $input_corner output_cm $output_cm] {
+    puts $channel [format "%-16s %.9g" $name $value]
+}
+foreach row $table {
+    puts $channel [format "table %.6f %.9g %.9g" {*}$row]
+}
+close $channel
+
+# transistor curve, its own run of the whole channel
+set controls {}
+for {set step 0} {$step <= 20} {incr step} {
+    lappend controls [format %.2f [expr {0.3 + 0.05 * $step}]]
+}
+set plots [simulate channel_sweep "$channel_bench
+
+.control
+option num_threads=1
+set appendwrite
+foreach level 1 0
+  alterparam level=\$level
+  reset
+  foreach control $controls
+    alter vctl dc=\$control
+    op
+    write @RAW@ v(vctrl) v(range) v(vdd)
+    ac lin 1 5meg 5meg
+    write @RAW@ v(voutp) v(voutn) v(inp) v(inn)
+  end
+end
+.endc" [expr {4 * [llength $controls]}]]
+set curve {}
+foreach {op ac} $plots {
+    if {![string match -nocase "*operating*" [dict get $op plotname]]
+        || ![string match -nocase "*ac*" [dict get $ac plotname]]} {
+        fail "channel_sweep pairs [dict get $op plotname] with [dict get $ac plotname]"
+    }
+    set control [lindex [vector $op v(vctrl)] 0]
+    set level [expr {[lindex [vector $op v(range)] 0] > $vdd / 2 ? 1 : 0}]
+    set gain [complex_ratio [difference [vector $ac v(voutp)] [vector $ac v(voutn)]] \
+        [difference [vector $ac v(inp)] [vector $ac v(inn)]]]
+    lappend curve [list $level $control {*}$gain]
+}
+
+# the model over the same points, a small tone
+set tone 5e6
+set small 0.002
+set points [file join $folder model_points.txt]
+set channel [open $points w]
+foreach row $curve {
+    puts $channel [format "%d %.6f %g %g" [lindex $row 0] [lindex $row 1] $tone $small]
+}
+close $channel
+set results [icarus $points]
+if {[llength $results] != [llength $curve]} {
+    fail "the model run gave [llength $results] points for [llength $curve]"
+}
+set worst 0.0
+set table_file [file join $folder model_gain.dat]
+set channel [open $table_file w]
+puts $channel "range vctrl gain_transistor_db gain_model_db"
+foreach row $curve result $results {
+    lassign $row level control magnitude phase
+    lassign $result model_level model_control frequency amplitude fundamental model_phase
+    if {$model_level != $level || abs($model_control - $control) > 1e-4} {
+        fail "the model run's point $result does not match the transistor point $row"
+    }
+    set transistor_db [measure::db $magnitude]
+    set model_db [measure::db [expr {$fundamental / $amplitude}]]
+    # polarity: the two phases must agree within a quarter turn
+    if {cos(($model_phase - $phase) * acos(-1) / 180) < 0} {
+        fail [format "the model's phase %.1f deg opposes the channel's %.1f deg at vctrl %.2f V" \
+            $model_phase $phase $control]
+    }
+    set worst [expr {max($worst, abs($model_db - $transistor_db))}]
+    puts $channel [format "%s %.2f %.4f %.4f" [expr {$level ? "high" : "low"}] $control $transistor_db $model_db]
+}
+close $channel
+
+# third harmonic at 400 mVpp out, high range, full control
+set amplitude [expr {0.4 / ($rm(high) * $keq * [control_difference 1.3] * $input_gain)}]
+set amplitude [expr {abs($amplitude)}]
+for {set pass 0} {$pass < 3} {incr pass} {
+    set channel [open $points w]
+    puts $channel [format "1 1.3 10e6 %.9g" $amplitude]
+    close $channel
+    lassign [lindex [icarus $points] 0] level control frequency used fundamental phase third
+    set amplitude [expr {$amplitude * 0.2 / $fundamental}]
+}
+if {abs($fundamental - 0.2) > 0.002} {
+    fail "the HD3 tone reached [expr {2 * $fundamental}] Vpp, not 0.4 Vpp"
+}
+set hd3 [expr {20.0 * log10($third / $fundamental)}]
+
+set channel [open [file join $folder model_fit.txt] w]
+foreach name {keq vteq c3 cell_k cell_current fold_voltage output_cm input_gain input_corner pole \
+        slope_low slope_high difference_low difference_high} {
+    puts $channel [format "%-16s %.6g" $name [set $name]]
+}
+puts $channel [format "%-16s %.6g" rm_high $rm(high)]
+puts $channel [format "%-16s %.6g" rm_low $rm(low)]
+close $channel
+
+figure error_db $worst
+figure hd3_dbc $hd3
+figure keq_ma_v2 [expr {1e3 * $keq}]
+figure vteq_v $vteq
+figure c3_per_v2 $c3
+figure rm_high_ohm $rm(high)
+figure rm_low_ohm $rm(low)
+figure pole_mhz [expr {$pole / 1e6}]
+figure input_gain_db [measure::db $input_gain]
+figure input_corner_mhz [expr {$input_corner / 1e6}]
