@@ -25,6 +25,12 @@ headroom:
 tcl-test:
 	tclsh tests/run.tcl
 
+# The model bench fits the model at CORNER and compares it with the channel; its run
+# folder keeps vga_model.par and model_gain.dat.
+.PHONY: model
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
 # the drawn core, always redrawn so that a stale GDS is never signed off
 layout:
 	@mkdir -p build/gds

@@ -161,7 +161,7 @@ xreplica vtop nbias pbias vdd 0 vga_replica
 
 .control
 option num_threads=1
-dc vctl 0 @VDD@ [expr {$vdd / 72.0}]
+dc vctl 0 @VDD@ 0.01
 write @RAW@ v(vctrl) v(v3) v(v4)
 .endc" 1]
 if {[catch {fit::control_table [file join $folder control.raw] $vdd} table]} {
@@ -173,16 +173,28 @@ proc control_difference {control} {
     return [expr {$v3 - $v4}]
 }
 
-# core product and linearity, V3 and V4 forced to the table at 0.3 and 1.3 V
+# core product and linearity, V3 and V4 forced to the table
 set low_control 0.3
-set high_control 1.3
-lassign [fit::lookup $table $low_control] v3_low v4_low
-lassign [fit::lookup $table $high_control] v3_high v4_high
+set full_control 1.3
+if {[catch {
+    set difference_low [control_difference $low_control]
+    set difference_full [control_difference $full_control]
+    set difference_high [fit::balanced_difference $difference_low $difference_full]
+    set high_control [fit::control_for_difference $table $difference_high $low_control $full_control]
+} message]} {
+    fail $message
+}
+set sweeps {}
+foreach control [list $low_control $high_control $full_control] span {0.01 0.01 0.125} {
+    lassign [fit::lookup $table $control] v3 v4
+    lappend sweeps "alter vv3 dc=$v3" "alter vv4 dc=$v4" "dc vdiff -$span $span 0.005" \
+        "write @RAW@ v(dp) v(dn) v(v3) v(v4) i(vammeter_a) i(vammeter_b) v(outa)"
+}
 set plots [simulate core "$bench_supply
 vdiff dp vdd dc 0
 ediff dn vdd dp vdd -1
-vv3 v3 0 dc $v3_low
-vv4 v4 0 dc $v4_low
+vv3 v3 0 dc 0
+vv4 v4 0 dc 0
 vrange range 0 dc {vdd}
 xbias iref nb nbias pbias vdd 0 vga_bias
 xcore dp dn v3 v4 corea coreb nb vdd 0 vga_core
@@ -196,13 +208,8 @@ cloadn voutn 0 0.5p
 .control
 option num_threads=1
 set appendwrite
-dc vdiff -0.01 0.01 0.005
-write @RAW@ v(dp) v(dn) i(vammeter_a) i(vammeter_b) v(outa)
-alter vv3 dc=$v3_high
-alter vv4 dc=$v4_high
-dc vdiff -0.125 0.125 0.005
-write @RAW@ v(dp) v(dn) i(vammeter_a) i(vammeter_b) v(outa)
-.endc" 2]
+[join $sweeps \n]
+.endc" 3]
 
 proc core_sweep {plot} {
     set inputs {}
@@ -215,17 +222,24 @@ proc core_sweep {plot} {
         lappend currents [expr {$a - $b}]
         lappend totals [expr {$a + $b}]
     }
-    return [list $inputs $currents $totals]
+    set controls {}
+    foreach a [vector $plot v(v3)] b [vector $plot v(v4)] {
+        lappend controls [expr {$a - $b}]
+    }
+    return [list $inputs $currents $totals $controls]
 }
-lassign [core_sweep [lindex $plots 0]] inputs currents
+lassign [core_sweep [lindex $plots 0]] inputs currents totals controls
 set slope_low [fit::slope_at_zero $inputs $currents]
-lassign [core_sweep [lindex $plots 1]] inputs currents totals
+lassign [core_sweep [lindex $plots 1]] inputs currents totals controls
 set slope_high [fit::slope_at_zero $inputs $currents]
-set difference_low [expr {$v3_low - $v4_low}]
-set difference_high [expr {$v3_high - $v4_high}]
+if {abs([lindex $controls 0] - $difference_high) > 1e-6} {
+    fail "the core run held V3 - V4 at [lindex $controls 0] V, not $difference_high V"
+}
 if {[catch {fit::product_coefficient $slope_low $difference_low $slope_high $difference_high} keq]} {
     fail $keq
 }
+lassign [core_sweep [lindex $plots 2]] inputs currents totals controls
+set slope_full [fit::slope_at_zero $inputs $currents]
 
 # c3 from the cubic term over the linear one, full control
 lassign [fit::cubic $inputs $currents] offset linear square cubic
@@ -237,7 +251,7 @@ if {$middle < 0} {
     fail "the core sweep has no point at V1 = V2"
 }
 set cell_current [expr {[lindex $totals $middle] / 4.0}]
-set fold_voltage [lindex [vector [lindex $plots 1] v(outa)] $middle]
+set fold_voltage [lindex [vector [lindex $plots 2] v(outa)] $middle]
 
 # one cell for VTeq, D held at the fold-diode voltage
 set plots [simulate cell "$bench_supply
@@ -464,7 +478,8 @@ set hd3 [expr {20.0 * log10($third / $fundamental)}]
 
 set channel [open [file join $folder model_fit.txt] w]
 foreach name {keq vteq c3 cell_k cell_current fold_voltage output_cm input_gain input_corner pole \
-        slope_low slope_high difference_low difference_high} {
+        low_control high_control slope_low slope_high slope_full difference_low difference_high \
+        difference_full} {
     puts $channel [format "%-16s %.6g" $name [set $name]]
 }
 puts $channel [format "%-16s %.6g" rm_high $rm(high)]

@@ -207,3 +207,40 @@ proc fit::control_table {path vdd} {
     }
     return $table
 }
+
+# Second control difference for the product coefficient. The core's coefficient falls
+# with the square of V3 - V4, so the secant through first and second lands midway
+# between its values at first and last when
+# second^2 + first second + first^2 = (first^2 + last^2) / 2.
+proc fit::balanced_difference {first last} {
+    fit::CheckNumbers "balanced_difference" [list $first $last]
+    if {$last <= $first || $first < 0} {
+        error "fit: balanced_difference needs 0 <= first < last, not $first and $last"
+    }
+    set c [expr {$first * $first - ($first * $first + $last * $last) / 2.0}]
+    return [expr {(-$first + sqrt($first * $first - 4.0 * $c)) / 2.0}]
+}
+
+# Control voltage between low and high at which V3 - V4 of the table reaches
+# difference, interpolated; V3 - V4 must rise over that span
+proc fit::control_for_difference {rows difference low high} {
+    set previous ""
+    foreach row [fit::sorted_table $rows] {
+        lassign $row control v3 v4
+        if {$control < $low - 1e-9 || $control > $high + 1e-9} {
+            continue
+        }
+        set here [expr {$v3 - $v4}]
+        if {$previous ne ""} {
+            lassign $previous x0 y0
+            if {$here <= $y0} {
+                error "fit: V3 - V4 does not rise between $x0 and $control V"
+            }
+            if {$difference >= $y0 && $difference <= $here} {
+                return [expr {$x0 + ($difference - $y0) / ($here - $y0) * ($control - $x0)}]
+            }
+        }
+        set previous [list $control $here]
+    }
+    error "fit: V3 - V4 of the table never reaches $difference V between $low and $high V"
+}

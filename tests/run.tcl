@@ -355,6 +355,23 @@ check product_coefficient_known {
 check product_coefficient_wrong_sign_fails {
     fails {fit::product_coefficient 2e-5 0.011 4e-4 0.211} "*wrong sign*"
 }
+check balanced_difference_splits_the_ends {
+    # K(d) = K0 (1 - 0.8 d^2): the secant through 0.013 V and the balanced
+    # difference equals the mean of K at 0.013 and 0.226 V
+    set first 0.013
+    set last 0.226
+    set second [fit::balanced_difference $first $last]
+    set secant [expr {((1 - 0.8 * $second ** 2) * $second - (1 - 0.8 * $first ** 2) * $first) / ($second - $first)}]
+    set mean [expr {1 - 0.8 * ($first ** 2 + $last ** 2) / 2}]
+    near $secant $mean 1e-12
+    fails {fit::balanced_difference 0.2 0.1} "*first < last*"
+}
+check control_for_difference_both_orders {
+    set rows {{0.0 1.2 1.2} {0.3 1.205 1.195} {0.5 1.215 1.185} {1.0 1.24 1.16} {1.8 1.28 1.12}}
+    near [fit::control_for_difference $rows 0.055 0.3 1.3] 0.75 1e-12
+    near [fit::control_for_difference [lreverse $rows] 0.055 0.3 1.3] 0.75 1e-12
+    fails {fit::control_for_difference $rows 0.5 0.3 1.3} "*never reaches*"
+}
 check cubic_recovers_terms {
     set xs {}
     set ys {}
