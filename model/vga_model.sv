@@ -31,8 +31,8 @@ module vga_model #(
     real pole_decay, input_decay;
     real input_mean_p, input_mean_n;
     real output_difference;
-    real v1, v2, v3, v4, product;
-    bit started;
+    real v1, v2, v3, v4, product, control_used;
+    bit looked_up;
 
     // parameter file
     task automatic load;
@@ -121,41 +121,32 @@ module vga_model #(
     // pin checks, one report per excursion
     bit control_out, positive_out, negative_out, supply_off;
 
-    always @(vctrl, vdd) begin
-        if (started && (vctrl < 0.0 || vctrl > vdd)) begin
+    task automatic check_pins;
+        if (vctrl < 0.0 || vctrl > vdd) begin
             if (!control_out)
                 $error("vga_model: vctrl = %.4f V lies outside the supply (0 to %.4f V), the table's end is used", vctrl, vdd);
             control_out = 1;
         end else
             control_out = 0;
-    end
-
-    always @(inp, vdd) begin
-        if (started && (inp < 0.0 || inp > vdd)) begin
+        if (inp < 0.0 || inp > vdd) begin
             if (!positive_out)
                 $error("vga_model: inp = %.4f V lies outside the supply (0 to %.4f V)", inp, vdd);
             positive_out = 1;
         end else
             positive_out = 0;
-    end
-
-    always @(inn, vdd) begin
-        if (started && (inn < 0.0 || inn > vdd)) begin
+        if (inn < 0.0 || inn > vdd) begin
             if (!negative_out)
                 $error("vga_model: inn = %.4f V lies outside the supply (0 to %.4f V)", inn, vdd);
             negative_out = 1;
         end else
             negative_out = 0;
-    end
-
-    always @(vdd) begin
-        if (started && (vdd < fit_vdd - 0.01 || vdd > fit_vdd + 0.01)) begin
+        if (vdd < fit_vdd - 0.01 || vdd > fit_vdd + 0.01) begin
             if (!supply_off)
                 $error("vga_model: vdd = %.4f V, but %s was fitted at %.4f V", vdd, PARAMETERS, fit_vdd);
             supply_off = 1;
         end else
             supply_off = 0;
-    end
+    endtask
 
     // The filters are exact for inputs held over one step, so STEP_NS only sets the sampling.
     initial begin
@@ -168,9 +159,9 @@ module vga_model #(
         #0;
         input_mean_p = inp;
         input_mean_n = inn;
-        started = 1;
         forever begin
             #(STEP_NS);
+            check_pins();
 
             // input coupling, high-pass about the gate bias at vdd
             input_mean_p = input_decay * input_mean_p + (1.0 - input_decay) * inp;
@@ -179,7 +170,11 @@ module vga_model #(
             v2 = vdd + input_gain * (inn - input_mean_n);
 
             // four cells into outa and outb
-            look_up(vctrl, v3, v4);
+            if (!looked_up || vctrl != control_used) begin
+                look_up(vctrl, v3, v4);
+                control_used = vctrl;
+                looked_up = 1;
+            end
             product = (cell_current(v1, v3) + cell_current(v2, v4) - cell_current(v1, v4) - cell_current(v2, v3))
                       * (1.0 - c3 * (v1 - v2) * (v1 - v2));
 

@@ -1,6 +1,4 @@
-// Tone testbench of the model: amplitude and phase of the fundamental and third harmonic
-// at each point of a list (+points=FILE, rows of range, vctrl, frequency and differential
-// input amplitude), by correlation over whole periods.
+// Tone testbench of the model for tcl/model.tcl
 
 `timescale 1ns / 1fs
 

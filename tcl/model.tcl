@@ -131,16 +131,13 @@ proc icarus {points} {
     close $channel
     set results {}
     foreach line [split $output \n] {
-        if {[regexp {^(ERROR|FATAL|WARNING)} $line]} {
-            fail "vvp: $line (see $log)"
-        }
-        if {[lindex $line 0] eq "point"} {
-            set fields [lrange $line 1 end]
-            if {[llength $fields] != 7} {
-                fail "vvp printed an unreadable point: $line"
+        if {[regexp {^point (.*)$} $line -> fields]} {
+            if {[llength $fields] != 7 || [catch {fit::CheckNumbers "model point" $fields 7}]} {
+                fail "vvp printed an unreadable point: $line (see $log)"
             }
-            fit::CheckNumbers "model point" $fields 7
             lappend results $fields
+        } elseif {$line ne "" && ![regexp {\$finish called at} $line]} {
+            fail "vvp: $line (see $log)"
         }
     }
     return $results

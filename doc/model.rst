@@ -1,0 +1,157 @@
+Real-number model
+=================
+
+model/vga_model.sv is the amplifier as the chip's simulations see it. It is written as the channel's equations, and every number in it comes from block runs at one corner:
+
+.. code-block:: text
+
+   V1, V2  = vdd + a (inp, inn high-passed at fc)
+   V3, V4  = table(vctrl)
+   Iout    = sum of the four cells, Keq/2 max(0, G - S - VTeq)^2, times (1 - c3 (V1 - V2)^2)
+   Vout    = R(range) m Iout through one pole
+
+Cells 1 and 4 (G = V1, S = V3 and G = V2, S = V4) feed outa, cells 2 and 3 feed outb, and Iout is outa minus outb. While all four cells conduct, the sum is exactly -Keq (V1 - V2)(V3 - V4), and it clips where a cell cuts off. The minus sign comes from S sitting on the source side of each cell, and the output stage's R m is negative as measured, so the channel is non-inverting. The bench checks that the model's phase at 5 MHz agrees with the transistor channel's at every point.
+
+The input coupling term was not in the first plan. The 2 pF coupling capacitors form a divider with the core's input capacitance, which costs about 2 dB (-2.04 dB at tt), so the model takes the mid-band gain a and the corner fc of that divider from the channel's own ac run at the gates (V1 - V2 over inp - inn).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - type
+     - use
+   * - inp, inn
+     - input real
+     - IF input in volts, within 0 to vdd, AC-coupled inside the model
+   * - vctrl
+     - input real
+     - gain control in volts, within 0 to vdd
+   * - vdd
+     - input real
+     - supply, which must match the fitted supply within 10 mV
+   * - range
+     - input logic
+     - 1 selects the high range, 0 the low range
+   * - voutp, voutn
+     - output real
+     - differential output about the output stage's measured common mode
+
+The parameter file is a module parameter (PARAMETERS), and STEP_NS (default 0.1 ns) sets the internal time step. The input high-pass and the output pole are exact first-order discretisations for inputs held over one step. A control or input voltage outside 0 to vdd, or a supply away from the fitted one, is reported once per excursion by ``$error`` with the pin, its value and the supply. The control is then held at the table's end rather than extrapolated.
+
+Parameters
+----------
+
+tcl/model.tcl writes vga_model.par into the bench's run folder. Each line holds a name and a value, and the table rows hold vctrl, V3 and V4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - meaning
+     - block run
+   * - keq
+     - product coefficient (A/V2)
+     - extracted vga_core loaded by vga_out, vga_cmfb and vga_bias, through 0 V ammeters at outa and outb, V3 and V4 forced to the table
+   * - vteq
+     - equivalent threshold, used only for each cell's cut-off (V)
+     - one vga_cell with D held at the fold-diode voltage of the core run, zero crossing of the straight line through sqrt(I) between 0.25 and 2.25 times the quiescent cell current
+   * - c3
+     - cubic term over the linear term of Iout (1/V2)
+     - the core run's sweep of V1 - V2 over +-0.25 V at full control (1.3 V)
+   * - rm_high, rm_low
+     - differential output over Iout (Ohm)
+     - vga_out with vga_cmfb and vga_bias, fed a 5 uA differential current step about the core's quiescent current, each range
+   * - pole_hz
+     - output pole
+     - -3 dB point of (voutp - voutn) over (V1 - V2) in an ac run of the whole channel at 1.3 V, high range
+   * - input_gain, input_corner_hz
+     - mid-band gain and high-pass corner of the input coupling
+     - the same ac run, a straight line of 1/a^2 against 1/f^2 from 1 to 20 MHz
+   * - output_cm
+     - output common mode (V)
+     - the output stage run with equal currents
+   * - table
+     - V3 and V4 against vctrl, every 10 mV from 0 to vdd
+     - vga_ctrl with vga_bias and vga_replica, vctrl driven at the pin
+
+We take Keq from the difference of two slopes, Keq = -[d(Ia - Ib)/d(V1 - V2) at c2 - the same at c1] / [(V3 - V4)(c2) - (V3 - V4)(c1)], which cancels any offset of the core in the control direction. c1 is 0.3 V. The core's coefficient falls with the square of V3 - V4 (by 3.7 % from 0.3 to 1.3 V at ss_cold), so in the first version of the fit a secant from 0.3 to 1.3 V put the model 0.35 dB low over the lower half of the range at that corner. c2 is therefore placed where the secant lands midway between the coefficients at the two ends, near 0.96 V at every corner (fit::balanced_difference in tcl/model_fit.tcl).
+
+The model bench
+---------------
+
+``make model CORNER=tt`` runs the bench at one corner. It is a command bench (tclsh tcl/model.tcl) that lists every leaf block, so vga_core comes from its extracted layout and the other blocks from their schematics. The transistor curve comes from its own run of the whole channel (every leaf block and circuits/vga_top.spice), in both ranges and from 0.3 to 1.3 V in 50 mV steps, as an operating point and a one-point ac analysis at 5 MHz with 100 Ohm source resistors and 0.5 pF loads. The model runs in Icarus over the same points with a 2 mV tone at 5 MHz, and its amplitude and phase come from a correlation over four whole periods. The run folder keeps model_gain.dat (range, vctrl, transistor gain and model gain in dB), vga_model.par and model_fit.txt with the intermediate values.
+
+The bench prints error_db, the largest gap between the two curves over both ranges, and hd3_dbc, the model's third harmonic at 10 MHz with the input set for 400 mVpp differential output in the high range at 1.3 V. Any ngspice error line, missing vector, value that is no number, unreadable testbench line or Icarus failure stops it with a non-zero exit.
+
+Results
+-------
+
+From ``signoff sim signoff/vga.toml model -j 2 --out build/model_final`` (vga_core extracted, the other blocks schematic). The gaps are model against transistors, and HD3 is the model's own figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - error_db (at most 0.5)
+     - hd3_dbc (stretch, at most -45)
+     - Keq (mA/V2)
+     - VTeq (V)
+     - c3 (1/V2)
+     - R m high / low (Ohm)
+     - pole (MHz)
+     - input gain (dB), corner (MHz)
+   * - tt
+     - 0.119
+     - -55.0
+     - 1.837
+     - 0.338
+     - 0.290
+     - -3218 / -779
+     - 60.6
+     - -2.04, 0.63
+   * - ss_cold
+     - 0.187
+     - -59.0
+     - 2.323
+     - 0.533
+     - 0.414
+     - -3539 / -869
+     - 56.0
+     - -1.90, 0.53
+   * - ss_hot
+     - 0.131
+     - -55.2
+     - 1.532
+     - 0.306
+     - 0.290
+     - -3737 / -925
+     - 51.1
+     - -1.84, 0.50
+   * - ff_cold
+     - 0.107
+     - -53.7
+     - 2.152
+     - 0.349
+     - 0.300
+     - -2721 / -651
+     - 72.4
+     - -2.30, 0.79
+   * - ff_hot
+     - 0.081
+     - -48.8
+     - 1.435
+     - 0.122
+     - 0.231
+     - -2869 / -693
+     - 65.0
+     - -2.24, 0.76
+
+The largest gap sits at 0.3 V in the low range at every corner, where the balanced secant leaves the model 0.08 to 0.19 dB low. At 1.3 V the model is 0.04 to 0.15 dB high. HD3 is worst at ff_hot because the gain at full control is lowest there, so 400 mVpp out needs the largest input.
+
+Limits of the model
+-------------------
+
+c3 comes from the core current alone, so the output stage's own bending is not in the HD3 figure. The coefficient's fall with V3 - V4 is not modelled, only spread over the range by the choice of c2. The model holds one supply, the one it was fitted at. It has no noise, offset or mismatch, and its common mode does not move with the input.
