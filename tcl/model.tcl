@@ -149,7 +149,7 @@ iiref vdd iref dc 10u
 riref vdd iref 10meg
 }
 
-# control table
+# Control table. The core's gates draw no DC current, so V3 and V4 are left unloaded.
 set plots [simulate control "$bench_supply
 vctl vctrl 0 dc 0
 xbias iref nb nbias pbias vdd 0 vga_bias
