@@ -1,7 +1,7 @@
 // Real-number model of the variable-gain IF amplifier at one corner.
 // The control voltage is looked up in the control interface's table to give V3 and V4,
 // the four composite cells follow the square law Keq/2 (G - S - VTeq)^2 with the gates at
-// vdd plus the AC-coupled input, and the product current Keq (V1 - V2)(V3 - V4) is bent by
+// vdd plus the AC-coupled input, and the product current, Keq (V1 - V2)(V3 - V4) in size, is bent by
 // (1 - c3 (V1 - V2)^2), scaled by R m of the selected range and passed through one pole.
 // Every parameter comes from the file that tcl/model.tcl fits at the corner.
 
@@ -119,7 +119,7 @@ module vga_model #(
     endfunction
 
     // pin checks, one report per excursion
-    bit control_out, positive_out, negative_out, supply_off;
+    bit control_out, positive_out, negative_out, supply_off, range_unknown;
 
     task automatic check_pins;
         if (vctrl < 0.0 || vctrl > vdd) begin
@@ -146,6 +146,12 @@ module vga_model #(
             supply_off = 1;
         end else
             supply_off = 0;
+        if (range !== 1'b0 && range !== 1'b1) begin
+            if (!range_unknown)
+                $error("vga_model: range is %b, the low range is used", range);
+            range_unknown = 1;
+        end else
+            range_unknown = 0;
     endtask
 
     // The filters are exact for inputs held over one step, so STEP_NS only sets the sampling.
