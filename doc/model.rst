@@ -151,6 +151,11 @@ From ``signoff sim signoff/vga.toml model -j 2 --out build/model_final`` (vga_co
 
 The largest gap sits at 0.3 V in the low range at every corner, where the balanced secant leaves the model 0.08 to 0.19 dB low. At 1.3 V the model is 0.04 to 0.15 dB high. HD3 is worst at ff_hot because the gain at full control is lowest there, so 400 mVpp out needs the largest input.
 
+Planted fault
+-------------
+
+tests/faults/core_sink_bias_slip.patch wires the core's sink bias in vga_top to nbias instead of nb, so every IB sink runs near six times its 20 uA. The block runs wire the core to nb and do not see it, and the channel's gain at tt rises 1.55 dB at 0.3 V and 1.57 dB at 1.3 V (high range, in a one-off ac run of the patched channel). Its [[fault]] in signoff/vga.toml fails the model row. In ``signoff run signoff/vga.toml --only faults -j 2 --out build/model_faults`` the patched copy gave error_db of 1.70, 1.61, 1.66, 1.66 and 1.67 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+
 Limits of the model
 -------------------
 
