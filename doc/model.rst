@@ -89,7 +89,7 @@ The bench prints error_db, the largest gap between the two curves over both rang
 Results
 -------
 
-From ``signoff sim signoff/vga.toml model -j 2 --out build/model_final`` (vga_core extracted, the other blocks schematic). The gaps are model against transistors, and HD3 is the model's own figure.
+From ``signoff sim signoff/vga.toml model -j 1 --out build/model_final2`` (vga_core extracted, the other blocks schematic). One corner takes 63 to 95 s on one core, about half of it in the whole-channel sweep. The gaps are model against transistors, and HD3 is the model's own figure.
 
 .. list-table::
    :header-rows: 1
