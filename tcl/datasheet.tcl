@@ -2,29 +2,7 @@
 # Datasheet figures beyond the specification's rows: tclsh tcl/datasheet.tcl BENCH [DIR], or record BENCH OUTDIR...
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl raw.tcl]
-source [file join $root tcl measure.tcl]
-
-proc figure {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-
-proc rawfile {folder name} {
-    return [raw::read [file join $folder $name]]
-}
-
-proc difference {plus minus} {
-    set result {}
-    foreach a $plus b $minus {
-        if {[llength $a] == 2} {
-            lappend result [list [expr {[lindex $a 0] - [lindex $b 0]}] \
-                [expr {[lindex $a 1] - [lindex $b 1]}]]
-        } else {
-            lappend result [expr {$a - $b}]
-        }
-    }
-    return $result
-}
+source [file join $root tcl channel.tcl]
 
 proc ratio {numerators denominators} {
     set result {}

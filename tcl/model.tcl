@@ -2,17 +2,12 @@
 # Model bench: fits the real-number model at the corner and compares it with the channel
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl raw.tcl]
-source [file join $root tcl measure.tcl]
+source [file join $root tcl channel.tcl]
 source [file join $root tcl model_fit.tcl]
 
 proc fail {message} {
     puts stderr "model: $message"
     exit 1
-}
-
-proc figure {name value} {
-    puts [format "%s = %.6g" $name $value]
 }
 
 proc setting {name} {
@@ -85,18 +80,6 @@ proc vector {plot name} {
         }
     }
     return $values
-}
-
-proc difference {plus minus} {
-    set result {}
-    foreach a $plus b $minus {
-        if {[llength $a] == 2} {
-            lappend result [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
-        } else {
-            lappend result [expr {$a - $b}]
-        }
-    }
-    return $result
 }
 
 # Magnitude and phase in degrees of the first complex value of a over b

@@ -2,32 +2,7 @@
 # Data for the datasheet plots: tclsh tcl/plotdata.tcl gain|frequency|linearity|model OUT RUN...
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl raw.tcl]
-source [file join $root tcl measure.tcl]
-
-proc difference {plus minus} {
-    set result {}
-    foreach a $plus b $minus {
-        if {[llength $a] == 2} {
-            lappend result [list [expr {[lindex $a 0] - [lindex $b 0]}] \
-                [expr {[lindex $a 1] - [lindex $b 1]}]]
-        } else {
-            lappend result [expr {$a - $b}]
-        }
-    }
-    return $result
-}
-
-# |voutp - voutn| / |inp - inn| at every point of an AC plot
-proc gains {plot} {
-    set out [raw::magnitude [difference [raw::vector $plot v(voutp)] [raw::vector $plot v(voutn)]]]
-    set in [raw::magnitude [difference [raw::vector $plot v(inp)] [raw::vector $plot v(inn)]]]
-    set result {}
-    foreach a $out b $in {
-        lappend result [expr {$a / $b}]
-    }
-    return $result
-}
+source [file join $root tcl channel.tcl]
 
 # The corner of a run folder, without the conditions that --at adds (tt_vdd_1.62 is tt)
 proc corner {folder} {
@@ -136,25 +111,9 @@ proc write_settings {out kind bench folders labels} {
 # Gain at 5 MHz against control, each range, from pairs of op and ac plots
 proc gain {out folders} {
     foreach folder $folders {
-        set plots [raw::read [file join $folder sweep.raw]]
-        if {[llength $plots] % 2 != 0} {
-            error "plotdata: $folder/sweep.raw holds [llength $plots] plots, not pairs of op and ac"
-        }
-        set tables [dict create high {} low {}]
-        foreach {op ac} $plots {
-            if {![string match -nocase "*operating*" [dict get $op plotname]]
-                || ![string match -nocase "*ac*" [dict get $ac plotname]]} {
-                error "plotdata: $folder/sweep.raw pairs [dict get $op plotname] with [dict get $ac plotname]"
-            }
-            # on the deck's 50 mV grid, as the sweep's own figures are
-            set control [expr {round(20.0 * [lindex [raw::vector $op v(vctrl)] 0]) / 20.0}]
-            set level [lindex [raw::vector $op v(range)] 0]
-            set supply [lindex [raw::vector $op v(vdd)] 0]
-            set range [expr {$level > $supply / 2 ? "high" : "low"}]
-            dict lappend tables $range [list $control [measure::db [lindex [gains $ac] 0]]]
-        }
+        set tables [sweep_tables $folder]
         foreach range {high low} {
-            set rows [lsort -real -index 0 [dict get $tables $range]]
+            set rows [dict get $tables $range]
             if {[llength $rows] < 2} {
                 error "plotdata: $folder/sweep.raw holds [llength $rows] points of the $range range"
             }

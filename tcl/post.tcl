@@ -2,72 +2,13 @@
 # Figures of the benches from their raw files: tclsh tcl/post.tcl BENCH [DIR]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl raw.tcl]
-source [file join $root tcl measure.tcl]
+source [file join $root tcl channel.tcl]
 
-proc figure {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-
-proc rawfile {folder name} {
-    return [raw::read [file join $folder $name]]
-}
-
-# Differential voltage of two vectors
-proc difference {plus minus} {
-    set result {}
-    foreach a $plus b $minus {
-        if {[llength $a] == 2} {
-            lappend result [list [expr {[lindex $a 0] - [lindex $b 0]}] \
-                [expr {[lindex $a 1] - [lindex $b 1]}]]
-        } else {
-            lappend result [expr {$a - $b}]
-        }
-    }
-    return $result
-}
-
-proc average {plus minus} {
-    set result {}
-    foreach a $plus b $minus {
-        lappend result [expr {($a + $b) / 2.0}]
-    }
-    return $result
-}
-
-# Gain of each AC plot: |voutp - voutn| / |inp - inn|
-proc gain_db {plot} {
-    set out [raw::magnitude [difference [raw::vector $plot v(voutp)] [raw::vector $plot v(voutn)]]]
-    set in [raw::magnitude [difference [raw::vector $plot v(inp)] [raw::vector $plot v(inn)]]]
-    set gains {}
-    foreach a $out b $in {
-        lappend gains [measure::db [expr {$a / $b}]]
-    }
-    return $gains
-}
-
-# Gain table per range from pairs of operating-point and AC plots
+# Span, steps and hold of the gain tables
 proc sweep {folder} {
-    set plots [rawfile $folder sweep.raw]
-    if {[llength $plots] % 2 != 0 || [llength $plots] == 0} {
-        error "post: sweep.raw holds [llength $plots] plots, not pairs of op and ac"
-    }
-    set tables [dict create high {} low {}]
-    foreach {op ac} $plots {
-        if {![string match -nocase "*operating*" [dict get $op plotname]]
-            || ![string match -nocase "*ac*" [dict get $ac plotname]]} {
-            error "post: sweep.raw pairs [dict get $op plotname] with [dict get $ac plotname]"
-        }
-        # the pin sits a few mV under the set point, so it is put on the
-        # deck's 50 mV grid
-        set control [expr {round(20.0 * [lindex [raw::vector $op v(vctrl)] 0]) / 20.0}]
-        set level [lindex [raw::vector $op v(range)] 0]
-        set supply [lindex [raw::vector $op v(vdd)] 0]
-        set range [expr {$level > $supply / 2 ? "high" : "low"}]
-        dict lappend tables $range [list $control [lindex [gain_db $ac] 0]]
-    }
+    set tables [sweep_tables $folder]
     foreach range {high low} {
-        set table [lsort -real -index 0 [dict get $tables $range]]
+        set table [dict get $tables $range]
         set inside {}
         foreach row $table {
             lassign $row control gain
@@ -116,12 +57,7 @@ proc linearity {folder} {
 proc ac {folder} {
     set plot [lindex [rawfile $folder ac.raw] 0]
     set freqs [raw::real [raw::vector $plot frequency]]
-    set out [raw::magnitude [difference [raw::vector $plot v(voutp)] [raw::vector $plot v(voutn)]]]
-    set in [raw::magnitude [difference [raw::vector $plot v(inp)] [raw::vector $plot v(inn)]]]
-    set gains {}
-    foreach a $out b $in {
-        lappend gains [expr {$a / $b}]
-    }
+    set gains [gains $plot]
     figure bw_mhz [expr {[measure::bandwidth $freqs $gains] / 1e6}]
     figure peak_gain_db [measure::db [tcl::mathfunc::max {*}$gains]]
 }

@@ -1,0 +1,74 @@
+# Raw-file helpers shared by the channel benches' scripts
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl raw.tcl]
+source [file join $root tcl measure.tcl]
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc rawfile {folder name} {
+    return [raw::read [file join $folder $name]]
+}
+
+# Differential voltage of two vectors, real or complex
+proc difference {plus minus} {
+    set result {}
+    foreach a $plus b $minus {
+        if {[llength $a] == 2} {
+            lappend result [list [expr {[lindex $a 0] - [lindex $b 0]}] \
+                [expr {[lindex $a 1] - [lindex $b 1]}]]
+        } else {
+            lappend result [expr {$a - $b}]
+        }
+    }
+    return $result
+}
+
+proc average {plus minus} {
+    set result {}
+    foreach a $plus b $minus {
+        lappend result [expr {($a + $b) / 2.0}]
+    }
+    return $result
+}
+
+# |voutp - voutn| / |inp - inn| at every point of an AC plot
+proc gains {plot} {
+    set out [raw::magnitude [difference [raw::vector $plot v(voutp)] [raw::vector $plot v(voutn)]]]
+    set in [raw::magnitude [difference [raw::vector $plot v(inp)] [raw::vector $plot v(inn)]]]
+    set result {}
+    foreach a $out b $in {
+        lappend result [expr {$a / $b}]
+    }
+    return $result
+}
+
+# Gain in dB against control for each range, from the sweep bench's pairs of
+# operating-point and AC plots: a dict of high and low, rows of {control gain}
+# in control order
+proc sweep_tables {folder} {
+    set plots [rawfile $folder sweep.raw]
+    if {[llength $plots] % 2 != 0 || [llength $plots] == 0} {
+        error "sweep: $folder/sweep.raw holds [llength $plots] plots, not pairs of op and ac"
+    }
+    set tables [dict create high {} low {}]
+    foreach {op ac} $plots {
+        if {![string match -nocase "*operating*" [dict get $op plotname]]
+            || ![string match -nocase "*ac*" [dict get $ac plotname]]} {
+            error "sweep: $folder/sweep.raw pairs [dict get $op plotname] with [dict get $ac plotname]"
+        }
+        # the pin sits a few mV under the set point, so it is put on the
+        # deck's 50 mV grid
+        set control [expr {round(20.0 * [lindex [raw::vector $op v(vctrl)] 0]) / 20.0}]
+        set level [lindex [raw::vector $op v(range)] 0]
+        set supply [lindex [raw::vector $op v(vdd)] 0]
+        set range [expr {$level > $supply / 2 ? "high" : "low"}]
+        dict lappend tables $range [list $control [measure::db [lindex [gains $ac] 0]]]
+    }
+    dict for {range rows} $tables {
+        dict set tables $range [lsort -real -index 0 $rows]
+    }
+    return $tables
+}
