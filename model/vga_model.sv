@@ -39,19 +39,24 @@ module vga_model #(
         int file, count, found;
         string line, key;
         real a, b, c;
+        bit blank;
+        reg [8*512-1:0] buffer;
         found = 0;
         table_rows = 0;
         file = $fopen(PARAMETERS, "r");
         if (file == 0)
             $fatal(1, "vga_model: cannot open the parameter file %s", PARAMETERS);
         while (!$feof(file)) begin
-            line = "";
-            count = $fgets(line, file);
-            if (count == 0 || line.len() < 2 || line[0] == "#")
-                continue;
-            if ($sscanf(line, "%s", key) != 1)
-                continue;
-            if (key == "table") begin
+            // Icarus 12 reads lines into a vector only
+            buffer = 0;
+            count = $fgets(buffer, file);
+            line = buffer;
+            // blank and comment lines; no continue, which Icarus 12 lacks
+            blank = count == 0 || line.len() < 2 || line[0] == "#";
+            if (!blank)
+                blank = $sscanf(line, "%s", key) != 1;
+            if (blank) begin
+            end else if (key == "table") begin
                 if ($sscanf(line, "%s %f %f %f", key, a, b, c) != 4)
                     $fatal(1, "vga_model: bad table row in %s: %s", PARAMETERS, line);
                 if (table_rows == TABLE_SIZE)

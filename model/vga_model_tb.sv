@@ -29,26 +29,30 @@ module vga_model_tb;
     real now_ns;
 
     task automatic read_points(input string path);
-        int file, level;
+        int file, level, count;
         string line;
+        reg [8*512-1:0] buffer;
         real control, hertz, volts;
         point_count = 0;
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "vga_model_tb: cannot open %s", path);
         while (!$feof(file)) begin
-            line = "";
-            if ($fgets(line, file) == 0 || line.len() < 2 || line[0] == "#")
-                continue;
-            if ($sscanf(line, "%d %f %f %f", level, control, hertz, volts) != 4)
-                $fatal(1, "vga_model_tb: bad point in %s: %s", path, line);
-            if (point_count == POINTS)
-                $fatal(1, "vga_model_tb: %s holds more than %0d points", path, POINTS);
-            point_range[point_count] = level;
-            point_control[point_count] = control;
-            point_frequency[point_count] = hertz;
-            point_amplitude[point_count] = volts;
-            point_count++;
+            // Icarus 12 reads lines into a vector only, and has no continue
+            buffer = 0;
+            count = $fgets(buffer, file);
+            line = buffer;
+            if (count > 0 && line.len() >= 2 && line[0] != "#") begin
+                if ($sscanf(line, "%d %f %f %f", level, control, hertz, volts) != 4)
+                    $fatal(1, "vga_model_tb: bad point in %s: %s", path, line);
+                if (point_count == POINTS)
+                    $fatal(1, "vga_model_tb: %s holds more than %0d points", path, POINTS);
+                point_range[point_count] = level;
+                point_control[point_count] = control;
+                point_frequency[point_count] = hertz;
+                point_amplitude[point_count] = volts;
+                point_count++;
+            end
         end
         $fclose(file);
         if (point_count == 0)
