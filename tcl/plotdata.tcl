@@ -133,30 +133,6 @@ proc gain {out folders} {
     close $channel
 }
 
-# Gain at full control, and the control at which the gain crosses 0 dB,
-# straight between the grid points
-proc gain_law {rows} {
-    set full {}
-    set crossing "none up to 1.3 V"
-    set previous {}
-    foreach row $rows {
-        lassign $row control gain
-        if {abs($control - 1.3) < 1e-6} {
-            set full $gain
-        }
-        if {$previous ne "" && $control >= 0.3 - 1e-6 && $control <= 1.3 + 1e-6
-            && [lindex $previous 1] < 0 && $gain >= 0 && [string match none* $crossing]} {
-            lassign $previous before below
-            set crossing [format "%.3f V" [expr {$before + ($control - $before) * (-$below) / ($gain - $below)}]]
-        }
-        set previous $row
-    }
-    if {$full eq ""} {
-        error "plotdata: the sweep has no point at vctrl = 1.3 V"
-    }
-    return [list $full $crossing]
-}
-
 # Frequency response, with the -3 dB bandwidth of each corner in its legend title
 proc frequency {out folders} {
     foreach folder $folders {

@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl raw.tcl]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl model_fit.tcl]
+source [file join $root tcl channel.tcl]
 
 set passed 0
 set failed 0
@@ -549,6 +550,25 @@ check model_known_gain_in_icarus {
     if {[regexp -all -line {^ERROR} $output] != 3} {
         error "model_check: expected exactly three reports\n$output"
     }
+}
+
+# gain law: full-control gain and the control for 0 dB
+check gain_law_crossing_between_points {
+    lassign [gain_law {{0.3 -20} {0.8 -2} {1.0 2} {1.3 4}}] full crossing
+    near $full 4 0
+    if {$crossing ne "0.900 V"} {
+        error "crossing $crossing, want 0.900 V"
+    }
+}
+check gain_law_without_crossing {
+    lassign [gain_law {{0.3 -25} {0.8 -6} {1.3 -0.4}}] full crossing
+    near $full -0.4 0
+    if {![string match none* $crossing]} {
+        error "crossing $crossing, want none"
+    }
+}
+check gain_law_without_full_control_fails {
+    fails {gain_law {{0.3 -25} {0.8 -6}}} "*no point at vctrl = 1.3 V*"
 }
 
 foreach name $misses {
