@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all tone test tcl-test signoff layout picture wells crossings headroom $(BENCHES)
+.PHONY: all tone test schematic-runs datasheet-tables tcl-test signoff layout picture wells crossings headroom $(BENCHES)
 .PHONY: noise im3 psrr hd3 datasheet-measurements
 
 # the main job: a 5 MHz tone through the channel with the range toggled
@@ -96,7 +96,7 @@ signoff: layout
 test: tcl-test signoff
 
 # Datasheet plots from runs at the five corners, outside CI. The model plot is drawn
-# from MODEL_RUN when it is given, else from the default folder when a model run is there.
+# from MODEL_RUN when it is given, else from a model run at tt made here.
 PLOT_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 PLOT_DIR := build/plots
 PLOT_DATA := $(PLOT_DIR)/data
@@ -122,18 +122,23 @@ plots:
 	$(SIGNOFF) sim $(CONFIG) sweep --corner ff_cold,ff_hot --at vdd=1.98 --out $(PLOT_DIR)/sweep/high -j 2
 	$(SIGNOFF) sim $(CONFIG) ac --corner $(PLOT_CORNER_LIST) --out $(PLOT_DIR)/ac -j 2
 	$(SIGNOFF) sim $(CONFIG) linearity --corner $(PLOT_CORNER_LIST) --out $(PLOT_DIR)/linearity -j 2
+	@if [ -z "$(MODEL_RUN)" ]; then rm -rf $(PLOT_DIR)/model; \
+		echo "$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(PLOT_DIR)/model"; \
+		$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(PLOT_DIR)/model; fi
 	tclsh tcl/plotdata.tcl gain $(PLOT_DATA) $(PLOT_SWEEPS)
 	tclsh tcl/plotdata.tcl frequency $(PLOT_DATA) $(call plot_folders,ac)
 	tclsh tcl/plotdata.tcl linearity $(PLOT_DATA) $(call plot_folders,linearity)
 	$(call plot_draw,gain,doc/plot_gain_control.png)
 	$(call plot_draw,frequency,doc/plot_frequency.png)
 	$(call plot_draw,linearity,doc/plot_linearity.png)
-	@model="$(MODEL_RUN)"; \
-	if [ -z "$$model" ] && [ -d $(MODEL_DEFAULT) ]; then model=$(MODEL_DEFAULT); fi; \
-	if [ -z "$$model" ]; then \
-		echo "plots: no model run in $(MODEL_DEFAULT) and no MODEL_RUN given, so doc/plot_model.png is not redrawn"; \
-	else \
-		echo "tclsh tcl/plotdata.tcl model $(PLOT_DATA) $$model"; \
-		tclsh tcl/plotdata.tcl model $(PLOT_DATA) $$model && \
-		$(call plot_draw,model,doc/plot_model.png); \
-	fi
+	tclsh tcl/plotdata.tcl model $(PLOT_DATA) $(or $(MODEL_RUN),$(MODEL_DEFAULT))
+	$(call plot_draw,model,doc/plot_model.png)
+
+# datasheet tables from the last sign-off run (core extracted) and a run of every
+# bench on the schematic netlists, outside CI
+SCHEMATIC_RUN := build/sheet_schematic
+schematic-runs:
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) model --schematic --out $(SCHEMATIC_RUN) -j 4
+
+datasheet-tables:
+	tclsh tcl/sheet.tcl doc/datasheet.md build/signoff/vga $(SCHEMATIC_RUN)

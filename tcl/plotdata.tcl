@@ -119,18 +119,10 @@ proc gain {out folders} {
             }
             write_table [file join $out gain_[corner $folder]_$range.dat] "vctrl_v gain_db" \
                 [lmap row $rows {format "%.3f %.4f" {*}$row}]
-            lappend law [list [conditions $folder] $range {*}[gain_law $rows]]
         }
         lappend labels [conditions $folder]
     }
     write_settings $out gain sweep $folders $labels
-
-    set channel [open [file join $out gainlaw.txt] w]
-    puts $channel "# gain at vctrl = 1.3 V and the control that gives 0 dB, [run_name [lindex $folders 0]] and the other sweep runs"
-    foreach row $law {
-        puts $channel [format "%-26s %-4s %7.2f dB  %s" {*}$row]
-    }
-    close $channel
 }
 
 # Frequency response, with the -3 dB bandwidth of each corner in its legend title
