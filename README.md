@@ -1,6 +1,6 @@
 # Aloft-Gain: variable-gain IF amplifier on SKY130
 
-Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a portable receiver. Its core is a four-quadrant multiplier of four low-voltage composite transistors, which multiplies the IF input (V1 - V2) by a control difference (V3 - V4). The product current is folded into res_high_po loads, and a range pin scales the load by 4:1, so each range gives more than 20 dB of continuous gain span and the low range sits 12 dB under the high one. It runs from 1.62 to 1.98 V over -20 to 85 C and takes a 10 uA reference current.
+Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a portable receiver. Its core is a four-quadrant multiplier of four low-voltage composite transistors, which multiplies the IF input (V1 - V2) by a control difference (V3 - V4). The product current is folded into res_high_po loads, and a range pin scales the load by 4:1, so each range gives more than 20 dB of continuous gain span and the low range sits 12 dB under the high one. It runs from 1.62 to 1.98 V over -20 to 85 C and takes a 10 uA reference current. The datasheet is doc/datasheet.md.
 
 ```
             +---------------------------- vga_top ----------------------------+
@@ -46,8 +46,8 @@ Two configurations make the sign-off, and CI runs both. `signoff run signoff/vga
 | bandwidth at 85 C, 1.62 V (MHz, stretch), core extracted | at least 50 | 58.6 | 52.6 | 52.6 | 66.3 | 66.3 |
 | the same, core schematic | | 60.2 | 53.9 | 53.9 | 68.3 | 68.3 |
 | yield, 40 samples (share), core extracted | at least 0.95 | | 1.0 | | | |
-| model against transistors (dB) | at most 0.5 | not built | not built | not built | not built | not built |
-| HD3 at 10 MHz, 400 mVpp (dBc, stretch) | at most -45 | not built | | | | |
+| model against transistors (dB), core extracted | at most 0.5 | 0.12 | 0.19 | 0.13 | 0.11 | 0.08 |
+| HD3 at 10 MHz, 400 mVpp (dBc, stretch), model | at most -45 | -55.0 | -59.0 | -55.2 | -53.7 | -48.8 |
 | tone step, whole channel (dB) | 12 within 1.5 | 12.32 | 12.19 | 12.11 | 12.42 | 12.33 |
 | ramp span, whole channel (dB) | at least 20 | 25.27 | 25.16 | 25.26 | 25.25 | 26.20 |
 | CMFB phase margin, high / low (deg) | at least 45 | 64.6 / 65.2 | 68.2 / 68.7 | 68.4 / 68.7 | 60.2 / 61.1 | 61.0 / 61.6 |
@@ -61,7 +61,7 @@ Two configurations make the sign-off, and CI runs both. `signoff run signoff/vga
 | bandgap start-up, iref on time / late (us) | at most 10 | 7.56 / 7.50 | 8.76 / 8.72 | 7.71 / 7.66 | 6.44 / 6.37 | 5.78 / 5.70 |
 | spread of the bandgap tap, 40 samples (sigma / mean) | at most 0.015 | | 0.0116 | | | |
 
-The figures marked core extracted come from `signoff run signoff/vga.toml`. The schematic lines of the same rows come from `signoff sim signoff/vga.toml sweep linearity ac --schematic`, run once outside CI; the schematic spans and steps agree with the extracted ones within 0.02 dB, so they are not repeated. `signoff run signoff/core.toml` gives the same linearity on the extracted core alone (0.80, 1.30, 0.87, 0.80 and 0.61 % over the five corners). The rows from the gain sign down are the project's own. The model row and the HD3 row wait for the real-number model and stay on the pending list (signoff/pending). The start-up times are counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late), the channel's when both output and V3/V4 common modes are within 20 mV of final, the bandgap's when its tap is within 1 % of final.
+The figures marked core extracted come from `signoff run signoff/vga.toml`. The schematic lines of the same rows come from `signoff sim signoff/vga.toml sweep linearity ac --schematic`, run once outside CI; the schematic spans and steps agree with the extracted ones within 0.02 dB, so they are not repeated. `signoff run signoff/core.toml` gives the same linearity on the extracted core alone (0.80, 1.30, 0.87, 0.80 and 0.61 % over the five corners). The rows from the gain sign down are the project's own. The model row compares the real-number model, fitted from block runs at the corner, with the model bench's own run of the whole channel (core extracted), and the HD3 row is the model's figure (doc/model.rst). The start-up times are counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late), the channel's when both output and V3/V4 common modes are within 20 mV of final, the bandgap's when its tap is within 1 % of final.
 
 In the yield run all 40 samples pass at ss_cold. The worst sample spans 22.78 dB, and the output offset at full control has a sigma of 6.9 mV, its worst sample at -22.1 mV. The V3 - V4 offset at vctrl = 0.3 V has a sigma of 0.98 mV. Every sample prints its offsets and span in the mismatch bench's log.
 
@@ -78,7 +78,7 @@ The headroom bench gates nothing and shows the margin of each line of the headro
 | range switch overdrive in the low range | at least 0.2 V | 187 mV above | 33 mV above |
 | core cell current against the replica's target | | -0.58 % | -0.92 % |
 
-The corners that the specification's ranges allow beyond the sign-off's own (fast process at 1.62 V, slow at 1.98 V, and passives against the process) are in doc/crossings.rst. The noise, intermodulation, HD3 and supply rejection that the datasheet quotes are measured at tt outside CI and described in doc/measurements.rst.
+The corners that the specification's ranges allow beyond the sign-off's own (fast process at 1.62 V, slow at 1.98 V, and passives against the process) are in doc/crossings.rst. The noise, intermodulation, HD3 and supply rejection that the datasheet quotes are measured at tt outside CI and described in doc/measurements.rst. The transistor HD3 at tt is -55.2 dBc, beside the model's -55.0 dBc.
 
 ## Control reference
 
@@ -93,10 +93,13 @@ V0, the control voltage at which V3 - V4 crosses zero, and the clamp point below
 
     make wells      # the ac bench with the kit's pocket junction capacitance added to the extracted core
     make crossings  # the short benches at the crossing corners, printout in doc/crossings.txt
+    make model      # the model bench at CORNER: fit, transistor sweep, model in Icarus
     make datasheet-measurements  # noise, IM3, supply rejection and HD3 at tt, printout in doc/measurements.txt
-    make plots      # the sweep, ac and linearity benches at the five corners, drawn into doc/plot_*.png
+    make plots      # the sweep, ac, linearity and model benches, drawn into doc/plot_*.png
+    make schematic-runs    # every bench with every block schematic, for the datasheet's schematic column
+    make datasheet-tables  # fills the tables of doc/datasheet.md from the last sign-off run and the schematic runs
 
-The plots are generated files, drawn by doc/plots.gp from the data that tcl/plotdata.tcl takes from the runs, and each names its run, the commit and the core's netlist in its title. The gain plot is taken at 1.62 V, the supply of the span row, and the frequency and linearity plots at each corner's own supply. `make plots` also redraws doc/plot_model.png from a model run, either the folder given as `MODEL_RUN=...` or build/plots/model/spec/model/tt when that exists. It needs gnuplot (`apt-get install gnuplot-nox` on Debian).
+The plots are generated files, drawn by doc/plots.gp from the data that tcl/plotdata.tcl takes from the runs, and each names its run, the commit and the core's netlist in its title. Every plot is taken at each corner's own supply. `make plots` also redraws doc/plot_model.png from a model run at tt that it makes, or from the folder given as `MODEL_RUN=...`. It needs gnuplot (`apt-get install gnuplot-nox` on Debian).
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (power, sweep, range, linearity, ac, mismatch, tone, ramp, cmfb, servo, startup, polarity, reference, headroom).
 
@@ -117,7 +120,7 @@ The sixteen pockets sit in the middle band over one deep n-well, with n-well str
 
 The inputs v1 to v4 run on metal4 tracks beside the centre line. Every track spans the full array and has four drops whose lengths add up to the same total, so the four inputs see the same wiring. The X and Y joins between the two halves of a cell use eight more full-width tracks, so no cell gets a shorter join than another, and two vss lines flank the outermost ones. In the extracted core the X nodes of the four cells carry 119.8 to 120.0 fF, the Y nodes 82.7 to 82.9 fF, outa 61.1 fF and outb 60.8 fF. outa and outb are a matched pair of trunks above and below the array (their order swaps between the rows), with outa closing on the left and outb on the right. vdd and nb leave on metal3 at the left and right edges, and vss is the outer ring.
 
-The core measures 100.9 x 79.1 um, an area of 7,991 um2 (vga_core.area_um2, reported by `signoff run signoff/core.toml` and bound by no row). In that run DRC is clean in KLayout and in Magic, LVS matches the schematic, and the planted layout fault (tests/faults/core_y_join.patch, a Y join of the two half cells drawn at the X strap's height) is caught by LVS. The planted circuit fault of signoff/vga.toml (tests/faults/out_low_load_slip.patch, a low-range resistor copied onto the wrong output) is caught by the range step.
+The core measures 100.9 x 79.1 um, an area of 7,991 um2 (vga_core.area_um2, reported by `signoff run signoff/core.toml` and bound by no row). In that run DRC is clean in KLayout and in Magic, LVS matches the schematic, and the planted layout fault (tests/faults/core_y_join.patch, a Y join of the two half cells drawn at the X strap's height) is caught by LVS. signoff/vga.toml has two planted circuit faults. tests/faults/out_low_load_slip.patch, a low-range resistor copied onto the wrong output, is caught by the range step. tests/faults/core_sink_bias_slip.patch wires the core's sink bias to nbias in place of nb, so the channel leaves the model fitted from the block runs by 1.6 to 1.7 dB and the model row catches it.
 
 ## Device flavours
 
@@ -125,7 +128,7 @@ The specification names nfet_01v8 and pfet_01v8 for the composite cell. With tho
 
 ## Tools
 
-The project needs ngspice (45), Tcl 8.6, GNU make, Magic (8.3), Netgen, KLayout (with its Python module for the picture), gnuplot for the plots, the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` runs every bench at every corner and with fixed-seed mismatch, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which is where the project stands now. CI prints that list before the run.
+The project needs ngspice (45), Tcl 8.6, GNU make, Icarus Verilog (12 or 13) for the model, Magic (8.3), Netgen, KLayout (with its Python module for the picture), gnuplot for the plots, the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` runs every bench at every corner and with fixed-seed mismatch, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending). Both configurations now end SIGNOFF PASS. The pending list keeps only the logic fault, which waits for the first logic of the IP, and CI prints that list before the run.
 
 ## Netlists
 
@@ -136,7 +139,8 @@ Every block is a hand-written ngspice subcircuit in circuits/, with the reason f
 | circuits/ | vga_cell, vga_core, vga_ctrl, vga_replica, vga_out, vga_cmfb, vga_bias, vga_top |
 | benches/ | one ngspice deck per figure, and the crossing corners (crossings.toml) |
 | tcl/ | raw file reader, measurements and the benches' post-processing |
-| tests/ | Tcl tests (tests/run.tcl), their inputs in tests/cases/, planted faults in tests/faults/ |
+| model/ | the real-number SystemVerilog model and the testbench the model bench runs |
+| tests/ | Tcl tests (tests/run.tcl) with the model's Icarus test, their inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | the Magic script that draws vga_core |
 | signoff/ | sign-off configurations (vga.toml, core.toml), the locked limits and the pending list |
-| doc/ | design review, design failures, corner crossings and the layout picture with its script |
+| doc/ | datasheet, model notes, design review, design failures, corner crossings, datasheet measurements, plots and the layout picture with its script |
