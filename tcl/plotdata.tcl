@@ -94,6 +94,10 @@ proc write_settings {out kind bench folders labels} {
         error "plotdata: the $kind runs mix netlists: [join $origins {, }]"
     }
     set runs [lsort -unique [lmap folder $folders {run_name $folder}]]
+    set parents [lsort -unique [lmap run $runs {file dirname $run}]]
+    if {[llength $runs] > 1 && [llength $parents] == 1} {
+        set runs $parents
+    }
     set run "$bench bench, run [join $runs {, }] at [revision], [lindex $origins 0]"
 
     set channel [open [file join $out $kind.gp] w]
