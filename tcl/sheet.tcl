@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl channel.tcl]
+package require csv
 
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
 
@@ -48,7 +49,7 @@ proc run_values {run} {
         error "sheet: $run/spec/values.csv has the header [lindex $lines 0]"
     }
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
+        set fields [csv::split $line]
         if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
             error "sheet: unreadable line in $run/spec/values.csv: $line"
         }
@@ -70,34 +71,38 @@ proc number {value} {
 }
 
 # min / typ / max of a row's figures, typ being the tt figures (a range when
-# tt has several: both ranges, or both supply ends)
+# tt has several: both ranges, or both supply ends); a row that did not run at
+# tt gives its figures with the place they come from
 proc spread {entries} {
     if {[llength $entries] == 0} {
         return ""
     }
     set all {}
     set typical {}
+    set places {}
     foreach entry $entries {
         lassign $entry where value
         lappend all $value
-        if {[lindex [split $where " "] 0] eq "tt"} {
+        lappend places $where
+        if {[lindex [split $where " ,"] 0] eq "tt"} {
             lappend typical $value
         }
     }
-    set low [tcl::mathfunc::min {*}$all]
-    set high [tcl::mathfunc::max {*}$all]
+    set low [number [tcl::mathfunc::min {*}$all]]
+    set high [number [tcl::mathfunc::max {*}$all]]
     if {[llength $typical] == 0} {
-        set typ "-"
-    } else {
-        set typ [number [tcl::mathfunc::min {*}$typical]]
-        if {[tcl::mathfunc::max {*}$typical] != [tcl::mathfunc::min {*}$typical]} {
-            append typ " to " [number [tcl::mathfunc::max {*}$typical]]
-        }
+        set value [expr {$low eq $high ? $low : "$low to $high"}]
+        return "$value ([join $places {; }])"
     }
-    if {[llength $all] == 1} {
+    set typ [number [tcl::mathfunc::min {*}$typical]]
+    set most [number [tcl::mathfunc::max {*}$typical]]
+    if {$most ne $typ} {
+        append typ " to " $most
+    }
+    if {[llength $all] == [llength $typical]} {
         return $typ
     }
-    return "[number $low] / $typ / [number $high]"
+    return "$low / $typ / $high"
 }
 
 proc limit {row} {
@@ -169,10 +174,10 @@ proc gain_table {extracted} {
                 error "sheet: $folder/model_gain.dat does not run from 0.3 to 1.3 V"
             }
             lappend cells "[format %.2f [lindex $first 1]] / [format %.2f [lindex $last 1]]"
-            dict set model $range [format %.2f [lindex $last 2]]
+            dict set modelled $range [format %.2f [lindex $last 2]]
             dict set laws $range [gain_law [lmap row $rows {lrange $row 0 1}]]
         }
-        lappend cells [lindex [dict get $laws high] 1] "[dict get $model high] / [dict get $model low]"
+        lappend cells [lindex [dict get $laws high] 1] "[dict get $modelled high] / [dict get $modelled low]"
         lappend lines "| [join $cells { | }] |"
     }
     return [join $lines \n]

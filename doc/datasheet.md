@@ -49,6 +49,31 @@ Unless a row says otherwise, figures are for vdd = 1.8 V, 27 C and typical proce
 Each row of the specification is listed with its figure as min / typ / max over the five corners, typ being the tt figure (or the spread of the tt figures where a row has several, such as both ranges or both supply ends). A row given one figure ran at one corner. The column "core extracted" comes from `signoff run signoff/vga.toml`, in which vga_core is simulated from its Magic extraction and every other block from its schematic. The column "schematic" comes from `signoff sim signoff/vga.toml BENCHES --schematic`, with every block schematic. The model rows are figures of the real-number model, fitted and compared at each corner by the model bench of the same run. The table is written by tcl/sheet.tcl (`make datasheet-tables`) from those two runs.
 
 <!-- table rows, written by tcl/sheet.tcl -->
+| row | limit | unit | schematic | core extracted | model |
+|---|---|---|---|---|---|
+| power: supply power in either range, transistors | at most 1.5 | mW | 1.27 | 1.27 |  |
+| span: gain span per range, control 0.3 to 1.3 V, at 1.62 V, core extracted | at least 20 | dB | 25.1 / 25.3 / 26.2 | 25.2 / 25.3 / 26.2 |  |
+| monotonic: smallest gain increase between control steps, each range, at 1.62 V, core extracted | at least 0 | dB | 0.385 / 0.393 to 0.394 / 0.401 | 0.385 / 0.393 to 0.394 / 0.401 |  |
+| range_step: high range over low range at mid control, transistors | at least 10.5, at most 13.5 | dB | 12.3 | 12.3 |  |
+| linearity: deviation from the best-fit line over V1-V2 of +-0.25 V at full control, share of full scale, core extracted | at most 2 | % | 0.604 / 0.796 / 1.31 | 0.605 / 0.796 / 1.30 |  |
+| bandwidth: -3 dB bandwidth at maximum gain, high range, 0.5 pF on each output, core extracted | at least 30 | MHz | 53.9 / 64.1 / 76.8 | 52.6 / 62.5 / 74.8 |  |
+| yield: samples with output offset at full control within +-40 mV and span of 20 dB or more, schematic | at least 0.95 | share | 1.0 (ss_cold, mean of 40 samples) | 1.0 (ss_cold, mean of 40 samples) |  |
+| model: model against transistors, gain versus control, each range | at most 0.5 | dB |  |  | 0.0807 / 0.119 / 0.187 |
+| bandwidth_hot: -3 dB bandwidth at 85 C and 1.62 V, core extracted (stretch) | at least 50 | MHz | 53.9 / 60.2 / 68.3 | 52.6 / 58.6 / 66.3 |  |
+| hd3: third harmonic at 10 MHz and 400 mVpp differential output, model (stretch) | at most -45 | dBc |  |  | -59.0 / -55.0 / -48.8 |
+| function_typical: 5 MHz tone through the whole channel with the range pin toggled, transistors | at least 10.5, at most 13.5 | dB | 12.3 | 12.3 |  |
+| function: 5 MHz tone through the whole channel with the range pin toggled, transistors | at least 10.5, at most 13.5 | dB | 12.1 / 12.3 / 12.4 | 12.1 / 12.3 / 12.4 |  |
+| gain_curve: gain traced by a slow control ramp through the whole channel, transistors | at least 20 | dB | 25.2 / 25.3 / 26.2 | 25.2 / 25.3 / 26.2 |  |
+| cmfb_stability: output common-mode loop, each range | at least 45 | deg | 60.1 / 64.6 to 65.2 / 68.8 | 60.2 / 64.6 to 65.2 / 68.7 |  |
+| servo_stability: replica loop that sets the common mode of V3 and V4 | at least 45 | deg | 55.6 / 56.4 / 57.1 | 55.2 / 56.0 / 56.8 |  |
+| startup: output and V3/V4 common modes within 20 mV of final after the supply ramp | at most 10 | us | 3.32 / 3.69 to 3.74 / 4.05 | 3.32 / 3.69 to 3.74 / 4.05 |  |
+| sign_at_full_supply: samples whose gain keeps its sign at vctrl = 0.3 V, at 1.98 V, core extracted | at least 0.95 | share | 1.0 (ff_cold, mean of 40 samples; ff_hot, mean of 40 samples) | 1.0 (ff_cold, mean of 40 samples; ff_hot, mean of 40 samples) |  |
+| sign_at_zero_control: samples whose gain keeps its sign at vctrl = 0, at 1.98 V, core extracted | at least 0.95 | share | 1.0 (ff_cold, mean of 40 samples; ff_hot, mean of 40 samples) | 1.0 (ff_cold, mean of 40 samples; ff_hot, mean of 40 samples) |  |
+| reference_stability: phase margin of the bandgap loop that sets ref and cref in the control interface, schematic | at least 45 | deg | 59.1 / 61.9 / 65.1 | 59.1 / 61.9 / 65.1 |  |
+| clamp_stability: phase margin of the clamp loop on the halved control node at vctrl = 0, where the clamp acts, schematic | at least 45 | deg | 60.7 / 64.7 / 68.6 | 60.7 / 64.7 / 68.6 |  |
+| reference_spread: spread of the ref tap (V0/2) over mismatch samples, schematic | at most 0.015 | share | 0.0116 (ss_cold, sigma/mean of 40 samples) | 0.0116 (ss_cold, sigma/mean of 40 samples) |  |
+| reference_startup: bandgap tap within 1 % of its final value after the supply ramp, with iref on time and late, schematic | at most 10 | us | 5.70 / 7.50 to 7.56 / 8.76 | 5.70 / 7.50 to 7.56 / 8.76 |  |
+| clamp_hold: gain at vctrl = 0 and 0.2 V against its 0.3 V value, each range, core extracted | at least -1, at most 1 | dB | -0.535 / -0.35 to -0.33 / -0.259 | -0.535 / -0.35 to -0.33 / -0.259 |  |
 <!-- end of table rows -->
 
 ## Gain law
@@ -60,6 +85,13 @@ The gain follows the control difference V3 - V4, which the control interface mak
 The absolute gain is not bound by the specification, and it moves by about 8 dB over the corners because Keq, the loads and the input coupling all move with process and temperature. The table gives the gain from inp - inn to voutp - voutn at 5 MHz at each corner's own supply, from the transistor sweep of the model bench in `signoff run signoff/vga.toml` (core extracted), with the model's figure beside it. At most corners the high range stays under 0 dB even at full control, so no control voltage inside the gain law gives 0 dB there.
 
 <!-- table gain, written by tcl/sheet.tcl -->
+| corner | supply (V) | high range at 0.3 / 1.3 V (dB) | low range at 0.3 / 1.3 V (dB) | vctrl for 0 dB, high range | model at 1.3 V, high / low (dB) |
+|---|---|---|---|---|---|
+| tt | 1.8 | -25.56 / -0.29 | -37.88 / -12.60 | none up to 1.3 V | -0.22 / -12.55 |
+| ss_cold | 1.62 | -21.90 / 3.25 | -34.10 / -8.92 | 0.954 V | 3.39 / -8.80 |
+| ss_hot | 1.62 | -25.35 / -0.10 | -37.47 / -12.20 | none up to 1.3 V | -0.02 / -12.16 |
+| ff_cold | 1.98 | -26.24 / -1.00 | -38.67 / -13.41 | none up to 1.3 V | -0.93 / -13.35 |
+| ff_hot | 1.98 | -30.67 / -4.49 | -43.01 / -16.82 | none up to 1.3 V | -4.45 / -16.79 |
 <!-- end of table gain -->
 
 The input common mode is set inside the IP. The composite gates sit at vdd through 100 kOhm, and the 2 pF coupling capacitors take any DC level at inp and inn within the supply. The output common mode is held at vdd/2 by the common-mode loop (0.899 V at tt in the model bench's output-stage run).
@@ -90,7 +122,7 @@ These figures are not rows of the specification. `make datasheet-measurements` r
 | IM3, tones at 9.5 and 10.5 MHz, 400 mVpp envelope (dBc) | -55.0 | not run |
 | output third-order intercept, differential, per tone (dBV peak) | +7.6 | not run |
 
-The transistor HD3 comes from `make hd3` and the model's from the model bench at tt. The HD2 of the transistor channel comes from the drawn core, which is not exactly symmetric; with the schematic core it lies under the simulation's floor.
+The transistor HD3 comes from `make hd3` and the model's from the model bench at tt. The HD2 of the transistor channel comes from the drawn core, which is not exactly symmetric. With the schematic core it lies under the simulation's floor.
 
 Supply rejection is the signal gain over the gain from an AC source on vdd to the differential output. The nominal netlist with the schematic core is symmetric and shows only the numerical floor, so the figure comes from 20 mismatch samples with fixed seeds (core extracted).
 
@@ -103,11 +135,18 @@ Supply rejection is the signal gain over the gain from an AC source on vdd to th
 
 ## Model
 
-model/vga_model.sv is the amplifier as a chip simulation sees it, a real-number SystemVerilog module for Icarus Verilog (12 or 13, with -g2012). It reads a parameter file that the model bench fits at one corner from block runs: the control table (V3 and V4 against vctrl, 0 to vdd), Keq and VTeq of the core, c3 from the core's linearity sweep, R m of each range from the output stage, the output pole and the input coupling. The model computes the four cells' square-law currents, bends their sum by 1 - c3 (V1 - V2)^2, scales it by R m and passes it through one pole. A control or input voltage outside the supply is reported with `$error`. doc/model.rst describes the fit and its limits.
+model/vga_model.sv is the amplifier as a chip simulation sees it, a real-number SystemVerilog module for Icarus Verilog (12 or 13, with -g2012). It reads a parameter file that the model bench fits at one corner from block runs: the control table (V3 and V4 against vctrl, 0 to vdd), Keq and VTeq of the core, c3 from the core's linearity sweep, R m of each range from the output stage, the output pole and the input coupling. The model computes the four cells' square-law currents, bends their sum by 1 - c3 (V1 - V2)^2, scales it by R m and passes it through one pole. A control or input voltage outside the supply is reported with `$error`. doc/model.rst describes the fit and its limits. Against the transistor channel the model stays within 0.08 to 0.19 dB over the corners (row model), and the plot below shows tt. Every plot names its run in its title, and `make plots` draws them.
 
 The parameters below are from the model bench of `signoff run signoff/vga.toml`, core extracted.
 
 <!-- table parameters, written by tcl/sheet.tcl -->
+| corner | Keq (mA/V2) | VTeq (V) | c3 (1/V2) | R m high / low (Ohm) | pole (MHz) | input coupling (dB, corner MHz) | output common mode (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.837 | 0.338 | 0.290 | -3218 / -779 | 60.6 | -2.04, 0.63 | 0.899 |
+| ss_cold | 2.323 | 0.533 | 0.414 | -3539 / -869 | 56.0 | -1.90, 0.53 | 0.809 |
+| ss_hot | 1.532 | 0.306 | 0.290 | -3737 / -925 | 51.1 | -1.84, 0.50 | 0.809 |
+| ff_cold | 2.152 | 0.349 | 0.300 | -2721 / -651 | 72.4 | -2.30, 0.79 | 0.989 |
+| ff_hot | 1.435 | 0.122 | 0.231 | -2869 / -693 | 65.0 | -2.24, 0.76 | 0.989 |
 <!-- end of table parameters -->
 
 ![model against transistors](plot_model.png)
@@ -120,4 +159,4 @@ The multiplier core is the one drawn block (100.9 x 79.1 um, 7,991 um2, DRC clea
 
 ## What was not run
 
-No block but the core has a layout, so every figure includes the core's extracted wiring and no one else's. Noise, distortion and supply rejection were run at tt only. The model holds one supply per fit and has no noise, offset or mismatch.
+No block but the core has a layout, so every figure includes the core's extracted wiring and no other block's. Noise, distortion and supply rejection were run at tt only. The model holds one supply per fit and has no noise, offset or mismatch.
