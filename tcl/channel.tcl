@@ -96,3 +96,24 @@ proc gain_law {rows} {
     }
     return [list $full $crossing]
 }
+
+# Run one bench's figures, BENCH [DIR], from the run folder that signoff names
+# when no folder is given; any error ends the script with a non-zero exit
+proc post_bench {script benches arguments} {
+    lassign $arguments bench folder
+    if {$folder eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            puts stderr "$script: no folder given and SIGNOFF_DIR is not set"
+            exit 2
+        }
+        set folder $::env(SIGNOFF_DIR)
+    }
+    if {$bench ni $benches} {
+        puts stderr "$script: no bench named $bench"
+        exit 1
+    }
+    if {[catch {$bench $folder} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

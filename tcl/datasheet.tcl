@@ -502,24 +502,4 @@ if {[lindex $argv 0] eq "record"} {
     exit 0
 }
 
-set bench [lindex $argv 0]
-set folder [lindex $argv 1]
-if {$folder eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "datasheet: no folder given and SIGNOFF_DIR is not set"
-        exit 2
-    }
-    set folder $env(SIGNOFF_DIR)
-}
-if {[catch {
-    switch -- $bench {
-        noise {noise $folder}
-        im3 {im3 $folder}
-        hd3 {hd3 $folder}
-        psrr {psrr $folder}
-        default {error "datasheet: no bench named $bench"}
-    }
-} message]} {
-    puts stderr $message
-    exit 1
-}
+post_bench datasheet {noise im3 hd3 psrr} $argv

@@ -103,26 +103,4 @@ proc startup {folder} {
     }
 }
 
-set bench [lindex $argv 0]
-set folder [lindex $argv 1]
-if {$folder eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "post: no folder given and SIGNOFF_DIR is not set"
-        exit 2
-    }
-    set folder $env(SIGNOFF_DIR)
-}
-if {[catch {
-    switch -- $bench {
-        sweep {sweep $folder}
-        linearity {linearity $folder}
-        ac {ac $folder}
-        tone {tone $folder}
-        ramp {ramp $folder}
-        startup {startup $folder}
-        default {error "post: no bench named $bench"}
-    }
-} message]} {
-    puts stderr $message
-    exit 1
-}
+post_bench post {sweep linearity ac tone ramp startup} $argv
