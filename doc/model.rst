@@ -89,7 +89,7 @@ The bench prints error_db, the largest gap between the two curves over both rang
 Results
 -------
 
-From ``signoff sim signoff/vga.toml model -j 1 --out build/model_final2`` (vga_core extracted, the other blocks schematic). One corner takes 63 to 95 s on one core, about half of it in the whole-channel sweep. ``signoff run signoff/vga.toml -j 2 --out build/model_full`` gave the same figures. The gaps are model against transistors, and HD3 is the model's own figure.
+From ``signoff sim signoff/vga.toml model -j 1 --out build/model_final2`` (vga_core extracted, the other blocks schematic). One corner takes 63 to 95 s on one core, about half of it in the whole-channel sweep. The whole ``signoff run signoff/vga.toml`` gives the same figures. The gaps are model against transistors, and HD3 is the model's own figure.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +154,7 @@ The largest gap sits at 0.3 V in the low range at every corner, where the balanc
 Planted fault
 -------------
 
-tests/faults/core_sink_bias_slip.patch wires the core's sink bias in vga_top to nbias instead of nb, so every IB sink runs near six times its 20 uA. The block runs wire the core to nb and do not see it, and the channel's gain at tt rises 1.55 dB at 0.3 V and 1.57 dB at 1.3 V (high range, in a one-off ac run of the patched channel). Its [[fault]] in signoff/vga.toml fails the model row. In ``signoff run signoff/vga.toml -j 2 --out build/model_full`` the faults check passed, and the patched copy gave error_db of 1.70, 1.61, 1.66, 1.66 and 1.67 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+tests/faults/core_sink_bias_slip.patch wires the core's sink bias in vga_top to nbias instead of nb, so every IB sink runs near six times its 20 uA. The block runs wire the core to nb and do not see it, and the channel's gain at tt rises 1.55 dB at 0.3 V and 1.57 dB at 1.3 V (high range, in a one-off ac run of the patched channel). Its [[fault]] in signoff/vga.toml fails the model row. In ``signoff run signoff/vga.toml`` the faults check passes, and the patched copy gave error_db of 1.70, 1.61, 1.66, 1.66 and 1.67 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 Limits of the model
 -------------------
