@@ -132,7 +132,8 @@ iiref vdd iref dc 10u
 riref vdd iref 10meg
 }
 
-# Control table. The core's gates draw no DC current, so V3 and V4 are left unloaded.
+# Control table. The core's gates draw no DC current, so V3 and V4 are left unloaded, and
+# the pin is driven directly because the table is indexed by the pin voltage from 0 to vdd.
 set plots [simulate control "$bench_supply
 vctl vctrl 0 dc 0
 xbias iref nb nbias pbias vdd 0 vga_bias
@@ -313,7 +314,8 @@ vinn sn 0 dc 0.9 ac -0.5
 rinp sp inp 100
 rinn sn inn 100
 .param level=1
-vctl vctrl 0 dc 1.3
+vctl csrc 0 dc 1.3
+rctl csrc vctrl 100
 vrange rsrc 0 dc {level*vdd}
 rrange rsrc range 1k
 xdut inp inn vctrl range voutp voutn iref vdd 0 vga_top
