@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ss_cold, full control and input: an nfet_01v8 fold diode sits at 0.82 to 0.92 V, over the 0.70 V at which MP1 leaves saturation
      - breaks model and risks span
      - lvt fold diodes, widened to 192 squares because 96 squares still gave 0.656 V (doc/failures.rst)
-     - headroom bench: fold diode at 0.56 V at tt and 0.62 V at ss_cold at the peak current; linearity 1.43 % at tt, 1.87 % at ss_cold; the model bench fits VTeq with D held at the fold-diode voltage of its core run, and the model then agrees with the channel within 0.19 dB at ss_cold
+     - headroom bench: fold diode at 0.56 V at tt and 0.62 V at ss_cold at the peak current; linearity 1.43 % at tt, 1.87 % at ss_cold; the model bench fits VTeq with D held at the fold-diode voltage of its core run, and the model then agrees with the channel within 0.18 dB at ss_cold
    * - DR-3
      - ss_cold, low range: a standard switch at vdd/2 is off, so the range step is about 0 dB
      - breaks function
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - with loads to a floating midpoint the gain is R m Keq (V1 - V2)(V3 - V4), 6 dB under the first budget
      - breaks model if copied
      - gain equation corrected, full scale taken as measured
-     - sweep bench: maximum gain +0.13 dB in the high range at tt and 1.62 V; linearity bench: full scale 310 mV at tt; the model takes R m from the output stage as measured, with the loads to the midpoint, and the model bench agrees with the channel within 0.08 to 0.19 dB over the corners
+     - sweep bench: maximum gain +0.13 dB in the high range at tt and 1.62 V; linearity bench: full scale 310 mV at tt; the model takes R m from the output stage as measured, with the loads to the midpoint, and the model bench agrees with the channel within 0.08 to 0.18 dB over the corners
    * - DR-5
      - ss, 85 C, 1.62 V: node Y and a tightly matched fold diode add poles near 86 and 98 MHz, 36 MHz in all
      - thins bandwidth, breaks bandwidth_hot
@@ -136,7 +136,7 @@ A later review read the landed netlists and benches and ran the sign-off and the
      - Keq read from the slope of one cell's square-root line is not the multiplier's gain coefficient where the cell is not square-law, by 0.7 to 2.4 dB on a hand estimate
      - breaks the model row
      - Keq is measured on the extracted core as the change of d(Ia - Ib)/d(V1 - V2) between two control values over the change of V3 - V4, the second value placed where the secant balances the coefficient's fall with V3 - V4 (doc/model.rst); the square-root line gives VTeq only
-     - model bench of ``signoff run signoff/vga.toml``: the model is within 0.081 to 0.187 dB of the channel over the corners (worst at ss_cold); a first secant from 0.3 to 1.3 V left 0.35 dB at ss_cold (doc/failures.rst)
+     - model bench of ``signoff run signoff/vga.toml``: the model is within 0.079 to 0.183 dB of the channel over the corners (worst at ss_cold); a first secant from 0.3 to 1.3 V left 0.35 dB at ss_cold (doc/failures.rst)
    * - L2
      - the core alone needs a locked limits file of its own name
      - breaks the lock check

@@ -91,7 +91,7 @@ Headroom bench on the extracted core
    The headroom bench reads MP1's threshold inside the core (@m.xcore.x1.xmp1...), which the extracted netlist does not name, so it fails with the drawn core. It runs with the schematic core (``make headroom``, and the crossings target), and it gates nothing.
 
 Model gap at the control knee and the low end
-   The first version of the model fit met the model row at every corner, with gaps of 0.13 to 0.37 dB, but two faults of the fit made most of it. The control table was sampled every vdd/72, so the clamp knee at 0.3 V fell between two rows and the interpolated V3 - V4 there was about 7 % high. That lifted the model by 0.6 dB at 0.3 V alone, to 0.27 dB over the transistors at ss_cold and 0.37 dB at ss_hot. Keq was the secant between 0.3 and 1.3 V, and the core's coefficient falls with the square of V3 - V4 (3.7 % over the range at ss_cold), so the model sat 0.35 dB low over the lower half of the range. The table is now sampled every 10 mV, so each control point of the curve is a row, and the second control value of the Keq secant is placed where the secant lands midway between the coefficients at the two ends. The gaps are now 0.08 to 0.19 dB (doc/model.rst).
+   The first version of the model fit met the model row at every corner, with gaps of 0.13 to 0.37 dB, but two faults of the fit made most of it. The control table was sampled every vdd/72, so the clamp knee at 0.3 V fell between two rows and the interpolated V3 - V4 there was about 7 % high. That lifted the model by 0.6 dB at 0.3 V alone, to 0.27 dB over the transistors at ss_cold and 0.37 dB at ss_hot. Keq was the secant between 0.3 and 1.3 V, and the core's coefficient falls with the square of V3 - V4 (3.7 % over the range at ss_cold), so the model sat 0.35 dB low over the lower half of the range. The table is now sampled every 10 mV, so each control point of the curve is a row, and the second control value of the Keq secant is placed where the secant lands midway between the coefficients at the two ends. The gaps are now 0.08 to 0.18 dB (doc/model.rst).
 
 Model not readable by Icarus 12
    The first model and its testbench read their files with ``$fgets`` into a string and skipped comment lines with ``continue``. Icarus 13 accepts both, but Icarus 12 (the Debian package) stops at ``continue`` with a syntax error and takes only a vector as ``$fgets``'s target. Both files now read each line into a vector, convert it to a string and skip blank and comment lines by a flag. The model's own test was run with both versions.

@@ -82,14 +82,14 @@ We take Keq from the difference of two slopes, Keq = -[d(Ia - Ib)/d(V1 - V2) at 
 The model bench
 ---------------
 
-``make model CORNER=tt`` runs the bench at one corner. It is a command bench (tclsh tcl/model.tcl) that lists every leaf block, so vga_core comes from its extracted layout and the other blocks from their schematics. The transistor curve comes from its own run of the whole channel (every leaf block and circuits/vga_top.spice), in both ranges and from 0.3 to 1.3 V in 50 mV steps, as an operating point and a one-point ac analysis at 5 MHz with 100 Ohm source resistors and 0.5 pF loads. The model runs in Icarus over the same points with a 2 mV tone at 5 MHz, and its amplitude and phase come from a correlation over four whole periods. The run folder keeps model_gain.dat (range, vctrl, transistor gain and model gain in dB), vga_model.par and model_fit.txt with the intermediate values.
+``make model CORNER=tt`` runs the bench at one corner. It is a command bench (tclsh tcl/model.tcl) that lists every leaf block, so vga_core comes from its extracted layout and the other blocks from their schematics. The transistor curve comes from its own run of the whole channel (every leaf block and circuits/vga_top.spice), in both ranges and from 0.3 to 1.3 V in 50 mV steps, as an operating point and a one-point ac analysis at 5 MHz with 100 Ohm source resistors on the inputs and on vctrl and 0.5 pF loads. The model runs in Icarus over the same points with a 2 mV tone at 5 MHz, and its amplitude and phase come from a correlation over four whole periods. The run folder keeps model_gain.dat (range, vctrl, transistor gain and model gain in dB), vga_model.par and model_fit.txt with the intermediate values.
 
 The bench prints error_db, the largest gap between the two curves over both ranges, and hd3_dbc, the model's third harmonic at 10 MHz with the input set for 400 mVpp differential output in the high range at 1.3 V. Any ngspice error line, missing vector, value that is no number, unreadable testbench line or Icarus failure stops it with a non-zero exit.
 
 Results
 -------
 
-From ``signoff sim signoff/vga.toml model -j 1 --out build/model_final2`` (vga_core extracted, the other blocks schematic). One corner takes 63 to 95 s on one core, about half of it in the whole-channel sweep. The whole ``signoff run signoff/vga.toml`` gives the same figures. The gaps are model against transistors, and HD3 is the model's own figure.
+From ``signoff run signoff/vga.toml`` (vga_core extracted, the other blocks schematic). One corner takes 63 to 95 s on one core, about half of it in the whole-channel sweep. The gaps are model against transistors, and HD3 is the model's own figure.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ From ``signoff sim signoff/vga.toml model -j 1 --out build/model_final2`` (vga_c
      - pole (MHz)
      - input gain (dB), corner (MHz)
    * - tt
-     - 0.119
+     - 0.117
      - -55.0
      - 1.837
      - 0.338
@@ -113,7 +113,7 @@ From ``signoff sim signoff/vga.toml model -j 1 --out build/model_final2`` (vga_c
      - 60.6
      - -2.04, 0.63
    * - ss_cold
-     - 0.187
+     - 0.183
      - -59.0
      - 2.323
      - 0.533
@@ -122,7 +122,7 @@ From ``signoff sim signoff/vga.toml model -j 1 --out build/model_final2`` (vga_c
      - 56.0
      - -1.90, 0.53
    * - ss_hot
-     - 0.131
+     - 0.129
      - -55.2
      - 1.532
      - 0.306
@@ -131,7 +131,7 @@ From ``signoff sim signoff/vga.toml model -j 1 --out build/model_final2`` (vga_c
      - 51.1
      - -1.84, 0.50
    * - ff_cold
-     - 0.107
+     - 0.105
      - -53.7
      - 2.152
      - 0.349
@@ -140,7 +140,7 @@ From ``signoff sim signoff/vga.toml model -j 1 --out build/model_final2`` (vga_c
      - 72.4
      - -2.30, 0.79
    * - ff_hot
-     - 0.081
+     - 0.079
      - -48.8
      - 1.435
      - 0.122
@@ -149,12 +149,12 @@ From ``signoff sim signoff/vga.toml model -j 1 --out build/model_final2`` (vga_c
      - 65.0
      - -2.24, 0.76
 
-The largest gap sits at 0.3 V in the low range at every corner, where the balanced secant leaves the model 0.08 to 0.19 dB low. At 1.3 V the model is 0.04 to 0.15 dB high. HD3 is worst at ff_hot because the gain at full control is lowest there, so 400 mVpp out needs the largest input.
+The largest gap sits at 0.3 V in the low range at every corner, where the balanced secant leaves the model 0.07 to 0.18 dB low. At 1.3 V the model is 0.03 to 0.15 dB high. HD3 is worst at ff_hot because the gain at full control is lowest there, so 400 mVpp out needs the largest input.
 
 Planted fault
 -------------
 
-tests/faults/core_sink_bias_slip.patch wires the core's sink bias in vga_top to nbias instead of nb, so every IB sink runs near six times its 20 uA. The block runs wire the core to nb and do not see it, and the channel's gain at tt rises 1.55 dB at 0.3 V and 1.57 dB at 1.3 V (high range, in a one-off ac run of the patched channel). Its [[fault]] in signoff/vga.toml fails the model row. In ``signoff run signoff/vga.toml`` the faults check passes, and the patched copy gave error_db of 1.70, 1.61, 1.66, 1.66 and 1.67 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+tests/faults/core_sink_bias_slip.patch wires the core's sink bias in vga_top to nbias instead of nb, so every IB sink runs near six times its 20 uA. The block runs wire the core to nb and do not see it, and the channel's gain at tt rises 1.55 dB at 0.3 V and 1.57 dB at 1.3 V (high range, in a one-off ac run of the patched channel). Its [[fault]] in signoff/vga.toml fails the model row. In ``signoff run signoff/vga.toml`` the faults check passes, and the patched copy gave error_db of 1.69, 1.60, 1.66, 1.66 and 1.67 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 Limits of the model
 -------------------

@@ -46,7 +46,7 @@ Two configurations make the sign-off, and CI runs both. `signoff run signoff/vga
 | bandwidth at 85 C, 1.62 V (MHz, stretch), core extracted | at least 50 | 58.6 | 52.6 | 52.6 | 66.3 | 66.3 |
 | the same, core schematic | | 60.2 | 53.9 | 53.9 | 68.3 | 68.3 |
 | yield, 40 samples (share), core extracted | at least 0.95 | | 1.0 | | | |
-| model against transistors (dB), core extracted | at most 0.5 | 0.12 | 0.19 | 0.13 | 0.11 | 0.08 |
+| model against transistors (dB), core extracted | at most 0.5 | 0.12 | 0.18 | 0.13 | 0.10 | 0.08 |
 | HD3 at 10 MHz, 400 mVpp (dBc, stretch), model | at most -45 | -55.0 | -59.0 | -55.2 | -53.7 | -48.8 |
 | tone step, whole channel (dB) | 12 within 1.5 | 12.32 | 12.19 | 12.11 | 12.42 | 12.33 |
 | ramp span, whole channel (dB) | at least 20 | 25.27 | 25.16 | 25.26 | 25.25 | 26.20 |

@@ -58,7 +58,7 @@ Each row of the specification is listed with its figure as min / typ / max over 
 | linearity: deviation from the best-fit line over V1-V2 of +-0.25 V at full control, share of full scale, core extracted | at most 2 | % | 0.604 / 0.796 / 1.31 | 0.605 / 0.796 / 1.30 |  |
 | bandwidth: -3 dB bandwidth at maximum gain, high range, 0.5 pF on each output, core extracted | at least 30 | MHz | 53.9 / 64.1 / 76.8 | 52.6 / 62.5 / 74.8 |  |
 | yield: samples with output offset at full control within +-40 mV and span of 20 dB or more, schematic | at least 0.95 | share | 1.0 (ss_cold, mean of 40 samples) | 1.0 (ss_cold, mean of 40 samples) |  |
-| model: model against transistors, gain versus control, each range | at most 0.5 | dB |  |  | 0.0807 / 0.119 / 0.187 |
+| model: model against transistors, gain versus control, each range | at most 0.5 | dB |  |  | 0.0792 / 0.117 / 0.183 |
 | bandwidth_hot: -3 dB bandwidth at 85 C and 1.62 V, core extracted (stretch) | at least 50 | MHz | 53.9 / 60.2 / 68.3 | 52.6 / 58.6 / 66.3 |  |
 | hd3: third harmonic at 10 MHz and 400 mVpp differential output, model (stretch) | at most -45 | dBc |  |  | -59.0 / -55.0 / -48.8 |
 | function_typical: 5 MHz tone through the whole channel with the range pin toggled, transistors | at least 10.5, at most 13.5 | dB | 12.3 | 12.3 |  |
@@ -87,11 +87,11 @@ The absolute gain is not bound by the specification, and it moves by about 8 dB 
 <!-- table gain, written by tcl/sheet.tcl -->
 | corner | supply (V) | high range at 0.3 / 1.3 V (dB) | low range at 0.3 / 1.3 V (dB) | vctrl for 0 dB, high range | model at 1.3 V, high / low (dB) |
 |---|---|---|---|---|---|
-| tt | 1.8 | -25.56 / -0.29 | -37.88 / -12.60 | none up to 1.3 V | -0.22 / -12.55 |
-| ss_cold | 1.62 | -21.90 / 3.25 | -34.10 / -8.92 | 0.954 V | 3.39 / -8.80 |
-| ss_hot | 1.62 | -25.35 / -0.10 | -37.47 / -12.20 | none up to 1.3 V | -0.02 / -12.16 |
-| ff_cold | 1.98 | -26.24 / -1.00 | -38.67 / -13.41 | none up to 1.3 V | -0.93 / -13.35 |
-| ff_hot | 1.98 | -30.67 / -4.49 | -43.01 / -16.82 | none up to 1.3 V | -4.45 / -16.79 |
+| tt | 1.8 | -25.56 / -0.30 | -37.88 / -12.61 | none up to 1.3 V | -0.23 / -12.55 |
+| ss_cold | 1.62 | -21.91 / 3.24 | -34.10 / -8.93 | 0.955 V | 3.39 / -8.81 |
+| ss_hot | 1.62 | -25.36 / -0.11 | -37.48 / -12.21 | none up to 1.3 V | -0.03 / -12.16 |
+| ff_cold | 1.98 | -26.26 / -1.01 | -38.68 / -13.42 | none up to 1.3 V | -0.94 / -13.36 |
+| ff_hot | 1.98 | -30.69 / -4.50 | -43.03 / -16.83 | none up to 1.3 V | -4.46 / -16.80 |
 <!-- end of table gain -->
 
 The input common mode is set inside the IP. The composite gates sit at vdd through 100 kOhm, and the 2 pF coupling capacitors take any DC level at inp and inn within the supply. The output common mode is held at vdd/2 by the common-mode loop (0.899 V at tt in the model bench's output-stage run).
@@ -135,7 +135,7 @@ Supply rejection is the signal gain over the gain from an AC source on vdd to th
 
 ## Model
 
-model/vga_model.sv is the amplifier as a chip simulation sees it, a real-number SystemVerilog module for Icarus Verilog (12 or 13, with -g2012). It reads a parameter file that the model bench fits at one corner from block runs: the control table (V3 and V4 against vctrl, 0 to vdd), Keq and VTeq of the core, c3 from the core's linearity sweep, R m of each range from the output stage, the output pole and the input coupling. The model computes the four cells' square-law currents, bends their sum by 1 - c3 (V1 - V2)^2, scales it by R m and passes it through one pole. A control or input voltage outside the supply is reported with `$error`. doc/model.rst describes the fit and its limits. Against the transistor channel the model stays within 0.08 to 0.19 dB over the corners (row model), and the plot below shows tt. Every plot names its run in its title, and `make plots` draws them.
+model/vga_model.sv is the amplifier as a chip simulation sees it, a real-number SystemVerilog module for Icarus Verilog (12 or 13, with -g2012). It reads a parameter file that the model bench fits at one corner from block runs: the control table (V3 and V4 against vctrl, 0 to vdd), Keq and VTeq of the core, c3 from the core's linearity sweep, R m of each range from the output stage, the output pole and the input coupling. The model computes the four cells' square-law currents, bends their sum by 1 - c3 (V1 - V2)^2, scales it by R m and passes it through one pole. A control or input voltage outside the supply is reported with `$error`. doc/model.rst describes the fit and its limits. Against the transistor channel the model stays within 0.08 to 0.18 dB over the corners (row model), and the plot below shows tt. Every plot names its run in its title, and `make plots` draws them.
 
 The parameters below are from the model bench of `signoff run signoff/vga.toml`, core extracted.
 
