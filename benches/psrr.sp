@@ -18,7 +18,13 @@ vctl csrc 0 dc 1.3
 rctl csrc vctrl 100
 rrange vdd range 1k
 
-xdut inp inn vctrl range voutp voutn iref vdd 0 vga_top
+* calibration inputs at idle, track_n pulled up to vdd like the range pin
+rshort short 0 1k
+rtrack track 0 1k
+rtrackn vdd track_n 1k
+rsense sense_en 0 1k
+
+xdut inp inn vctrl range short track track_n sense_en voutp voutn iref vdd 0 vga_top
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 
