@@ -37,7 +37,7 @@ cloadn voutn 0 0.5p
 .control
 option num_threads=1
 save voutp voutn range track xdut.xcal.ha xdut.xcal.hb xdut.xcal.oa xdut.xcal.ob
-tran 5n 34.5u
+tran 2n 34.5u 0 20n
 let offset = v(voutp) - v(voutn)
 meas tran untrimmed avg offset from=0.7u to=0.9u
 meas tran low_cal_high avg offset from=16u to=16.5u

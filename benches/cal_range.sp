@@ -1,0 +1,63 @@
+* residual after calibrating a planted output offset of +40 and -40 mV, high range, full control
+.include ../circuits/vga_top.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iiref vdd iref dc 10u
+riref vdd iref 10meg
+
+* input at rest
+vinp sp 0 dc 0.9
+vinn sn 0 dc 0.9
+rinp sp inp 100
+rinn sn inn 100
+
+vctl csrc 0 dc 1.3
+rctl csrc vctrl 100
+vrange rsrc 0 dc {vdd}
+rrange rsrc range 1k
+
+* phases with the sequencer's timing at 20 MHz
+.param e=1n
+vshort shsrc 0 pwl(0 0 0.5u 0 {0.5u+e} {vdd} 13.5u {vdd} {13.5u+e} 0)
+rshort shsrc short 1k
+vsense sesrc 0 pwl(0 0 0.5u 0 {0.5u+e} {vdd} 13.5u {vdd} {13.5u+e} 0)
+rsense sesrc sense_en 1k
+vtrack trsrc 0 pwl(0 0 2.5u 0 {2.5u+e} {vdd} 12.5u {vdd} {12.5u+e} 0)
+rtrack trsrc track 1k
+vtrackn tnsrc 0 pwl(0 {vdd} 2.5u {vdd} {2.5u+e} 0 12.5u 0 {12.5u+e} {vdd})
+rtrackn tnsrc track_n 1k
+
+xdut inp inn vctrl range short track track_n sense_en voutp voutn iref vdd 0 vga_top
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+* planted offset, a current from voutp to voutn
+iplant voutp voutn dc 0
+
+.control
+option num_threads=1
+save voutp voutn
+
+* current for 40 mV from the output's response at this corner
+alter iplant dc = 10u
+op
+let response = (v(voutn) - v(voutp)) / 10u
+let unit = 0.04 / response
+set unit = "$&unit"
+
+foreach sign 1 -1
+  let plant = $sign * $unit
+  alter iplant dc = $&plant
+  tran 2n 15u 0 20n
+  let offset = v(voutp) - v(voutn)
+  meas tran untrimmed find offset at=0.45u
+  meas tran residual avg offset from=14.5u to=15u
+  let untrimmed_mv = 1000 * untrimmed
+  let residual_mv = 1000 * residual
+  echo "untrimmed_mv = $&untrimmed_mv"
+  echo "residual_mv = $&residual_mv"
+end
+rusage totaltime
+.endc
+.end
