@@ -37,9 +37,14 @@ cloadn voutn 0 0.5p
 vinja xdut.xcal.ga xdut.xcal.ha dc 0 ac 0.5
 vinjb xdut.xcal.gb xdut.xcal.hb dc 0 ac -0.5
 
+* The sense outputs' own common-mode loop breaks in the same way, across the resistors that
+* lead oa and ob to its sense pairs, with a common-mode injection.
+vcma xdut.xcal.ca xdut.xcal.oa dc 0 ac 0
+vcmb xdut.xcal.cb xdut.xcal.ob dc 0 ac 0
+
 .control
 option num_threads=1
-save xdut.xcal.ha xdut.xcal.hb xdut.xcal.ga xdut.xcal.gb
+save xdut.xcal.ha xdut.xcal.hb xdut.xcal.ga xdut.xcal.gb xdut.xcal.oa xdut.xcal.ob xdut.xcal.ca xdut.xcal.cb
 ac dec 40 10 1g
 let loop = -(v(xdut.xcal.ha) - v(xdut.xcal.hb)) / (v(xdut.xcal.ga) - v(xdut.xcal.gb))
 let loopdb = db(loop)
@@ -51,5 +56,20 @@ let phase_margin_deg = 180 + phase
 let unity_khz = unity / 1e3
 let time_constant_us = 1e6 / (2 * pi * unity)
 print phase_margin_deg unity_khz time_constant_us dc_gain_db
+
+* common-mode loop of the sense outputs
+alter vinja ac = 0
+alter vinjb ac = 0
+alter vcma ac = 0.5
+alter vcmb ac = 0.5
+ac dec 40 10 1g
+let cmloop = -(v(xdut.xcal.oa) + v(xdut.xcal.ob)) / (v(xdut.xcal.ca) + v(xdut.xcal.cb))
+let cmdb = db(cmloop)
+let cmph = cph(cmloop) * 180 / pi
+meas ac cm_unity when cmdb = 0 cross = 1
+meas ac cm_phase find cmph at = cm_unity
+let cm_margin_deg = 180 + cm_phase
+let cm_unity_khz = cm_unity / 1e3
+print cm_margin_deg cm_unity_khz
 .endc
 .end

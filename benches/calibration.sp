@@ -36,7 +36,7 @@ cloadn voutn 0 0.5p
 
 .control
 option num_threads=1
-save voutp voutn range track xdut.xcal.ha xdut.xcal.hb xdut.xcal.oa xdut.xcal.ob
+save voutp voutn range track i(vdd) xdut.xcal.ha xdut.xcal.hb xdut.xcal.oa xdut.xcal.ob
 tran 2n 34.5u 0 20n
 let offset = v(voutp) - v(voutn)
 meas tran untrimmed avg offset from=0.7u to=0.9u
@@ -45,6 +45,9 @@ meas tran tracked avg offset from=28.7u to=28.9u
 meas tran held avg offset from=29.7u to=29.9u
 meas tran residual_high avg offset from=31.8u to=32.3u
 meas tran residual_low avg offset from=34u to=34.5u
+meas tran supply_idle avg i(vdd) from=0.7u to=0.9u
+meas tran supply_sense avg i(vdd) from=28.7u to=28.9u
+meas tran supply_rest avg i(vdd) from=31.8u to=32.3u
 let untrimmed_mv = 1000 * untrimmed
 let residual_high_mv = 1000 * residual_high
 let residual_low_mv = 1000 * residual_low
@@ -59,6 +62,14 @@ echo "residual_low_cal_mv = $&residual_low_cal_mv"
 echo "step_mv = $&step_mv"
 echo "step_share = $&step_share"
 echo "pass = $&pass"
+
+* supply current before any calibration, while sensing, and at rest after the calibration
+let idle_ua = -1e6 * supply_idle
+let sense_ua = -1e6 * supply_sense
+let rest_ua = -1e6 * supply_rest
+echo "idle_ua = $&idle_ua"
+echo "sense_ua = $&sense_ua"
+echo "rest_ua = $&rest_ua"
 write calibration.raw offset v(range) v(track) v(xdut.xcal.ha) v(xdut.xcal.hb) v(xdut.xcal.oa) v(xdut.xcal.ob)
 rusage totaltime
 .endc

@@ -35,8 +35,8 @@ XGP nbias sense_n bon vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XGD bon sense_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sense pair
-* Four 10/10 units a side keep the pair's offset near 0.35 mV sigma. It works in weak inversion, so
-* the tail stays near 0.3 V at ss_cold with the outputs at 0.81 V.
+* Four 10/10 units a side. It works in weak inversion, so the tail stays near 0.3 V at ss_cold with
+* the outputs at 0.81 V.
 XMA1 ka sp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMA2 ka sp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMA3 ka sp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -50,8 +50,8 @@ XKB ob cg kb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 XMT tail bon vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one nbias unit, 5 uA
 
 * pair loads
-* Two long units a side at 2.5 uA, so their mismatch adds about 0.15 mV at the input. At ff_hot the
-* lvt threshold falls near 0.25 V, and narrower units ran out of Vds there and cut the loop gain.
+* Two long units a side at 2.5 uA. At ff_hot the lvt threshold falls near 0.25 V, and narrower
+* units ran out of Vds there and cut the loop gain.
 XLA1 oa load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLA2 oa load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLB1 ob load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -63,10 +63,12 @@ XLB2 ob load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.5
 * gate of a half-size memory replica at 5 uA, which puts each memory device near 10 uA whatever
 * correction it holds. Each pair compares one output with ref, and the ref sides feed the diode
 * that the loads copy, so a rising common mode lowers the load current.
-XCA1 vdd oa cta vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCA1 vdd ca cta vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCA2 load ref cta vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCB1 vdd ob ctb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB1 vdd cb ctb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCB2 load ref ctb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRCA oa ca vss sky130_fd_pr__res_high_po w=0.69 l=4 ; no current, the stability bench's break point
+XRCB ob cb vss sky130_fd_pr__res_high_po w=0.69 l=4
 XCTA cta bon vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half an nbias unit
 XCTB ctb bon vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half an nbias unit
 XLD1 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same as one load side

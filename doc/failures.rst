@@ -95,3 +95,15 @@ Model gap at the control knee and the low end
 
 Model not readable by Icarus 12
    The first model and its testbench read their files with ``$fgets`` into a string and skipped comment lines with ``continue``. Icarus 13 accepts both, but Icarus 12 (the Debian package) stops at ``continue`` with a syntax error and takes only a vector as ``$fgets``'s target. Both files now read each line into a vector, convert it to a string and skip blank and comment lines by a flag. The model's own test was run with both versions.
+
+Offset calibration
+------------------
+
+Sense pair alone had too little gain
+   The first sense amplifier was a plain lvt pair (four 10/10 units a side) with long pMOS loads. Its pair units showed a Vds of 0.35 to 0.5 V and an output conductance of about 56 nS each, so the amplifier gain was near 180 and the track loop gain near 16, with a 19 kOhm memory degeneration. A 16 mV offset left 1 mV after calibration. The pair now has lvt cascodes biased 0.11 vdd above the output common mode, and the memory degeneration is 5 kOhm (gm near 60 uA/V), which takes the loop gain to 123 to 230 over the corners.
+
+Pair loads out of saturation at ff_hot
+   With the cascodes in place, the loop gain at ff_hot was 67 with 4/8 loads and fell to 31 with 4/16 loads. The lvt threshold drops near 0.25 V there, and a narrow load at 1.25 uA needed about 0.57 V of overdrive against 0.57 V of Vsd. Loads of 8/8 run near 0.25 V of overdrive and give 42 dB of loop gain at ff_hot.
+
+Hold switch dead zone at ss_cold
+   A CMOS hold switch of standard devices at l=2 reached 15 MOhm with the hold node near 1 V at ss_cold, where neither half conducts. Low-threshold halves at long length conduct, but a pfet_01v8_lvt at l=8 still leaks about 90 pA at ff_hot. The switch now pairs an nfet_01v8_lvt (which never leaks in hold, because its gate sits below both terminals) with a standard pfet_01v8 at l=2 (about 1 pA), and the hold nodes sit under about 0.9 V at ss_cold, where the nMOS half conducts.
