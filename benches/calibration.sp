@@ -53,14 +53,12 @@ let residual_high_mv = 1000 * residual_high
 let residual_low_mv = 1000 * residual_low
 let residual_low_cal_mv = 1000 * low_cal_high
 let step_mv = 1000 * (held - tracked)
-let step_share = (held - tracked) / untrimmed
 let pass = abs(residual_high_mv) le 2
 echo "untrimmed_mv = $&untrimmed_mv"
 echo "residual_high_mv = $&residual_high_mv"
 echo "residual_low_mv = $&residual_low_mv"
 echo "residual_low_cal_mv = $&residual_low_cal_mv"
 echo "step_mv = $&step_mv"
-echo "step_share = $&step_share"
 echo "pass = $&pass"
 
 * supply current before any calibration, while sensing, and at rest after the calibration

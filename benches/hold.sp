@@ -48,6 +48,9 @@ set unit = "$&unit"
 
 * The step may grow to 10 us, because nothing moves in hold but the leakage into the hold nodes.
 * The residual at release agrees with the cal_range bench, held to 20 ns, within 25 uV.
+* ngspice's gmin of 1 pS across every junction leaks the two hold nodes unequally, because they
+* sit apart by the correction. It gave most of the drift in trial runs (0.82 mV at ss_cold, under
+* 0.01 mV there with gmin at 1 fS), so the figure is a bound rather than the leakage alone.
 alter iplant dc = $unit
 tran 20n 10.02m 0 10u
 let offset = v(voutp) - v(voutn)
