@@ -12,12 +12,13 @@ XMNE sense_n sense_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 XMSH v1 short_n v2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 1.5 kOhm against 2 pF of coupling
 
 * sense switches
-* Minimum devices, so the outputs see about 2 fF each while they are open. Closed, about 10 kOhm
-* into the 0.9 pF of the pair puts a pole near 17 MHz, far above the track loop.
-XSNP voutp sense_en sp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSPP voutp sense_n sp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSNN voutn sense_en sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSPN voutn sense_n sn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Small devices, so the outputs see a few fF each while they are open. Closed, they lead into about
+* 3 pF of pair gate a side, and at minimum width their nMOS halves, near threshold at ss_cold,
+* put a pole under 1 MHz that took the track loop margin to 34 deg. At w=2 it is 62 deg.
+XSNP voutp sense_en sp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPP voutp sense_n sp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSNN voutn sense_en sn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPN voutn sense_n sn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * park at the output common mode, cascode bias
 * The pair inputs wait at vdd/2, so closing the sense switches puts no charge step on the outputs.
@@ -35,27 +36,49 @@ XGP nbias sense_n bon vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XGD bon sense_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sense pair
-* Four 10/10 units a side. It works in weak inversion, so the tail stays near 0.3 V at ss_cold with
-* the outputs at 0.81 V.
+* Twelve 10/10 units a side. Four gave 0.63 mV of sense offset sigma at ss_cold, eight 0.48 mV,
+* and twelve with degenerated loads 0.28 mV. The pair works in weak inversion, so the tail stays
+* near 0.3 V at ss_cold with the outputs at 0.81 V.
 XMA1 ka sp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMA2 ka sp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMA3 ka sp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMA4 ka sp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA5 ka sp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA6 ka sp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA7 ka sp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA8 ka sp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA9 ka sp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA10 ka sp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA11 ka sp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA12 ka sp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMB1 kb sn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMB2 kb sn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMB3 kb sn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMB4 kb sn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMB5 kb sn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMB6 kb sn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMB7 kb sn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMB8 kb sn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMB9 kb sn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMB10 kb sn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMB11 kb sn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMB12 kb sn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XKA oa cg ka vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, the pair alone gave a DC gain near 180
 XKB ob cg kb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT tail bon vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one nbias unit, 5 uA
 
 * pair loads
-* Two long units a side at 2.5 uA. At ff_hot the lvt threshold falls near 0.25 V, and narrower
-* units ran out of Vds there and cut the loop gain.
-XLA1 oa load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLA2 oa load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLB1 ob load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLB2 ob load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Two long units a side at 2.5 uA, each on its own 80 kOhm (0.1 V), which halves their share of
+* the offset. At ff_hot the lvt threshold falls near 0.25 V, and narrower units ran out of Vds
+* there and cut the loop gain.
+XLA1 oa load la1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRLA1 vdd la1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XLA2 oa load la2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRLA2 vdd la2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XLB1 ob load lb1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRLB1 vdd lb1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XLB2 ob load lb2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRLB2 vdd lb2 vss sky130_fd_pr__res_high_po w=0.35 l=80
 
 * common mode of the sense outputs
 * Two integrators fighting over one differential error would leave their common mode free, so
@@ -71,8 +94,10 @@ XRCA oa ca vss sky130_fd_pr__res_high_po w=0.69 l=4 ; no current, the stability 
 XRCB ob cb vss sky130_fd_pr__res_high_po w=0.69 l=4
 XCTA cta bon vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half an nbias unit
 XCTB ctb bon vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half an nbias unit
-XLD1 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same as one load side
-XLD2 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLD1 load load ld1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same as one load side
+XRLD1 vdd ld1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XLD2 load load ld2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRLD2 vdd ld2 vss sky130_fd_pr__res_high_po w=0.35 l=80
 
 * memory replica
 XMR ref ref rs vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half a memory device
