@@ -77,23 +77,40 @@ foreach wn 0.5 0.75 1 1.5 2 3
 end
 
 * least-squares line through the zeros
-let slope = (count * sxy - sx * sy) / (count * sxx - sx * sx)
-let intercept = (sy - slope * sx) / count
-echo "fit wp = $&slope wn + $&intercept from $&count widths"
+* At the slow corners the balance voltage leaves the pMOS half near threshold, so its channel
+* charge is small and most widths find no zero inside the sweep.
+if count > 1
+  let slope = (count * sxy - sx * sy) / (count * sxx - sx * sx)
+  let intercept = (sy - slope * sx) / count
+  echo "fit wp = $&slope wn + $&intercept from $&count widths"
+else
+  echo "fit none, $&count widths with a zero"
+end
 
-* the block's own sizes, dummies included, over the correction range
+* the block's own sizes, dummies included, over held voltages 0.27 V either side of balance
 alterparam wn=1
 alterparam wp=1
 alterparam dummies=1
-foreach offset -0.2 -0.1 0 0.1 0.2
+set low_step = 0
+set high_step = 0
+foreach offset -0.27 -0.135 0 0.135 0.27
   alterparam offset = $offset
   reset
   tran 1n 600n 0 2n
   meas tran before find v(h) at=190n
   meas tran after find v(h) at=590n
-  meas tran balance find v(src) at=190n
   let step_mv = 1000 * (after - before)
   echo "block offset = $offset held = $&before step_mv = $&step_mv"
+  if $offset < -0.2
+    set low_step = "$&step_mv"
+  end
+  if $offset > 0.2
+    set high_step = "$&step_mv"
+  end
 end
+
+* k, the step's share of the held voltage's departure from balance
+let k_pct = 100 * ($high_step - $low_step) / 540
+echo "block k_pct = $&k_pct"
 .endc
 .end
