@@ -3,20 +3,31 @@
 // the four composite cells follow the square law Keq/2 (G - S - VTeq)^2 with the gates at
 // vdd plus the AC-coupled input, and the product current, Keq (V1 - V2)(V3 - V4) in size, is bent by
 // (1 - c3 (V1 - V2)^2), scaled by R m of the selected range and passed through one pole.
-// Every parameter comes from the file that tcl/model.tcl fits at the corner.
+// An output offset and its calibration are currents into the loads: short joins V1 and V2, the
+// correction follows the output with the loop's time constant while the memory tracks, and it takes
+// a step of k times itself at hold and drifts after it.
+// Every parameter comes from the file that tcl/model.tcl fits at the corner, the calibration's from the bench.
 
 `timescale 1ns / 1fs
 
 module vga_model #(
     parameter PARAMETERS = "vga_model.par",
     parameter real STEP_NS = 0.1,
-    parameter int TABLE_SIZE = 1024
+    parameter int TABLE_SIZE = 1024,
+    parameter real TRACK_TAU_NS = 1000.0,
+    parameter real HOLD_STEP = 0.0,
+    parameter real DRIFT_V_PER_S = 0.0
 ) (
     input real inp,
     input real inn,
     input real vctrl,
     input real vdd,
     input logic range,
+    input real offset,
+    input logic short,
+    input logic track,
+    input logic track_n,
+    input logic sense_en,
     output real voutp,
     output real voutn
 );
@@ -33,6 +44,8 @@ module vga_model #(
     real output_difference;
     real v1, v2, v3, v4, product, control_used;
     bit looked_up;
+    real track_gain, correction, rm;
+    bit memory_closed, held;
 
     // parameter file
     task automatic load;
@@ -124,7 +137,7 @@ module vga_model #(
     endfunction
 
     // pin checks, one report per excursion
-    bit control_out, positive_out, negative_out, supply_off, range_unknown;
+    bit control_out, positive_out, negative_out, supply_off, range_unknown, switch_unknown;
 
     task automatic check_pins;
         if (vctrl < 0.0 || vctrl > vdd) begin
@@ -157,6 +170,13 @@ module vga_model #(
             range_unknown = 1;
         end else
             range_unknown = 0;
+        if (^{short, track, track_n, sense_en} === 1'bx || track === track_n) begin
+            if (!switch_unknown)
+                $error("vga_model: short %b, track %b, track_n %b, sense_en %b, the memory is taken as open",
+                       short, track, track_n, sense_en);
+            switch_unknown = 1;
+        end else
+            switch_unknown = 0;
     endtask
 
     // The filters are exact for inputs held over one step, so STEP_NS only sets the sampling.
@@ -164,7 +184,9 @@ module vga_model #(
         load();
         pole_decay = $exp(-2.0 * 3.14159265358979 * pole_hz * STEP_NS * 1e-9);
         input_decay = $exp(-2.0 * 3.14159265358979 * input_corner_hz * STEP_NS * 1e-9);
+        track_gain = 1.0 - $exp(-STEP_NS / TRACK_TAU_NS);
         output_difference = 0.0;
+        correction = 0.0;
         voutp = output_cm;
         voutn = output_cm;
         #0;
@@ -179,6 +201,10 @@ module vga_model #(
             input_mean_n = input_decay * input_mean_n + (1.0 - input_decay) * inn;
             v1 = vdd + input_gain * (inp - input_mean_p);
             v2 = vdd + input_gain * (inn - input_mean_n);
+            if (short === 1'b1) begin
+                v1 = 0.5 * (v1 + v2);
+                v2 = v1;
+            end
 
             // four cells into outa and outb
             if (!looked_up || vctrl != control_used) begin
@@ -189,9 +215,24 @@ module vga_model #(
             product = (cell_current(v1, v3) + cell_current(v2, v4) - cell_current(v1, v4) - cell_current(v2, v3))
                       * (1.0 - c3 * (v1 - v2) * (v1 - v2));
 
-            // output stage and its pole
+            // offset memory: track, step at hold, then drift
+            if (track === 1'b1 && track_n === 1'b0) begin
+                if (sense_en === 1'b1)
+                    correction += track_gain * output_difference;
+                memory_closed = 1;
+            end else begin
+                if (memory_closed)
+                    correction += HOLD_STEP * correction;
+                if (memory_closed || held)
+                    correction += DRIFT_V_PER_S * STEP_NS * 1e-9;
+                held = held || memory_closed;
+                memory_closed = 0;
+            end
+
+            // output stage and its pole, offset and correction in volts at the high range
+            rm = range ? rm_high : rm_low;
             output_difference = pole_decay * output_difference
-                                + (1.0 - pole_decay) * (range ? rm_high : rm_low) * product;
+                                + (1.0 - pole_decay) * rm * (product + (offset - correction) / rm_high);
             voutp = output_cm + 0.5 * output_difference;
             voutn = output_cm - 0.5 * output_difference;
         end

@@ -13,6 +13,7 @@ module vga_model_tb;
 
     vga_model #(.PARAMETERS(PARAMETER_FILE), .STEP_NS(STEP_NS)) dut (
         .inp(inp), .inn(inn), .vctrl(vctrl), .vdd(vdd), .range(range),
+        .offset(0.0), .short(1'b0), .track(1'b0), .track_n(1'b1), .sense_en(1'b0),
         .voutp(voutp), .voutn(voutn)
     );
 

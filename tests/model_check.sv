@@ -12,6 +12,7 @@ module model_check;
 
     vga_model #(.PARAMETERS(PARAMETER_FILE)) dut (
         .inp(inp), .inn(inn), .vctrl(vctrl), .vdd(vdd), .range(range),
+        .offset(0.0), .short(1'b0), .track(1'b0), .track_n(1'b1), .sense_en(1'b0),
         .voutp(voutp), .voutn(voutn)
     );
 

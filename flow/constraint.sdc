@@ -1,0 +1,21 @@
+# Calibration sequencer at its fastest clock, 20 MHz, with a 5 % derate
+
+current_design vga_cal_seq
+
+set period 50.0
+create_clock -name clk -period $period [get_ports clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# The analog block samples nothing, so a fifth of the period on each side is plenty.
+set_input_delay [expr {0.2 * $period}] -clock clk [get_ports {cal range}]
+set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
+set_load 0.02 [all_outputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {cal range rst_n}]
+
+# cal and rst_n are asynchronous and enter through two flops
+set_false_path -from [get_ports {cal rst_n}]
