@@ -142,3 +142,27 @@ schematic-runs:
 
 datasheet-tables:
 	tclsh tcl/sheet.tcl doc/datasheet.md build/signoff/vga $(SCHEMATIC_RUN)
+
+# calibration sequencer: its testbench, its flow to a routed layout, and its typed SPICE
+FLOW_HOME ?= /opt/orfs/flow
+SEQ_SYNTH := build/seq_synth
+SEQ_RESULTS := $(SEQ_SYNTH)/results/sky130hd/vga_cal_seq/base
+
+.PHONY: logic flow seq-spice seq-clock
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt
+
+# The typed netlist is committed, and the flow bench fails when it no longer matches a fresh synthesis.
+seq-spice:
+	rm -rf $(SEQ_SYNTH)
+	mkdir -p $(SEQ_SYNTH)/home
+	cd $(SEQ_SYNTH) && HOME=$$PWD/home $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$$PWD SEQ_ROOT=$(CURDIR) NUM_CORES=2 synth > synth.log 2>&1 || { tail -20 synth.log; exit 1; }
+	tclsh circuits/vga_cal_seq_spice.tcl $(SEQ_RESULTS)/1_2_yosys.v circuits/vga_cal_seq.spice
+
+# the typed netlist at transistor level through a reset release, outside CI
+seq-clock:
+	$(SIGNOFF) sim benches/sequencer.toml seq_clock --corner tt --out build/seq_clock

@@ -95,3 +95,9 @@ Model gap at the control knee and the low end
 
 Model not readable by Icarus 12
    The first model and its testbench read their files with ``$fgets`` into a string and skipped comment lines with ``continue``. Icarus 13 accepts both, but Icarus 12 (the Debian package) stops at ``continue`` with a syntax error and takes only a vector as ``$fgets``'s target. Both files now read each line into a vector, convert it to a string and skip blank and comment lines by a flag. The model's own test was run with both versions.
+
+Unknown outputs everywhere in the sequencer's testbench
+   The first run of tests/cal_seq_tb.sv counted an unknown output at the first sample after reset, although every output read 0 or 1. Icarus 13 returns 1 for ``$isunknown`` of any concatenation, even of known bits. The check now takes the reduction XOR of the outputs and compares it with x, which a planted reset slip (the state register left out of the reset) still trips.
+
+Model offset read through the input coupling
+   The sequencer's testbench first read an output offset of -48 mV for a set offset of 40 mV. It had started the model with 200 mV across the inputs, and the model's input high-pass (1 Hz in tests/cases/model_known.par) keeps the inputs' starting levels as its mean, so removing the difference later drove the core by -200 mV. The testbench now starts with the inputs balanced and applies the difference after reset.

@@ -35,11 +35,31 @@ Ports
    * - range
      - input logic
      - 1 selects the high range, 0 the low range
+   * - offset
+     - input real
+     - output offset in volts at the high range, set by a testbench (0 in the model bench)
+   * - short, track, track_n, sense_en
+     - input logic
+     - calibration controls from the sequencer, idle at 0, 0, 1 and 0
    * - voutp, voutn
      - output real
      - differential output about the output stage's measured common mode
 
 The parameter file is a module parameter (PARAMETERS), and STEP_NS (default 0.1 ns) sets the internal time step. The input high-pass and the output pole are exact first-order discretisations for inputs held over one step. A control or input voltage outside 0 to vdd, or a supply away from the fitted one, is reported once per excursion by ``$error`` with the pin, its value and the supply. The control is then held at the table's end rather than extrapolated.
+
+Offset calibration
+------------------
+
+The offset and the correction are both currents into the loads, so they are written in volts at the high range and scale with R m when the range changes:
+
+.. code-block:: text
+
+   Vout    = R(range) m (Iout + (offset - correction) / R(high) m), through the pole
+   short   V1 = V2 = their mean
+   track   d correction / dt = Vout / tau, while track is high, track_n low and sense_en high
+   hold    correction steps by k times itself as track falls, then drifts at a fixed rate
+
+tau, k and the drift rate are module parameters (TRACK_TAU_NS, default 1 us, HOLD_STEP and DRIFT_V_PER_S, both 0 by default), because they come from the calibration's own transistor runs and not from the model bench. track equal to track_n, or an unknown level on a calibration input, is reported once per excursion and leaves the memory open. The sequencer's testbench (tests/cal_seq_tb.sv) sets k to 1.4 % and the drift to 0.1 V/s.
 
 Parameters
 ----------
@@ -159,4 +179,4 @@ tests/faults/core_sink_bias_slip.patch wires the core's sink bias in vga_top to 
 Limits of the model
 -------------------
 
-c3 comes from the core current alone, so the output stage's own bending is not in the HD3 figure. The coefficient's fall with V3 - V4 is not modelled, only spread over the range by the choice of c2. The model holds one supply, the one it was fitted at. It has no noise, offset or mismatch, and its common mode does not move with the input.
+c3 comes from the core current alone, so the output stage's own bending is not in the HD3 figure. The coefficient's fall with V3 - V4 is not modelled, only spread over the range by the choice of c2. The model holds one supply, the one it was fitted at. It has no noise or mismatch, its only offset is the one a testbench sets, and its common mode does not move with the input.
