@@ -11,7 +11,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# The analog block samples nothing, so a fifth of the period on each side is plenty.
+# The outputs drive analog switches and the inputs come from pins, so a fifth of the period each way is ample.
 set_input_delay [expr {0.2 * $period}] -clock clk [get_ports {cal range}]
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
 set_load 0.02 [all_outputs]

@@ -38,7 +38,7 @@ file mkdir [file join $work home]
 set ::env(HOME) [file join $work home]
 set log [file join $work flow.log]
 set make [list make -f [file join $::env(FLOW_HOME) Makefile] \
-    DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work SEQ_ROOT=$root NUM_CORES=2]
+    DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work SEQ_ROOT=$root NUM_CORES=2 finish drc]
 if {[catch {exec sh -c "cd '$work' && [join $make] > '$log' 2>&1"} message]} {
     exec tail -30 $log >@ stderr
     fail "the flow stopped: $message (see $log)"
@@ -70,21 +70,30 @@ if {$old ne $new} {
     fail "circuits/vga_cal_seq.spice differs from the netlist of this synthesis (make seq-spice)"
 }
 
-# routing violations
+# violations left by the router, and those of the platform's KLayout rules on the final GDS
 set drc [file join $reports 5_route_drc.rpt]
 if {![file exists $drc]} {
     fail "the router wrote no $drc"
 }
 set channel [open $drc]
-set violations [regexp -all -line {^\s*violation type:} [read $channel]]
+set route_violations [regexp -all -line {^\s*violation type:} [read $channel]]
 close $channel
+set drc [file join $reports 6_drc.lyrdb]
+if {![file exists $drc]} {
+    fail "KLayout wrote no $drc"
+}
+set channel [open $drc]
+set text [read $channel]
+close $channel
+if {![regexp {<report-database>} $text]} {
+    fail "$drc is no KLayout report"
+}
+set layout_violations [regexp -all {<item>} $text]
 
 # slack at each corner alone, with the parasitics of the routed wires
 set script [file join $work slack.tcl]
 set channel [open $script w]
 puts $channel [string map [list @RESULTS@ $results @RULES@ [file join $::env(FLOW_HOME) platforms sky130hd rcx_patterns.rules] \
-    @TECH@ [file join $::env(FLOW_HOME) platforms sky130hd lef sky130_fd_sc_hd.tlef] \
-    @CELLS@ [file join $::env(FLOW_HOME) platforms sky130hd lef sky130_fd_sc_hd_merged.lef] \
     @SDC@ [file join $root flow constraint.sdc]] {
 set corner $::env(SEQ_CORNER)
 read_db @RESULTS@/6_final.odb
@@ -131,7 +140,9 @@ foreach corner {slow fast} file {sky130_fd_sc_hd__ss_n40C_1v60.lib sky130_fd_sc_
     }
 }
 
-puts "violations = $violations"
+puts "violations = [expr {$route_violations + $layout_violations}]"
+puts "route_violations = $route_violations"
+puts "layout_violations = $layout_violations"
 foreach corner {slow fast} {
     puts [format "setup_slack_ns = %.4f" [dict get $figures $corner setup]]
     puts [format "hold_slack_ns = %.4f" [dict get $figures $corner hold]]

@@ -60,9 +60,9 @@ module cal_seq_tb;
     always @(posedge clk)
         edges++;
 
-    // Outputs are sampled every 5 ns, so the rules hold with the clock stopped too.
+    // Outputs are sampled every 5 ns, so the rules are checked with the clock stopped too.
     bit reset_seen, unknown_now;
-    bit [5:0] broken;
+    bit [4:0] broken;
     initial begin
         forever begin
             #5;
