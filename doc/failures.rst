@@ -107,3 +107,8 @@ Pair loads out of saturation at ff_hot
 
 Hold switch dead zone at ss_cold
    A CMOS hold switch of standard devices at l=2 reached 15 MOhm with the hold node near 1 V at ss_cold, where neither half conducts. Low-threshold halves at long length conduct, but a pfet_01v8_lvt at l=8 still leaks about 90 pA at ff_hot. The switch now pairs an nfet_01v8_lvt (which never leaks in hold, because its gate sits below both terminals) with a standard pfet_01v8 at l=2 (about 1 pA), and the hold nodes sit under about 0.9 V at ss_cold, where the nMOS half conducts.
+Unknown outputs everywhere in the sequencer's testbench
+   The first run of tests/cal_seq_tb.sv counted an unknown output at the first sample after reset, although every output read 0 or 1. Icarus 13 returns 1 for ``$isunknown`` of any concatenation, even of known bits. The check now takes the reduction XOR of the outputs and compares it with x, which a planted reset slip (the state register left out of the reset) still trips.
+
+Model offset read through the input coupling
+   The sequencer's testbench first read an output offset of -48 mV for a set offset of 40 mV. It had started the model with 200 mV across the inputs, and the model's input high-pass (1 Hz in tests/cases/model_known.par) keeps the inputs' starting levels as its mean, so removing the difference later drove the core by -200 mV. The testbench now starts with the inputs balanced and applies the difference after reset.
