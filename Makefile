@@ -16,11 +16,12 @@ PYTHON_EXE ?= python3
 # the main job: a 5 MHz tone through the channel with the range toggled
 all: tone
 
-$(BENCHES):
+# Every bench simulates the extracted core, so the core is drawn first.
+$(BENCHES): layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # The headroom bench reads device thresholds inside the core, which only the schematic names.
-headroom:
+headroom: layout
 	$(SIGNOFF) sim $(CONFIG) headroom --corner $(CORNER) --schematic
 
 tcl-test:
@@ -137,7 +138,7 @@ plots:
 # datasheet tables from the last sign-off run (core extracted) and a run of every
 # bench on the schematic netlists, outside CI
 SCHEMATIC_RUN := build/sheet_schematic
-schematic-runs:
+schematic-runs: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) model --schematic --out $(SCHEMATIC_RUN) -j 4
 
 datasheet-tables:
