@@ -6,12 +6,14 @@ CONFIG := signoff/vga.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := power sweep range linearity ac mismatch tone ramp cmfb servo startup polarity reference
+BENCHES += control_bandwidth
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
 .PHONY: all tone test schematic-runs datasheet-tables tcl-test signoff layout picture wells crossings headroom $(BENCHES)
 .PHONY: noise im3 psrr hd3 datasheet-measurements
+.PHONY: control-step
 
 # the main job: a 5 MHz tone through the channel with the range toggled
 all: tone
@@ -76,6 +78,10 @@ noise im3 hd3: layout
 
 psrr: layout
 	$(MEASURE_PSRR)
+
+# settling of V3 - V4 after a control step, at CORNER, outside CI
+control-step: layout
+	$(SIGNOFF) sim $(DATASHEET) control_step --corner $(CORNER) --out $(MEASURED)/control_step/$(CORNER)
 
 datasheet-measurements: layout
 	set -o pipefail; { status=0; \

@@ -69,22 +69,24 @@ XMPB db ref sb sb sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58
 XRS sa sb vss sky130_fd_pr__res_high_po w=0.69 l=167 ; 79 kOhm, with 2/gm of the pair gives k = 0.2
 
 * fold mirrors
-XMFA da da ea vss sky130_fd_pr__nfet_01v8_lvt w=400 l=6 ad=116 as=116 pd=800.58 ps=800.58 ; weak inversion keeps da low enough for the pair to saturate
-XMFB db db eb vss sky130_fd_pr__nfet_01v8_lvt w=400 l=6 ad=116 as=116 pd=800.58 ps=800.58 ; weak inversion keeps db low enough for the pair to saturate
-XMOA fa da ga vss sky130_fd_pr__nfet_01v8_lvt w=400 l=6 ad=116 as=116 pd=800.58 ps=800.58 ; 1:1 copy of the half side
-XMOB fb db gb vss sky130_fd_pr__nfet_01v8_lvt w=400 l=6 ad=116 as=116 pd=800.58 ps=800.58 ; 1:1 copy of the ref side
-XREA ea vss vss sky130_fd_pr__res_high_po w=5.7 l=78 ; 4.5 kOhm, 45 mV at 10 uA cuts the mirror's threshold mismatch by about 3 and keeps da under 0.45 V at ff_hot
-XREB eb vss vss sky130_fd_pr__res_high_po w=5.7 l=78 ; as XREA
-XRGA ga vss vss sky130_fd_pr__res_high_po w=5.7 l=78 ; as XREA
-XRGB gb vss vss sky130_fd_pr__res_high_po w=5.7 l=78 ; as XREA
+* The mirror gates set the control bandwidth, so the mirrors get their matching from
+* source degeneration rather than from gate area.
+XMFA da da ea vss sky130_fd_pr__nfet_01v8_lvt w=400 l=1.5 ad=116 as=116 pd=800.58 ps=800.58 ; deep weak inversion keeps da low enough for the pair to saturate, a quarter of the l=6 gate load
+XMFB db db eb vss sky130_fd_pr__nfet_01v8_lvt w=400 l=1.5 ad=116 as=116 pd=800.58 ps=800.58 ; as XMFA
+XMOA fa da ga vss sky130_fd_pr__nfet_01v8_lvt w=400 l=1.5 ad=116 as=116 pd=800.58 ps=800.58 ; 1:1 copy of the half side
+XMOB fb db gb vss sky130_fd_pr__nfet_01v8_lvt w=400 l=1.5 ad=116 as=116 pd=800.58 ps=800.58 ; 1:1 copy of the ref side
+XREA ea vss vss sky130_fd_pr__res_high_po w=5.7 l=117 ; 6.75 kOhm, 68 mV at 10 uA takes the headroom that the shorter gate frees, db stays under 0.44 V at ff_hot
+XREB eb vss vss sky130_fd_pr__res_high_po w=5.7 l=117 ; as XREA
+XRGA ga vss vss sky130_fd_pr__res_high_po w=5.7 l=117 ; as XREA
+XRGB gb vss vss sky130_fd_pr__res_high_po w=5.7 l=117 ; as XREA
 XMKA v3 casc fa vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 ; cascode holds fa near da, without it DIBL adds 8 % to the load current
 XMKB v4 casc fb vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 ; cascode holds fb near db
 
 * cascode bias, two stacked diodes at the fold densities
 XMKP casc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one pbias unit, 5 uA
 XMKD casc casc kfoot vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; half of a cascode at half the current
-XMKF kfoot kfoot kdeg vss sky130_fd_pr__nfet_01v8_lvt w=200 l=6 ad=58 as=58 pd=400.58 ps=400.58 ; half of a fold device at half the current
-XRKF kdeg vss vss sky130_fd_pr__res_high_po w=2.85 l=78 ; twice XREA at half the current, so kfoot sits at da
+XMKF kfoot kfoot kdeg vss sky130_fd_pr__nfet_01v8_lvt w=200 l=1.5 ad=58 as=58 pd=400.58 ps=400.58 ; half of a fold device at half the current
+XRKF kdeg vss vss sky130_fd_pr__res_high_po w=2.85 l=117 ; twice XREA at half the current, so kfoot sits at da
 
 * loads
 XRL3 vtop v3 vss sky130_fd_pr__res_high_po w=2.85 l=174 ; 20 kOhm, wide for matching

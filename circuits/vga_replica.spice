@@ -26,10 +26,10 @@ XDW3 vss x sky130_fd_pr__model__parasitic__diode_pd2nw area=91 perim=40 ; MP1 n-
 XRL vtop s vss sky130_fd_pr__res_high_po w=2.85 l=174 ; same 20 kOhm device as the control loads
 XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=12 nf=12 ad=31.32 as=31.32 pd=109.2 ps=109.2 ; control tail copy, 10 uA
 XMTP fold vss tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; control pair device copy, keeps the tail drain near its control voltage
-XMLD fold fold foldfoot vss sky130_fd_pr__nfet_01v8_lvt w=400 l=6 ad=116 as=116 pd=800.58 ps=800.58 ; control fold diode copy
-XRLD foldfoot vss vss sky130_fd_pr__res_high_po w=5.7 l=78 ; control fold degeneration copy
-XML sink fold sinkfoot vss sky130_fd_pr__nfet_01v8_lvt w=400 l=6 ad=116 as=116 pd=800.58 ps=800.58 ; control fold output copy, so s tracks V3 and V4
-XRLS sinkfoot vss vss sky130_fd_pr__res_high_po w=5.7 l=78 ; control fold degeneration copy
+XMLD fold fold foldfoot vss sky130_fd_pr__nfet_01v8_lvt w=400 l=1.5 ad=116 as=116 pd=800.58 ps=800.58 ; control fold diode copy
+XRLD foldfoot vss vss sky130_fd_pr__res_high_po w=5.7 l=117 ; control fold degeneration copy
+XML sink fold sinkfoot vss sky130_fd_pr__nfet_01v8_lvt w=400 l=1.5 ad=116 as=116 pd=800.58 ps=800.58 ; control fold output copy, so s tracks V3 and V4
+XRLS sinkfoot vss vss sky130_fd_pr__res_high_po w=5.7 l=117 ; control fold degeneration copy
 XMLK s cb sink vss sky130_fd_pr__nfet_01v8_lvt w=19.2 l=1 ad=5.57 as=5.57 pd=39.98 ps=39.98 ; XMC density at 10 uA, holds sink within 80 mV of fold
 XRG s sg vss sky130_fd_pr__res_high_po w=1.41 l=2 ; carries no DC current, gives the stability bench its series break point
 

@@ -330,6 +330,16 @@ proc psrr {folder} {
 
 # record of a whole make target, from the runs of signoff sim under OUTDIR
 
+# V3 - V4 within 1 % of its final value after the control edges at 2 and 8 us
+proc control_step {folder} {
+    set plot [lindex [rawfile $folder control_step.raw] 0]
+    set times [raw::vector $plot time]
+    set control [difference [raw::vector $plot v(xdut.v3)] [raw::vector $plot v(xdut.v4)]]
+    figure up_us [expr {1e6 * [measure::settle_window $times $control 0.01 2.0e-6 8.0e-6]}]
+    figure down_us [expr {1e6 * [measure::settle_window $times $control 0.01 8.0e-6 14.0e-6]}]
+    figure low_mv [expr {1000 * [lindex $control end]}]
+}
+
 proc run_folders {outdirs bench} {
     set folders {}
     foreach outdir $outdirs {
@@ -502,4 +512,4 @@ if {[lindex $argv 0] eq "record"} {
     exit 0
 }
 
-post_bench datasheet {noise im3 hd3 psrr} $argv
+post_bench datasheet {noise im3 hd3 psrr control_step} $argv

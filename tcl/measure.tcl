@@ -241,6 +241,27 @@ proc measure::settle {times values tolerance start} {
     return [expr {$settled - $start}]
 }
 
+# Settling inside the window [start, stop] to within share of the window's
+# final value, the last sample before stop, measured from start
+proc measure::settle_window {times values share start stop} {
+    set window_times {}
+    set window_values {}
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $stop} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+    }
+    if {[llength $window_times] < 10} {
+        error "measure: settle_window has [llength $window_times] points from $start to $stop"
+    }
+    set final [lindex $window_values end]
+    if {$final == 0} {
+        error "measure: settle_window needs a final value that is not zero"
+    }
+    return [measure::settle $window_times $window_values [expr {$share * abs($final)}] $start]
+}
+
 # Phase margin from a loop gain given as complex values: 180 degrees plus
 # the phase where the magnitude crosses 1. Returns {margin crossover}.
 proc measure::phase_margin {freqs loop} {

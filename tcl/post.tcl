@@ -62,6 +62,25 @@ proc ac {folder} {
     figure peak_gain_db [measure::db [tcl::mathfunc::max {*}$gains]]
 }
 
+# -3 dB bandwidth of V3 - V4 against vctrl, one plot per control level
+proc control_bandwidth {folder} {
+    set plots [rawfile $folder control_bandwidth.raw]
+    if {[llength $plots] != 2} {
+        error "control_bandwidth: $folder/control_bandwidth.raw holds [llength $plots] plots, not 2"
+    }
+    foreach plot $plots {
+        set freqs [raw::real [raw::vector $plot frequency]]
+        set control [raw::magnitude [difference [raw::vector $plot v(xdut.v3)] [raw::vector $plot v(xdut.v4)]]]
+        set input [raw::magnitude [raw::vector $plot v(vctrl)]]
+        set gains {}
+        foreach a $control b $input {
+            lappend gains [expr {$a / $b}]
+        }
+        figure bw_mhz [expr {[measure::bandwidth $freqs $gains] / 1e6}]
+        figure dc_gain [lindex $gains 0]
+    }
+}
+
 # Tone amplitude in two windows of one transient run
 proc tone_windows {folder file frequency first second} {
     set plot [lindex [rawfile $folder $file] 0]
@@ -103,4 +122,4 @@ proc startup {folder} {
     }
 }
 
-post_bench post {sweep linearity ac tone ramp startup} $argv
+post_bench post {sweep linearity ac control_bandwidth tone ramp startup} $argv

@@ -552,6 +552,26 @@ check model_known_gain_in_icarus {
     }
 }
 
+# settling of a control step up and back, time constants unequal
+check settle_window_up_and_down {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        set t [expr {$i * 1e-8}]
+        lappend times $t
+        if {$t < 10e-6} {
+            lappend values [expr {0.2 - 0.18 * exp(-$t / 0.1e-6)}]
+        } else {
+            lappend values [expr {0.02 + 0.18 * exp(-($t - 10e-6) / 0.2e-6)}]
+        }
+    }
+    near [measure::settle_window $times $values 0.01 0.0 9.99e-6] [expr {0.1e-6 * log(0.18 / 0.002)}] 2e-8
+    near [measure::settle_window $times $values 0.01 10e-6 20e-6] [expr {0.2e-6 * log(0.18 / 0.0002)}] 2e-8
+}
+check settle_window_without_points_fails {
+    fails {measure::settle_window {0 1e-6 2e-6} {0 1 1} 0.01 0 2e-6} "*3 points*"
+}
+
 # gain law: full-control gain and the control for 0 dB
 check gain_law_crossing_between_points {
     lassign [gain_law {{0.3 -20} {0.8 -2} {1.0 2} {1.3 4}}] full crossing

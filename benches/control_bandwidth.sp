@@ -1,0 +1,34 @@
+* control bandwidth, vctrl to V3 - V4 inside the channel, high range
+.include ../circuits/vga_top.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iiref vdd iref dc 10u
+riref vdd iref 10meg
+
+* input held at rest
+vinp sp 0 dc 0.9
+vinn sn 0 dc 0.9
+rinp sp inp 100
+rinn sn inn 100
+
+vctl csrc 0 dc 0.35 ac 1
+rctl csrc vctrl 100
+vrange rsrc 0 dc {vdd}
+rrange rsrc range 1k
+
+xdut inp inn vctrl range voutp voutn iref vdd 0 vga_top
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+* one plot at each control level, low end first
+.control
+option num_threads=1
+set appendwrite
+foreach control 0.35 0.8
+  alter vctl dc=$control
+  ac dec 40 1k 1g
+  write control_bandwidth.raw v(vctrl) v(xdut.v3) v(xdut.v4)
+end
+.endc
+.end

@@ -1,0 +1,31 @@
+* gain step: vctrl from 0.35 to 0.8 V and back, V3 - V4 inside the channel
+.include ../circuits/vga_top.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iiref vdd iref dc 10u
+riref vdd iref 10meg
+
+* input held at rest
+vinp sp 0 dc 0.9
+vinn sn 0 dc 0.9
+rinp sp inp 100
+rinn sn inn 100
+
+* up at 2 us, down at 8 us, 10 ns edges through 100 Ohm
+vctl csrc 0 pwl(0 0.35 2u 0.35 2.01u 0.8 8u 0.8 8.01u 0.35)
+rctl csrc vctrl 100
+vrange rsrc 0 dc {vdd}
+rrange rsrc range 1k
+
+xdut inp inn vctrl range voutp voutn iref vdd 0 vga_top
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+.control
+option num_threads=1
+save v(vctrl) v(xdut.v3) v(xdut.v4)
+tran 2n 14u 0 2n
+write control_step.raw v(vctrl) v(xdut.v3) v(xdut.v4)
+.endc
+.end
