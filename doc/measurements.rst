@@ -15,22 +15,22 @@ The figures below are from the run recorded in doc/measurements.txt (build/datas
      - high range
      - low range
    * - gain from the source at 10 MHz, full control (dB)
-     - -0.33
-     - -12.58
+     - -0.45
+     - -12.69
    * - input noise at 10 MHz, source resistors included (nV/rtHz)
-     - 52.3
-     - 55.5
+     - 52.8
+     - 56.1
    * - input noise at 10 MHz, amplifier alone (nV/rtHz)
-     - 52.2
-     - 55.5
+     - 52.8
+     - 56.1
    * - output noise at 10 MHz (nV/rtHz)
-     - 50.3
+     - 50.2
      - 13.0
    * - output noise over 1 to 20 MHz (uV rms)
-     - 222
-     - 57.7
+     - 221
+     - 57.5
    * - share of output noise power from res_high_po resistors (%)
-     - 23.4
+     - 23.3
      - 31.0
 
 .. list-table::
@@ -39,13 +39,13 @@ The figures below are from the run recorded in doc/measurements.txt (build/datas
    * - figure, high range, full control
      - value
    * - IM3 at 400 mVpp out, 9.5 and 10.5 MHz tones (dBc)
-     - -55.0
+     - -54.8
    * - OIP3, differential (dBV peak / mV peak)
-     - +7.56 / 2387
+     - +7.45 / 2357
    * - HD3 at 400 mVpp out, 10 MHz (dBc)
-     - -55.2
+     - -54.9
    * - HD2 at 400 mVpp out, 10 MHz (dBc)
-     - -59.0
+     - -101.5
 
 .. list-table::
    :header-rows: 1
@@ -54,24 +54,24 @@ The figures below are from the run recorded in doc/measurements.txt (build/datas
      - worst
      - median
    * - full control (vctrl 1.3 V), 1 MHz
-     - 25.4
-     - 39.2
+     - 25.0
+     - 40.0
    * - full control, 10 MHz
-     - 24.1
-     - 37.1
+     - 23.7
+     - 38.1
    * - mid control (vctrl 0.8 V), 1 MHz
-     - 19.7
+     - 19.4
      - 35.3
    * - mid control, 10 MHz
-     - 18.3
-     - 30.9
+     - 18.1
+     - 31.5
 
 Noise
 -----
 
 The noise bench runs ngspice's .noise about the operating point, with the output taken across voutp and voutn and the differential source as the input. The input-referred density is the output density divided by the gain from the source voltage, ahead of its two 100 Ohm resistors, and the figure for the amplifier alone removes those resistors' share first. The output noise is integrated by trapezoids over 1 to 20 MHz on a 0.1 MHz grid, and the script checks that ngspice's own integral agrees within 1 %. These are small-signal estimates. They hold for the quiescent channel and say nothing of noise under a large signal.
 
-The kit's res_high_po model is a head and a body resistor, and both make thermal noise in .noise. Each high-range load contributes 1.97 % of the output noise power, which is 7.1 nV/rtHz at the output, close to the 7.4 nV/rtHz of 4kTR for its 3.3 kOhm. The output stage (fold diodes, mirrors and their degeneration) gives about 60 % of the output noise power and the core about 37 %. The bias, control and common-mode blocks give almost nothing, because their noise reaches both outputs alike and the nominal netlist is symmetric. With mismatch they would add a little, which this bench does not show.
+The kit's res_high_po model is a head and a body resistor, and both make thermal noise in .noise. Each high-range load contributes 1.98 % of the output noise power, which is 7.1 nV/rtHz at the output, close to the 7.4 nV/rtHz of 4kTR for its 3.3 kOhm. The output stage (fold diodes, mirrors and their degeneration) gives about 60 % of the output noise power and the core about 37 %. The bias, control and common-mode blocks give almost nothing, because their noise reaches both outputs alike and the nominal netlist is symmetric. With mismatch they would add a little, which this bench does not show.
 
 Distortion
 ----------
@@ -82,9 +82,9 @@ In the two-tone bench the 9.5 and 10.5 MHz tones share a 2 us period, and the DF
 
 The HD3 bench drives one 10 MHz tone to 400 mVpp differential at the output (200 mV peak) and takes the DFT at 10, 20 and 30 MHz over 20 periods from 3 to 5 us. Both benches print the level of an empty bin (below -150 dBc) and the figure from each half of the window (equal within 0.001 dB), which show that the DFT leaks nothing and the run had settled.
 
-The HD2 of -59 dBc comes from the drawn core. The same bench with the schematic core (``signoff sim benches/datasheet.toml hd3 --corner tt --schematic``) gives an HD3 of -55.1 dBc and no HD2 above the floor, so the extracted parasitics of the core are not exactly symmetric.
+The HD2 of -101.5 dBc comes from the small asymmetry left in the drawn core's wiring. The same bench with the schematic core (``signoff sim benches/datasheet.toml hd3 --corner tt --schematic``) gives no HD2 above the floor. Before the core's tracks were arranged for symmetry (doc/failures.rst, drawn core not symmetric) the extracted core gave -59 dBc.
 
 Supply rejection
 ----------------
 
-PSRR is the signal gain from the input pins (inp - inn) to voutp - voutn over the gain from an AC source on vdd to the same output, at 1 and 10 MHz. The range pin is pulled up to vdd itself, as a logic high from the same supply would be. The nominal netlist is symmetric, so the schematic run shows a PSRR above 200 dB, which is only the numerical floor. The nominal run with the extracted core shows 47 to 54 dB, set by the small asymmetry of the drawn core that also gives the HD2 above. The figures in the table come from 20 mismatch samples (fixed seeds 1 to 20, core extracted), and worst means the least PSRR of the samples. Note that the signal gain at 1 MHz is about 1.3 dB under its 10 MHz value, because of the input's high-pass corner.
+PSRR is the signal gain from the input pins (inp - inn) to voutp - voutn over the gain from an AC source on vdd to the same output, at 1 and 10 MHz. The range pin is pulled up to vdd itself, as a logic high from the same supply would be. The nominal netlist is symmetric, so the schematic run shows a PSRR above 200 dB, which is only the numerical floor. The nominal run with the extracted core shows 79 to 103 dB, set by the small asymmetry of the drawn core that also gives the HD2 above (47 to 54 dB before the tracks were arranged for symmetry). The figures in the table come from 20 mismatch samples (fixed seeds 1 to 20, core extracted), and worst means the least PSRR of the samples. Note that the signal gain at 1 MHz is about 1.3 dB under its 10 MHz value, because of the input's high-pass corner.

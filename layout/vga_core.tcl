@@ -283,7 +283,7 @@ set y_row [expr {$tile_top + 0.3 + $row_w / 2.0 + 0.715}]
 foreach sign {1 -1} name {top bottom} {
     set bars [device dummy_row_$name nfet_01v8 n $row_w $mb_l [expr {($left_edge + $right_edge) / 2.0}] \
                   [expr {$sign * $y_row}] $sign "" $row_fingers]
-    rect m1 [expr {$left_edge - 3.0}] [expr {$sign * [lindex $rail 0]}] [expr {$right_edge + 3.0}] [lindex [dict get $bars source] 3]
+    lappend vss_rows [list [expr {$sign * [lindex $rail 0]}] [lindex [dict get $bars source] 3]]
 }
 set dummy_top [expr {$y_row + $row_w / 2.0 + 0.715}]
 
@@ -342,8 +342,13 @@ foreach x $strips {
 }
 
 # tracks: inputs next to the centre line, then the X and Y joins of the two halves
-set track [dict create v1 1.2 v2 0.4 v3 -0.4 v4 -1.2 \
-               x1 2.0 x2 2.8 x3 3.6 x4 4.4 y1 -2.0 y2 -2.8 y3 -3.6 y4 -4.4]
+# Swapping v1 with v2 and outa with outb maps cell 1 onto 3 and 2 onto 4, so every track
+# must see the same neighbours as its image. vss shields part the input pair from the
+# control pair and the inputs from the joins, and the joins run 1 2 4 3 so that X1 and X3,
+# and X2 and X4, sit alike.
+set track [dict create v1 1.4 v2 0.7 v3 -0.7 v4 -1.4 \
+               x1 2.9 x2 3.7 x4 4.5 x3 5.3 y1 -2.9 y2 -3.7 y4 -4.5 y3 -5.3]
+set shields {6.1 2.1 0 -2.1 -6.1}
 set gate_net {1 v1 2 v1 3 v2 4 v2}
 set source_net {1 v3 2 v4 3 v3 4 v4}
 set drain_net {1 outa 2 outb 3 outb 4 outa}
@@ -351,17 +356,24 @@ set y_gate [expr {max([lindex [dict get $mn1 gate] 2], [lindex [dict get $mn1 ga
 set y_strap [expr {[lindex [dict get $mn1 source] 2] + 1.0}]
 set y_out [dict create outa [expr {$tile_top - 4.0}] outb [expr {$tile_top - 3.0}]]
 
+# outa and outb each have a vss line between them and the vdd or nb line
 set x_vdd [on_grid [expr {$left_edge - 0.8}]]
-set x_outa [expr {$x_vdd - 1.0}]
+set x_outa [expr {$x_vdd - 1.6}]
 set x_label [expr {$x_outa - 0.4}]
 set x_nb [on_grid [expr {$right_edge + 0.8}]]
-set x_outb [expr {$x_nb + 1.0}]
+set x_outb [expr {$x_nb + 1.6}]
+set x_guards [list [expr {$x_vdd - 0.8}] [expr {$x_nb + 0.8}]]
 
 proc drop {x y_from low net} {
     global track spans
     set y_to [dict get $track $net]
     stack $x $y_from $low 3
     rect m3 [expr {$x - 0.15}] $y_from [expr {$x + 0.15}] $y_to
+    # a drop shorter than its pads is widened to the metal3 minimum area
+    if {abs($y_to - $y_from) < 0.4} {
+        set y_mid [expr {($y_from + $y_to) / 2.0}]
+        rect m3 [expr {$x - 0.21}] [expr {$y_mid - 0.3}] [expr {$x + 0.21}] [expr {$y_mid + 0.3}]
+    }
     stack $x $y_to 3 4
     dict lappend spans $net $x
 }
@@ -384,10 +396,14 @@ foreach tile $tiles {
 }
 # every join runs the full width, so X and Y load all four cells alike
 set xs [lsort -real [concat {*}[dict values $spans]]]
+# The inputs run on past outb as far as they start before outa, so both outputs cross them.
 foreach net [dict keys $spans] {
     set y [dict get $track $net]
-    set x1 [expr {[string match v* $net] ? $x_label : [lindex $xs 0]}]
-    rect m4 $x1 [expr {$y - 0.15}] [lindex $xs end] [expr {$y + 0.15}]
+    if {[string match v* $net]} {
+        rect m4 $x_label [expr {$y - 0.15}] [expr {$x_outb + 0.4}] [expr {$y + 0.15}]
+    } else {
+        rect m4 [lindex $xs 0] [expr {$y - 0.15}] [lindex $xs end] [expr {$y + 0.15}]
+    }
 }
 
 # outputs as a matched pair: trunks swap order between the rows, outa turns left, outb right
@@ -430,17 +446,28 @@ foreach y [list [expr {-$ring_top}] $ring_top] {
     rect mcon [expr {$ring_left + 0.2}] [expr {$y - 0.085}] [expr {$ring_right - 0.2}] [expr {$y + 0.085}]
     rect m1 $ring_left [expr {$y - 0.3}] $ring_right [expr {$y + 0.3}]
 }
+foreach row $vss_rows {
+    rect m1 $ring_left [lindex $row 0] $ring_right [lindex $row 1]
+}
 foreach x [list $ring_left $ring_right] {
     ptap [expr {$x - 0.205}] [expr {-$ring_top - 0.205}] [expr {$x + 0.205}] [expr {$ring_top + 0.205}]
     rect mcon [expr {$x - 0.085}] [expr {-$ring_top + 0.2}] [expr {$x + 0.085}] [expr {$ring_top - 0.2}]
     rect m1 [expr {$x - 0.3}] [expr {-$ring_top}] [expr {$x + 0.3}] $ring_top
 }
 
-# vss shields beside the outermost join tracks, tied to the ring
-foreach y {5.2 -5.2} {
-    rect m4 $ring_left [expr {$y - 0.15}] [lindex $xs end] [expr {$y + 0.15}]
-    stack $ring_left $y 1 4
-    square m3 $ring_left $y 0.25
+# vss shields across the tracks and beside the output lines, tied to the ring at both ends
+foreach y $shields {
+    rect m4 $ring_left [expr {$y - 0.15}] $ring_right [expr {$y + 0.15}]
+    foreach x [list $ring_left $ring_right] {
+        stack $x $y 1 4
+        square m3 $x $y 0.25
+    }
+}
+foreach x $x_guards {
+    rect m3 [expr {$x - 0.15}] [expr {-$ring_top}] [expr {$x + 0.15}] $ring_top
+    foreach y [list [expr {-$ring_top}] $ring_top] {
+        stack $x $y 1 3
+    }
 }
 
 # ports

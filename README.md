@@ -78,7 +78,7 @@ The headroom bench gates nothing and shows the margin of each line of the headro
 | range switch overdrive in the low range | at least 0.2 V | 187 mV above | 33 mV above |
 | core cell current against the replica's target | | -0.58 % | -0.92 % |
 
-The corners that the specification's ranges allow beyond the sign-off's own (fast process at 1.62 V, slow at 1.98 V, and passives against the process) are in doc/crossings.rst. The noise, intermodulation, HD3 and supply rejection that the datasheet quotes are measured at tt outside CI and described in doc/measurements.rst. The transistor HD3 at tt is -55.2 dBc, beside the model's -55.0 dBc.
+The corners that the specification's ranges allow beyond the sign-off's own (fast process at 1.62 V, slow at 1.98 V, and passives against the process) are in doc/crossings.rst. The noise, intermodulation, HD3 and supply rejection that the datasheet quotes are measured at tt outside CI and described in doc/measurements.rst. The transistor HD3 at tt is -54.9 dBc, beside the model's -55.0 dBc.
 
 ## Control reference
 
@@ -118,9 +118,9 @@ The multiplier core (vga_core) is the one drawn block. layout/vga_core.tcl draws
 
 The sixteen pockets sit in the middle band over one deep n-well, with n-well strips between them whose n-taps go to vdd. MP1's n-well must stay 4.5 um from the deep n-well (nwell.7), so MB sits beside MP1 and fills that gap. The end fingers of every device have gate, source and drain on the source net, and LVS drops them. Around the array there is a two-finger dummy of the neighbouring device at both ends of every band (the pocket dummies on vdd, the MB and MP1 dummies on vss) and a long row of nfet_01v8 dummies (W = 2, L = 1) above and below, all inside the vss p-tap ring.
 
-The inputs v1 to v4 run on metal4 tracks beside the centre line. Every track spans the full array and has four drops whose lengths add up to the same total, so the four inputs see the same wiring. The X and Y joins between the two halves of a cell use eight more full-width tracks, so no cell gets a shorter join than another, and two vss lines flank the outermost ones. In the extracted core the X nodes of the four cells carry 119.8 to 120.0 fF, the Y nodes 82.7 to 82.9 fF, outa 61.1 fF and outb 60.8 fF. outa and outb are a matched pair of trunks above and below the array (their order swaps between the rows), with outa closing on the left and outb on the right. vdd and nb leave on metal3 at the left and right edges, and vss is the outer ring.
+The inputs v1 to v4 run on metal4 tracks beside the centre line, v1 and v2 above it and v3 and v4 below, with a vss shield between the two pairs and one on the far side of each. Every track has four drops whose lengths add up to the same total, so the four inputs see the same wiring. The X and Y joins between the two halves of a cell use eight more full-width tracks, in the order 1 2 4 3 out from the centre and with a vss shield on each side of the group, so no cell gets a shorter join than another. The order comes from the one symmetry that the differential signal sees: swapping v1 with v2 and outa with outb maps cell 1 onto cell 3 and cell 2 onto cell 4, so every track must have the same neighbours as its image. An input track beside a control track, for example, feeds the input into V3 - V4 and makes a second harmonic. outa and outb are a matched pair of trunks above and below the array (their order swaps between the rows), with outa closing on the left and outb on the right. vdd and nb leave on metal3 at the left and right edges, each parted from its output line by a vss line, and the input tracks and shields run past both output lines so that outa and outb cross the same wiring. vss is the outer ring. In the extracted core the X nodes of the four cells carry 120.1 to 120.5 fF, the Y nodes 83.1 to 83.3 fF, outa 62.8 fF and outb 62.7 fF, and no coupling differs from its image by more than 0.52 fF (X1 to Y4 against X3 to Y2).
 
-The core measures 100.9 x 79.1 um, an area of 7,991 um2 (vga_core.area_um2, reported by `signoff run signoff/core.toml` and bound by no row). In that run DRC is clean in KLayout and in Magic, LVS matches the schematic, and the planted layout fault (tests/faults/core_y_join.patch, a Y join of the two half cells drawn at the X strap's height) is caught by LVS. signoff/vga.toml has two planted circuit faults. tests/faults/out_low_load_slip.patch, a low-range resistor copied onto the wrong output, is caught by the range step. tests/faults/core_sink_bias_slip.patch wires the core's sink bias to nbias in place of nb, so the channel leaves the model fitted from the block runs by 1.6 to 1.7 dB and the model row catches it.
+The core measures 102.1 x 79.1 um, an area of 8,086 um2 (vga_core.area_um2, reported by `signoff run signoff/core.toml` and bound by no row). In that run DRC is clean in KLayout and in Magic, LVS matches the schematic, and the planted layout fault (tests/faults/core_y_join.patch, a Y join of the two half cells drawn at the X strap's height) is caught by LVS. signoff/vga.toml has two planted circuit faults. tests/faults/out_low_load_slip.patch, a low-range resistor copied onto the wrong output, is caught by the range step. tests/faults/core_sink_bias_slip.patch wires the core's sink bias to nbias in place of nb, so the channel leaves the model fitted from the block runs by 1.6 to 1.7 dB and the model row catches it.
 
 ## Device flavours
 

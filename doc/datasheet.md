@@ -106,32 +106,60 @@ The linearity row measures the output against V1 - V2 (the signal at the composi
 
 ![linearity error](plot_linearity.png)
 
+## Control bandwidth and gain-step settling
+
+The gain follows vctrl through the control interface, whose slowest node is the gate of its fold mirrors. The small-signal bandwidth from vctrl to V3 - V4, taken inside the whole channel with the core as its load, is 2.6 MHz or more at every corner (row control_bandwidth, at least 1 MHz), so an AGC loop around the IP can close at a few hundred kHz without counting the control path's phase. For a gain step we drive vctrl from 0.35 to 0.8 V at 2 us and back at 8 us, with 10 ns edges through 100 Ohm, and give the time from each edge until V3 - V4 stays within 1 % of its final value. That holds the gain within 0.09 dB. The step down takes longer because 1 % of the small V3 - V4 at 0.35 V (about 21 mV) is a tighter band.
+
+| corner | bandwidth at vctrl = 0.35 / 0.8 V (MHz) | step up, within 1 % (us) | step down, within 1 % (us) |
+|---|---|---|---|
+| tt | 3.01 / 3.57 | 0.22 | 0.30 |
+| ss_cold | 2.99 / 3.76 | 0.21 | 0.30 |
+| ss_hot | 2.65 / 3.09 | 0.25 | 0.35 |
+| ff_cold | 3.42 / 4.07 | 0.19 | 0.27 |
+| ff_hot | 2.84 / 3.16 | 0.24 | 0.34 |
+
+The bandwidths come from `signoff sim signoff/vga.toml control_bandwidth --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and the steps from `signoff sim benches/datasheet.toml control_step` at the same corners (`make control-step CORNER=...` runs one), both with the core extracted and every other block schematic. With the earlier l=6 fold mirrors the same benches gave 1.16 to 1.44 MHz, and 0.60 us up and 0.76 us down at tt.
+
 ## Noise, distortion and supply rejection
 
 These figures are not rows of the specification. `make datasheet-measurements` runs them at tt with the core extracted, and gates nothing. The printout of the run is kept in doc/measurements.txt, and the definitions are in doc/measurements.rst. The noise figures are small-signal estimates from ngspice's .noise about the operating point.
 
 | figure, vctrl = 1.3 V | high range | low range |
 |---|---|---|
-| input-referred noise density at 10 MHz, from the source voltage (nV/rtHz) | 52.3 | 55.5 |
-| output noise over 1 to 20 MHz, differential (uV rms) | 222 | 57.7 |
+| input-referred noise density at 10 MHz, from the source voltage (nV/rtHz) | 52.8 | 56.1 |
+| output noise over 1 to 20 MHz, differential (uV rms) | 221 | 57.5 |
 
 | figure, high range, vctrl = 1.3 V | transistors | model |
 |---|---|---|
-| HD3 at 10 MHz, 400 mVpp differential output (dBc) | -55.2 | -55.0 |
-| HD2 at 10 MHz, 400 mVpp differential output (dBc) | -59.0 | none (the model is odd) |
-| IM3, tones at 9.5 and 10.5 MHz, 400 mVpp envelope (dBc) | -55.0 | not run |
-| output third-order intercept, differential, per tone (dBV peak) | +7.6 | not run |
+| HD3 at 10 MHz, 400 mVpp differential output (dBc) | -54.9 | -55.0 |
+| HD2 at 10 MHz, 400 mVpp differential output (dBc) | -101.5 | none (the model is odd) |
+| IM3, tones at 9.5 and 10.5 MHz, 400 mVpp envelope (dBc) | -54.8 | not run |
+| output third-order intercept, differential, per tone (dBV peak) | +7.4 | not run |
 
-The transistor HD3 comes from `make hd3` and the model's from the model bench at tt. The HD2 of the transistor channel comes from the drawn core, which is not exactly symmetric. With the schematic core it lies under the simulation's floor.
+The transistor HD3 comes from `make hd3` and the model's from the model bench at tt. The HD2 of the transistor channel comes from what is left of the drawn core's asymmetry. With the schematic core it lies under the simulation's floor.
 
 Supply rejection is the signal gain over the gain from an AC source on vdd to the differential output. The nominal netlist with the schematic core is symmetric and shows only the numerical floor, so the figure comes from 20 mismatch samples with fixed seeds (core extracted).
 
 | PSRR, high range, 20 samples (dB) | worst | median |
 |---|---|---|
-| vctrl = 1.3 V, 1 MHz | 25.4 | 39.2 |
-| vctrl = 1.3 V, 10 MHz | 24.1 | 37.1 |
-| vctrl = 0.8 V, 1 MHz | 19.7 | 35.3 |
-| vctrl = 0.8 V, 10 MHz | 18.3 | 30.9 |
+| vctrl = 1.3 V, 1 MHz | 25.0 | 40.0 |
+| vctrl = 1.3 V, 10 MHz | 23.7 | 38.1 |
+| vctrl = 0.8 V, 1 MHz | 19.4 | 35.3 |
+| vctrl = 0.8 V, 10 MHz | 18.1 | 31.5 |
+
+The drawn core was first not symmetric in its wiring, and its nominal HD2 and supply rejection were those of the wiring rather than of mismatch. The input tracks, the X and Y joins and the output lines were then rearranged so that every track has the same neighbours as its image when v1 and v2 and outa and outb are swapped (README, The drawn core). The table compares the nominal channel at tt, with no mismatch and the core extracted, before and after. The runs are `signoff sim benches/datasheet.toml hd3 --corner tt` and `signoff sim benches/datasheet.toml psrr --corner tt`, before on the earlier core and control interface and after within `make datasheet-measurements` (doc/measurements.txt). The shorter control fold mirrors, which the after runs also carry, move neither figure: the new core with the earlier control interface gave -102.3 dBc and 109.3 / 86.1 dB at full control.
+
+| nominal, tt, core extracted | before | after |
+|---|---|---|
+| HD2 at 10 MHz, 400 mVpp differential output (dBc) | -59.0 | -101.5 |
+| PSRR at vctrl = 1.3 V, 1 / 10 MHz (dB) | 53.9 / 49.3 | 103.0 / 86.4 |
+| PSRR at vctrl = 0.8 V, 1 / 10 MHz (dB) | 53.3 / 47.3 | 97.9 / 78.7 |
+| outa / outb to vdd (fF) | 3.84 / 0.05 | 0.04 / 0.04 |
+| nb to outa / outb (fF) | 1.69 / 5.51 | 1.69 / 1.69 |
+| v2 / v1 to v3 (fF) | 7.88 / 0.25 | 0.22 / 0.25 |
+| v1 / v2, v3 / v4 in all (fF) | 57.66 / 58.15, 37.15 / 36.40 | 62.80 / 62.61, 41.46 / 41.48 |
+
+With mismatch the supply rejection hardly moves (the 20-sample table above), because the samples' own asymmetry is far larger than the wiring's.
 
 ## Model
 
@@ -153,7 +181,7 @@ The parameters below are from the model bench of `signoff run signoff/vga.toml`,
 
 ## Layout
 
-The multiplier core is the one drawn block (100.9 x 79.1 um, 7,991 um2, DRC clean and matched by LVS in `signoff run signoff/core.toml`). The other blocks are schematic.
+The multiplier core is the one drawn block (102.1 x 79.1 um, 8,086 um2, DRC clean and matched by LVS in `signoff run signoff/core.toml`). The other blocks are schematic.
 
 ![vga_core layout](vga_core.png)
 
