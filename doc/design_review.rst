@@ -192,3 +192,33 @@ Holding the gain below 0.3 V needed a clamp point that does not follow vdd, so t
      - risk
      - the start-up compares a copy of the branch current with 2.5 uA from pbias and pulls the mirror gate through a weak device
      - project rows reference_startup (at most 10 us, with iref on time and late) and reference_stability; the reference bench also starts with 3 mV of adverse offset
+
+Review of the second and third landings
+---------------------------------------
+
+A review of the built channel read the netlists, the layout picture and the extracted core's netlist, made small-signal runs of its own and ran the README's commands on a fresh clone (R9 to R11). Figures are from the runs that each line names, with vga_core extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - id
+     - failing or thin case
+     - severity
+     - fix, or reason for none
+     - covering run, and what it shows
+   * - R9
+     - the control path from vctrl to V3 - V4 had a -3 dB bandwidth of 1.30 MHz at tt, after the fold mirrors had grown to w=400 l=6 for yield, and the datasheet gave no control bandwidth
+     - datasheet item, risk to an AGC loop
+     - fold mirrors at l=1.5 with 6.75 kOhm of degeneration in place of 4.5 kOhm, the pair drains no higher than before (doc/failures.rst); the datasheet gives the bandwidth and the settling of a gain step
+     - project row control_bandwidth (at least 1 MHz, every corner): 2.65 to 4.07 MHz; the control_step bench of benches/datasheet.toml settles within 1 % in 0.25 us up and 0.35 us down at ss_hot; 40 of 40 mismatch samples still pass at ss_cold, V3 - V4 offset sigma 1.15 mV
+   * - R10
+     - the extracted core was not symmetric (outa 3.84 fF to vdd and outb 0.05 fF, v2 7.88 fF to v3), which gave an HD2 of -59 dBc and a supply rejection of 47 to 54 dB in the nominal channel
+     - risk, costs distortion and supply rejection
+     - tracks, joins and output lines arranged so that every wire has the same neighbours as its image under the swap of v1 with v2 and outa with outb, with vss shields between the groups (doc/failures.rst)
+     - hd3 and psrr benches of benches/datasheet.toml at tt, nominal: HD2 -101.5 dBc, supply rejection 79 to 103 dB; ``signoff run signoff/core.toml`` passes, with the layout fault caught
+   * - R11
+     - ``make`` failed on a fresh clone because the bench targets did not draw the core first
+     - breaks the first command a newcomer types
+     - every bench target depends on the layout target, and CI runs ``make`` before ``make test`` on its clean clone
+     - ``make`` on a fresh clone with an empty HOME: the tone bench at tt gives a 12.32 dB step

@@ -95,13 +95,14 @@ V0, the control voltage at which V3 - V4 crosses zero, and the clamp point below
     make crossings  # the short benches at the crossing corners, printout in doc/crossings.txt
     make model      # the model bench at CORNER: fit, transistor sweep, model in Icarus
     make datasheet-measurements  # noise, IM3, supply rejection and HD3 at tt, printout in doc/measurements.txt
+    make control-step  # settling of V3 - V4 after a control step at CORNER
     make plots      # the sweep, ac, linearity and model benches, drawn into doc/plot_*.png
     make schematic-runs    # every bench with every block schematic, for the datasheet's schematic column
     make datasheet-tables  # fills the tables of doc/datasheet.md from the last sign-off run and the schematic runs
 
 The plots are generated files, drawn by doc/plots.gp from the data that tcl/plotdata.tcl takes from the runs, and each names its run, the commit and the core's netlist in its title. Every plot is taken at each corner's own supply. `make plots` also redraws doc/plot_model.png from a model run at tt that it makes, or from the folder given as `MODEL_RUN=...`. It needs gnuplot (`apt-get install gnuplot-nox` on Debian).
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner (power, sweep, range, linearity, ac, mismatch, tone, ramp, cmfb, servo, startup, polarity, reference, headroom).
+`make BENCH CORNER=ss_cold` runs one bench at one corner (power, sweep, range, linearity, ac, mismatch, tone, ramp, cmfb, servo, startup, polarity, reference, control_bandwidth, headroom). Each of these draws the core first.
 
 ## The drawn core
 
