@@ -147,7 +147,7 @@ Supply rejection is the signal gain over the gain from an AC source on vdd to th
 | vctrl = 0.8 V, 1 MHz | 19.4 | 35.3 |
 | vctrl = 0.8 V, 10 MHz | 18.1 | 31.5 |
 
-The drawn core was first not symmetric in its wiring, and its nominal HD2 and supply rejection were those of the wiring rather than of mismatch. The input tracks, the X and Y joins and the output lines were then rearranged so that every track has the same neighbours as its image when v1 and v2 and outa and outb are swapped (README, The drawn core). The table compares the nominal channel at tt, with no mismatch and the core extracted, before and after. The runs are `signoff sim benches/datasheet.toml hd3 --corner tt` and `signoff sim benches/datasheet.toml psrr --corner tt`, before on the earlier core and control interface and after within `make datasheet-measurements` (doc/measurements.txt). The shorter control fold mirrors, which the after runs also carry, move neither figure: the new core with the earlier control interface gave -102.3 dBc and 109.3 / 86.1 dB at full control.
+The drawn core was first not symmetric in its wiring, and its nominal HD2 and supply rejection were those of the wiring rather than of mismatch. The input tracks, the X and Y joins and the output lines were then rearranged so that every track has the same neighbours as its image when v1 and v2 and outa and outb are swapped (README, The drawn core). The table compares the nominal channel at tt, with no mismatch and the core extracted, before and after. The runs are `signoff sim benches/datasheet.toml hd3 --corner tt` and `signoff sim benches/datasheet.toml psrr --corner tt`, before on the earlier core and control interface and after within `make datasheet-measurements` (doc/measurements.txt). The shorter control fold mirrors, which the after runs also carry, matter little here, since the new core with the earlier control interface gave -102.3 dBc and 109.3 / 86.1 dB at full control.
 
 | nominal, tt, core extracted | before | after |
 |---|---|---|
