@@ -63,7 +63,7 @@ Two configurations make the sign-off, and CI runs both. `signoff run signoff/vga
 
 The figures marked core extracted come from `signoff run signoff/vga.toml`. The schematic lines of the same rows come from `signoff sim signoff/vga.toml sweep linearity ac --schematic`, run once outside CI; the schematic spans and steps agree with the extracted ones within 0.02 dB, so they are not repeated. `signoff run signoff/core.toml` gives the same linearity on the extracted core alone (0.80, 1.30, 0.87, 0.80 and 0.61 % over the five corners). The rows from the gain sign down are the project's own. The model row compares the real-number model, fitted from block runs at the corner, with the model bench's own run of the whole channel (core extracted), and the HD3 row is the model's figure (doc/model.rst). The start-up times are counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late), the channel's when both output and V3/V4 common modes are within 20 mV of final, the bandgap's when its tap is within 1 % of final.
 
-In the yield run all 40 samples pass at ss_cold. The worst sample spans 22.78 dB, and the output offset at full control has a sigma of 6.9 mV, its worst sample at -22.1 mV. The V3 - V4 offset at vctrl = 0.3 V has a sigma of 0.98 mV. Every sample prints its offsets and span in the mismatch bench's log.
+In the yield run all 40 samples pass at ss_cold. The worst sample spans 22.79 dB, and the output offset at full control has a sigma of 7.0 mV, its worst sample at -22.0 mV. The V3 - V4 offset at vctrl = 0.3 V has a sigma of 1.15 mV, up from 0.98 mV before the control fold mirrors were shortened for bandwidth (`signoff sim signoff/vga.toml mismatch --corner ss_cold --samples 40`, core extracted). Every sample prints its offsets and span in the mismatch bench's log.
 
 Magic extracts the p-well pockets only as area capacitance, 0.12 fF/um2 against the 0.29 fF/um2 of the kit's pw2dn junction at tt. `make wells CORNER=ss_hot` runs the ac bench again with the difference added at X and Y of every cell of the extracted core, as kit n+ diffusion diodes sized for the pw2dn zero-bias capacitance (the pw2dn model itself injects false current). The bandwidth moves from 53.25 to 53.19 MHz at ss_hot and from 63.24 to 63.16 MHz at tt, because X and Y are low-impedance nodes.
 
