@@ -97,7 +97,7 @@ Model not readable by Icarus 12
    The first model and its testbench read their files with ``$fgets`` into a string and skipped comment lines with ``continue``. Icarus 13 accepts both, but Icarus 12 (the Debian package) stops at ``continue`` with a syntax error and takes only a vector as ``$fgets``'s target. Both files now read each line into a vector, convert it to a string and skip blank and comment lines by a flag. The model's own test was run with both versions.
 
 Control bandwidth lost to the fold mirror gates
-   Once the control fold mirrors had grown to w=400 l=6 for yield, the path from vctrl to V3 - V4 had a -3 dB bandwidth of 1.16 to 1.44 MHz over the corners, and a control step took 0.6 to 0.9 us to settle within 1 %. About 21 pF of weakly inverted gate sat on each mirror diode, fed by a gm of about 0.1 mS after the 4.5 kOhm degeneration. The mirrors are now l=1.5 at the same width, a quarter of the gate area. The shorter gate runs deeper in weak inversion and needs about 20 mV less gate voltage, so the degeneration could grow to 6.75 kOhm with the pair drains no higher than before (0.435 V at ff_hot and full control). A first try with 9 kOhm gave more bandwidth but lifted the pair drains by 34 mV at ff_hot. The bandwidth is now 2.65 to 4.06 MHz (row control_bandwidth), and the V3 - V4 offset sigma at ss_cold went from 0.98 to 1.15 mV with every yield and polarity sample still passing.
+   Once the control fold mirrors had grown to w=400 l=6 for yield, the path from vctrl to V3 - V4 had a -3 dB bandwidth of 1.16 to 1.44 MHz over the corners, and a control step took 0.6 to 0.9 us to settle within 1 %. About 21 pF of weakly inverted gate sat on each mirror diode, fed by a gm of about 0.1 mS after the 4.5 kOhm degeneration. The mirrors are now l=1.5 at the same width, a quarter of the gate area. The shorter gate runs deeper in weak inversion and needs about 20 mV less gate voltage, so the degeneration could grow to 6.75 kOhm with the pair drains no higher than before (0.435 V at ff_hot and full control). A first try with 9 kOhm gave more bandwidth but lifted the pair drains by 34 mV at ff_hot. The bandwidth is now 2.65 to 4.07 MHz (row control_bandwidth), and the V3 - V4 offset sigma at ss_cold went from 0.98 to 1.15 mV with every yield and polarity sample still passing.
 
 Drawn core not symmetric
    The nominal channel with the extracted core showed an HD2 of -59 dBc and a supply rejection of 47 to 54 dB, where the schematic core shows neither. Averaging the extracted couplings over the core's symmetry one group at a time showed three causes, each worth several dB. The v2 track lay beside the v3 track (7.9 fF, against 0.3 fF from v1), which feeds the input into V3 - V4. The X and Y joins of cell 1 lay beside the input tracks and those of cell 4 beside the vss shields, about 7 fF more than the other cells. The outa line on metal3 ran beside the vdd line and the outb line beside the nb line (3.84 against 0.05 fF to vdd). The input pairs now have vss shields between and around them, the joins run 1 2 4 3 between shields, a vss line parts each output line from vdd or nb, and the input tracks cross both output lines. HD2 is now -101.5 dBc and the nominal supply rejection 79 to 103 dB. The wider core first left the tiles' vss rails short of the moved ring, which LVS reported as devices tied to vss only through the substrate, and input drops shorter than their via pads broke the metal3 minimum area.
