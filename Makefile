@@ -6,21 +6,24 @@ CONFIG := signoff/vga.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := power sweep range linearity ac mismatch tone ramp cmfb servo startup polarity reference
+BENCHES += control_bandwidth
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
 .PHONY: all tone test schematic-runs datasheet-tables tcl-test signoff layout picture wells crossings headroom $(BENCHES)
 .PHONY: noise im3 psrr hd3 datasheet-measurements hold-switch
+.PHONY: control-step
 
 # the main job: a 5 MHz tone through the channel with the range toggled
 all: tone
 
-$(BENCHES):
+# Every bench simulates the extracted core, so the core is drawn first.
+$(BENCHES): layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # The headroom bench reads device thresholds inside the core, which only the schematic names.
-headroom:
+headroom: layout
 	$(SIGNOFF) sim $(CONFIG) headroom --corner $(CORNER) --schematic
 
 tcl-test:
@@ -75,6 +78,10 @@ noise im3 hd3: layout
 
 psrr: layout
 	$(MEASURE_PSRR)
+
+# settling of V3 - V4 after a control step, at CORNER, outside CI
+control-step: layout
+	$(SIGNOFF) sim $(DATASHEET) control_step --corner $(CORNER) --out $(MEASURED)/control_step/$(CORNER)
 
 datasheet-measurements: layout
 	set -o pipefail; { status=0; \
@@ -137,7 +144,7 @@ plots:
 # datasheet tables from the last sign-off run (core extracted) and a run of every
 # bench on the schematic netlists, outside CI
 SCHEMATIC_RUN := build/sheet_schematic
-schematic-runs:
+schematic-runs: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) model --schematic --out $(SCHEMATIC_RUN) -j 4
 
 datasheet-tables:

@@ -63,7 +63,7 @@ Two configurations make the sign-off, and CI runs both. `signoff run signoff/vga
 
 The figures marked core extracted come from `signoff run signoff/vga.toml`. The schematic lines of the same rows come from `signoff sim signoff/vga.toml sweep linearity ac --schematic`, run once outside CI; the schematic spans and steps agree with the extracted ones within 0.02 dB, so they are not repeated. `signoff run signoff/core.toml` gives the same linearity on the extracted core alone (0.80, 1.30, 0.87, 0.80 and 0.61 % over the five corners). The rows from the gain sign down are the project's own. The model row compares the real-number model, fitted from block runs at the corner, with the model bench's own run of the whole channel (core extracted), and the HD3 row is the model's figure (doc/model.rst). The start-up times are counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late), the channel's when both output and V3/V4 common modes are within 20 mV of final, the bandgap's when its tap is within 1 % of final.
 
-In the yield run all 40 samples pass at ss_cold. The worst sample spans 22.78 dB, and the output offset at full control has a sigma of 6.9 mV, its worst sample at -22.1 mV. The V3 - V4 offset at vctrl = 0.3 V has a sigma of 0.98 mV. Every sample prints its offsets and span in the mismatch bench's log.
+In the yield run all 40 samples pass at ss_cold. The worst sample spans 22.79 dB, and the output offset at full control has a sigma of 7.0 mV, its worst sample at -22.0 mV. The V3 - V4 offset at vctrl = 0.3 V has a sigma of 1.15 mV, up from 0.98 mV before the control fold mirrors were shortened for bandwidth (`signoff sim signoff/vga.toml mismatch --corner ss_cold --samples 40`, core extracted). Every sample prints its offsets and span in the mismatch bench's log.
 
 Magic extracts the p-well pockets only as area capacitance, 0.12 fF/um2 against the 0.29 fF/um2 of the kit's pw2dn junction at tt. `make wells CORNER=ss_hot` runs the ac bench again with the difference added at X and Y of every cell of the extracted core, as kit n+ diffusion diodes sized for the pw2dn zero-bias capacitance (the pw2dn model itself injects false current). The bandwidth moves from 53.25 to 53.19 MHz at ss_hot and from 63.24 to 63.16 MHz at tt, because X and Y are low-impedance nodes.
 
@@ -78,7 +78,7 @@ The headroom bench gates nothing and shows the margin of each line of the headro
 | range switch overdrive in the low range | at least 0.2 V | 187 mV above | 33 mV above |
 | core cell current against the replica's target | | -0.58 % | -0.92 % |
 
-The corners that the specification's ranges allow beyond the sign-off's own (fast process at 1.62 V, slow at 1.98 V, and passives against the process) are in doc/crossings.rst. The noise, intermodulation, HD3 and supply rejection that the datasheet quotes are measured at tt outside CI and described in doc/measurements.rst. The transistor HD3 at tt is -55.2 dBc, beside the model's -55.0 dBc.
+The corners that the specification's ranges allow beyond the sign-off's own (fast process at 1.62 V, slow at 1.98 V, and passives against the process) are in doc/crossings.rst. The noise, intermodulation, HD3 and supply rejection that the datasheet quotes are measured at tt outside CI and described in doc/measurements.rst. The transistor HD3 at tt is -54.9 dBc, beside the model's -55.0 dBc.
 
 ## Control reference
 
@@ -95,13 +95,14 @@ V0, the control voltage at which V3 - V4 crosses zero, and the clamp point below
     make crossings  # the short benches at the crossing corners, printout in doc/crossings.txt
     make model      # the model bench at CORNER: fit, transistor sweep, model in Icarus
     make datasheet-measurements  # noise, IM3, supply rejection and HD3 at tt, printout in doc/measurements.txt
+    make control-step  # settling of V3 - V4 after a control step at CORNER
     make plots      # the sweep, ac, linearity and model benches, drawn into doc/plot_*.png
     make schematic-runs    # every bench with every block schematic, for the datasheet's schematic column
     make datasheet-tables  # fills the tables of doc/datasheet.md from the last sign-off run and the schematic runs
 
 The plots are generated files, drawn by doc/plots.gp from the data that tcl/plotdata.tcl takes from the runs, and each names its run, the commit and the core's netlist in its title. Every plot is taken at each corner's own supply. `make plots` also redraws doc/plot_model.png from a model run at tt that it makes, or from the folder given as `MODEL_RUN=...`. It needs gnuplot (`apt-get install gnuplot-nox` on Debian).
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner (power, sweep, range, linearity, ac, mismatch, tone, ramp, cmfb, servo, startup, polarity, reference, headroom).
+`make BENCH CORNER=ss_cold` runs one bench at one corner (power, sweep, range, linearity, ac, mismatch, tone, ramp, cmfb, servo, startup, polarity, reference, control_bandwidth, headroom). Each of these draws the core first.
 
 ## The drawn core
 
@@ -118,9 +119,9 @@ The multiplier core (vga_core) is the one drawn block. layout/vga_core.tcl draws
 
 The sixteen pockets sit in the middle band over one deep n-well, with n-well strips between them whose n-taps go to vdd. MP1's n-well must stay 4.5 um from the deep n-well (nwell.7), so MB sits beside MP1 and fills that gap. The end fingers of every device have gate, source and drain on the source net, and LVS drops them. Around the array there is a two-finger dummy of the neighbouring device at both ends of every band (the pocket dummies on vdd, the MB and MP1 dummies on vss) and a long row of nfet_01v8 dummies (W = 2, L = 1) above and below, all inside the vss p-tap ring.
 
-The inputs v1 to v4 run on metal4 tracks beside the centre line. Every track spans the full array and has four drops whose lengths add up to the same total, so the four inputs see the same wiring. The X and Y joins between the two halves of a cell use eight more full-width tracks, so no cell gets a shorter join than another, and two vss lines flank the outermost ones. In the extracted core the X nodes of the four cells carry 119.8 to 120.0 fF, the Y nodes 82.7 to 82.9 fF, outa 61.1 fF and outb 60.8 fF. outa and outb are a matched pair of trunks above and below the array (their order swaps between the rows), with outa closing on the left and outb on the right. vdd and nb leave on metal3 at the left and right edges, and vss is the outer ring.
+The inputs v1 to v4 run on metal4 tracks beside the centre line, v1 and v2 above it and v3 and v4 below, with a vss shield between the two pairs and one on the far side of each. Every track has four drops whose lengths add up to the same total, so the four inputs see the same wiring. The X and Y joins between the two halves of a cell use eight more full-width tracks, in the order 1 2 4 3 out from the centre and with a vss shield on each side of the group, so no cell gets a shorter join than another. The order comes from the one symmetry that the differential signal sees: swapping v1 with v2 and outa with outb maps cell 1 onto cell 3 and cell 2 onto cell 4, so every track must have the same neighbours as its image. An input track beside a control track, for example, feeds the input into V3 - V4 and makes a second harmonic. outa and outb are a matched pair of trunks above and below the array (their order swaps between the rows), with outa closing on the left and outb on the right. vdd and nb leave on metal3 at the left and right edges, each parted from its output line by a vss line, and the input tracks and shields run past both output lines so that outa and outb cross the same wiring. vss is the outer ring. In the extracted core the X nodes of the four cells carry 120.1 to 120.5 fF, the Y nodes 83.1 to 83.3 fF, outa 62.8 fF and outb 62.7 fF, and no coupling differs from its image by more than 0.52 fF (X1 to Y4 against X3 to Y2).
 
-The core measures 100.9 x 79.1 um, an area of 7,991 um2 (vga_core.area_um2, reported by `signoff run signoff/core.toml` and bound by no row). In that run DRC is clean in KLayout and in Magic, LVS matches the schematic, and the planted layout fault (tests/faults/core_y_join.patch, a Y join of the two half cells drawn at the X strap's height) is caught by LVS. signoff/vga.toml has two planted circuit faults. tests/faults/out_low_load_slip.patch, a low-range resistor copied onto the wrong output, is caught by the range step. tests/faults/core_sink_bias_slip.patch wires the core's sink bias to nbias in place of nb, so the channel leaves the model fitted from the block runs by 1.6 to 1.7 dB and the model row catches it.
+The core measures 102.1 x 79.1 um, an area of 8,086 um2 (vga_core.area_um2, reported by `signoff run signoff/core.toml` and bound by no row). In that run DRC is clean in KLayout and in Magic, LVS matches the schematic, and the planted layout fault (tests/faults/core_y_join.patch, a Y join of the two half cells drawn at the X strap's height) is caught by LVS. signoff/vga.toml has two planted circuit faults. tests/faults/out_low_load_slip.patch, a low-range resistor copied onto the wrong output, is caught by the range step. tests/faults/core_sink_bias_slip.patch wires the core's sink bias to nbias in place of nb, so the channel leaves the model fitted from the block runs by 1.6 to 1.7 dB and the model row catches it.
 
 ## Device flavours
 
