@@ -18,7 +18,17 @@ rctl csrc vctrl 100
 vrange rsrc 0 dc {vdd}
 rrange rsrc range 1k
 
-xdut inp inn vctrl range voutp voutn iref vdd 0 vga_top
+* calibration inputs at idle
+vshort shsrc 0 dc 0
+rshort shsrc short 1k
+vtrack trsrc 0 dc 0
+rtrack trsrc track 1k
+vtrackn tnsrc 0 dc {vdd}
+rtrackn tnsrc track_n 1k
+vsense sesrc 0 dc 0
+rsense sesrc sense_en 1k
+
+xdut inp inn vctrl range short track track_n sense_en voutp voutn iref vdd 0 vga_top
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 
