@@ -99,6 +99,12 @@ proc tone {folder} {
     figure low_mv [expr {1000 * $low}]
 }
 
+# after the calibration: high range from 16.2 to 17.6 us, low range from 19.4 to 20.8 us
+proc calrun {folder} {
+    lassign [tone_windows $folder calrun.raw 5e6 {16.2e-6 17.6e-6} {19.4e-6 20.8e-6}] high low
+    figure step_db [expr {[measure::db $high] - [measure::db $low]}]
+}
+
 # control held at 0.3 V until 2 us and at 1.3 V from 20 us
 proc ramp {folder} {
     lassign [tone_windows $folder ramp.raw 5e6 {0.6e-6 2.0e-6} {20.4e-6 21.8e-6}] start end
@@ -122,4 +128,4 @@ proc startup {folder} {
     }
 }
 
-post_bench post {sweep linearity ac control_bandwidth tone ramp startup} $argv
+post_bench post {sweep linearity ac control_bandwidth tone ramp startup calrun} $argv
