@@ -49,7 +49,7 @@ if {$found ne [lsort $ports]} {
     fail "the module's ports are $found, not $ports"
 }
 
-# SPICE node names: brackets and escapes turned into plain characters
+# plain SPICE node names for escaped and bracketed nets
 set used {}
 proc node {name} {
     global used

@@ -101,3 +101,6 @@ Unknown outputs everywhere in the sequencer's testbench
 
 Model offset read through the input coupling
    The sequencer's testbench first read an output offset of -48 mV for a set offset of 40 mV. It had started the model with 200 mV across the inputs, and the model's input high-pass (1 Hz in tests/cases/model_known.par) keeps the inputs' starting levels as its mean, so removing the difference later drove the core by -200 mV. The testbench now starts with the inputs balanced and applies the difference after reset.
+
+Typed sequencer skips counts under a slow clock edge
+   The first deck of the typed sequencer (benches/seq_clock.sp) drove clk with 1 ns edges. Its phases came out right at a 1 ns maximum step, but at 0.5 ns the settle phase took 15 cycles instead of 40, and at 5 ns it took 147. The counter skipped values (39, 37, 36, 35, 34, 27), because the typed netlist is the synthesised one, with no clock tree and no hold buffers, and the flops' short feedback paths through the half adders and muxes changed D while the slow edge was still rising. With 100 ps edges the count is right, and maximum steps of 5 and 0.5 ns give the same phase edges within 10 ps at tt. A deck that runs the typed sequencer must drive clk with sharp edges, as the flow's clock tree does on the chip.

@@ -22,7 +22,7 @@ if {[llength $argv] > 0} {
 }
 file mkdir $folder
 
-# compile; the model goes first, so the sequencer takes its time unit
+# The model goes first, so the sequencer takes its time unit.
 set binary [file join $folder cal_seq_tb.vvp]
 set sources [lmap path {model/vga_model.sv rtl/vga_cal_seq.sv tests/cal_seq_tb.sv} {file join $root $path}]
 if {[catch {exec iverilog -g2012 -o $binary {*}$sources 2>@1} message]} {
