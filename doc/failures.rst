@@ -107,11 +107,13 @@ Pair loads out of saturation at ff_hot
 
 Hold switch dead zone at ss_cold
    A CMOS hold switch of standard devices at l=2 reached 15 MOhm with the hold node near 1 V at ss_cold, where neither half conducts. Low-threshold halves at long length conduct, but a pfet_01v8_lvt at l=8 still leaks about 90 pA at ff_hot. The switch now pairs an nfet_01v8_lvt (which never leaks in hold, because its gate sits below both terminals) with a standard pfet_01v8 at l=2 (about 1 pA), and the hold nodes sit under about 0.9 V at ss_cold, where the nMOS half conducts.
+
 Unknown outputs everywhere in the sequencer's testbench
    The first run of tests/cal_seq_tb.sv counted an unknown output at the first sample after reset, although every output read 0 or 1. Icarus 13 returns 1 for ``$isunknown`` of any concatenation, even of known bits. The check now takes the reduction XOR of the outputs and compares it with x, which a planted reset slip (the state register left out of the reset) still trips.
 
 Model offset read through the input coupling
    The sequencer's testbench first read an output offset of -48 mV for a set offset of 40 mV. It had started the model with 200 mV across the inputs, and the model's input high-pass (1 Hz in tests/cases/model_known.par) keeps the inputs' starting levels as its mean, so removing the difference later drove the core by -200 mV. The testbench now starts with the inputs balanced and applies the difference after reset.
+
 Control bandwidth lost to the fold mirror gates
    Once the control fold mirrors had grown to w=400 l=6 for yield, the path from vctrl to V3 - V4 had a -3 dB bandwidth of 1.16 to 1.44 MHz over the corners, and a control step took 0.6 to 0.9 us to settle within 1 %. About 21 pF of weakly inverted gate sat on each mirror diode, fed by a gm of about 0.1 mS after the 4.5 kOhm degeneration. The mirrors are now l=1.5 at the same width, a quarter of the gate area. The shorter gate runs deeper in weak inversion and needs about 20 mV less gate voltage, so the degeneration could grow to 6.75 kOhm with the pair drains no higher than before (0.435 V at ff_hot and full control). A first try with 9 kOhm gave more bandwidth but lifted the pair drains by 34 mV at ff_hot. The bandwidth is now 2.65 to 4.07 MHz (row control_bandwidth), and the V3 - V4 offset sigma at ss_cold went from 0.98 to 1.15 mV with every yield and polarity sample still passing.
 
@@ -120,3 +122,6 @@ Drawn core not symmetric
 
 Main job on a fresh clone
    ``make`` stopped on a fresh clone with "there is no file build/gds/vga_core.gds", because the bench targets ran without drawing the core. Every bench target now depends on the layout target, and CI runs ``make`` on its clean clone before ``make test``.
+
+Typed sequencer skips counts under a slow clock edge
+   The first deck of the typed sequencer (benches/seq_clock.sp) drove clk with 1 ns edges. Its phases came out right at a 1 ns maximum step, but at 0.5 ns the settle phase took 15 cycles instead of 40, and at 5 ns it took 147. The counter skipped values (39, 37, 36, 35, 34, 27), because the typed netlist is the synthesised one, with no clock tree and no hold buffers, and the flops' short feedback paths through the half adders and muxes changed D while the slow edge was still rising. With 100 ps edges the count is right, and maximum steps of 5 and 0.5 ns give the same phase edges within 10 ps at tt. A deck that runs the typed sequencer must drive clk with sharp edges, as the flow's clock tree does on the chip.
