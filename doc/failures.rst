@@ -107,3 +107,9 @@ Pair loads out of saturation at ff_hot
 
 Hold switch dead zone at ss_cold
    A CMOS hold switch of standard devices at l=2 reached 15 MOhm with the hold node near 1 V at ss_cold, where neither half conducts. Low-threshold halves at long length conduct, but a pfet_01v8_lvt at l=8 still leaks about 90 pA at ff_hot. The switch now pairs an nfet_01v8_lvt (which never leaks in hold, because its gate sits below both terminals) with a standard pfet_01v8 at l=2 (about 1 pA), and the hold nodes sit under about 0.9 V at ss_cold, where the nMOS half conducts.
+
+Sense offset over its share
+   With four 10/10 units a side and plain 8/8 loads, the sense offset at ss_cold came to 0.63 mV sigma (20 samples, from the closed-loop operating point), against the 0.4 mV that a 1.2 mV share at 3 sigma allows. Eight units gave 0.48 mV, which put the pair's share near 0.58 mV with four units and the rest near 0.25 mV. The pair now has twelve units a side and each load unit an 80 kOhm source resistor, which gives 0.28 mV.
+
+Sense switches slowed the track loop
+   The larger pair has about 3 pF of gate a side, and the minimum-width sense switches, whose nMOS halves sit near threshold at ss_cold, put a pole near 0.4 MHz beside it. The track loop margin at ss_cold fell from 63 to 34 deg. Switches of w=2 bring it back to 62 deg and cost 0.1 MHz of bandwidth at ss_hot (52.1 MHz).
