@@ -58,6 +58,5 @@ foreach sign 1 -1
   echo "untrimmed_mv = $&untrimmed_mv"
   echo "residual_mv = $&residual_mv"
 end
-rusage totaltime
 .endc
 .end

@@ -69,6 +69,5 @@ echo "idle_ua = $&idle_ua"
 echo "sense_ua = $&sense_ua"
 echo "rest_ua = $&rest_ua"
 write calibration.raw offset v(range) v(track) v(xdut.xcal.ha) v(xdut.xcal.hb) v(xdut.xcal.oa) v(xdut.xcal.ob)
-rusage totaltime
 .endc
 .end

@@ -66,6 +66,5 @@ echo "untrimmed_mv = $&untrimmed_mv"
 echo "residual_mv = $&residual_mv"
 echo "drift_1ms_mv = $&drift_1ms_mv"
 echo "drift_mv = $&drift_mv"
-rusage totaltime
 .endc
 .end
