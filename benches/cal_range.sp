@@ -57,6 +57,13 @@ foreach sign 1 -1
   let residual_mv = 1000 * residual
   echo "untrimmed_mv = $&untrimmed_mv"
   echo "residual_mv = $&residual_mv"
+
+  * track time to within 0.1 mV of the offset at the end of track
+  meas tran tracked find offset at=12.45u
+  let error = abs(offset - tracked)
+  meas tran settled when error = 1e-4 fall = last
+  let track_settle_us = 1e6 * settled - 2.5
+  echo "track_settle_us = $&track_settle_us"
 end
 .endc
 .end
