@@ -6,14 +6,14 @@ CONFIG := signoff/vga.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := power sweep range linearity ac mismatch tone ramp cmfb servo startup polarity reference
-BENCHES += control_bandwidth
+BENCHES += control_bandwidth calibration cal_range hold cal_stability calrun
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
 .PHONY: all tone test schematic-runs datasheet-tables tcl-test signoff layout picture wells crossings headroom $(BENCHES)
 .PHONY: noise im3 psrr hd3 datasheet-measurements hold-switch
-.PHONY: control-step
+.PHONY: control-step calrun-step calibration-plot cal-control
 
 # the main job: a 5 MHz tone through the channel with the range toggled
 all: tone
@@ -83,6 +83,23 @@ psrr: layout
 control-step: layout
 	$(SIGNOFF) sim $(DATASHEET) control_step --corner $(CORNER) --out $(MEASURED)/control_step/$(CORNER)
 
+# offset left over the control range after a calibration at 0.8 V, outside CI; the printout
+# is kept in doc/cal_control.txt
+cal-control: layout
+	set -o pipefail; { echo "Printout of make cal-control (benches/cal_control.sp, 20 samples at ss_cold), generated"; \
+		$(SIGNOFF) sim $(DATASHEET) cal_control --corner ss_cold --samples 20 -j $(MEASURE_CORES) --out $(MEASURED)/cal_control; } \
+		2>&1 | tee doc/cal_control.txt
+
+# the calrun bench at tt with its 5 ns maximum step and with 0.5 ns, outside CI; the printout
+# is kept in doc/calrun_step.txt
+CALRUN_STEP := build/calrun_step
+calrun-step: layout
+	rm -rf $(CALRUN_STEP)
+	set -o pipefail; { echo "Printout of make calrun-step (benches/calrun.sp at tt, maximum step 5 ns, then 0.5 ns), generated"; \
+		$(SIGNOFF) sim $(CONFIG) calrun --corner tt --out $(CALRUN_STEP)/coarse && \
+		$(SIGNOFF) sim $(CONFIG) calrun --corner tt --at maxstep=0.5n --out $(CALRUN_STEP)/fine; } \
+		2>&1 | tee doc/calrun_step.txt
+
 datasheet-measurements: layout
 	set -o pipefail; { status=0; \
 		echo "Printout of make datasheet-measurements (benches/datasheet.toml, tcl/datasheet.tcl), generated"; \
@@ -140,6 +157,13 @@ plots:
 	$(call plot_draw,linearity,doc/plot_linearity.png)
 	tclsh tcl/plotdata.tcl model $(PLOT_DATA) $(or $(MODEL_RUN),$(MODEL_DEFAULT))
 	$(call plot_draw,model,doc/plot_model.png)
+
+# a calibration of the whole IP, drawn from the 5 ns run of make calrun-step
+calibration-plot:
+	@command -v gnuplot > /dev/null || { echo "calibration-plot: gnuplot is missing (apt-get install gnuplot-nox)"; exit 1; }
+	@test -d $(CALRUN_STEP)/coarse/spec/calrun/tt || { echo "calibration-plot: run make calrun-step first"; exit 1; }
+	tclsh tcl/plotdata.tcl calibration $(PLOT_DATA) $(CALRUN_STEP)/coarse/spec/calrun/tt
+	$(call plot_draw,calibration,doc/plot_calibration.png)
 
 # datasheet tables from the last sign-off run (core extracted) and a run of every
 # bench on the schematic netlists, outside CI

@@ -18,8 +18,9 @@ rctl csrc vctrl 100
 
 * Reset released at 0.2 us; the clock runs from the start and stops at 14.5 us, after done,
 * as the IP allows. The synthesised netlist has no clock tree, so its clock edges are 100 ps
-* to avoid a race between its flops. The range pin is low until 14 us, so the calibration must
-* select the high range itself.
+* to avoid a race between its flops. The range pin is high only for the operating point that
+* sizes the planted offset, and low from 0.1 us to 14 us, so the calibration must select the
+* high range itself.
 vclock pclk 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
 bclock cksrc 0 v = time < 14.5u ? v(pclk) : 0
 rclock cksrc clk 100
@@ -27,7 +28,7 @@ vreset rnsrc 0 pwl(0 0 200n 0 201n {vdd})
 rreset rnsrc rst_n 1k
 vcal calsrc 0 dc 0
 rcal calsrc cal 1k
-vrange rsrc 0 pwl(0 0 14u 0 14.001u {vdd} 18u {vdd} 18.001u 0)
+vrange rsrc 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0 14u 0 14.001u {vdd} 18u {vdd} 18.001u 0)
 rrange rsrc range 1k
 
 xdut inp inn vctrl range clk rst_n cal done voutp voutn iref vdd 0 vga_ip
@@ -37,20 +38,25 @@ cloadn voutn 0 0.5p
 * planted offset, a current from voutp to voutn
 iplant voutp voutn dc 0
 
+* maximum time step, read back after the operating point
+.param maxstep=5n
+vmaxstep maxstep 0 dc {maxstep}
+
 .control
 option num_threads=1
 
-* current for +40 mV at this corner, with the IP held in reset
+* current for 40 mV at this corner, high range, with the IP held in reset
 alter iplant dc = 10u
 op
 let response = (v(voutn) - v(voutp)) / 10u
 let plant = 0.04 / response
+let step = v(maxstep)
 alter iplant dc = $&plant
 
 * The 5 ns step was checked against 0.5 ns outside CI (make calrun-step).
-tran 1n 21u 0 5n
+tran 1n 21u 0 $&step
 let offset = v(voutp) - v(voutn)
-meas tran untrimmed avg offset from=0.1u to=0.2u
+meas tran untrimmed avg offset from=0.03u to=0.09u
 meas tran done_at when v(done)=0.9 rise=1
 meas tran residual avg offset from=14.5u to=15u
 let untrimmed_mv = 1000 * untrimmed

@@ -222,3 +222,48 @@ A review of the built channel read the netlists, the layout picture and the extr
      - breaks the first command a newcomer types
      - every bench target depends on the layout target, and CI runs ``make`` before ``make test`` on its clean clone
      - ``make`` on a fresh clone with an empty HOME: the tone bench at tt gives a 12.32 dB step
+
+Review of offset calibration
+----------------------------
+
+The offset calibration was reviewed as a plan, before it was built, by a reviewer with the specification and the plan's section on it, who worked cases by hand and with short runs of the kit's devices and the project's circuits (C1 to C6). Figures in the last column are from the runs that each line names, with vga_core extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering run, and what it shows
+   * - C1
+     - a sense pair large enough for 0.4 mV of offset put 0.87 pF on each output even with its tail off, which took the bandwidth at ss_hot from 53.6 to 27.1 MHz
+     - breaks bandwidth
+     - the pair reaches voutp and voutn through w=2 CMOS switches closed only while sense_en is high, and its inputs wait at vdd/2 otherwise; the memory devices (8/1) and the open switches leave a few fF on each output
+     - ac bench at ss_hot with vga_cal in the channel: 52.1 MHz against 52.6 MHz before (rows bandwidth and the stretch row bandwidth_hot)
+   * - C2
+     - a calibration in the low range leaves about four times the sense offset once the high range is selected
+     - breaks the residual
+     - the sequencer selects the high range while busy, whatever the range pin says
+     - calibration bench, 40 samples at ss_cold: calibrated in the high range, 40 of 40 within 2 mV (row calibration_residual); calibrated with the range low and read in the high range, 5 of 40 outside 2 mV (figure residual_low_cal_mv, no row); the calrun bench holds the range pin low through the calibration
+   * - C3
+     - the step at hold is k times the corrected offset whatever Wp / Wn, and minimum-length switches leak about 1 nA at ff_hot
+     - breaks the residual or the drift
+     - an nfet_01v8_lvt half (gate below both terminals in hold) with a pfet_01v8 half at l=2, half-size antiphase dummies and 3 pF hold capacitors; the sense side of the open switch is pulled to vdd, so both hold nodes leak the same way
+     - ``make hold-switch`` (doc/hold_switch.txt): k of the block at most 0.04 % over held voltages of +-0.27 V; hold bench: drift -0.57 mV at ss_hot and +0.03 mV at ff_hot over 10 ms (row calibration_hold)
+   * - C4
+     - a sequencer that gates its own clock after done never sees a later cal or reset release, and a synchroniser on a free-running clock toggles in the IF band
+     - breaks the mode change
+     - no clock gate in the sequencer; clk runs from two periods before a cal or a reset release until done and may stop while done is high; cal is held for two periods
+     - logic bench (rows sequencer_logic and sequencer_reset): cal with the clock stopped and restarted, a short cal pulse, reset asserted and released during track and hold and with the clock stopped; the calrun bench stops the clock after done
+   * - C5
+     - a 50 us calibration of the whole IP at a 0.5 ns step costs about 26 minutes a corner
+     - breaks the CI time
+     - a 13.2 us calibration in the high range at 20 MHz, and a 5 ns maximum step in the calrun bench checked against 0.5 ns outside CI (``make calrun-step``)
+     - calrun bench at every corner; CPU time of every new bench at ss_cold in the README
+   * - C6
+     - with the sequencer inside vga_top every channel bench would carry about a thousand standard-cell transistors
+     - breaks the CI time
+     - vga_top stays the analog top with the sequencer's outputs as inputs, driven at idle by the channel benches; vga_ip joins vga_top and vga_cal_seq and is run by the calrun bench alone
+     - the channel benches carry vga_cal (about 80 devices) and no sequencer cell; the tone bench at tt took 51 s of CPU before and 42 s after on a shared host

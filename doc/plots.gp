@@ -1,5 +1,5 @@
 # Datasheet plots, drawn by `make plots` from what tcl/plotdata.tcl writes:
-# gnuplot -e "data='DIR'; figure='gain|frequency|linearity|model'; out='PNG'" doc/plots.gp
+# gnuplot -e "data='DIR'; figure='gain|frequency|linearity|model|calibration'; out='PNG'" doc/plots.gp
 
 if (!exists("data") || !exists("figure") || !exists("out")) {
     exit error "plots.gp: data, figure and out must be set with -e"
@@ -88,6 +88,37 @@ if (figure eq "gain") {
     unset key
     plot data.'/model_high.dat' using 1:4 with linespoints pt 7 ps 0.4 lw 1.5 lc rgb colours[1] title "high range", \
         data.'/model_low.dat' using 1:4 with linespoints pt 6 ps 0.4 lw 1.5 lc rgb colours[2] title "low range"
+    unset multiplot
+
+} else if (figure eq "calibration") {
+    set multiplot title "Calibration of the whole IP after a reset release, 20 MHz clock, +40 mV planted\n".run
+    set lmargin 9
+    set rmargin 3
+    set xrange [0:15]
+    set xtics 1
+
+    set size 1, 0.55
+    set origin 0, 0.38
+    set bmargin 0
+    set tmargin 0
+    set format x ""
+    set ylabel "voutp - voutn (mV)"
+    set key top right title labels[1] left
+    plot data.'/calibration.dat' using 1:2 with lines lw 1.5 lc rgb colours[1] title "output offset"
+
+    set size 1, 0.38
+    set origin 0, 0
+    set bmargin 3
+    set tmargin 0.5
+    set format x "%g"
+    set xlabel "time (us)"
+    set ylabel "phase"
+    set yrange [-0.2:3.4]
+    set ytics ("short" 2.5, "track" 1.5, "done" 0.5)
+    set key off
+    plot data.'/calibration.dat' using 1:($3 / 2.2 + 2.0) with lines lw 1.5 lc rgb colours[2], \
+        data.'/calibration.dat' using 1:($4 / 2.2 + 1.0) with lines lw 1.5 lc rgb colours[4], \
+        data.'/calibration.dat' using 1:($5 / 2.2) with lines lw 1.5 lc rgb colours[1]
     unset multiplot
 
 } else {

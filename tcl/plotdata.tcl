@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Data for the datasheet plots: tclsh tcl/plotdata.tcl gain|frequency|linearity|model OUT RUN...
+# Data for the datasheet plots: tclsh tcl/plotdata.tcl gain|frequency|linearity|model|calibration OUT RUN...
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl channel.tcl]
@@ -219,11 +219,45 @@ proc model {out folders} {
     write_settings $out model model $folders [list [format "%s, worst %.2f dB" [corner $folder] $worst]]
 }
 
+# A calibration of the whole IP from the calrun bench: the phases and the output offset
+# up to the end of the calibration, one row each 20 ns
+proc calibration {out folders} {
+    if {[llength $folders] != 1} {
+        error "plotdata: the calibration plot takes one run folder, not [llength $folders]"
+    }
+    set folder [lindex $folders 0]
+    set plot [lindex [rawfile $folder calrun.raw] 0]
+    set times [raw::real [raw::vector $plot time]]
+    set offsets [difference [raw::vector $plot v(voutp)] [raw::vector $plot v(voutn)]]
+    set phases {}
+    foreach name {v(xdut.short) v(xdut.track) v(done)} {
+        lappend phases [raw::real [raw::vector $plot $name]]
+    }
+    set rows {}
+    set next 0.0
+    foreach time $times offset $offsets short [lindex $phases 0] track [lindex $phases 1] done [lindex $phases 2] {
+        if {$time > 15e-6} {
+            break
+        }
+        if {$time < $next} {
+            continue
+        }
+        set next [expr {$time + 20e-9}]
+        lappend rows [format "%.4f %.4f %.3f %.3f %.3f" [expr {1e6 * $time}] [expr {1000 * $offset}] \
+            $short $track $done]
+    }
+    if {[llength $rows] < 100} {
+        error "plotdata: $folder/calrun.raw holds [llength $rows] points before 15 us"
+    }
+    write_table [file join $out calibration.dat] "time_us offset_mv short_v track_v done_v" $rows
+    write_settings $out calibration calrun $folders [list [conditions $folder]]
+}
+
 lassign $argv kind out
 set folders [lrange $argv 2 end]
 if {[catch {
-    if {$kind ni {gain frequency linearity model}} {
-        error "plotdata: no plot named '$kind' (gain, frequency, linearity or model)"
+    if {$kind ni {gain frequency linearity model calibration}} {
+        error "plotdata: no plot named '$kind' (gain, frequency, linearity, model or calibration)"
     }
     if {[llength $folders] == 0} {
         error "plotdata: no run folder given for the $kind plot"
