@@ -90,14 +90,14 @@ cal-control: layout
 		$(SIGNOFF) sim $(DATASHEET) cal_control --corner ss_cold --samples 20 -j $(MEASURE_CORES) --out $(MEASURED)/cal_control; } \
 		2>&1 | tee doc/cal_control.txt
 
-# the calrun bench at tt with its 5 ns maximum step and with 0.5 ns, outside CI; the printout
-# is kept in doc/calrun_step.txt
+# the calrun bench at tt and ff_cold with its 1 ns maximum step and with 0.5 ns, outside CI;
+# the printout is kept in doc/calrun_step.txt
 CALRUN_STEP := build/calrun_step
 calrun-step: layout
 	rm -rf $(CALRUN_STEP)
-	set -o pipefail; { echo "Printout of make calrun-step (benches/calrun.sp at tt, maximum step 5 ns, then 0.5 ns), generated"; \
-		$(SIGNOFF) sim $(CONFIG) calrun --corner tt --out $(CALRUN_STEP)/coarse && \
-		$(SIGNOFF) sim $(CONFIG) calrun --corner tt --at maxstep=0.5n --out $(CALRUN_STEP)/fine; } \
+	set -o pipefail; { echo "Printout of make calrun-step (benches/calrun.sp at tt and ff_cold, maximum step 1 ns, then 0.5 ns), generated"; \
+		$(SIGNOFF) sim $(CONFIG) calrun --corner tt,ff_cold -j 2 --out $(CALRUN_STEP)/coarse && \
+		$(SIGNOFF) sim $(CONFIG) calrun --corner tt,ff_cold --at maxstep=0.5n -j 2 --out $(CALRUN_STEP)/fine; } \
 		2>&1 | tee doc/calrun_step.txt
 
 datasheet-measurements: layout
@@ -158,7 +158,7 @@ plots:
 	tclsh tcl/plotdata.tcl model $(PLOT_DATA) $(or $(MODEL_RUN),$(MODEL_DEFAULT))
 	$(call plot_draw,model,doc/plot_model.png)
 
-# a calibration of the whole IP, drawn from the 5 ns run of make calrun-step
+# a calibration of the whole IP, drawn from the tt run of make calrun-step at the bench's own step
 calibration-plot:
 	@command -v gnuplot > /dev/null || { echo "calibration-plot: gnuplot is missing (apt-get install gnuplot-nox)"; exit 1; }
 	@test -d $(CALRUN_STEP)/coarse/spec/calrun/tt || { echo "calibration-plot: run make calrun-step first"; exit 1; }
@@ -168,8 +168,11 @@ calibration-plot:
 # datasheet tables from the last sign-off run (core extracted) and a run of every
 # bench on the schematic netlists, outside CI
 SCHEMATIC_RUN := build/sheet_schematic
+# The calibration benches are left out to save time (calrun alone takes about ten minutes
+# a corner), so their schematic column reads "not run".
+SCHEMATIC_BENCHES := $(filter-out calibration cal_range hold cal_stability calrun,$(BENCHES))
 schematic-runs: layout
-	$(SIGNOFF) sim $(CONFIG) $(BENCHES) model --schematic --out $(SCHEMATIC_RUN) -j 4
+	$(SIGNOFF) sim $(CONFIG) $(SCHEMATIC_BENCHES) model --schematic --out $(SCHEMATIC_RUN) -j 4
 
 datasheet-tables:
 	tclsh tcl/sheet.tcl doc/datasheet.md build/signoff/vga $(SCHEMATIC_RUN)

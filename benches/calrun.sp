@@ -39,7 +39,7 @@ cloadn voutn 0 0.5p
 iplant voutp voutn dc 0
 
 * maximum time step, read back after the operating point
-.param maxstep=5n
+.param maxstep=1n
 vmaxstep maxstep 0 dc {maxstep}
 
 .control
@@ -53,7 +53,8 @@ let plant = 0.04 / response
 let step = v(maxstep)
 alter iplant dc = $&plant
 
-* The 5 ns step was checked against 0.5 ns outside CI (make calrun-step).
+* A 5 ns maximum step let the typed counter skip a count at ff_cold. The 1 ns step agrees with
+* 0.5 ns at tt and ff_cold (make calrun-step).
 tran 1n 21u 0 $&step
 let offset = v(voutp) - v(voutn)
 meas tran untrimmed avg offset from=0.03u to=0.09u
@@ -66,6 +67,5 @@ echo "untrimmed_mv = $&untrimmed_mv"
 echo "residual_mv = $&residual_mv"
 echo "calibration_us = $&calibration_us"
 write calrun.raw v(voutp) v(voutn) v(done) v(xdut.short) v(xdut.track) v(xdut.range_sel)
-rusage totaltime
 .endc
 .end

@@ -260,7 +260,7 @@ The offset calibration was reviewed as a plan, before it was built, by a reviewe
    * - C5
      - a 50 us calibration of the whole IP at a 0.5 ns step costs about 26 minutes a corner
      - breaks the CI time
-     - a 13.2 us calibration in the high range at 20 MHz, and a 5 ns maximum step in the calrun bench checked against 0.5 ns outside CI (``make calrun-step``)
+     - a 13.2 us calibration in the high range at 20 MHz; the calrun bench's maximum step was first 5 ns, which agreed with 0.5 ns at tt but let the typed counter skip a count at ff_cold, so it is 1 ns, checked against 0.5 ns at tt and ff_cold outside CI (``make calrun-step``)
      - calrun bench at every corner; CPU time of every new bench at ss_cold in the README
    * - C6
      - with the sequencer inside vga_top every channel bench would carry about a thousand standard-cell transistors

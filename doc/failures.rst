@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. They are in the order in which they were met during the first cut of the channel.
+Each note gives what failed, its cause and the fix. They are in the order in which they were met, the first cut of the channel first and later pieces of work under their own headings.
 
 Kit well diodes inject false current
    The p-well and n-well junction diodes (sky130_fd_pr__diode_pw2nd_05v5, diode_pd2nw_05v5) have a default series resistance near 1e-9 Ohm, so their internal node has a conductance near 1e11 S and round-off injects up to 20 uA. A composite cell showed 12.6 uA with G - S = 0, and the output common mode moved 38 mV. Every such diode now carries ``rs_int=0``. The parasitic pw2dn and pd2nw models hard-code their resistance and are not used.
@@ -120,6 +120,18 @@ Unknown outputs everywhere in the sequencer's testbench
 Model offset read through the input coupling
    The sequencer's testbench first read an output offset of -48 mV for a set offset of 40 mV. It had started the model with 200 mV across the inputs, and the model's input high-pass (1 Hz in tests/cases/model_known.par) keeps the inputs' starting levels as its mean, so removing the difference later drove the core by -200 mV. The testbench now starts with the inputs balanced and applies the difference after reset.
 
+Typed sequencer skips counts under a slow clock edge
+   The first deck of the typed sequencer (benches/seq_clock.sp) drove clk with 1 ns edges. Its phases came out right at a 1 ns maximum step, but at 0.5 ns the settle phase took 15 cycles instead of 40, and at 5 ns it took 147. The counter skipped values (39, 37, 36, 35, 34, 27), because the typed netlist is the synthesised one, with no clock tree and no hold buffers, and the flops' short feedback paths through the half adders and muxes changed D while the slow edge was still rising. With 100 ps edges the count is right, and maximum steps of 5 and 0.5 ns give the same phase edges within 10 ps at tt. A deck that runs the typed sequencer must drive clk with sharp edges, as the flow's clock tree does on the chip.
+
+Planted offset of the calrun bench sized in the low range
+   The first calrun deck sized its planted current from an operating point with the IP in reset and the range pin low, where the sequencer passes the pin through. The current gave 40 mV in the low range and 160 mV in the high range, where the calibration runs, so the memory pair ran out of range and left -32.6 mV at ss_cold. The range pin is now high for that operating point and low from 0.1 us until after done, so the plant is 40 mV in the high range and the calibration still has to select the high range itself.
+
+Typed counter skipped a count at a 5 ns step
+   The calrun bench first ran with a 5 ns maximum step, which agreed with 0.5 ns at tt. At ff_cold the track phase then lasted 231 periods instead of 200, so hold had not ended when the bench stopped the clock, and done never rose. The extra 31 periods match one missed borrow in the counter. The sequencer alone (benches/seq_clock.sp) counted right at ff_cold, and so did the whole IP at a 1 ns or a 0.5 ns maximum step, with the same residual within 0.4 uV and the same calibration time. The bench now takes a 1 ns maximum step, checked against 0.5 ns at tt and ff_cold by ``make calrun-step``.
+
+Control bandwidth and the drawn core's symmetry
+------------------------------------------------
+
 Control bandwidth lost to the fold mirror gates
    Once the control fold mirrors had grown to w=400 l=6 for yield, the path from vctrl to V3 - V4 had a -3 dB bandwidth of 1.16 to 1.44 MHz over the corners, and a control step took 0.6 to 0.9 us to settle within 1 %. About 21 pF of weakly inverted gate sat on each mirror diode, fed by a gm of about 0.1 mS after the 4.5 kOhm degeneration. The mirrors are now l=1.5 at the same width, a quarter of the gate area. The shorter gate runs deeper in weak inversion and needs about 20 mV less gate voltage, so the degeneration could grow to 6.75 kOhm with the pair drains no higher than before (0.435 V at ff_hot and full control). A first try with 9 kOhm gave more bandwidth but lifted the pair drains by 34 mV at ff_hot. The bandwidth is now 2.65 to 4.07 MHz (row control_bandwidth), and the V3 - V4 offset sigma at ss_cold went from 0.98 to 1.15 mV with every yield and polarity sample still passing.
 
@@ -128,6 +140,3 @@ Drawn core not symmetric
 
 Main job on a fresh clone
    ``make`` stopped on a fresh clone with "there is no file build/gds/vga_core.gds", because the bench targets ran without drawing the core. Every bench target now depends on the layout target, and CI runs ``make`` on its clean clone before ``make test``.
-
-Typed sequencer skips counts under a slow clock edge
-   The first deck of the typed sequencer (benches/seq_clock.sp) drove clk with 1 ns edges. Its phases came out right at a 1 ns maximum step, but at 0.5 ns the settle phase took 15 cycles instead of 40, and at 5 ns it took 147. The counter skipped values (39, 37, 36, 35, 34, 27), because the typed netlist is the synthesised one, with no clock tree and no hold buffers, and the flops' short feedback paths through the half adders and muxes changed D while the slow edge was still rising. With 100 ps edges the count is right, and maximum steps of 5 and 0.5 ns give the same phase edges within 10 ps at tt. A deck that runs the typed sequencer must drive clk with sharp edges, as the flow's clock tree does on the chip.

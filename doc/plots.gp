@@ -91,13 +91,13 @@ if (figure eq "gain") {
     unset multiplot
 
 } else if (figure eq "calibration") {
-    set multiplot title "Calibration of the whole IP after a reset release, 20 MHz clock, +40 mV planted\n".run
+    set multiplot title "Calibration of the whole IP after a reset release, 20 MHz clock, 40 mV of offset planted\n".run
     set lmargin 9
     set rmargin 3
     set xrange [0:15]
     set xtics 1
 
-    set size 1, 0.55
+    set size 1, 0.5
     set origin 0, 0.38
     set bmargin 0
     set tmargin 0
