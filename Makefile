@@ -111,7 +111,7 @@ datasheet-measurements: layout
 
 signoff: layout
 	@echo "== open items (signoff/pending)"
-	@grep -v '^#' signoff/pending
+	@test -f signoff/pending && { grep -v '^#' signoff/pending || echo "none"; }
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -136,7 +136,7 @@ A later review read the landed netlists and benches and ran the sign-off and the
      - Keq read from the slope of one cell's square-root line is not the multiplier's gain coefficient where the cell is not square-law, by 0.7 to 2.4 dB on a hand estimate
      - breaks the model row
      - Keq is measured on the extracted core as the change of d(Ia - Ib)/d(V1 - V2) between two control values over the change of V3 - V4, the second value placed where the secant balances the coefficient's fall with V3 - V4 (doc/model.rst); the square-root line gives VTeq only
-     - model bench of ``signoff run signoff/vga.toml``: the model is within 0.079 to 0.183 dB of the channel over the corners (worst at ss_cold); a first secant from 0.3 to 1.3 V left 0.35 dB at ss_cold (doc/failures.rst)
+     - model bench of ``signoff run signoff/vga.toml``: the model is within 0.076 to 0.179 dB of the channel over the corners (worst at ss_cold); a first secant from 0.3 to 1.3 V left 0.35 dB at ss_cold (doc/failures.rst)
    * - L2
      - the core alone needs a locked limits file of its own name
      - breaks the lock check

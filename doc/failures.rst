@@ -127,7 +127,7 @@ Planted offset of the calrun bench sized in the low range
    The first calrun deck sized its planted current from an operating point with the IP in reset and the range pin low, where the sequencer passes the pin through. The current gave 40 mV in the low range and 160 mV in the high range, where the calibration runs, so the memory pair ran out of range and left -32.6 mV at ss_cold. The range pin is now high for that operating point and low from 0.1 us until after done, so the plant is 40 mV in the high range and the calibration still has to select the high range itself.
 
 Typed counter skipped a count at a 5 ns step
-   The calrun bench first ran with a 5 ns maximum step, which agreed with 0.5 ns at tt. At ff_cold the track phase then lasted 231 periods instead of 200, so hold had not ended when the bench stopped the clock, and done never rose. The extra 31 periods match one missed borrow in the counter. The sequencer alone (benches/seq_clock.sp) counted right at ff_cold, and so did the whole IP at a 1 ns or a 0.5 ns maximum step, with the same residual within 0.4 uV and the same calibration time. The bench now takes a 1 ns maximum step, checked against 0.5 ns at tt and ff_cold by ``make calrun-step``.
+   The calrun bench first ran with a 5 ns maximum step, which agreed with 0.5 ns at tt. At ff_cold the track phase then lasted 231 periods instead of 200, so hold had not ended when the bench stopped the clock, and done never rose. The extra 31 periods match one missed borrow in the counter. The sequencer alone (benches/seq_clock.sp) counted right at ff_cold, and so did the whole IP at a 1 ns or a 0.5 ns maximum step, with the same residual within 0.01 uV and the same calibration time. The bench now takes a 1 ns maximum step, checked against 0.5 ns at tt and ff_cold by ``make calrun-step``.
 
 Control bandwidth and the drawn core's symmetry
 ------------------------------------------------

@@ -124,57 +124,57 @@ From ``signoff run signoff/vga.toml`` (vga_core extracted, the other blocks sche
      - pole (MHz)
      - input gain (dB), corner (MHz)
    * - tt
-     - 0.117
-     - -55.0
-     - 1.837
+     - 0.114
+     - -54.9
+     - 1.834
      - 0.338
-     - 0.290
-     - -3218 / -779
-     - 60.6
-     - -2.04, 0.63
+     - 0.291
+     - -3219 / -779
+     - 60.0
+     - -2.08, 0.62
    * - ss_cold
-     - 0.183
-     - -59.0
-     - 2.323
+     - 0.179
+     - -58.9
+     - 2.322
      - 0.533
      - 0.414
      - -3539 / -869
-     - 56.0
-     - -1.90, 0.53
+     - 55.5
+     - -1.93, 0.52
    * - ss_hot
-     - 0.129
-     - -55.2
-     - 1.532
-     - 0.306
-     - 0.290
-     - -3737 / -925
-     - 51.1
-     - -1.84, 0.50
+     - 0.126
+     - -55.1
+     - 1.529
+     - 0.305
+     - 0.289
+     - -3738 / -925
+     - 50.6
+     - -1.88, 0.50
    * - ff_cold
-     - 0.105
-     - -53.7
-     - 2.152
+     - 0.103
+     - -53.6
+     - 2.148
      - 0.349
      - 0.300
      - -2721 / -651
-     - 72.4
-     - -2.30, 0.79
+     - 71.7
+     - -2.34, 0.79
    * - ff_hot
-     - 0.079
-     - -48.8
-     - 1.435
+     - 0.076
+     - -48.6
+     - 1.432
      - 0.122
      - 0.231
      - -2869 / -693
-     - 65.0
-     - -2.24, 0.76
+     - 64.4
+     - -2.28, 0.76
 
-The largest gap sits at 0.3 V in the low range at every corner, where the balanced secant leaves the model 0.07 to 0.18 dB low. At 1.3 V the model is 0.03 to 0.15 dB high. HD3 is worst at ff_hot because the gain at full control is lowest there, so 400 mVpp out needs the largest input.
+The largest gap sits at 0.3 V in the low range at every corner, where the balanced secant leaves the model 0.06 to 0.18 dB low. At 1.3 V the model is 0.03 to 0.16 dB high. HD3 is worst at ff_hot because the gain at full control is lowest there, so 400 mVpp out needs the largest input.
 
 Planted fault
 -------------
 
-tests/faults/core_sink_bias_slip.patch wires the core's sink bias in vga_top to nbias instead of nb, so every IB sink runs near six times its 20 uA. The block runs wire the core to nb and do not see it, and the channel's gain at tt rises 1.55 dB at 0.3 V and 1.57 dB at 1.3 V (high range, in a one-off ac run of the patched channel). Its [[fault]] in signoff/vga.toml fails the model row. In ``signoff run signoff/vga.toml`` the faults check passes, and the patched copy gave error_db of 1.69, 1.60, 1.66, 1.66 and 1.67 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+tests/faults/core_sink_bias_slip.patch wires the core's sink bias in vga_top to nbias instead of nb, so every IB sink runs near six times its 20 uA. The block runs wire the core to nb and do not see it, and the channel's gain at tt rises 1.55 dB at 0.3 V and 1.57 dB at 1.3 V (high range, in a one-off ac run of the patched channel). Its [[fault]] in signoff/vga.toml fails the model row. In ``signoff run signoff/vga.toml`` the faults check passes, and the patched copy gave error_db of 1.70, 1.60, 1.67, 1.66 and 1.67 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 Limits of the model
 -------------------

@@ -1,30 +1,49 @@
 # Aloft-Gain: variable-gain IF amplifier on SKY130
 
-Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a portable receiver. Its core is a four-quadrant multiplier of four low-voltage composite transistors, which multiplies the IF input (V1 - V2) by a control difference (V3 - V4). The product current is folded into res_high_po loads, and a range pin scales the load by 4:1, so each range gives more than 20 dB of continuous gain span and the low range sits 12 dB under the high one. It runs from 1.62 to 1.98 V over -20 to 85 C and takes a 10 uA reference current. The datasheet is doc/datasheet.md.
+Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a portable receiver. Its core is a four-quadrant multiplier of four low-voltage composite transistors, which multiplies the IF input (V1 - V2) by a control difference (V3 - V4). The product current is folded into res_high_po loads, and a range pin scales the load by 4:1, so each range gives more than 20 dB of continuous gain span and the low range sits 12 dB under the high one. It runs from 1.62 to 1.98 V over -20 to 85 C and takes a 10 uA reference current. An offset calibration, run by a small synthesised sequencer on a reset release or a rising cal, cancels the output offset at the operating gain and holds the correction in a switched-current memory. The datasheet is doc/datasheet.md.
 
 ```
             +---------------------------- vga_top ----------------------------+
  inp  --||--+-> v1  +-----------+ outa  +----------+                          |
- inn  --||--+-> v2  | vga_core  |------>| vga_out  |--------------> voutp     |
-  (2 pF MIM, 100 k  | 4 cells,  | outb  | fold,    |--------------> voutn     |
-   res_high_po      | IB sinks  |------>| loads,   |  mid                     |
-   to vdd)          +-----------+       | range sw |-----+        range <-----|
-                       ^ v3  ^ v4       +----------+     |                    |
- vctrl --> +----------+|     |               ^ cmc  +----v-----+              |
-           | vga_ctrl |+-----+               +------| vga_cmfb |              |
-           +----------+                             +----------+              |
-                ^ vtop                                                        |
-           +-------------+     +----------+                                   |
-           | vga_replica |<----| vga_bias |<------------------------- iref    |
-           +-------------+     +----------+  nb, nbias, pbias to every block  |
-            +-----------------------------------------------------------------+
+ inn  --||--+-> v2  | vga_core  |------>| vga_out  |-----------+--> voutp     |
+  (2 pF MIM,|  100 k| 4 cells,  | outb  | fold,    |---------+-|--> voutn     |
+   res_high_po      | IB sinks  |------>| loads,   |  mid    | |            |
+   to vdd)  |       +-----------+       | range sw |---+     | |  range <---|
+            |          ^ v3  ^ v4       +----------+   |   +-v-v-------+    |
+ vctrl --> +----------+|     |               ^ cmc +---v-+ | vga_cal   |    |
+           | vga_ctrl |+-----+               +-----|vga_ | | sense amp,|<---| short, track,
+           +----------+                            |cmfb | | current   |    | track_n,
+            |   ^ vtop                             +-----+ | memory    |    | sense_en
+           +-------------+     +----------+                +-----------+    |
+           | vga_replica |<----| vga_bias |<------------------------- iref  |
+           +-------------+     +----------+  nb, nbias, pbias to every block|
+            |  the input short of vga_cal sits between v1 and v2            |
+            +---------------------------------------------------------------+
+
+            +---------------------- vga_ip ----------------------+
+ inp, inn, vctrl, iref ------------------------>+----------+     |
+            |   +-------------+   range_sel     | vga_top  |-----------> voutp, voutn
+ range -------->| vga_cal_seq |---------------->|          |     |
+ clk, rst_n --->| 77 cells of |   short, track, |          |     |
+ cal ---------->| sky130_fd_  |   track_n,      |          |     |
+            |   | sc_hd       |   sense_en      |          |     |
+            |   |             |---------------->|          |     |
+            |   +-------------+                 +----------+     |
+            +-----------|----------------------------------------+
+                        +--> done
 ```
+
+vga_top is the analog channel and holds vga_cal, whose short, track, track_n and sense_en are CMOS-level inputs like range. vga_ip joins vga_top with vga_cal_seq, which drives those inputs and the channel's range (the range pin, or the high range while it calibrates). The pins of the IP are these.
 
 | pin | use |
 |---|---|
 | inp, inn | IF input, AC-coupled through 2 pF, full scale +-0.25 V differential at full control |
 | vctrl | gain control, 0.3 to 1.3 V, gain rises with vctrl (input resistance 120 kOhm) |
 | range | CMOS level: 1 selects the high range, 0 the low range, 12 dB down |
+| clk | calibration clock, CMOS level, 10 MHz nominal, 20 MHz at most; it must run from two periods before a rising cal or a release of rst_n until done rises, and may stop while done is high |
+| rst_n | active-low reset, asserted at once and released on the second clock edge; its release starts a calibration |
+| cal | a rising edge starts a calibration, and it must stay high for at least two clock periods; a cal while a calibration runs is ignored |
+| done | high once a calibration has ended and the correction is held |
 | voutp, voutn | differential output, common mode vdd/2, specified with 0.5 pF on each |
 | iref | 10 uA flowing into the pin |
 | vdd, vss | 1.62 to 1.98 V |
@@ -35,33 +54,42 @@ Two configurations make the sign-off, and CI runs both. `signoff run signoff/vga
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| power, either range (mW) | at most 1.5 | 1.28 | | | | |
-| span at 1.62 V, high / low range (dB), core extracted | at least 20 | 25.25 / 25.26 | 25.15 / 25.17 | 25.25 / 25.27 | 25.20 / 25.21 | 26.16 / 26.17 |
-| smallest step at 1.62 V, high / low (dB), core extracted | at least 0 | 0.39 / 0.39 | 0.39 / 0.39 | 0.40 / 0.40 | 0.39 / 0.39 | 0.40 / 0.40 |
-| range step at 0.8 V control (dB) | 12 within 1.5 | 12.32 | | | | |
-| linearity at full control (% of full scale), core extracted | at most 2 | 0.80 | 1.30 | 0.87 | 0.80 | 0.61 |
-| the same, core schematic | | 0.80 | 1.31 | 0.87 | 0.80 | 0.60 |
-| bandwidth, 0.5 pF per output (MHz), core extracted | at least 30 | 62.5 | 57.5 | 52.6 | 74.9 | 67.5 |
-| the same, core schematic | | 64.1 | 58.7 | 53.9 | 76.8 | 69.4 |
-| bandwidth at 85 C, 1.62 V (MHz, stretch), core extracted | at least 50 | 58.6 | 52.6 | 52.6 | 66.3 | 66.3 |
-| the same, core schematic | | 60.2 | 53.9 | 53.9 | 68.3 | 68.3 |
-| yield, 40 samples (share), core extracted | at least 0.95 | | 1.0 | | | |
-| model against transistors (dB), core extracted | at most 0.5 | 0.12 | 0.18 | 0.13 | 0.10 | 0.08 |
-| HD3 at 10 MHz, 400 mVpp (dBc, stretch), model | at most -45 | -55.0 | -59.0 | -55.2 | -53.7 | -48.8 |
-| tone step, whole channel (dB) | 12 within 1.5 | 12.32 | 12.19 | 12.11 | 12.42 | 12.33 |
-| ramp span, whole channel (dB) | at least 20 | 25.27 | 25.16 | 25.26 | 25.25 | 26.20 |
-| CMFB phase margin, high / low (deg) | at least 45 | 64.6 / 65.2 | 68.2 / 68.7 | 68.4 / 68.7 | 60.2 / 61.1 | 61.0 / 61.6 |
-| servo phase margin (deg) | at least 45 | 56.0 | 56.3 | 56.8 | 55.2 | 56.2 |
-| start-up, iref on time / late (us) | at most 10 | 3.74 / 3.69 | 4.05 / 4.00 | 3.63 / 3.58 | 3.71 / 3.65 | 3.39 / 3.32 |
+| power, either range (mW), vga_cal at rest | at most 1.5 | 1.27 | | | | |
+| span at 1.62 V, high / low range (dB) | at least 20 | 25.26 / 25.27 | 25.16 / 25.18 | 25.26 / 25.27 | 25.20 / 25.21 | 25.98 / 25.99 |
+| smallest step at 1.62 V, high / low (dB) | at least 0 | 0.39 / 0.39 | 0.39 / 0.39 | 0.40 / 0.40 | 0.39 / 0.39 | 0.40 / 0.40 |
+| range step at 0.8 V control (dB) | 12 within 1.5 | 12.31 | | | | |
+| linearity at full control (% of full scale) | at most 2 | 0.80 | 1.30 | 0.87 | 0.80 | 0.61 |
+| bandwidth, 0.5 pF per output (MHz) | at least 30 | 61.9 | 56.9 | 52.0 | 74.1 | 66.9 |
+| bandwidth at 85 C, 1.62 V (MHz, stretch) | at least 50 | 58.0 | 52.0 | 52.0 | 65.7 | 65.7 |
+| yield, 40 samples (share) | at least 0.95 | | 1.0 | | | |
+| model against transistors (dB) | at most 0.5 | 0.11 | 0.18 | 0.13 | 0.10 | 0.08 |
+| HD3 at 10 MHz, 400 mVpp (dBc, stretch), model | at most -45 | -54.9 | -58.9 | -55.1 | -53.6 | -48.6 |
+| tone step, whole channel (dB) | 12 within 1.5 | 12.31 | 12.18 | 12.10 | 12.41 | 12.32 |
+| ramp span, whole channel (dB) | at least 20 | 25.27 | 25.16 | 25.26 | 25.26 | 26.02 |
+| CMFB phase margin, high / low (deg) | at least 45 | 64.5 / 65.1 | 68.1 / 68.7 | 68.4 / 68.7 | 60.2 / 61.1 | 60.9 / 61.6 |
+| servo phase margin (deg) | at least 45 | 55.8 | 56.1 | 56.6 | 55.0 | 56.1 |
+| start-up, iref on time / late (us) | at most 10 | 2.96 / 2.90 | 3.15 / 3.10 | 2.86 / 2.80 | 3.03 / 2.97 | 2.79 / 2.72 |
 | gain sign at 0.3 V control, 1.98 V, 40 samples (share) | at least 0.95 | | | | 1.0 | 1.0 |
 | gain sign at 0 V control, 1.98 V, 40 samples (share) | at least 0.95 | | | | 1.0 | 1.0 |
-| gain at 0 and 0.2 V control against 0.3 V, at 1.62 / 1.98 V (dB) | within 1 | -0.35 / -0.33 | -0.28 / -0.26 | -0.41 / -0.40 | -0.40 / -0.33 | -0.54 / -0.51 |
+| gain at 0 and 0.2 V control against 0.3 V, at 1.62 / 1.98 V (dB) | within 1 | -0.35 / -0.33 | -0.28 / -0.26 | -0.41 / -0.40 | -0.40 / -0.32 | -0.53 / -0.50 |
 | bandgap loop phase margin (deg) | at least 45 | 61.9 | 60.0 | 65.1 | 59.1 | 64.9 |
-| clamp loop phase margin at 0 V control (deg) | at least 45 | 64.7 | 64.9 | 68.6 | 60.7 | 65.7 |
-| bandgap start-up, iref on time / late (us) | at most 10 | 7.56 / 7.50 | 8.76 / 8.72 | 7.71 / 7.66 | 6.44 / 6.37 | 5.78 / 5.70 |
+| clamp loop phase margin at 0 V control (deg) | at least 45 | 64.6 | 64.9 | 68.5 | 60.6 | 65.4 |
+| bandgap start-up, iref on time / late (us) | at most 10 | 7.55 / 7.49 | 8.76 / 8.72 | 7.71 / 7.66 | 6.43 / 6.37 | 5.78 / 5.70 |
 | spread of the bandgap tap, 40 samples (sigma / mean) | at most 0.015 | | 0.0116 | | | |
+| control bandwidth at vctrl = 0.35 / 0.8 V (MHz) | at least 1 | 3.01 / 3.57 | 2.99 / 3.76 | 2.65 / 3.09 | 3.42 / 4.07 | 2.84 / 3.16 |
+| offset after calibration within 2 mV, high range, 40 samples (share) | at least 0.95 | | 1.0 | | | |
+| residual of a planted +40 / -40 mV offset (mV) | within 2 | 0.11 / -0.11 | 0.09 / -0.09 | 0.23 / -0.23 | 0.09 / -0.09 | 0.31 / -0.31 |
+| drift of the held correction over 10 ms (mV) | within 1 | | | -0.57 | | +0.03 |
+| track loop phase margin (deg) | at least 45 | 71.6 | 61.7 | 69.1 | 73.7 | 75.4 |
+| sense amplifier common-mode loop margin (deg) | at least 45 | 93.3 | 86.8 | 98.7 | 88.5 | 89.8 |
+| whole IP: offset after a calibration at 20 MHz, 40 mV planted (mV) | within 2 | -0.12 | -0.09 | -0.23 | -0.09 | -0.31 |
+| whole IP: rst_n release to done at 20 MHz (us) | at most 25 | 13.13 | 13.13 | 13.13 | 13.13 | 13.13 |
+| whole IP: tone step after the calibration (dB) | 12 within 1.5 | 12.30 | 12.16 | 12.09 | 12.40 | 12.32 |
+| sequencer testbench: failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | |
+| sequencer routed on sky130hd: violations | 0 | 0 | | | | |
+| sequencer setup / hold slack at 20 MHz, slow / fast Liberty (ns) | at least 0 | 28.34 / 29.53, 0.921 / 0.283 | | | | |
 
-The figures marked core extracted come from `signoff run signoff/vga.toml`. The schematic lines of the same rows come from `signoff sim signoff/vga.toml sweep linearity ac --schematic`, run once outside CI; the schematic spans and steps agree with the extracted ones within 0.02 dB, so they are not repeated. `signoff run signoff/core.toml` gives the same linearity on the extracted core alone (0.80, 1.30, 0.87, 0.80 and 0.61 % over the five corners). The rows from the gain sign down are the project's own. The model row compares the real-number model, fitted from block runs at the corner, with the model bench's own run of the whole channel (core extracted), and the HD3 row is the model's figure (doc/model.rst). The start-up times are counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late), the channel's when both output and V3/V4 common modes are within 20 mV of final, the bandgap's when its tap is within 1 % of final.
+Every figure of the table comes from `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic, vga_cal in the channel of every bench. The datasheet's table beside it gives the same rows with every block schematic (`make schematic-runs`, outside CI). `signoff run signoff/core.toml` gives the same linearity on the extracted core alone. The rows from the gain sign down are the project's own. The model row compares the real-number model, fitted from block runs at the corner, with the model bench's own run of the whole channel, and the HD3 row is the model's figure (doc/model.rst). The start-up times are counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late), the channel's when both output and V3/V4 common modes are within 20 mV of final, the bandgap's when its tap is within 1 % of final. The calibration rows are described below (Offset calibration), and the sequencer's rows run once, as logic and flow have no process corner of their own.
 
 In the yield run all 40 samples pass at ss_cold. The worst sample spans 22.79 dB, and the output offset at full control has a sigma of 7.0 mV, its worst sample at -22.0 mV. The V3 - V4 offset at vctrl = 0.3 V has a sigma of 1.15 mV, up from 0.98 mV before the control fold mirrors were shortened for bandwidth (`signoff sim signoff/vga.toml mismatch --corner ss_cold --samples 40`, core extracted). Every sample prints its offsets and span in the mismatch bench's log.
 
@@ -80,6 +108,27 @@ The headroom bench gates nothing and shows the margin of each line of the headro
 
 The corners that the specification's ranges allow beyond the sign-off's own (fast process at 1.62 V, slow at 1.98 V, and passives against the process) are in doc/crossings.rst. The noise, intermodulation, HD3 and supply rejection that the datasheet quotes are measured at tt outside CI and described in doc/measurements.rst. The transistor HD3 at tt is -54.9 dBc, beside the model's -55.0 dBc.
 
+## Offset calibration
+
+vga_cal holds the input short (a pMOS switch between v1 and v2), a sense amplifier of twelve 10/10 um lvt units a side that reaches voutp and voutn through CMOS switches closed only while sense_en is high, and a pMOS memory device on each output (8/1, 5 kOhm of res_high_po degeneration, 10 uA at balance). While track is high the sense amplifier drives the two memory gates in antiphase, and its outputs carry their own common-mode loop, so that the two integrators cannot drift apart in common mode. In hold the gates keep their voltage on 3 pF MIM capacitors behind CMOS switches of an nfet_01v8_lvt and a pfet_01v8 at l=2, with half-size dummies driven in antiphase. The sequencer (rtl/vga_cal_seq.sv) runs 40 periods of settling with the input shorted, 200 of track and 20 for the switch charge, 13.15 us at 20 MHz, with the high range selected throughout. doc/datasheet.md gives the figures, and doc/design_review.rst the review of the plan (C1 to C6).
+
+The sequencer synthesises to 77 cells of sky130_fd_sc_hd (17 flops) and to 93 cells once the flow has added its clock tree and hold buffers, 1,087 um2 of cells on an 80 x 80 um die. circuits/vga_cal_seq.spice is typed from the synthesised netlist by circuits/vga_cal_seq_spice.tcl (`make seq-spice`), and the flow bench fails when a fresh synthesis would type a different netlist. That netlist has no clock tree, so the calrun bench drives clk with 100 ps edges. Run at transistor level (`make seq-clock`, no wire capacitance), the sequencer draws 4.5 uA at tt while clocked at 20 MHz and 1.1 nA with its clock stopped (10.7 nA at ff_hot).
+
+CPU time of each new bench at ss_cold, one ngspice thread, on this machine:
+
+| bench | CPU time |
+|---|---|
+| calibration, 40 samples | 297 s (7.4 s a sample) |
+| cal_range | 12 s |
+| hold | 10 s |
+| cal_stability | 7 s |
+| control_bandwidth | 6 s |
+| calrun (vga_ip, the sequencer as 972 cell transistors, 1 ns maximum step) | about 820 s (wall time of the one-thread run, every core busy) |
+| logic (Icarus) | 8.5 s |
+| flow (OpenROAD flow and the corner timing, two threads) | about 85 s |
+
+The channel benches carry vga_cal but never the sequencer, so their cost per time point changes only by vga_cal's devices. The tone bench took 51 s of CPU at tt before vga_cal and 42 s after, on a shared machine, a difference within that machine's noise.
+
 ## Control reference
 
 V0, the control voltage at which V3 - V4 crosses zero, and the clamp point below which the gain is held come from a small current-mode bandgap inside vga_ctrl, so neither follows the supply. Two PNPs (one against eight) and an error amplifier set a branch current of about 2 uA, whose copy flows through a tapped res_high_po string. The taps give ref = 122.5 mV (V0 = 0.245 V) and cref = 150 mV (the clamp point, vctrl = 0.300 V). In the reference bench of `signoff run signoff/vga.toml` the ref tap stays within 121.8 to 122.8 mV over every corner at -20 and 85 C, because the ratio R2/R1 was chosen for stable tap voltages rather than a stable current. A clamp amplifier drives an nMOS follower into the halved control node, so below 0.3 V the gain stays within about 0.5 dB of its 0.3 V value, and it kept its sign in every mismatch sample at 1.98 V.
@@ -96,13 +145,21 @@ V0, the control voltage at which V3 - V4 crosses zero, and the clamp point below
     make model      # the model bench at CORNER: fit, transistor sweep, model in Icarus
     make datasheet-measurements  # noise, IM3, supply rejection and HD3 at tt, printout in doc/measurements.txt
     make control-step  # settling of V3 - V4 after a control step at CORNER
+    make logic      # the sequencer's testbench around the model, in Icarus
+    make flow       # the sequencer through the stock OpenROAD flow on sky130hd, slack and violations
+    make seq-spice  # synthesises the sequencer and types circuits/vga_cal_seq.spice from its netlist
+    make seq-clock  # the typed sequencer at transistor level through a reset release, at tt
+    make hold-switch   # hold switch widths for the smallest step at hold, printout in doc/hold_switch.txt
+    make cal-control   # offset over the control range after a calibration at 0.8 V, printout in doc/cal_control.txt
+    make calrun-step   # the calrun bench at tt and ff_cold with a 1 ns and a 0.5 ns maximum step, printout in doc/calrun_step.txt
+    make calibration-plot  # draws doc/plot_calibration.png from the tt run of make calrun-step at the bench's step
     make plots      # the sweep, ac, linearity and model benches, drawn into doc/plot_*.png
     make schematic-runs    # every bench with every block schematic, for the datasheet's schematic column
     make datasheet-tables  # fills the tables of doc/datasheet.md from the last sign-off run and the schematic runs
 
 The plots are generated files, drawn by doc/plots.gp from the data that tcl/plotdata.tcl takes from the runs, and each names its run, the commit and the core's netlist in its title. Every plot is taken at each corner's own supply. `make plots` also redraws doc/plot_model.png from a model run at tt that it makes, or from the folder given as `MODEL_RUN=...`. It needs gnuplot (`apt-get install gnuplot-nox` on Debian).
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner (power, sweep, range, linearity, ac, mismatch, tone, ramp, cmfb, servo, startup, polarity, reference, control_bandwidth, headroom). Each of these draws the core first.
+`make BENCH CORNER=ss_cold` runs one bench at one corner (power, sweep, range, linearity, ac, mismatch, tone, ramp, cmfb, servo, startup, polarity, reference, control_bandwidth, calibration, cal_range, hold, cal_stability, calrun, headroom). Each of these draws the core first.
 
 ## The drawn core
 
@@ -129,7 +186,7 @@ The specification names nfet_01v8 and pfet_01v8 for the composite cell. With tho
 
 ## Tools
 
-The project needs ngspice (45), Tcl 8.6, GNU make, Icarus Verilog (12 or 13) for the model, Magic (8.3), Netgen, KLayout (with its Python module for the picture), gnuplot for the plots, the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` runs every bench at every corner and with fixed-seed mismatch, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending). Both configurations now end SIGNOFF PASS. The pending list keeps only the logic fault, which waits for the first logic of the IP, and CI prints that list before the run.
+The project needs ngspice (45), Tcl 8.6, GNU make, Icarus Verilog 13 (the model alone also runs in 12, but the sequencer's testbench does not), Magic (8.3), Netgen, KLayout (with its Python module for the picture), Yosys, OpenROAD and OpenROAD-flow-scripts under FLOW_HOME for the sequencer, gnuplot for the plots, the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` runs every bench at every corner and with fixed-seed mismatch, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending). Both configurations end SIGNOFF PASS, the pending list is empty, and CI prints that list before the run.
 
 ## Netlists
 
@@ -137,11 +194,13 @@ Every block is a hand-written ngspice subcircuit in circuits/, with the reason f
 
 | path | contents |
 |---|---|
-| circuits/ | vga_cell, vga_core, vga_ctrl, vga_replica, vga_out, vga_cmfb, vga_bias, vga_top |
+| circuits/ | vga_cell, vga_core, vga_ctrl, vga_replica, vga_out, vga_cmfb, vga_bias, vga_cal, vga_top, vga_ip, and vga_cal_seq.spice, generated by vga_cal_seq_spice.tcl from the flow's netlist |
+| rtl/ | the calibration sequencer, vga_cal_seq.sv |
+| flow/ | the sequencer's settings for the stock OpenROAD flow and the flow bench (flow.tcl) |
 | benches/ | one ngspice deck per figure, and the crossing corners (crossings.toml) |
 | tcl/ | raw file reader, measurements and the benches' post-processing |
 | model/ | the real-number SystemVerilog model and the testbench the model bench runs |
-| tests/ | Tcl tests (tests/run.tcl) with the model's Icarus test, their inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | Tcl tests (tests/run.tcl) with the model's Icarus test, the sequencer's testbench (cal_seq_tb.sv), their inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | the Magic script that draws vga_core |
 | signoff/ | sign-off configurations (vga.toml, core.toml), the locked limits and the pending list |
 | doc/ | datasheet, model notes, design review, design failures, corner crossings, datasheet measurements, plots and the layout picture with its script |

@@ -1,23 +1,36 @@
 # Aloft-Gain variable-gain IF amplifier, datasheet
 
-Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a portable receiver, built on SKY130 for a 1.62 to 1.98 V supply and -20 to 85 C. A four-quadrant multiplier of four low-voltage composite cells multiplies the AC-coupled IF input by a control difference that a control interface derives from vctrl. The product current is folded into poly resistor loads, so each range gives more than 25 dB of continuous gain over 0.3 to 1.3 V of control, and a range pin drops the gain by 12 dB. A small bandgap sets the control zero and holds the gain at its 0.3 V value below 0.3 V. The IP takes 1.28 mW at 1.8 V and needs a 10 uA reference current.
+Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a portable receiver, built on SKY130 for a 1.62 to 1.98 V supply and -20 to 85 C. A four-quadrant multiplier of four low-voltage composite cells multiplies the AC-coupled IF input by a control difference that a control interface derives from vctrl. The product current is folded into poly resistor loads, so each range gives more than 25 dB of continuous gain over 0.3 to 1.3 V of control, and a range pin drops the gain by 12 dB. A small bandgap sets the control zero and holds the gain at its 0.3 V value below 0.3 V. The IP takes 1.27 mW at 1.8 V and needs a 10 uA reference current. An offset calibration, run by a small synthesised sequencer on a reset release or a rising cal, cancels the output offset at the operating gain and holds the correction as a current.
 
 ```
             +---------------------------- vga_top ----------------------------+
  inp  --||--+-> v1  +-----------+ outa  +----------+                          |
- inn  --||--+-> v2  | vga_core  |------>| vga_out  |--------------> voutp     |
-  (2 pF MIM, 100 k  | 4 cells,  | outb  | fold,    |--------------> voutn     |
-   res_high_po      | IB sinks  |------>| loads,   |  mid                     |
-   to vdd)          +-----------+       | range sw |-----+        range <-----|
-                       ^ v3  ^ v4       +----------+     |                    |
- vctrl --> +----------+|     |               ^ cmc  +----v-----+              |
-           | vga_ctrl |+-----+               +------| vga_cmfb |              |
-           +----------+                             +----------+              |
-                ^ vtop                                                        |
-           +-------------+     +----------+                                   |
-           | vga_replica |<----| vga_bias |<------------------------- iref    |
-           +-------------+     +----------+  nb, nbias, pbias to every block  |
-            +-----------------------------------------------------------------+
+ inn  --||--+-> v2  | vga_core  |------>| vga_out  |-----------+--> voutp     |
+  (2 pF MIM,|  100 k| 4 cells,  | outb  | fold,    |---------+-|--> voutn     |
+   res_high_po      | IB sinks  |------>| loads,   |  mid    | |            |
+   to vdd)  |       +-----------+       | range sw |---+     | |  range <---|
+            |          ^ v3  ^ v4       +----------+   |   +-v-v-------+    |
+ vctrl --> +----------+|     |               ^ cmc +---v-+ | vga_cal   |    |
+           | vga_ctrl |+-----+               +-----|vga_ | | sense amp,|<---| short, track,
+           +----------+                            |cmfb | | current   |    | track_n,
+            |   ^ vtop                             +-----+ | memory    |    | sense_en
+           +-------------+     +----------+                +-----------+    |
+           | vga_replica |<----| vga_bias |<------------------------- iref  |
+           +-------------+     +----------+  nb, nbias, pbias to every block|
+            |  the input short of vga_cal sits between v1 and v2            |
+            +---------------------------------------------------------------+
+
+            +---------------------- vga_ip ----------------------+
+ inp, inn, vctrl, iref ------------------------>+----------+     |
+            |   +-------------+   range_sel     | vga_top  |-----------> voutp, voutn
+ range -------->| vga_cal_seq |---------------->|          |     |
+ clk, rst_n --->| 77 cells of |   short, track, |          |     |
+ cal ---------->| sky130_fd_  |   track_n,      |          |     |
+            |   | sc_hd       |   sense_en      |          |     |
+            |   |             |---------------->|          |     |
+            |   +-------------+                 +----------+     |
+            +-----------|----------------------------------------+
+                        +--> done
 ```
 
 ## Pins
@@ -26,7 +39,11 @@ Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a
 |---|---|---|---|---|
 | inp, inn | analog | input | 0 to vdd DC, +-0.25 V differential full scale at full control | AC-coupled through 2 pF, corner 0.50 to 0.79 MHz, about 2 dB lost in the coupling |
 | vctrl | analog | input | 0 to vdd, gain law over 0.3 to 1.3 V | 120 kOhm to vss, gain rises with vctrl, held below 0.3 V |
-| range | digital | input | CMOS level | 1 selects the high range, 0 the low range (12 dB down) |
+| range | digital | input | CMOS level | 1 selects the high range, 0 the low range (12 dB down); the high range is selected while a calibration runs |
+| clk | digital | input | CMOS level, 20 MHz at most | calibration clock, 10 MHz nominal; runs from two periods before a rising cal or a release of rst_n until done rises, may stop while done is high |
+| rst_n | digital | input | CMOS level | active-low reset, asserted at once, released on the second clock edge; its release starts a calibration |
+| cal | digital | input | CMOS level | a rising edge starts a calibration; held high for at least two clock periods; ignored while a calibration runs |
+| done | digital | output | CMOS level | high once a calibration has ended and the correction is held |
 | voutp, voutn | analog | output | common mode vdd/2, +-0.27 V differential full scale | specified with 0.5 pF on each pin |
 | iref | current | input | 10 uA | sunk into the pin from a source at vdd |
 | vdd | supply | | 1.62 to 1.98 V | |
@@ -34,7 +51,7 @@ Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a
 
 ## Conditions
 
-Unless a row says otherwise, figures are for vdd = 1.8 V, 27 C and typical process (corner tt), with iref = 10 uA, a 100 Ohm source resistance on each input, 0.5 pF on each output, the range pin high and vctrl = 1.3 V. The five sign-off corners are these.
+Unless a row says otherwise, figures are for vdd = 1.8 V, 27 C and typical process (corner tt), with iref = 10 uA, a 100 Ohm source resistance on each input, 0.5 pF on each output, the range pin high, vctrl = 1.3 V and the calibration at rest (short, track and sense_en low, as after done). The five sign-off corners are these.
 
 | corner | process | vdd | temperature | poly resistors and MIM capacitors |
 |---|---|---|---|---|
@@ -52,33 +69,47 @@ Each row of the specification is listed with its figure as min / typ / max over 
 | row | limit | unit | schematic | core extracted | model |
 |---|---|---|---|---|---|
 | power: supply power in either range, transistors | at most 1.5 | mW | 1.27 | 1.27 |  |
-| span: gain span per range, control 0.3 to 1.3 V, at 1.62 V, core extracted | at least 20 | dB | 25.1 / 25.3 / 26.2 | 25.2 / 25.3 / 26.2 |  |
-| monotonic: smallest gain increase between control steps, each range, at 1.62 V, core extracted | at least 0 | dB | 0.385 / 0.393 to 0.394 / 0.401 | 0.385 / 0.393 to 0.394 / 0.401 |  |
+| span: gain span per range, control 0.3 to 1.3 V, at 1.62 V, core extracted | at least 20 | dB | 25.2 / 25.3 / 26.0 | 25.2 / 25.3 / 26.0 |  |
+| monotonic: smallest gain increase between control steps, each range, at 1.62 V, core extracted | at least 0 | dB | 0.386 / 0.393 to 0.395 / 0.4 | 0.386 / 0.393 to 0.395 / 0.4 |  |
 | range_step: high range over low range at mid control, transistors | at least 10.5, at most 13.5 | dB | 12.3 | 12.3 |  |
 | linearity: deviation from the best-fit line over V1-V2 of +-0.25 V at full control, share of full scale, core extracted | at most 2 | % | 0.604 / 0.796 / 1.31 | 0.605 / 0.796 / 1.30 |  |
-| bandwidth: -3 dB bandwidth at maximum gain, high range, 0.5 pF on each output, core extracted | at least 30 | MHz | 53.9 / 64.1 / 76.8 | 52.6 / 62.5 / 74.8 |  |
+| bandwidth: -3 dB bandwidth at maximum gain, high range, 0.5 pF on each output, core extracted | at least 30 | MHz | 53.4 / 63.5 / 76.2 | 52.0 / 61.9 / 74.1 |  |
 | yield: samples with output offset at full control within +-40 mV and span of 20 dB or more, schematic | at least 0.95 | share | 1.0 (ss_cold, mean of 40 samples) | 1.0 (ss_cold, mean of 40 samples) |  |
-| model: model against transistors, gain versus control, each range | at most 0.5 | dB |  |  | 0.0792 / 0.117 / 0.183 |
-| bandwidth_hot: -3 dB bandwidth at 85 C and 1.62 V, core extracted (stretch) | at least 50 | MHz | 53.9 / 60.2 / 68.3 | 52.6 / 58.6 / 66.3 |  |
-| hd3: third harmonic at 10 MHz and 400 mVpp differential output, model (stretch) | at most -45 | dBc |  |  | -59.0 / -55.0 / -48.8 |
+| model: model against transistors, gain versus control, each range | at most 0.5 | dB |  |  | 0.0763 / 0.114 / 0.179 |
+| bandwidth_hot: -3 dB bandwidth at 85 C and 1.62 V, core extracted (stretch) | at least 50 | MHz | 53.4 / 59.7 / 67.8 | 52.0 / 58.0 / 65.7 |  |
+| hd3: third harmonic at 10 MHz and 400 mVpp differential output, model (stretch) | at most -45 | dBc |  |  | -58.9 / -54.9 / -48.6 |
 | function_typical: 5 MHz tone through the whole channel with the range pin toggled, transistors | at least 10.5, at most 13.5 | dB | 12.3 | 12.3 |  |
 | function: 5 MHz tone through the whole channel with the range pin toggled, transistors | at least 10.5, at most 13.5 | dB | 12.1 / 12.3 / 12.4 | 12.1 / 12.3 / 12.4 |  |
-| gain_curve: gain traced by a slow control ramp through the whole channel, transistors | at least 20 | dB | 25.2 / 25.3 / 26.2 | 25.2 / 25.3 / 26.2 |  |
-| cmfb_stability: output common-mode loop, each range | at least 45 | deg | 60.1 / 64.6 to 65.2 / 68.8 | 60.2 / 64.6 to 65.2 / 68.7 |  |
-| servo_stability: replica loop that sets the common mode of V3 and V4 | at least 45 | deg | 55.6 / 56.4 / 57.1 | 55.2 / 56.0 / 56.8 |  |
-| startup: output and V3/V4 common modes within 20 mV of final after the supply ramp | at most 10 | us | 3.32 / 3.69 to 3.74 / 4.05 | 3.32 / 3.69 to 3.74 / 4.05 |  |
+| gain_curve: gain traced by a slow control ramp through the whole channel, transistors | at least 20 | dB | 25.2 / 25.3 / 26.0 | 25.2 / 25.3 / 26.0 |  |
+| cmfb_stability: output common-mode loop, each range | at least 45 | deg | 60.1 / 64.5 to 65.1 / 68.7 | 60.2 / 64.5 to 65.1 / 68.7 |  |
+| servo_stability: replica loop that sets the common mode of V3 and V4 | at least 45 | deg | 55.6 / 56.3 / 57.0 | 55.0 / 55.8 / 56.6 |  |
+| startup: output and V3/V4 common modes within 20 mV of final after the supply ramp | at most 10 | us | 2.72 / 2.91 to 2.96 / 3.14 | 2.72 / 2.90 to 2.96 / 3.15 |  |
+| calrun_residual: output offset of the whole IP after a calibration started by the release of rst_n at 20 MHz, 40 mV planted, high range, full control, core extracted | at least -2, at most 2 | mV | not run | -0.307 / -0.116 / -0.0915 |  |
+| calrun_time: release of rst_n to done at 20 MHz, the sequencer as typed standard cells | at most 25 | us | not run | 13.1 / 13.1 / 13.1 |  |
+| calrun_function: 5 MHz tone through the whole IP after a calibration, with the range pin toggled, transistors | at least 10.5, at most 13.5 | dB | not run | 12.1 / 12.3 / 12.4 |  |
 | sign_at_full_supply: samples whose gain keeps its sign at vctrl = 0.3 V, at 1.98 V, core extracted | at least 0.95 | share | 1.0 (ff_cold, mean of 40 samples; ff_hot, mean of 40 samples) | 1.0 (ff_cold, mean of 40 samples; ff_hot, mean of 40 samples) |  |
 | sign_at_zero_control: samples whose gain keeps its sign at vctrl = 0, at 1.98 V, core extracted | at least 0.95 | share | 1.0 (ff_cold, mean of 40 samples; ff_hot, mean of 40 samples) | 1.0 (ff_cold, mean of 40 samples; ff_hot, mean of 40 samples) |  |
 | reference_stability: phase margin of the bandgap loop that sets ref and cref in the control interface, schematic | at least 45 | deg | 59.1 / 61.9 / 65.1 | 59.1 / 61.9 / 65.1 |  |
-| clamp_stability: phase margin of the clamp loop on the halved control node at vctrl = 0, where the clamp acts, schematic | at least 45 | deg | 60.7 / 64.7 / 68.6 | 60.7 / 64.7 / 68.6 |  |
+| clamp_stability: phase margin of the clamp loop on the halved control node at vctrl = 0, where the clamp acts, schematic | at least 45 | deg | 60.6 / 64.6 / 68.5 | 60.6 / 64.6 / 68.5 |  |
 | reference_spread: spread of the ref tap (V0/2) over mismatch samples, schematic | at most 0.015 | share | 0.0116 (ss_cold, sigma/mean of 40 samples) | 0.0116 (ss_cold, sigma/mean of 40 samples) |  |
-| reference_startup: bandgap tap within 1 % of its final value after the supply ramp, with iref on time and late, schematic | at most 10 | us | 5.70 / 7.50 to 7.56 / 8.76 | 5.70 / 7.50 to 7.56 / 8.76 |  |
-| clamp_hold: gain at vctrl = 0 and 0.2 V against its 0.3 V value, each range, core extracted | at least -1, at most 1 | dB | -0.535 / -0.35 to -0.33 / -0.259 | -0.535 / -0.35 to -0.33 / -0.259 |  |
+| reference_startup: bandgap tap within 1 % of its final value after the supply ramp, with iref on time and late, schematic | at most 10 | us | 5.70 / 7.50 to 7.55 / 8.76 | 5.70 / 7.49 to 7.55 / 8.76 |  |
+| clamp_hold: gain at vctrl = 0 and 0.2 V against its 0.3 V value, each range, core extracted | at least -1, at most 1 | dB | -0.532 / -0.35 to -0.33 / -0.259 | -0.532 / -0.35 to -0.33 / -0.259 |  |
+| calibration_residual: samples whose output offset after a calibration at full control is within +-2 mV in the high range, core extracted | at least 0.95 | share | not run | 1.0 (ss_cold, mean of 40 samples) |  |
+| calibration_range: residual after calibrating a planted output offset of +40 and -40 mV, high range, full control, core extracted | at least -2, at most 2 | mV | not run | -0.308 / -0.113 to 0.113 / 0.308 |  |
+| calibration_hold: drift of the held correction over 10 ms after calibrating a planted 40 mV offset, core extracted | at least -1, at most 1 | mV | not run | -0.568 to 0.0297 (ss_hot; ff_hot) |  |
+| calibration_stability: track loop of the offset calibration, break at the hold nodes, high range, full control | at least 45 | deg | not run | 61.7 / 71.6 / 75.4 |  |
+| calibration_cm_stability: common-mode loop of the sense amplifier's outputs while tracking, high range, full control | at least 45 | deg | not run | 86.8 / 93.3 / 98.7 |  |
+| sequencer_logic: failed checks of the sequencer's testbench: phase order and counts, residual offset within 2 mV, cal and reset with the clock stopped, short cal pulses, model | at most 0 | cases | not run | 0 |  |
+| sequencer_reset: samples with an unknown output of the sequencer from the first reset on | at most 0 | samples | not run | 0 |  |
+| sequencer_routing: detailed routing violations of the sequencer on sky130hd | at most 0 | violations | not run | 0 |  |
+| sequencer_setup: worst setup slack at 20 MHz with a 5 % derate, routed, at ss_n40C_1v60 and ff_n40C_1v95 | at least 0 | ns | not run | 28.3 to 29.5 |  |
+| sequencer_hold: worst hold slack with a 5 % derate, routed, at ss_n40C_1v60 and ff_n40C_1v95 | at least 0 | ns | not run | 0.283 to 0.921 |  |
+| control_bandwidth: -3 dB bandwidth from vctrl to V3 - V4 at vctrl = 0.35 and 0.8 V, in the channel with its core load, core extracted | at least 1 | MHz | 2.65 / 3.02 to 3.58 / 4.07 | 2.65 / 3.01 to 3.57 / 4.07 |  |
 <!-- end of table rows -->
 
 ## Gain law
 
-The gain follows the control difference V3 - V4, which the control interface makes proportional to vctrl - V0 with V0 = 0.245 V. Over 0.3 to 1.3 V the gain in dB therefore rises steeply at first and then flattens, about 20 dB over the first half and 5 dB over the second. Below 0.3 V the bandgap clamp holds the control node, and the gain stays within 0.26 to 0.54 dB of its 0.3 V value down to vctrl = 0 (row clamp_hold). Above 1.3 V nothing limits the control, so the gain keeps rising. At tt the control table of the model bench's run gives V3 - V4 of 211 mV at 1.3 V and 304 mV at 1.8 V, which is 3.2 dB more gain, but full scale and linearity are specified only up to 1.3 V.
+The gain follows the control difference V3 - V4, which the control interface makes proportional to vctrl - V0 with V0 = 0.245 V. Over 0.3 to 1.3 V the gain in dB therefore rises steeply at first and then flattens, about 20 dB over the first half and 5 dB over the second. Below 0.3 V the bandgap clamp holds the control node, and the gain stays within 0.26 to 0.53 dB of its 0.3 V value down to vctrl = 0 (row clamp_hold). Above 1.3 V nothing limits the control, so the gain keeps rising. At tt the control table of the model bench's run gives V3 - V4 of 209 mV at 1.3 V and 301 mV at 1.8 V, which is 3.2 dB more gain, but full scale and linearity are specified only up to 1.3 V.
 
 ![gain against control](plot_gain_control.png)
 
@@ -87,18 +118,18 @@ The absolute gain is not bound by the specification, and it moves by about 8 dB 
 <!-- table gain, written by tcl/sheet.tcl -->
 | corner | supply (V) | high range at 0.3 / 1.3 V (dB) | low range at 0.3 / 1.3 V (dB) | vctrl for 0 dB, high range | model at 1.3 V, high / low (dB) |
 |---|---|---|---|---|---|
-| tt | 1.8 | -25.56 / -0.30 | -37.88 / -12.61 | none up to 1.3 V | -0.23 / -12.55 |
-| ss_cold | 1.62 | -21.91 / 3.24 | -34.10 / -8.93 | 0.955 V | 3.39 / -8.81 |
-| ss_hot | 1.62 | -25.36 / -0.11 | -37.48 / -12.21 | none up to 1.3 V | -0.03 / -12.16 |
-| ff_cold | 1.98 | -26.26 / -1.01 | -38.68 / -13.42 | none up to 1.3 V | -0.94 / -13.36 |
-| ff_hot | 1.98 | -30.69 / -4.50 | -43.03 / -16.83 | none up to 1.3 V | -4.46 / -16.80 |
+| tt | 1.8 | -25.70 / -0.43 | -38.01 / -12.73 | none up to 1.3 V | -0.35 / -12.67 |
+| ss_cold | 1.62 | -22.03 / 3.13 | -34.21 / -9.03 | 0.965 V | 3.28 / -8.91 |
+| ss_hot | 1.62 | -25.50 / -0.25 | -37.61 / -12.34 | none up to 1.3 V | -0.15 / -12.29 |
+| ff_cold | 1.98 | -26.39 / -1.14 | -38.81 / -13.54 | none up to 1.3 V | -1.05 / -13.48 |
+| ff_hot | 1.98 | -30.66 / -4.65 | -42.98 / -16.96 | none up to 1.3 V | -4.59 / -16.93 |
 <!-- end of table gain -->
 
 The input common mode is set inside the IP. The composite gates sit at vdd through 100 kOhm, and the 2 pF coupling capacitors take any DC level at inp and inn within the supply. The output common mode is held at vdd/2 by the common-mode loop (0.899 V at tt in the model bench's output-stage run).
 
 ## Frequency response and linearity
 
-The bandwidth at full control in the high range is 52.6 to 74.9 MHz over the corners with the core extracted (row bandwidth). The low-frequency corner comes from the input coupling and sits at 0.50 to 0.79 MHz.
+The bandwidth at full control in the high range is 52.0 to 74.1 MHz over the corners with the core extracted (row bandwidth). The low-frequency corner comes from the input coupling and sits at 0.50 to 0.79 MHz.
 
 ![frequency response](plot_frequency.png)
 
@@ -161,20 +192,74 @@ The drawn core was first not symmetric in its wiring, and its nominal HD2 and su
 
 With mismatch the supply rejection hardly moves (the 20-sample table above), because the samples' own asymmetry is far larger than the wiring's.
 
+## Offset calibration
+
+The untrimmed output offset at full control has a sigma of about 7 mV at ss_cold, and its worst sample reaches about -22 mV (row yield). A calibration cancels it at the operating gain and holds the correction as a current, in the switched-current memory of "Performance Improvement of Current Memory for Low Power Wireless Communication MODEM" (Sections II and III). It runs on the release of rst_n or a rising cal, needs no input from the user beyond a running clock, and leaves nothing on the outputs between calibrations.
+
+During a calibration the sequencer (vga_cal_seq, 77 cells of sky130_fd_sc_hd) selects the high range whatever the range pin says, shorts V1 to V2 behind the coupling capacitors and turns on a sense amplifier that reaches voutp and voutn through series switches. After the output has settled it closes the memory switches (track). The sense amplifier then drives the gates of two pMOS memory devices, one feeding each output, in antiphase until the output difference is null. The switches open (hold), and after the switch charge has settled the short and the sense amplifier are released and done rises. Track always ends before the short is released, so the input never reaches a tracking memory, and a cal that rises while a calibration runs is ignored. The held correction is a current into the loads, so it holds across a range change, but it does not follow the part of the offset that moves with vctrl.
+
+| phase | clock periods | at 20 MHz (us) | at 10 MHz (us) |
+|---|---|---|---|
+| cal or the release of rst_n to busy (synchroniser) | 3 edges | 0.15 | 0.3 |
+| settle: short and sense amplifier on | 40 | 2.0 | 4.0 |
+| track | 200 | 10.0 | 20.0 |
+| hold: switch charge settles | 20 | 1.0 | 2.0 |
+| whole calibration, to done | 263 | 13.15 | 26.3 |
+
+The counts are parameters of rtl/vga_cal_seq.sv. The track loop has a time constant of 0.41 us at ss_hot, its slowest corner, and the first calibration after power-up (hold nodes still at vdd) settles within 6.0 us there, so 10 us of track leaves margin at 20 MHz. clk must run from two periods before a rising cal or a release of rst_n until done rises, cal must stay high for two periods, and clk may stop while done is high, which keeps the clock out of the IF band between calibrations.
+
+The picture shows one calibration of the whole IP (vga_ip, the sequencer as typed standard cells at transistor level) after the release of rst_n, with 40 mV of output offset planted by a current source at the outputs and the range pin held low throughout.
+
+![calibration](plot_calibration.png)
+
+| figure | min | typ | max | run |
+|---|---|---|---|---|
+| untrimmed output offset, full control, 40 samples at ss_cold (mV) | -23.5 | sigma 7.1 | +9.5 | calibration |
+| offset after a calibration, high range, the same samples (mV) | -0.69 | sigma 0.32 | +0.86 | calibration |
+| the same samples read in the low range (mV) | -0.17 | sigma 0.08 | +0.21 | calibration |
+| step at hold, the same samples (uV) | -7 | sigma 5 | +18 | calibration |
+| residual of a planted +40 or -40 mV, every corner (mV) | -0.31 | +-0.11 | +0.31 | cal_range |
+| whole IP after a calibration by the sequencer, 40 mV planted, every corner (mV) | -0.31 | -0.12 | -0.09 | calrun |
+| release of rst_n to done at 20 MHz, every corner (us) | 13.13 | 13.13 | 13.13 | calrun |
+| tone step through the whole IP after the calibration (dB) | 12.09 | 12.30 | 12.40 | calrun |
+| drift of the held correction over 10 ms at 85 C (mV) | -0.57 (ss_hot) | | +0.03 (ff_hot) | hold |
+| track loop phase margin, every corner (deg) | 61.7 | 71.6 | 75.4 | cal_stability |
+| track loop gain at DC, every corner (dB) | 43.5 | 50.2 | 51.7 | cal_stability |
+| track loop unity gain, every corner (kHz) | 389 | 521 | 634 | cal_stability |
+
+The runs are the benches of `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic. Typ is the tt figure, or the sigma where the row is a set of mismatch samples. The benches calibration, cal_range, hold and cal_stability drive short, track, track_n and sense_en from sources with the sequencer's timing, and calrun runs the sequencer itself as the kit's standard cells at transistor level. The sequencer's own checks are in the README (logic and flow rows). Most of the drift is ngspice's default gmin of 1 pS on each junction of the hold nodes: with gmin at 1e-15 S the same hold bench drifts by at most 0.08 mV, so the table's figures are an upper bound.
+
+The sense amplifier nulls the output less its own input offset. A calibration in the low range would therefore leave about four times that offset once the high range is selected, which is why the sequencer calibrates in the high range. The calibration bench shows it on the same 40 samples: calibrated with the range low and read in the high range, the residual spreads from -2.82 to +3.47 mV (sigma 1.31 mV), and 5 of the 40 samples fall outside 2 mV (figure residual_low_cal_mv, no row).
+
+The correction does not follow the part of the offset that changes with the gain. After a calibration at vctrl = 0.8 V, 20 mismatch samples at ss_cold (`make cal-control`, doc/cal_control.txt, core extracted) leave this much as the control moves.
+
+| vctrl (V) | 0.3 | 0.55 | 0.8 | 1.05 | 1.3 |
+|---|---|---|---|---|---|
+| residual, min to max (mV) | -1.60 to 2.46 | -0.83 to 1.26 | -0.37 to 0.86 | -1.28 to 0.90 | -2.61 to 1.75 |
+| residual, sigma (mV) | 1.18 | 0.63 | 0.28 | 0.65 | 1.18 |
+
+The untrimmed offset of the same samples spreads from -21.0 to 8.3 mV (sigma 6.84 mV). An AGC that moves the gain over the whole range should therefore recalibrate near its operating point when 2 mV matters.
+
+The hold switches pair an nfet_01v8_lvt half, whose gate sits below both terminals in hold so that it never leaks, with a pfet_01v8 half at l=2, which leaks about 1 pA at ff_hot where a minimum-length device leaks 1 nA. Half-size dummies driven in antiphase and 3 pF MIM hold capacitors keep the step at hold small. The step is k times the held correction whatever the widths, because the channel charges of both halves move the same way with the held voltage, and over held voltages of +-0.27 V about balance k stays under 0.04 % at every corner (`make hold-switch`, doc/hold_switch.txt, schematic). For the part of the step that does not depend on the held voltage, the same run sweeps the switch widths without dummies (l = 2 um, 3 pF) and finds the pMOS width that cancels it: Wp = 3.87 Wn - 0.80 (um) at tt, against Wp = 5.62 Wn + 1.6 in the reference's own process (Table 3). This balance moves strongly with the corner (Wp = 6.45 Wn - 0.82 at ss_hot, 1.62 Wn - 0.51 at ff_cold, and no zero at ss_cold, where the pMOS half sits near its threshold), which is why the block relies on dummies and a large hold capacitor rather than on the ratio.
+
+The memory pair carries its 10 uA a side at all times, but the common-mode loop takes the same current off the output stage's pMOS sources, so the supply hardly moves. The power bench gives 1.27 mW at tt with vga_cal at rest (row power, from a transient), and its idle current is 1.8 uA above that of the channel without vga_cal, which is the current of the divider that parks the sense inputs. Over the 40 samples of the calibration bench at ss_cold the supply current after a calibration is 0.07 uA above the one before it, and the sense amplifier adds 13.7 uA while a calibration runs. The sequencer's typed netlist (`make seq-clock`, 10 fF on each output and no wire capacitance) draws 4.5 uA at tt while clocked at 20 MHz (4.0 uA at ss_cold, 5.2 uA at ff_hot) and 1.1 nA with its clock stopped (0.8 nA at ss_cold, 10.7 nA at ff_hot). With the sense switches open, vga_cal leaves the memory devices' drains and the open switches on the outputs, and the bandwidth at ss_hot is 52.0 MHz (row bandwidth), against 52.6 MHz before vga_cal and the shorter control mirrors came in together.
+
+A .noise run at tt made while the block was sized, and not kept as a bench, put the noise of the memory pair and the parked sense amplifier at 4.8 nV/rtHz at the output at 10 MHz, against 50.3 nV/rtHz in all, which is 0.9 % of the output noise power.
+
 ## Model
 
-model/vga_model.sv is the amplifier as a chip simulation sees it, a real-number SystemVerilog module for Icarus Verilog (12 or 13, with -g2012). It reads a parameter file that the model bench fits at one corner from block runs: the control table (V3 and V4 against vctrl, 0 to vdd), Keq and VTeq of the core, c3 from the core's linearity sweep, R m of each range from the output stage, the output pole and the input coupling. The model computes the four cells' square-law currents, bends their sum by 1 - c3 (V1 - V2)^2, scales it by R m and passes it through one pole. A control or input voltage outside the supply is reported with `$error`. doc/model.rst describes the fit and its limits. Against the transistor channel the model stays within 0.08 to 0.18 dB over the corners (row model), and the plot below shows tt. Every plot names its run in its title, and `make plots` draws them.
+model/vga_model.sv is the amplifier as a chip simulation sees it, a real-number SystemVerilog module for Icarus Verilog (12 or 13, with -g2012). It reads a parameter file that the model bench fits at one corner from block runs: the control table (V3 and V4 against vctrl, 0 to vdd), Keq and VTeq of the core, c3 from the core's linearity sweep, R m of each range from the output stage, the output pole and the input coupling. The model computes the four cells' square-law currents, bends their sum by 1 - c3 (V1 - V2)^2, scales it by R m and passes it through one pole. A control or input voltage outside the supply is reported with `$error`. The model also follows the calibration: a testbench sets an output offset, and the model shorts its input, tracks the correction with a time constant, and holds it with a step and a drift, all given as module parameters (doc/model.rst). The transistor track loop has a time constant of 0.25 to 0.41 us over the corners (cal_stability bench). doc/model.rst describes the fit and its limits. Against the transistor channel the model stays within 0.08 to 0.18 dB over the corners (row model), and the plot below shows tt. Every plot names its run in its title, and `make plots` draws them.
 
 The parameters below are from the model bench of `signoff run signoff/vga.toml`, core extracted.
 
 <!-- table parameters, written by tcl/sheet.tcl -->
 | corner | Keq (mA/V2) | VTeq (V) | c3 (1/V2) | R m high / low (Ohm) | pole (MHz) | input coupling (dB, corner MHz) | output common mode (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.837 | 0.338 | 0.290 | -3218 / -779 | 60.6 | -2.04, 0.63 | 0.899 |
-| ss_cold | 2.323 | 0.533 | 0.414 | -3539 / -869 | 56.0 | -1.90, 0.53 | 0.809 |
-| ss_hot | 1.532 | 0.306 | 0.290 | -3737 / -925 | 51.1 | -1.84, 0.50 | 0.809 |
-| ff_cold | 2.152 | 0.349 | 0.300 | -2721 / -651 | 72.4 | -2.30, 0.79 | 0.989 |
-| ff_hot | 1.435 | 0.122 | 0.231 | -2869 / -693 | 65.0 | -2.24, 0.76 | 0.989 |
+| tt | 1.834 | 0.338 | 0.291 | -3219 / -779 | 60.0 | -2.08, 0.62 | 0.899 |
+| ss_cold | 2.322 | 0.533 | 0.414 | -3539 / -869 | 55.5 | -1.93, 0.52 | 0.809 |
+| ss_hot | 1.529 | 0.305 | 0.289 | -3738 / -925 | 50.6 | -1.88, 0.50 | 0.809 |
+| ff_cold | 2.148 | 0.349 | 0.300 | -2721 / -651 | 71.7 | -2.34, 0.79 | 0.989 |
+| ff_hot | 1.432 | 0.122 | 0.231 | -2869 / -693 | 64.4 | -2.28, 0.76 | 0.989 |
 <!-- end of table parameters -->
 
 ![model against transistors](plot_model.png)
@@ -187,4 +272,6 @@ The multiplier core is the one drawn block (102.1 x 79.1 um, 8,086 um2, DRC clea
 
 ## What was not run
 
-No block but the core has a layout, so every figure includes the core's extracted wiring and no other block's. Noise, distortion and supply rejection were run at tt only. The model holds one supply per fit and has no noise, offset or mismatch.
+No block but the core has a layout, so every figure includes the core's extracted wiring and no other block's, and the sequencer's typed netlist carries no wire capacitance and no clock tree (the calrun bench drives clk with 100 ps edges for that reason). Noise, distortion and supply rejection were run at tt only. The model holds one supply per fit and has no noise or mismatch, and its only offset is one that a testbench sets.
+
+The benches that run no calibration hold the memory at whatever level the operating point gives its hold nodes (about 0.9 V at tt, against 1.06 V at balance), not at a calibrated state. Both hold nodes sit alike there, so the memory adds only its own mismatch to the untrimmed offset, and the common-mode loop absorbs its current. The track loop's margin is taken at balance only. With 40 mV planted the loop settles cleanly in the cal_range and calrun benches, but no margin was measured there. A signal present at the input during a calibration, and the charge that the sense amplifier's bias gating puts on nbias, were not simulated. The hold switch sweep of `make hold-switch` loads the switch with a stand-in for the sense output (1 MOhm and 30 fF), and the block's own step comes from the same run with the real block.
