@@ -15,23 +15,23 @@ The figures below are from the run recorded in doc/measurements.txt (build/datas
      - high range
      - low range
    * - gain from the source at 10 MHz, full control (dB)
-     - -0.45
-     - -12.69
+     - -0.47
+     - -12.70
    * - input noise at 10 MHz, source resistors included (nV/rtHz)
-     - 52.8
-     - 56.1
+     - 52.9
+     - 56.2
    * - input noise at 10 MHz, amplifier alone (nV/rtHz)
      - 52.8
-     - 56.1
+     - 56.2
    * - output noise at 10 MHz (nV/rtHz)
-     - 50.2
+     - 50.1
      - 13.0
    * - output noise over 1 to 20 MHz (uV rms)
      - 221
      - 57.5
    * - share of output noise power from res_high_po resistors (%)
-     - 23.3
-     - 31.0
+     - 24.0
+     - 31.6
 
 .. list-table::
    :header-rows: 1
@@ -39,9 +39,9 @@ The figures below are from the run recorded in doc/measurements.txt (build/datas
    * - figure, high range, full control
      - value
    * - IM3 at 400 mVpp out, 9.5 and 10.5 MHz tones (dBc)
-     - -54.8
+     - -54.7
    * - OIP3, differential (dBV peak / mV peak)
-     - +7.45 / 2357
+     - +7.41 / 2348
    * - HD3 at 400 mVpp out, 10 MHz (dBc)
      - -54.9
    * - HD2 at 400 mVpp out, 10 MHz (dBc)
@@ -54,24 +54,24 @@ The figures below are from the run recorded in doc/measurements.txt (build/datas
      - worst
      - median
    * - full control (vctrl 1.3 V), 1 MHz
-     - 25.0
-     - 40.0
+     - 24.7
+     - 39.6
    * - full control, 10 MHz
-     - 23.7
-     - 38.1
+     - 23.4
+     - 36.9
    * - mid control (vctrl 0.8 V), 1 MHz
-     - 19.4
-     - 35.3
+     - 19.1
+     - 34.8
    * - mid control, 10 MHz
-     - 18.1
-     - 31.5
+     - 17.7
+     - 30.3
 
 Noise
 -----
 
 The noise bench runs ngspice's .noise about the operating point, with the output taken across voutp and voutn and the differential source as the input. The input-referred density is the output density divided by the gain from the source voltage, ahead of its two 100 Ohm resistors, and the figure for the amplifier alone removes those resistors' share first. The output noise is integrated by trapezoids over 1 to 20 MHz on a 0.1 MHz grid, and the script checks that ngspice's own integral agrees within 1 %. These are small-signal estimates. They hold for the quiescent channel and say nothing of noise under a large signal.
 
-The kit's res_high_po model is a head and a body resistor, and both make thermal noise in .noise. Each high-range load contributes 1.98 % of the output noise power, which is 7.1 nV/rtHz at the output, close to the 7.4 nV/rtHz of 4kTR for its 3.3 kOhm. The output stage (fold diodes, mirrors and their degeneration) gives about 60 % of the output noise power and the core about 37 %. The bias, control and common-mode blocks give almost nothing, because their noise reaches both outputs alike and the nominal netlist is symmetric. With mismatch they would add a little, which this bench does not show.
+The kit's res_high_po model is a head and a body resistor, and both make thermal noise in .noise. Each high-range load contributes 1.98 % of the output noise power, which is 7.1 nV/rtHz at the output, close to the 7.4 nV/rtHz of 4kTR for its 3.3 kOhm. The output stage (fold diodes, mirrors and their degeneration) gives about 59 % of the output noise power, the core about 37 % and vga_cal 1.2 %. The bias, control and common-mode blocks give almost nothing, because their noise reaches both outputs alike and the nominal netlist is symmetric. With mismatch they would add a little, which this bench does not show.
 
 Distortion
 ----------
@@ -87,4 +87,4 @@ The HD2 of -101.5 dBc comes from the small asymmetry left in the drawn core's wi
 Supply rejection
 ----------------
 
-PSRR is the signal gain from the input pins (inp - inn) to voutp - voutn over the gain from an AC source on vdd to the same output, at 1 and 10 MHz. The range pin is pulled up to vdd itself, as a logic high from the same supply would be. The nominal netlist is symmetric, so the schematic run shows a PSRR above 200 dB, which is only the numerical floor. The nominal run with the extracted core shows 79 to 103 dB, set by the small asymmetry of the drawn core that also gives the HD2 above (47 to 54 dB before the tracks were arranged for symmetry). The figures in the table come from 20 mismatch samples (fixed seeds 1 to 20, core extracted), and worst means the least PSRR of the samples. Note that the signal gain at 1 MHz is about 1.3 dB under its 10 MHz value, because of the input's high-pass corner.
+PSRR is the signal gain from the input pins (inp - inn) to voutp - voutn over the gain from an AC source on vdd to the same output, at 1 and 10 MHz. The range pin is pulled up to vdd itself, as a logic high from the same supply would be. The schematic run shows a PSRR of 107 to 151 dB, which is what vga_cal leaves (the same run gave over 200 dB, the numerical floor, before vga_cal joined the channel). The nominal run with the extracted core shows 78 to 103 dB, set by the small asymmetry of the drawn core that also gives the HD2 above (47 to 54 dB before the tracks were arranged for symmetry). The figures in the table come from 20 mismatch samples (fixed seeds 1 to 20, core extracted), and worst means the least PSRR of the samples. Note that the signal gain at 1 MHz is about 1.3 dB under its 10 MHz value, because of the input's high-pass corner.
