@@ -149,7 +149,7 @@ The gain follows vctrl through the control interface, whose slowest node is the 
 | ff_cold | 3.42 / 4.07 | 0.19 | 0.27 |
 | ff_hot | 2.84 / 3.16 | 0.24 | 0.34 |
 
-The bandwidths come from `signoff sim signoff/vga.toml control_bandwidth --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and the steps from `signoff sim benches/datasheet.toml control_step` at the same corners (`make control-step CORNER=...` runs one), both with the core extracted and every other block schematic. With the earlier l=6 fold mirrors the same benches gave 1.16 to 1.44 MHz, and 0.60 us up and 0.76 us down at tt.
+The bandwidths come from `signoff sim signoff/vga.toml control_bandwidth --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and the steps from `signoff sim benches/datasheet.toml control_step` at the same corners (`make control-step CORNER=...` runs one), both with the core extracted and every other block schematic. The step figures were taken before vga_cal joined the channel, which does not touch V3 and V4; the bandwidths above agree with the control_bandwidth row of `signoff run signoff/vga.toml`, which runs with vga_cal. With the earlier l=6 fold mirrors the same benches gave 1.16 to 1.44 MHz, and 0.60 us up and 0.76 us down at tt.
 
 ## Noise, distortion and supply rejection
 
@@ -227,7 +227,7 @@ The picture shows one calibration of the whole IP (vga_ip, the sequencer as type
 | track loop gain at DC, every corner (dB) | 43.5 | 50.2 | 51.7 | cal_stability |
 | track loop unity gain, every corner (kHz) | 389 | 521 | 634 | cal_stability |
 
-The runs are the benches of `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic. Typ is the tt figure, or the sigma where the row is a set of mismatch samples. The benches calibration, cal_range, hold and cal_stability drive short, track, track_n and sense_en from sources with the sequencer's timing, and calrun runs the sequencer itself as the kit's standard cells at transistor level. The sequencer's own checks are in the README (logic and flow rows). Most of the drift is ngspice's default gmin of 1 pS on each junction of the hold nodes: with gmin at 1e-15 S the same hold bench drifts by at most 0.08 mV, so the table's figures are an upper bound.
+The runs are the benches of `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic. Typ is the tt figure, or the sigma where the row is a set of mismatch samples. The benches calibration, cal_range, hold and cal_stability drive short, track, track_n and sense_en from sources with the sequencer's timing, and calrun runs the sequencer itself as the kit's standard cells at transistor level. The sequencer's own checks are in the README (logic and flow rows). Most of the drift is ngspice's default gmin of 1 pS on each junction of the hold nodes. Trial runs of the hold bench with gmin at 1e-15 S, made while the block was sized and not kept as a bench, drifted by at most 0.08 mV, so the table's figures are an upper bound.
 
 The sense amplifier nulls the output less its own input offset. A calibration in the low range would therefore leave about four times that offset once the high range is selected, which is why the sequencer calibrates in the high range. The calibration bench shows it on the same 40 samples: calibrated with the range low and read in the high range, the residual spreads from -2.82 to +3.47 mV (sigma 1.31 mV), and 5 of the 40 samples fall outside 2 mV (figure residual_low_cal_mv, no row).
 
