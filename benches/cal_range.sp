@@ -16,6 +16,8 @@ vctl csrc 0 dc 1.3
 rctl csrc vctrl 100
 vrange rsrc 0 dc {vdd}
 rrange rsrc range 1k
+vspan spansrc 0 dc 0
+rspan spansrc span 1k
 
 * phases with the sequencer's timing at 20 MHz
 .param e=1n
@@ -28,7 +30,7 @@ rtrack trsrc track 1k
 vtrackn tnsrc 0 pwl(0 {vdd} 2.5u {vdd} {2.5u+e} 0 12.5u 0 {12.5u+e} {vdd})
 rtrackn tnsrc track_n 1k
 
-xdut inp inn vctrl range short track track_n sense_en voutp voutn iref vdd 0 vga_top
+xdut inp inn vctrl range span short track track_n sense_en voutp voutn iref vdd 0 vga_top
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 

@@ -21,6 +21,8 @@ rctl csrc vctrl 100
 .param e=1n
 vrange rsrc 0 pwl(0 {vdd} 0.95u {vdd} {0.95u+e} 0 14.5u 0 {14.5u+e} {vdd} 32.5u {vdd} {32.5u+e} 0)
 rrange rsrc range 1k
+vspan spansrc 0 dc 0
+rspan spansrc span 1k
 vshort shsrc 0 pwl(0 0 1u 0 {1u+e} {vdd} 14u {vdd} {14u+e} 0 17u 0 {17u+e} {vdd} 30u {vdd} {30u+e} 0)
 rshort shsrc short 1k
 vsense sesrc 0 pwl(0 0 1u 0 {1u+e} {vdd} 14u {vdd} {14u+e} 0 17u 0 {17u+e} {vdd} 30u {vdd} {30u+e} 0)
@@ -30,7 +32,7 @@ rtrack trsrc track 1k
 vtrackn tnsrc 0 pwl(0 {vdd} 3u {vdd} {3u+e} 0 13u 0 {13u+e} {vdd} 19u {vdd} {19u+e} 0 29u 0 {29u+e} {vdd})
 rtrackn tnsrc track_n 1k
 
-xdut inp inn vctrl range short track track_n sense_en voutp voutn iref vdd 0 vga_top
+xdut inp inn vctrl range span short track track_n sense_en voutp voutn iref vdd 0 vga_top
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 

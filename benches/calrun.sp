@@ -30,8 +30,10 @@ vcal calsrc 0 dc 0
 rcal calsrc cal 1k
 vrange rsrc 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0 14u 0 14.001u {vdd} 18u {vdd} 18.001u 0)
 rrange rsrc range 1k
+vspan spansrc 0 dc 0
+rspan spansrc span 1k
 
-xdut inp inn vctrl range clk rst_n cal done voutp voutn iref vdd 0 vga_ip
+xdut inp inn vctrl range span clk rst_n cal done voutp voutn iref vdd 0 vga_ip
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 

@@ -17,6 +17,7 @@ rinn sn inn 100
 vctl csrc 0 dc 1.3
 rctl csrc vctrl 100
 rrange vdd range 1k
+rspan span 0 1k
 
 * calibration inputs at idle, track_n pulled up to vdd like the range pin
 rshort short 0 1k
@@ -24,7 +25,7 @@ rtrack track 0 1k
 rtrackn vdd track_n 1k
 rsense sense_en 0 1k
 
-xdut inp inn vctrl range short track track_n sense_en voutp voutn iref vdd 0 vga_top
+xdut inp inn vctrl range span short track track_n sense_en voutp voutn iref vdd 0 vga_top
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 

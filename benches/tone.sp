@@ -17,6 +17,8 @@ vctl csrc 0 dc 0.8
 rctl csrc vctrl 100
 vrange rsrc 0 pulse({vdd} 0 3u 1n 1n 1 2)
 rrange rsrc range 1k
+vspan spansrc 0 dc 0
+rspan spansrc span 1k
 
 * calibration inputs at idle
 vshort shsrc 0 dc 0
@@ -28,7 +30,7 @@ rtrackn tnsrc track_n 1k
 vsense sesrc 0 dc 0
 rsense sesrc sense_en 1k
 
-xdut inp inn vctrl range short track track_n sense_en voutp voutn iref vdd 0 vga_top
+xdut inp inn vctrl range span short track track_n sense_en voutp voutn iref vdd 0 vga_top
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 
