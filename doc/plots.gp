@@ -71,10 +71,14 @@ if (figure eq "gain") {
     set format x ""
     set ylabel "gain (dB)"
     set key bottom right title labels[1] left
-    plot data.'/model_high.dat' using 1:2 with points pt 7 ps 0.6 lc rgb colours[1] title "transistors, high range", \
-        data.'/model_high.dat' using 1:3 with lines lw 1.5 lc rgb colours[1] title "model, high range", \
-        data.'/model_low.dat' using 1:2 with points pt 6 ps 0.6 lc rgb colours[2] title "transistors, low range", \
-        data.'/model_low.dat' using 1:3 with lines lw 1.5 lc rgb colours[2] title "model, low range"
+    plot data.'/model_high_0.dat' using 1:2 with points pt 7 ps 0.6 lc rgb colours[1] title "transistors, high range", \
+        data.'/model_high_0.dat' using 1:3 with lines lw 1.5 lc rgb colours[1] title "model, high range", \
+        data.'/model_low_0.dat' using 1:2 with points pt 6 ps 0.6 lc rgb colours[2] title "transistors, low range", \
+        data.'/model_low_0.dat' using 1:3 with lines lw 1.5 lc rgb colours[2] title "model, low range", \
+        data.'/model_high_1.dat' using 1:2 with points pt 4 ps 0.6 lc rgb colours[3] title "transistors, high range, wide span", \
+        data.'/model_high_1.dat' using 1:3 with lines lw 1.5 dt 2 lc rgb colours[3] title "model, high range, wide span", \
+        data.'/model_low_1.dat' using 1:2 with points pt 5 ps 0.6 lc rgb colours[4] title "transistors, low range, wide span", \
+        data.'/model_low_1.dat' using 1:3 with lines lw 1.5 lc rgb colours[4] title "model, low range, wide span"
 
     set size 1, 0.3
     set origin 0, 0
@@ -86,8 +90,10 @@ if (figure eq "gain") {
     set yrange [*<-0.6:0.6<*]
     set ytics 0.4
     unset key
-    plot data.'/model_high.dat' using 1:4 with linespoints pt 7 ps 0.4 lw 1.5 lc rgb colours[1] title "high range", \
-        data.'/model_low.dat' using 1:4 with linespoints pt 6 ps 0.4 lw 1.5 lc rgb colours[2] title "low range"
+    plot data.'/model_high_0.dat' using 1:4 with linespoints pt 7 ps 0.4 lw 1.5 lc rgb colours[1] title "high range", \
+        data.'/model_low_0.dat' using 1:4 with linespoints pt 6 ps 0.4 lw 1.5 lc rgb colours[2] title "low range", \
+        data.'/model_high_1.dat' using 1:4 with linespoints pt 4 ps 0.4 lw 1.5 lc rgb colours[3] title "high range, wide span", \
+        data.'/model_low_1.dat' using 1:4 with linespoints pt 5 ps 0.4 lw 1.5 lc rgb colours[4] title "low range, wide span"
     unset multiplot
 
 } else if (figure eq "calibration") {

@@ -1,7 +1,7 @@
 // Real-number model of the variable-gain IF amplifier at one corner.
 // The control voltage is looked up in the control interface's table to give V3 and V4,
 // the four composite cells follow the square law Keq/2 (G - S - VTeq)^2 with the gates at
-// vdd plus the AC-coupled input, and the product current, Keq (V1 - V2)(V3 - V4) in size, is bent by
+// vdd plus the AC-coupled input, whose gain and corner depend on the span pin, and the product current, Keq (V1 - V2)(V3 - V4) in size, is bent by
 // (1 - c3 (V1 - V2)^2), scaled by R m of the selected range and passed through one pole.
 // An output offset and its calibration are currents into the loads: short joins V1 and V2, the
 // correction follows the output with the loop's time constant while the memory tracks, and it takes
@@ -23,6 +23,7 @@ module vga_model #(
     input real vctrl,
     input real vdd,
     input logic range,
+    input logic span,
     input real offset,
     input logic short,
     input logic track,
@@ -33,13 +34,13 @@ module vga_model #(
 );
 
     real fit_vdd, keq, vteq, c3, rm_high, rm_low, pole_hz;
-    real input_gain, input_corner_hz, output_cm;
+    real input_gain, input_corner_hz, input_gain_span, input_corner_span_hz, output_cm;
     real table_control [0:TABLE_SIZE-1];
     real table_v3 [0:TABLE_SIZE-1];
     real table_v4 [0:TABLE_SIZE-1];
     int table_rows;
 
-    real pole_decay, input_decay;
+    real pole_decay, input_decay, input_decay_span, decay, coupling;
     real input_mean_p, input_mean_n;
     real output_difference;
     real v1, v2, v3, v4, product, control_used;
@@ -93,20 +94,22 @@ module vga_model #(
                 else if (key == "pole_hz") pole_hz = a;
                 else if (key == "input_gain") input_gain = a;
                 else if (key == "input_corner_hz") input_corner_hz = a;
+                else if (key == "input_gain_span") input_gain_span = a;
+                else if (key == "input_corner_span_hz") input_corner_span_hz = a;
                 else if (key == "output_cm") output_cm = a;
                 else $fatal(1, "vga_model: unknown parameter %s in %s", key, PARAMETERS);
                 found++;
             end
         end
         $fclose(file);
-        if (found != 10)
-            $fatal(1, "vga_model: %s sets %0d of the 10 parameters", PARAMETERS, found);
+        if (found != 12)
+            $fatal(1, "vga_model: %s sets %0d of the 12 parameters", PARAMETERS, found);
         if (table_rows < 2)
             $fatal(1, "vga_model: %s holds %0d table rows", PARAMETERS, table_rows);
         if (table_control[0] > 0.0 || table_control[table_rows-1] < fit_vdd)
             $fatal(1, "vga_model: the table of %s spans %f to %f V, not 0 to vdd",
                    PARAMETERS, table_control[0], table_control[table_rows-1]);
-        if (pole_hz <= 0.0 || input_corner_hz <= 0.0 || keq <= 0.0)
+        if (pole_hz <= 0.0 || input_corner_hz <= 0.0 || input_corner_span_hz <= 0.0 || keq <= 0.0)
             $fatal(1, "vga_model: %s has a pole, input corner or Keq that is not positive", PARAMETERS);
     endtask
 
@@ -137,7 +140,7 @@ module vga_model #(
     endfunction
 
     // pin checks, one report per excursion
-    bit control_out, positive_out, negative_out, supply_off, range_unknown, switch_unknown;
+    bit control_out, positive_out, negative_out, supply_off, range_unknown, span_unknown, switch_unknown;
 
     task automatic check_pins;
         if (vctrl < 0.0 || vctrl > vdd) begin
@@ -170,6 +173,12 @@ module vga_model #(
             range_unknown = 1;
         end else
             range_unknown = 0;
+        if (span !== 1'b0 && span !== 1'b1) begin
+            if (!span_unknown)
+                $error("vga_model: span is %b, the narrow span is used", span);
+            span_unknown = 1;
+        end else
+            span_unknown = 0;
         if (^{short, track, track_n, sense_en} === 1'bx || track === track_n) begin
             if (!switch_unknown)
                 $error("vga_model: short %b, track %b, track_n %b, sense_en %b, the memory is taken as open",
@@ -184,6 +193,7 @@ module vga_model #(
         load();
         pole_decay = $exp(-2.0 * 3.14159265358979 * pole_hz * STEP_NS * 1e-9);
         input_decay = $exp(-2.0 * 3.14159265358979 * input_corner_hz * STEP_NS * 1e-9);
+        input_decay_span = $exp(-2.0 * 3.14159265358979 * input_corner_span_hz * STEP_NS * 1e-9);
         track_gain = 1.0 - $exp(-STEP_NS / TRACK_TAU_NS);
         output_difference = 0.0;
         correction = 0.0;
@@ -196,11 +206,13 @@ module vga_model #(
             #(STEP_NS);
             check_pins();
 
-            // input coupling, high-pass about the gate bias at vdd
-            input_mean_p = input_decay * input_mean_p + (1.0 - input_decay) * inp;
-            input_mean_n = input_decay * input_mean_n + (1.0 - input_decay) * inn;
-            v1 = vdd + input_gain * (inp - input_mean_p);
-            v2 = vdd + input_gain * (inn - input_mean_n);
+            // input coupling, high-pass about the gate bias at vdd, divided by the shunts with span at 1
+            decay = span === 1'b1 ? input_decay_span : input_decay;
+            coupling = span === 1'b1 ? input_gain_span : input_gain;
+            input_mean_p = decay * input_mean_p + (1.0 - decay) * inp;
+            input_mean_n = decay * input_mean_n + (1.0 - decay) * inn;
+            v1 = vdd + coupling * (inp - input_mean_p);
+            v2 = vdd + coupling * (inn - input_mean_n);
             if (short === 1'b1) begin
                 v1 = 0.5 * (v1 + v2);
                 v2 = v1;

@@ -8,11 +8,11 @@ module vga_model_tb;
     parameter real STEP_NS = 0.1;
 
     real inp, inn, vctrl, vdd;
-    logic range;
+    logic range, span;
     wire real voutp, voutn;
 
     vga_model #(.PARAMETERS(PARAMETER_FILE), .STEP_NS(STEP_NS)) dut (
-        .inp(inp), .inn(inn), .vctrl(vctrl), .vdd(vdd), .range(range),
+        .inp(inp), .inn(inn), .vctrl(vctrl), .vdd(vdd), .range(range), .span(span),
         .offset(0.0), .short(1'b0), .track(1'b0), .track_n(1'b1), .sense_en(1'b0),
         .voutp(voutp), .voutn(voutn)
     );
@@ -21,6 +21,7 @@ module vga_model_tb;
     localparam int POINTS = 256;
 
     int point_range [0:POINTS-1];
+    int point_span [0:POINTS-1];
     real point_control [0:POINTS-1];
     real point_frequency [0:POINTS-1];
     real point_amplitude [0:POINTS-1];
@@ -30,7 +31,7 @@ module vga_model_tb;
     real now_ns;
 
     task automatic read_points(input string path);
-        int file, level, count;
+        int file, level, shunt, count;
         string line;
         reg [8*512-1:0] buffer;
         real control, hertz, volts;
@@ -44,11 +45,12 @@ module vga_model_tb;
             count = $fgets(buffer, file);
             line = buffer;
             if (count > 0 && line.len() >= 2 && line[0] != "#") begin
-                if ($sscanf(line, "%d %f %f %f", level, control, hertz, volts) != 4)
+                if ($sscanf(line, "%d %d %f %f %f", level, shunt, control, hertz, volts) != 5)
                     $fatal(1, "vga_model_tb: bad point in %s: %s", path, line);
                 if (point_count == POINTS)
                     $fatal(1, "vga_model_tb: %s holds more than %0d points", path, POINTS);
                 point_range[point_count] = level;
+                point_span[point_count] = shunt;
                 point_control[point_count] = control;
                 point_frequency[point_count] = hertz;
                 point_amplitude[point_count] = volts;
@@ -94,6 +96,7 @@ module vga_model_tb;
             $fatal(1, "vga_model_tb: give +vdd=VOLTS");
         vctrl = point_control[0];
         range = point_range[0];
+        span = point_span[0];
         frequency = point_frequency[0];
         amplitude = point_amplitude[0];
         now_ns = 0.0;
@@ -104,6 +107,7 @@ module vga_model_tb;
         for (int index = 0; index < point_count; index++) begin
             vctrl = point_control[index];
             range = point_range[index];
+            span = point_span[index];
             amplitude = point_amplitude[index];
             if (point_frequency[index] != frequency)
                 $fatal(1, "vga_model_tb: one run takes one frequency");
@@ -114,7 +118,8 @@ module vga_model_tb;
             if ($abs(samples * STEP_NS - 1e9 / frequency) > 1e-6 * STEP_NS)
                 $fatal(1, "vga_model_tb: %f Hz is not a whole number of %f ns steps", frequency, STEP_NS);
             periods = 4;
-            settle = index == 0 ? 2000.0 / STEP_NS : 100.0 / STEP_NS;
+            // A span change moves the input corner, so the high-pass settles again.
+            settle = index == 0 || span != point_span[index - 1] ? 2000.0 / STEP_NS : 100.0 / STEP_NS;
             c1 = 0; s1 = 0; c3 = 0; s3 = 0;
             advance(settle, c1, s1, c3, s3);
             c1 = 0; s1 = 0; c3 = 0; s3 = 0;
@@ -123,7 +128,7 @@ module vga_model_tb;
             fundamental = 2.0 * $sqrt(c1 * c1 + s1 * s1) / window;
             third = 2.0 * $sqrt(c3 * c3 + s3 * s3) / window;
             fundamental_phase = $atan2(c1, s1) * 180.0 / PI;
-            $display("point %0d %.4f %.6g %.6g %.9g %.6f %.9g", range, vctrl, frequency, amplitude,
+            $display("point %0d %0d %.4f %.6g %.6g %.9g %.6f %.9g", range, span, vctrl, frequency, amplitude,
                      fundamental, fundamental_phase, third);
         end
         $finish;

@@ -96,7 +96,7 @@ proc complex_ratio {a b} {
 }
 
 # Run the model's testbench on a list of points; returns the fields of each
-# "point" line: range vctrl frequency amplitude fundamental phase third
+# "point" line: range span vctrl frequency amplitude fundamental phase third
 proc icarus {points} {
     global folder root vdd
     set parameters [file join $folder vga_model.par]
@@ -115,7 +115,7 @@ proc icarus {points} {
     set results {}
     foreach line [split $output \n] {
         if {[regexp {^point (.*)$} $line -> fields]} {
-            if {[llength $fields] != 7 || [catch {fit::CheckNumbers "model point" $fields 7}]} {
+            if {[llength $fields] != 8 || [catch {fit::CheckNumbers "model point" $fields 8}]} {
                 fail "vvp printed an unreadable point: $line (see $log)"
             }
             lappend results $fields
@@ -307,18 +307,19 @@ foreach range {high low} {
     set rm($range) [expr {([lindex $outputs 2] - [lindex $outputs 0]) / (2 * $current_step)}]
 }
 
-# whole channel at full control, high range: input coupling and pole
+# whole channel at full control, high range: input coupling in each span, and pole
 set channel_bench "$bench_supply
 vinp sp 0 dc 0.9 ac 0.5
 vinn sn 0 dc 0.9 ac -0.5
 rinp sp inp 100
 rinn sn inn 100
 .param level=1
+.param spanlevel=0
 vctl csrc 0 dc 1.3
 rctl csrc vctrl 100
 vrange rsrc 0 dc {level*vdd}
 rrange rsrc range 1k
-vspan spansrc 0 dc 0
+vspan spansrc 0 dc {spanlevel*vdd}
 rspan spansrc span 1k
 * calibration inputs at idle
 vshort shsrc 0 dc 0
@@ -338,32 +339,52 @@ set plots [simulate channel_ac "$channel_bench
 
 .control
 option num_threads=1
+set appendwrite
+op
+write @RAW@ v(span)
 ac dec 20 100k 1g
 write @RAW@ v(voutp) v(voutn) v(inp) v(inn) v(xdut.v1) v(xdut.v2)
-.endc" 1]
-set plot [lindex $plots 0]
-set freqs [raw::real [vector $plot frequency]]
-set pins [raw::magnitude [difference [vector $plot v(inp)] [vector $plot v(inn)]]]
-set gates [raw::magnitude [difference [vector $plot v(xdut.v1)] [vector $plot v(xdut.v2)]]]
-set outputs [raw::magnitude [difference [vector $plot v(voutp)] [vector $plot v(voutn)]]]
+alterparam spanlevel=1
+reset
+op
+write @RAW@ v(span)
+ac dec 20 100k 1g
+write @RAW@ v(voutp) v(voutn) v(inp) v(inn) v(xdut.v1) v(xdut.v2)
+.endc" 4]
 
 # The coupling is a capacitive divider with a high-pass corner, so 1/|g|^2 is a straight
 # line in 1/f^2 whose intercept gives the mid-band gain and whose slope gives the corner.
-set xs {}
-set ys {}
-foreach f $freqs pin $pins gate $gates {
-    if {$f >= 1e6 && $f <= 20e6} {
-        lappend xs [expr {1.0 / ($f * $f)}]
-        lappend ys [expr {($pin / $gate) ** 2}]
+# The span-1 shunts move both, and the fit takes them from the gates in the channel, because
+# the divider alone leaves out what V1 already carries.
+proc input_coupling {op plot shunt} {
+    global vdd
+    if {([lindex [vector $op v(span)] 0] > $vdd / 2) != $shunt} {
+        fail "the channel's ac run with span at $shunt reads the span pin at the other level"
     }
+    set freqs [raw::real [vector $plot frequency]]
+    set pins [raw::magnitude [difference [vector $plot v(inp)] [vector $plot v(inn)]]]
+    set gates [raw::magnitude [difference [vector $plot v(xdut.v1)] [vector $plot v(xdut.v2)]]]
+    set xs {}
+    set ys {}
+    foreach f $freqs pin $pins gate $gates {
+        if {$f >= 1e6 && $f <= 20e6} {
+            lappend xs [expr {1.0 / ($f * $f)}]
+            lappend ys [expr {($pin / $gate) ** 2}]
+        }
+    }
+    lassign [measure::linfit $xs $ys] slope intercept
+    if {$intercept <= 0 || $slope <= 0} {
+        fail "the input coupling fit with span at $shunt gives intercept $intercept and slope $slope"
+    }
+    return [list [expr {1.0 / sqrt($intercept)}] [expr {sqrt($slope / $intercept)}]]
 }
-lassign [measure::linfit $xs $ys] slope intercept
-if {$intercept <= 0 || $slope <= 0} {
-    fail "the input coupling fit gives intercept $intercept and slope $slope"
-}
-set input_gain [expr {1.0 / sqrt($intercept)}]
-set input_corner [expr {sqrt($slope / $intercept)}]
+lassign [input_coupling [lindex $plots 0] [lindex $plots 1] 0] input_gain input_corner
+lassign [input_coupling [lindex $plots 2] [lindex $plots 3] 1] input_gain_span input_corner_span
 
+set plot [lindex $plots 1]
+set freqs [raw::real [vector $plot frequency]]
+set gates [raw::magnitude [difference [vector $plot v(xdut.v1)] [vector $plot v(xdut.v2)]]]
+set outputs [raw::magnitude [difference [vector $plot v(voutp)] [vector $plot v(voutn)]]]
 set core_gains {}
 foreach gate $gates output $outputs {
     lappend core_gains [expr {$output / $gate}]
@@ -377,7 +398,8 @@ set parameters [file join $folder vga_model.par]
 set channel [open $parameters w]
 puts $channel "# vga_model parameters at $corner, fitted by tcl/model.tcl"
 foreach {name value} [list vdd $vdd keq $keq vteq $vteq c3 $c3 rm_high $rm(high) rm_low $rm(low) \
-        pole_hz $pole input_gain $input_gain input_corner_hz $input_corner output_cm $output_cm] {
+        pole_hz $pole input_gain $input_gain input_corner_hz $input_corner \
+        input_gain_span $input_gain_span input_corner_span_hz $input_corner_span output_cm $output_cm] {
     puts $channel [format "%-16s %.9g" $name $value]
 }
 foreach row $table {
@@ -395,18 +417,21 @@ set plots [simulate channel_sweep "$channel_bench
 .control
 option num_threads=1
 set appendwrite
-foreach level 1 0
-  alterparam level=\$level
-  reset
-  foreach control $controls
-    alter vctl dc=\$control
-    op
-    write @RAW@ v(vctrl) v(range) v(vdd)
-    ac lin 1 5meg 5meg
-    write @RAW@ v(voutp) v(voutn) v(inp) v(inn)
+foreach shunt 0 1
+  alterparam spanlevel=\$shunt
+  foreach level 1 0
+    alterparam level=\$level
+    reset
+    foreach control $controls
+      alter vctl dc=\$control
+      op
+      write @RAW@ v(vctrl) v(range) v(span) v(vdd)
+      ac lin 1 5meg 5meg
+      write @RAW@ v(voutp) v(voutn) v(inp) v(inn)
+    end
   end
 end
-.endc" [expr {4 * [llength $controls]}]]
+.endc" [expr {8 * [llength $controls]}]]
 set curve {}
 foreach {op ac} $plots {
     if {![string match -nocase "*operating*" [dict get $op plotname]]
@@ -415,9 +440,10 @@ foreach {op ac} $plots {
     }
     set control [lindex [vector $op v(vctrl)] 0]
     set level [expr {[lindex [vector $op v(range)] 0] > $vdd / 2 ? 1 : 0}]
+    set shunt [expr {[lindex [vector $op v(span)] 0] > $vdd / 2 ? 1 : 0}]
     set gain [complex_ratio [difference [vector $ac v(voutp)] [vector $ac v(voutn)]] \
         [difference [vector $ac v(inp)] [vector $ac v(inn)]]]
-    lappend curve [list $level $control {*}$gain]
+    lappend curve [list $level $shunt $control {*}$gain]
 }
 
 # the model over the same points, a small tone
@@ -426,7 +452,7 @@ set small 0.002
 set points [file join $folder model_points.txt]
 set channel [open $points w]
 foreach row $curve {
-    puts $channel [format "%d %.6f %g %g" [lindex $row 0] [lindex $row 1] $tone $small]
+    puts $channel [format "%d %d %.6f %g %g" [lindex $row 0] [lindex $row 1] [lindex $row 2] $tone $small]
 }
 close $channel
 set results [icarus $points]
@@ -436,11 +462,11 @@ if {[llength $results] != [llength $curve]} {
 set worst 0.0
 set table_file [file join $folder model_gain.dat]
 set channel [open $table_file w]
-puts $channel "range vctrl gain_transistor_db gain_model_db"
+puts $channel "range span vctrl gain_transistor_db gain_model_db"
 foreach row $curve result $results {
-    lassign $row level control magnitude phase
-    lassign $result model_level model_control frequency amplitude fundamental model_phase
-    if {$model_level != $level || abs($model_control - $control) > 1e-4} {
+    lassign $row level shunt control magnitude phase
+    lassign $result model_level model_shunt model_control frequency amplitude fundamental model_phase
+    if {$model_level != $level || $model_shunt != $shunt || abs($model_control - $control) > 1e-4} {
         fail "the model run's point $result does not match the transistor point $row"
     }
     set transistor_db [measure::db $magnitude]
@@ -451,7 +477,7 @@ foreach row $curve result $results {
             $model_phase $phase $control]
     }
     set worst [expr {max($worst, abs($model_db - $transistor_db))}]
-    puts $channel [format "%s %.2f %.4f %.4f" [expr {$level ? "high" : "low"}] $control $transistor_db $model_db]
+    puts $channel [format "%s %d %.2f %.4f %.4f" [expr {$level ? "high" : "low"}] $shunt $control $transistor_db $model_db]
 }
 close $channel
 
@@ -460,9 +486,9 @@ set amplitude [expr {0.4 / ($rm(high) * $keq * [control_difference 1.3] * $input
 set amplitude [expr {abs($amplitude)}]
 for {set pass 0} {$pass < 3} {incr pass} {
     set channel [open $points w]
-    puts $channel [format "1 1.3 10e6 %.9g" $amplitude]
+    puts $channel [format "1 0 1.3 10e6 %.9g" $amplitude]
     close $channel
-    lassign [lindex [icarus $points] 0] level control frequency used fundamental phase third
+    lassign [lindex [icarus $points] 0] level shunt control frequency used fundamental phase third
     set amplitude [expr {$amplitude * 0.2 / $fundamental}]
 }
 if {abs($fundamental - 0.2) > 0.002} {
@@ -471,7 +497,8 @@ if {abs($fundamental - 0.2) > 0.002} {
 set hd3 [expr {20.0 * log10($third / $fundamental)}]
 
 set channel [open [file join $folder model_fit.txt] w]
-foreach name {keq vteq c3 cell_k cell_current fold_voltage output_cm input_gain input_corner pole \
+foreach name {keq vteq c3 cell_k cell_current fold_voltage output_cm input_gain input_corner \
+        input_gain_span input_corner_span pole \
         low_control high_control slope_low slope_high slope_full difference_low difference_high \
         difference_full} {
     puts $channel [format "%-16s %.6g" $name [set $name]]
@@ -490,3 +517,5 @@ figure rm_low_ohm $rm(low)
 figure pole_mhz [expr {$pole / 1e6}]
 figure input_gain_db [measure::db $input_gain]
 figure input_corner_mhz [expr {$input_corner / 1e6}]
+figure input_gain_span_db [measure::db $input_gain_span]
+figure span_step_db [measure::db [expr {$input_gain / $input_gain_span}]]

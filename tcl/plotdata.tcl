@@ -166,8 +166,9 @@ proc linearity {out folders} {
     write_settings $out linearity linearity $folders $labels
 }
 
-# model_gain.dat of the model bench: a header line, then range vctrl
-# gain_transistor_db gain_model_db
+# model_gain.dat of the model bench: a header line, then range span vctrl
+# gain_transistor_db gain_model_db. The four curves are the three gain steps, the
+# middle step twice (low range with span at 0, high range with span at 1).
 proc model {out folders} {
     if {[llength $folders] != 1} {
         error "plotdata: the model plot takes one run folder, not [llength $folders]"
@@ -182,10 +183,10 @@ proc model {out folders} {
     close $channel
 
     set header [regexp -all -inline {\S+} [string trimleft [lindex $lines 0] "# "]]
-    if {$header ne {range vctrl gain_transistor_db gain_model_db}} {
-        error "plotdata: $path begins with '[lindex $lines 0]', not the header range vctrl gain_transistor_db gain_model_db"
+    if {$header ne {range span vctrl gain_transistor_db gain_model_db}} {
+        error "plotdata: $path begins with '[lindex $lines 0]', not the header range span vctrl gain_transistor_db gain_model_db"
     }
-    set tables [dict create high {} low {}]
+    set tables [dict create high_0 {} low_0 {} high_1 {} low_1 {}]
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
@@ -193,19 +194,19 @@ proc model {out folders} {
         if {[llength $fields] == 0} {
             continue
         }
-        lassign $fields range control transistor model
-        if {[llength $fields] != 4 || $range ni {high low}
+        lassign $fields range span control transistor model
+        if {[llength $fields] != 5 || $range ni {high low} || $span ni {0 1}
             || [catch {measure::CheckNumbers row [list $control $transistor $model]}]} {
-            error "plotdata: $path line $number is not a row of range, vctrl and two gains: $line"
+            error "plotdata: $path line $number is not a row of range, span, vctrl and two gains: $line"
         }
-        dict lappend tables $range [list $control $transistor $model]
+        dict lappend tables ${range}_$span [list $control $transistor $model]
     }
 
     set worst 0.0
-    foreach range {high low} {
-        set rows [lsort -real -index 0 [dict get $tables $range]]
+    dict for {curve rows} $tables {
+        set rows [lsort -real -index 0 $rows]
         if {[llength $rows] < 2} {
-            error "plotdata: $path holds [llength $rows] rows of the $range range"
+            error "plotdata: $path holds [llength $rows] rows of the curve $curve"
         }
         set table {}
         foreach row $rows {
@@ -214,7 +215,7 @@ proc model {out folders} {
             set worst [expr {max($worst, abs($departure))}]
             lappend table [format "%.4f %.4f %.4f %.4f" $control $transistor $model $departure]
         }
-        write_table [file join $out model_$range.dat] "vctrl_v gain_transistor_db gain_model_db error_db" $table
+        write_table [file join $out model_$curve.dat] "vctrl_v gain_transistor_db gain_model_db error_db" $table
     }
     write_settings $out model model $folders [list [format "%s, worst %.2f dB" [corner $folder] $worst]]
 }

@@ -36,13 +36,35 @@ proc raw::read {path} {
 # One plot from text at the position held in the caller's variable
 proc raw::ReadPlot {path text positionName} {
     upvar 1 $positionName position
+    lassign [raw::ReadHeader $path $text position] header names points format
+    set count [llength $names]
+    set flags [expr {[dict exists $header flags] ? [dict get $header flags] : "real"}]
+    set complex [expr {[string first complex $flags] >= 0}]
+
+    if {$format eq "Binary:"} {
+        set columns [raw::ReadBinary $path $text position $count $points $complex]
+    } else {
+        set columns [raw::ReadAscii $path $text position $count $points $complex]
+    }
+
+    set data [dict create]
+    foreach name $names column $columns {
+        dict set data $name $column
+    }
+    set plotname [expr {[dict exists $header plotname] ? [dict get $header plotname] : ""}]
+    return [dict create plotname $plotname flags $flags complex $complex \
+        names $names points $points data $data]
+}
+
+# Header lines up to Binary: or Values:; returns the other header fields, the
+# variable names, the point count and the data format
+proc raw::ReadHeader {path text positionName} {
+    upvar 1 $positionName position
     set header [dict create]
     set names {}
     set count -1
     set points -1
     set format ""
-
-    # header lines
     while {1} {
         set end [string first "\n" $text $position]
         if {$end < 0} {
@@ -71,22 +93,7 @@ proc raw::ReadPlot {path text positionName} {
                 set points $value
             }
             "Variables" {
-                if {$count < 1} {
-                    error "raw: $path lists variables before their count"
-                }
-                for {set index 0} {$index < $count} {incr index} {
-                    set end [string first "\n" $text $position]
-                    if {$end < 0} {
-                        error "raw: $path ends inside the variable list"
-                    }
-                    set entry [string trim [string range $text $position [expr {$end - 1}]]]
-                    set position [expr {$end + 1}]
-                    set fields [regexp -all -inline {\S+} $entry]
-                    if {[llength $fields] < 3 || [lindex $fields 0] != $index} {
-                        error "raw: $path has a bad variable entry: $entry"
-                    }
-                    lappend names [lindex $fields 1]
-                }
+                set names [raw::ReadVariables $path $text position $count]
             }
             default {
                 dict set header [string tolower $key] $value
@@ -96,22 +103,30 @@ proc raw::ReadPlot {path text positionName} {
     if {$count < 1 || $points < 0 || [llength $names] != $count} {
         error "raw: $path has an incomplete header"
     }
-    set flags [expr {[dict exists $header flags] ? [dict get $header flags] : "real"}]
-    set complex [expr {[string first complex $flags] >= 0}]
+    return [list $header $names $points $format]
+}
 
-    if {$format eq "Binary:"} {
-        set columns [raw::ReadBinary $path $text position $count $points $complex]
-    } else {
-        set columns [raw::ReadAscii $path $text position $count $points $complex]
+# The variable list, one "index name type" line a variable
+proc raw::ReadVariables {path text positionName count} {
+    upvar 1 $positionName position
+    if {$count < 1} {
+        error "raw: $path lists variables before their count"
     }
-
-    set data [dict create]
-    foreach name $names column $columns {
-        dict set data $name $column
+    set names {}
+    for {set index 0} {$index < $count} {incr index} {
+        set end [string first "\n" $text $position]
+        if {$end < 0} {
+            error "raw: $path ends inside the variable list"
+        }
+        set entry [string trim [string range $text $position [expr {$end - 1}]]]
+        set position [expr {$end + 1}]
+        set fields [regexp -all -inline {\S+} $entry]
+        if {[llength $fields] < 3 || [lindex $fields 0] != $index} {
+            error "raw: $path has a bad variable entry: $entry"
+        }
+        lappend names [lindex $fields 1]
     }
-    set plotname [expr {[dict exists $header plotname] ? [dict get $header plotname] : ""}]
-    return [dict create plotname $plotname flags $flags complex $complex \
-        names $names points $points data $data]
+    return $names
 }
 
 proc raw::ReadBinary {path text positionName count points complex} {

@@ -159,11 +159,13 @@ proc gain_table {extracted} {
         }
         set tables [dict create high {} low {}]
         foreach line [lrange [split [string trim [slurp [file join $folder model_gain.dat]]] \n] 1 end] {
-            if {[llength $line] != 4 || [lindex $line 0] ni {high low}} {
+            if {[llength $line] != 5 || [lindex $line 0] ni {high low} || [lindex $line 1] ni {0 1}} {
                 error "sheet: unreadable line in $folder/model_gain.dat: $line"
             }
-            lassign $line range control transistor model
-            dict lappend tables $range [list $control $transistor $model]
+            lassign $line range span control transistor model
+            if {$span == 0} {
+                dict lappend tables $range [list $control $transistor $model]
+            }
         }
         set cells [list $corner $supply]
         foreach range {high low} {
@@ -185,10 +187,10 @@ proc gain_table {extracted} {
 
 proc parameter_table {extracted} {
     global corners
-    set keys {keq vteq c3 rm_high rm_low pole_hz input_gain input_corner_hz output_cm}
+    set keys {keq vteq c3 rm_high rm_low pole_hz input_gain input_corner_hz input_gain_span input_corner_span_hz output_cm}
     set lines [list \
-        "| corner | Keq (mA/V2) | VTeq (V) | c3 (1/V2) | R m high / low (Ohm) | pole (MHz) | input coupling (dB, corner MHz) | output common mode (V) |" \
-        "|---|---|---|---|---|---|---|---|"]
+        "| corner | Keq (mA/V2) | VTeq (V) | c3 (1/V2) | R m high / low (Ohm) | pole (MHz) | input coupling (dB, corner MHz) | input coupling, wide span (dB, corner MHz) | output common mode (V) |" \
+        "|---|---|---|---|---|---|---|---|---|"]
     foreach corner $corners {
         set path [file join $extracted spec model $corner vga_model.par]
         set text [slurp $path]
@@ -198,10 +200,11 @@ proc parameter_table {extracted} {
             }
             set parameter($key) $value
         }
-        lappend lines [format "| %s | %.3f | %.3f | %.3f | %.0f / %.0f | %.1f | %.2f, %.2f | %.3f |" $corner \
+        lappend lines [format "| %s | %.3f | %.3f | %.3f | %.0f / %.0f | %.1f | %.2f, %.2f | %.2f, %.2f | %.3f |" $corner \
             [expr {1000 * $parameter(keq)}] $parameter(vteq) $parameter(c3) \
             $parameter(rm_high) $parameter(rm_low) [expr {$parameter(pole_hz) / 1e6}] \
             [measure::db $parameter(input_gain)] [expr {$parameter(input_corner_hz) / 1e6}] \
+            [measure::db $parameter(input_gain_span)] [expr {$parameter(input_corner_span_hz) / 1e6}] \
             $parameter(output_cm)]
     }
     return [join $lines \n]

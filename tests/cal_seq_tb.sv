@@ -33,7 +33,7 @@ module cal_seq_tb;
         .PARAMETERS(PARAMETER_FILE), .STEP_NS(1.0), .TRACK_TAU_NS(TRACK_TAU_NS),
         .HOLD_STEP(HOLD_STEP), .DRIFT_V_PER_S(DRIFT_V_PER_S)
     ) amplifier (
-        .inp(inp), .inn(inn), .vctrl(vctrl), .vdd(vdd), .range(range_sel), .offset(offset),
+        .inp(inp), .inn(inn), .vctrl(vctrl), .vdd(vdd), .range(range_sel), .span(1'b0), .offset(offset),
         .short(short), .track(track), .track_n(track_n), .sense_en(sense_en),
         .voutp(voutp), .voutn(voutn)
     );

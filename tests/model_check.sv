@@ -7,11 +7,11 @@ module model_check;
     parameter PARAMETER_FILE = "tests/cases/model_known.par";
 
     real inp, inn, vctrl, vdd;
-    logic range;
+    logic range, span;
     wire real voutp, voutn;
 
     vga_model #(.PARAMETERS(PARAMETER_FILE)) dut (
-        .inp(inp), .inn(inn), .vctrl(vctrl), .vdd(vdd), .range(range),
+        .inp(inp), .inn(inn), .vctrl(vctrl), .vdd(vdd), .range(range), .span(span),
         .offset(0.0), .short(1'b0), .track(1'b0), .track_n(1'b1), .sense_en(1'b0),
         .voutp(voutp), .voutn(voutn)
     );
@@ -27,6 +27,7 @@ module model_check;
         vdd = 1.8;
         vctrl = 0.75;
         range = 1;
+        span = 0;
         inp = 0.9;
         inn = 0.9;
         #10;
@@ -48,6 +49,13 @@ module model_check;
         vctrl = 0.3;
         #10;
         compare("gain_high_knot", voutp - voutn, 0.4e-3);
+
+        // the shunts divide the input by four
+        vctrl = 0.75;
+        span = 1;
+        #10;
+        compare("gain_high_span", voutp - voutn, 0.55e-3);
+        span = 0;
 
         // each must give one report
         vctrl = 2.0;
