@@ -1,4 +1,4 @@
-* bandwidth at full control, high range, 0.5 pF on each output
+* bandwidth at full control, high range, 0.5 pF on each output, span at 0 and at 1
 .include ../circuits/vga_top.spice
 
 * supply and reference
@@ -16,7 +16,9 @@ vctl csrc 0 dc 1.3
 rctl csrc vctrl 100
 vrange rsrc 0 dc {vdd}
 rrange rsrc range 1k
-vspan spansrc 0 dc 0
+* the span level is a parameter so that one reset takes it to 1
+.param spanlevel=0
+vspan spansrc 0 dc {spanlevel*vdd}
 rspan spansrc span 1k
 
 * calibration inputs at idle
@@ -35,7 +37,14 @@ cloadn voutn 0 0.5p
 
 .control
 option num_threads=1
-ac dec 40 100k 3g
-write ac.raw v(voutp) v(voutn) v(inp) v(inn)
+set appendwrite
+foreach level 0 1
+  alterparam spanlevel=$level
+  reset
+  op
+  write ac.raw v(span) v(vdd)
+  ac dec 40 100k 3g
+  write ac.raw v(voutp) v(voutn) v(inp) v(inn) v(xdut.v1) v(xdut.v2)
+end
 .endc
 .end

@@ -2,13 +2,14 @@
 .subckt vga_att v1 v2 span vdd vss
 
 * span inverter
-XMPI span_n span vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPI span_n span vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; about 0.3 pF of switch gates, edges of a few ns
 XMNI span_n span vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * shunt on v1
-* With span at 1 the shunt and the 2 pF coupling divide the input by four, which needs
-* 3 (Cs + Cp) with the Cp that the gates carry in the channel.
-XSA1 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 8 units, about 55 um for Ron under 80 Ohm at ss_cold
+* With span at 1 the shunt works against Cs + Cp, where Cp is what v1 carries in the channel
+* (V1 - V2 is 0.775 of inp - inn at 10 MHz at tt with the switches open, so Cs + Cp = 2.58 pF).
+* The shunt is 3 (Cs + Cp) = 7.75 pF, the switch's own capacitance included, for a step of four.
+XSA1 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 8 units, 56 um: 72 Ohm at ss_cold, 36 fF at v1 when open
 XSA2 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; unit
 XSA3 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; unit
 XSA4 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; unit
@@ -16,9 +17,13 @@ XSA5 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=
 XSA6 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; unit
 XSA7 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; unit
 XSA8 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; unit
-XCA1 shunt1 vdd sky130_fd_pr__cap_mim_m3_1 w=43.2 l=43.2 ; two units near 7.6 pF, returned to vdd like the bias resistor
-XCA2 shunt1 vdd sky130_fd_pr__cap_mim_m3_1 w=43.2 l=43.2 ; unit
-XHA shunt1 span vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds shunt1 at the DC level of v1 while span is 0, so closing the switch moves only its channel charge
+XCA1 shunt1 vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; 5 units of 1.53 pF, returned to vdd like the bias resistor
+XCA2 shunt1 vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; unit
+XCA3 shunt1 vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; unit
+XCA4 shunt1 vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; unit
+XCA5 shunt1 vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; unit
+XHA shunt1 span vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds shunt1 at the top of v1's bias resistor while span is 0, so closing the switch moves only its channel charge
+Cw_v1 v1 vss 5f ; estimated wire load
 
 * shunt on v2, the mirror image of v1
 XSB1 v2 span_n shunt2 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; as XSA
@@ -29,7 +34,11 @@ XSB5 v2 span_n shunt2 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=
 XSB6 v2 span_n shunt2 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; unit
 XSB7 v2 span_n shunt2 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; unit
 XSB8 v2 span_n shunt2 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; unit
-XCB1 shunt2 vdd sky130_fd_pr__cap_mim_m3_1 w=43.2 l=43.2 ; as XCA
-XCB2 shunt2 vdd sky130_fd_pr__cap_mim_m3_1 w=43.2 l=43.2 ; unit
+XCB1 shunt2 vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; as XCA
+XCB2 shunt2 vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; unit
+XCB3 shunt2 vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; unit
+XCB4 shunt2 vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; unit
+XCB5 shunt2 vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; unit
 XHB shunt2 span vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XHA
+Cw_v2 v2 vss 5f ; estimated wire load
 .ends vga_att

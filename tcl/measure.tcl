@@ -262,6 +262,47 @@ proc measure::settle_window {times values share start stop} {
     return [measure::settle $window_times $window_values [expr {$share * abs($final)}] $start]
 }
 
+# Settling inside [start, stop] to within an absolute tolerance of the
+# window's last sample, measured from start
+proc measure::settle_between {times values tolerance start stop} {
+    measure::CheckNumbers "settle_between time" $times 2
+    measure::CheckNumbers "settle_between value" $values 2
+    set window_times {}
+    set window_values {}
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $stop} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+    }
+    if {[llength $window_times] < 10} {
+        error "measure: settle_between has [llength $window_times] points from $start to $stop"
+    }
+    return [measure::settle $window_times $window_values $tolerance $start]
+}
+
+# Value of a waveform at time, straight between its samples
+proc measure::value_at {times values time} {
+    measure::CheckNumbers "value_at time" $times 2
+    measure::CheckNumbers "value_at value" $values 2
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "measure: value_at $time lies outside the run"
+    }
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set t1 [lindex $times $index]
+        if {$t1 >= $time} {
+            set t0 [lindex $times $index-1]
+            set v0 [lindex $values $index-1]
+            set v1 [lindex $values $index]
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $values end]
+}
+
 # Phase margin from a loop gain given as complex values: 180 degrees plus
 # the phase where the magnitude crosses 1. Returns {margin crossover}.
 proc measure::phase_margin {freqs loop} {

@@ -54,12 +54,51 @@ proc linearity {folder} {
     figure full_scale_mv [expr {1000 * [tcl::mathfunc::max {*}[raw::magnitude $output]]}]
 }
 
-proc ac {folder} {
-    set plot [lindex [rawfile $folder ac.raw] 0]
+# Pairs of operating-point and AC plots, span at 0 and then at 1: a dict of 0 and 1
+proc span_plots {folder file} {
+    set plots [rawfile $folder $file]
+    if {[llength $plots] != 4} {
+        error "$file: $folder/$file holds [llength $plots] plots, not op and ac for each span level"
+    }
+    set result {}
+    foreach {op ac} $plots want {0 1} {
+        if {![string match -nocase "*operating*" [dict get $op plotname]]
+            || ![string match -nocase "*ac*" [dict get $ac plotname]]} {
+            error "$file: $folder/$file pairs [dict get $op plotname] with [dict get $ac plotname]"
+        }
+        set level [lindex [raw::vector $op v(span)] 0]
+        set supply [lindex [raw::vector $op v(vdd)] 0]
+        set span [expr {$level > $supply / 2 ? 1 : 0}]
+        if {$span != $want} {
+            error "$file: the span pin reads $level V in the run meant for span at $want"
+        }
+        dict set result $span $ac
+    }
+    return $result
+}
+
+# V1 - V2 over inp - inn at frequency, straight between the sweep's points
+proc gate_share {plot frequency} {
     set freqs [raw::real [raw::vector $plot frequency]]
-    set gains [gains $plot]
-    figure bw_mhz [expr {[measure::bandwidth $freqs $gains] / 1e6}]
-    figure peak_gain_db [measure::db [tcl::mathfunc::max {*}$gains]]
+    set gates [raw::magnitude [difference [raw::vector $plot v(xdut.v1)] [raw::vector $plot v(xdut.v2)]]]
+    set input [raw::magnitude [difference [raw::vector $plot v(inp)] [raw::vector $plot v(inn)]]]
+    set shares {}
+    foreach a $gates b $input {
+        lappend shares [expr {$a / $b}]
+    }
+    return [measure::value_at $freqs $shares $frequency]
+}
+
+proc ac {folder} {
+    set plots [span_plots $folder ac.raw]
+    foreach span {0 1} suffix {"" _span} {
+        set plot [dict get $plots $span]
+        set freqs [raw::real [raw::vector $plot frequency]]
+        set gains [gains $plot]
+        figure bw${suffix}_mhz [expr {[measure::bandwidth $freqs $gains] / 1e6}]
+        figure peak_gain${suffix}_db [measure::db [tcl::mathfunc::max {*}$gains]]
+        figure gate_share${suffix} [gate_share $plot 10e6]
+    }
 }
 
 # -3 dB bandwidth of V3 - V4 against vctrl, one plot per control level
@@ -113,6 +152,51 @@ proc ramp {folder} {
     figure end_mv [expr {1000 * $end}]
 }
 
+# The span pin must read low or high at the given times: {time level} pairs
+proc span_levels {plot checks} {
+    set times [raw::vector $plot time]
+    set span [raw::vector $plot v(span)]
+    set supply [tcl::mathfunc::max {*}$span]
+    foreach check $checks {
+        lassign $check time level
+        set value [measure::value_at $times $span $time]
+        if {($value > $supply / 2) != $level} {
+            error "span: span.raw has the span pin at $value V at $time s, not at $level"
+        }
+    }
+}
+
+# quiet run: span up at 0.2 us and down at 6 us; tone run: span 0 from 1.0 to
+# 2.4 us and 1 from 4.0 to 5.4 us
+proc span {folder} {
+    set plots [rawfile $folder span.raw]
+    if {[llength $plots] != 2} {
+        error "span: $folder/span.raw holds [llength $plots] plots, not a quiet and a tone run"
+    }
+    lassign $plots quiet tone
+    span_levels $quiet {{0.1e-6 0} {3e-6 1} {11e-6 0}}
+    span_levels $tone {{2.4e-6 0} {4e-6 1}}
+
+    set times [raw::vector $tone time]
+    set output [difference [raw::vector $tone v(voutp)] [raw::vector $tone v(voutn)]]
+    set wide [measure::amplitude $times $output 5e6 4.0e-6 5.4e-6]
+    set narrow [measure::amplitude $times $output 5e6 1.0e-6 2.4e-6]
+    figure step_db [expr {[measure::db $narrow] - [measure::db $wide]}]
+    figure span0_mv [expr {1000 * $narrow}]
+    figure span1_mv [expr {1000 * $wide}]
+
+    set times [raw::vector $quiet time]
+    set output [difference [raw::vector $quiet v(voutp)] [raw::vector $quiet v(voutn)]]
+    foreach {start stop} {0.2e-6 6e-6 6e-6 11.8e-6} {
+        figure settle_us [expr {1e6 * [measure::settle_between $times $output 1e-3 $start $stop]}]
+    }
+    # output offsets before each change and at the end, for review
+    foreach name {offset_span0_mv offset_span1_mv} time {0.2e-6 6e-6} {
+        figure $name [expr {1000 * [measure::value_at $times $output $time]}]
+    }
+    figure offset_end_mv [expr {1000 * [lindex $output end]}]
+}
+
 # settling of the output and V3/V4 common modes, from the later of the
 # supply ramp and iref: 1.1 us on time, 5.1 us late
 proc startup {folder} {
@@ -128,4 +212,4 @@ proc startup {folder} {
     }
 }
 
-post_bench post {sweep linearity ac control_bandwidth tone ramp startup calrun} $argv
+post_bench post {sweep linearity ac control_bandwidth tone ramp startup calrun span} $argv
