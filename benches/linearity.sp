@@ -1,4 +1,6 @@
-* DC transfer of the core at full control, V1 - V2 over +-0.25 V about vdd
+* DC transfer of the core at full control, V1 - V2 over +-0.25 V about vdd, and the
+* transfer of the whole channel with span at 1 over +-1 V of input
+.include ../circuits/vga_top.spice
 .include ../circuits/vga_bias.spice
 .include ../circuits/vga_ctrl.spice
 .include ../circuits/vga_replica.spice
@@ -31,9 +33,49 @@ xcmfb mid cmc nbias vdd 0 vga_cmfb
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 
+* The coupling capacitors pass no DC, so the whole channel with span at 1 is driven by
+* a 2 MHz sine of 1 V peak differential. The script takes the output's own fundamental
+* phase as the input that the core saw, reads the output where that sine crosses the
+* DC sweep's 51 levels on every rising and falling half of the last two periods, and
+* fits the line through those points as for the DC transfer. The channel is unpowered
+* (wide = 0) through the DC sweep, because gmin stepping restarts at every point of the
+* sweep and took six times as long with the whole channel powered beside the core.
+.param wide=0
+vdd_wide vdd_wide 0 {wide*vdd}
+iiref_wide vdd_wide iref_wide dc {wide*10u}
+riref_wide vdd_wide iref_wide 10meg
+vinp sp 0 dc 0.9 sin(0.9 0.5 2meg)
+vinn sn 0 dc 0.9 sin(0.9 -0.5 2meg)
+rinp sp inp 100
+rinn sn inn 100
+vctl_wide wcsrc 0 dc {wide*1.3}
+rctl_wide wcsrc vctrl_wide 100
+vrange_wide wrsrc 0 dc {wide*vdd}
+rrange_wide wrsrc range_wide 1k
+vspan spansrc 0 dc {wide*vdd}
+rspan spansrc span 1k
+
+* calibration inputs at idle
+vshort shsrc 0 dc 0
+rshort shsrc short 1k
+vtrack trsrc 0 dc 0
+rtrack trsrc track 1k
+vtrackn tnsrc 0 dc {wide*vdd}
+rtrackn tnsrc track_n 1k
+vsense sesrc 0 dc 0
+rsense sesrc sense_en 1k
+
+xdut inp inn vctrl_wide range_wide span short track track_n sense_en wide_p wide_n iref_wide vdd_wide 0 vga_top
+cloadp_wide wide_p 0 0.5p
+cloadn_wide wide_n 0 0.5p
+
 .control
 option num_threads=1
 dc vdiff -0.125 0.125 0.005
 write linearity.raw v(v1) v(v2) v(voutp) v(voutn)
+alterparam wide=1
+reset
+tran 1n 6u 0 2n
+write linearity_span.raw v(inp) v(inn) v(wide_p) v(wide_n) v(span)
 .endc
 .end

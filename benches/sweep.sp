@@ -1,4 +1,4 @@
-* gain against control in each range
+* gain against control in each range, and the bottom of the total range
 .include ../circuits/vga_top.spice
 
 * supply and reference
@@ -17,7 +17,8 @@ vctl csrc 0 dc 0.3
 rctl csrc vctrl 100
 vrange rsrc 0 dc {level*vdd}
 rrange rsrc range 1k
-vspan spansrc 0 dc 0
+.param spanlevel=0
+vspan spansrc 0 dc {spanlevel*vdd}
 rspan spansrc span 1k
 
 * calibration inputs at idle
@@ -48,5 +49,15 @@ foreach level 1 0
     write sweep.raw v(voutp) v(voutn) v(inp) v(inn)
   end
 end
+
+* low range with span at 1 at vctrl = 0.3 V
+alterparam level=0
+alterparam spanlevel=1
+reset
+alter vctl dc=0.3
+op
+write sweep_span.raw v(vctrl) v(range) v(span) v(vdd)
+ac lin 1 5meg 5meg
+write sweep_span.raw v(voutp) v(voutn) v(inp) v(inn)
 .endc
 .end

@@ -164,6 +164,12 @@ proc measure::bandwidth {freqs magnitudes} {
 # least-squares fit of offset, cosine and sine weighted by the time step,
 # so a variable simulator step does not bias it.
 proc measure::amplitude {times values frequency start stop} {
+    lassign [measure::sinefit $times $values $frequency $start $stop] offset a b
+    return [expr {hypot($a, $b)}]
+}
+
+# The same fit: returns {offset cosine sine}
+proc measure::sinefit {times values frequency start stop} {
     measure::CheckNumbers "amplitude time" $times 2
     measure::CheckNumbers "amplitude value" $values 2
     if {$stop <= $start} {
@@ -203,7 +209,7 @@ proc measure::amplitude {times values frequency start stop} {
     lassign [measure::Solve3 \
         [list $s11 $s12 $s13 $s12 $s22 $s23 $s13 $s23 $s33] [list $r1 $r2 $r3]] \
         offset a b
-    return [expr {hypot($a, $b)}]
+    return [list $offset $a $b]
 }
 
 # Solve a 3x3 system (row-major matrix) by Cramer's rule
@@ -398,6 +404,59 @@ proc measure::dft {times values frequency start stop} {
         error "measure: dft window holds only $used steps for [expr {round($periods)}] periods"
     }
     return [expr {2.0 * hypot($real, $imag) / ($stop - $start)}]
+}
+
+# Linearity of a capacitively coupled path from a sine run, for the same figure as
+# linearity_error on a DC sweep. The output's own fundamental gives the phase of the
+# sine that the core saw, at the input's amplitude. The output is read where that
+# sine crosses each of count evenly spaced levels, on every rising and falling half
+# inside [start, stop], which must hold whole periods. Returns {error_pct amplitude}.
+proc measure::sine_linearity {times input output frequency start stop count} {
+    measure::CheckNumbers "sine_linearity time" $times 2
+    measure::CheckNumbers "sine_linearity input" $input 2
+    measure::CheckNumbers "sine_linearity output" $output 2
+    if {[llength $times] != [llength $input] || [llength $times] != [llength $output]} {
+        error "measure: sine_linearity needs as many times as input and output values"
+    }
+    set periods [expr {($stop - $start) * $frequency}]
+    if {abs($periods - round($periods)) > 1e-6 * max(1.0, $periods) || round($periods) < 1} {
+        error "measure: sine_linearity window of [expr {$stop - $start}] s is not a whole number of periods at $frequency Hz"
+    }
+    if {$count < 3} {
+        error "measure: sine_linearity needs at least 3 levels"
+    }
+    set amplitude [measure::amplitude $times $input $frequency $start $stop]
+    lassign [measure::sinefit $times $output $frequency $start $stop] offset a b
+    if {$amplitude <= 0 || hypot($a, $b) <= 0} {
+        error "measure: sine_linearity finds no tone at $frequency Hz"
+    }
+
+    # a cos(wt) + b sin(wt) = R sin(wt + phase)
+    set phase [expr {atan2($a, $b)}]
+    set pi [expr {acos(-1)}]
+    set omega [expr {2.0 * $pi * $frequency}]
+    set xs {}
+    set ys {}
+    for {set index 0} {$index < $count} {incr index} {
+        set share [expr {-1.0 + 2.0 * $index / ($count - 1)}]
+        set rising [expr {asin($share)}]
+        # both halves of every level, the peaks too, so each level weighs the same
+        foreach angle [list $rising [expr {$pi - $rising}]] {
+            set turn [expr {int(ceil(($omega * $start + $phase - $angle) / (2.0 * $pi)))}]
+            while 1 {
+                set time [expr {($angle - $phase + 2.0 * $pi * $turn) / $omega}]
+                if {$time >= $stop} {
+                    break
+                }
+                if {$time >= $start} {
+                    lappend xs [expr {$amplitude * $share}]
+                    lappend ys [measure::value_at $times $output $time]
+                }
+                incr turn
+            }
+        }
+    }
+    return [list [measure::linearity_error $xs $ys] $amplitude]
 }
 
 # Shortest and longest time step inside [start, stop]

@@ -44,6 +44,32 @@ proc sweep {folder} {
         }
         figure gain_${range}_max_db [lindex [dict get $results $range table] end 1]
     }
+
+    # total range: high range, span 0 at full control down to the low range, span 1 at 0.3 V
+    lassign [gain_law [dict get $results high table]] top
+    figure total_range_db [expr {$top - [span_bottom $folder]}]
+}
+
+# Gain in dB of the low range with span at 1 at vctrl = 0.3 V, from sweep_span.raw
+proc span_bottom {folder} {
+    set plots [rawfile $folder sweep_span.raw]
+    if {[llength $plots] != 2} {
+        error "sweep: $folder/sweep_span.raw holds [llength $plots] plots, not op and ac"
+    }
+    lassign $plots op ac
+    if {![string match -nocase "*operating*" [dict get $op plotname]]
+        || ![string match -nocase "*ac*" [dict get $ac plotname]]} {
+        error "sweep: $folder/sweep_span.raw pairs [dict get $op plotname] with [dict get $ac plotname]"
+    }
+    set supply [lindex [raw::vector $op v(vdd)] 0]
+    set control [lindex [raw::vector $op v(vctrl)] 0]
+    if {[lindex [raw::vector $op v(range)] 0] > $supply / 2 || [lindex [raw::vector $op v(span)] 0] < $supply / 2
+        || abs($control - 0.3) > 0.025} {
+        error "sweep: sweep_span.raw was not run in the low range with span at 1 at vctrl = 0.3 V"
+    }
+    set gain [measure::db [lindex [gains $ac] 0]]
+    figure gain_span_low_300mv_db $gain
+    return $gain
 }
 
 proc linearity {folder} {
@@ -52,6 +78,17 @@ proc linearity {folder} {
     set output [difference [raw::vector $plot v(voutp)] [raw::vector $plot v(voutn)]]
     figure error_pct [measure::linearity_error $input $output]
     figure full_scale_mv [expr {1000 * [tcl::mathfunc::max {*}[raw::magnitude $output]]}]
+
+    # span at 1: 2 MHz sine, the last two periods of the run, on the DC sweep's 51 levels
+    set plot [lindex [rawfile $folder linearity_span.raw] 0]
+    set times [raw::vector $plot time]
+    span_levels $plot {{0 1} {5e-6 1}}
+    set input [difference [raw::vector $plot v(inp)] [raw::vector $plot v(inn)]]
+    set output [difference [raw::vector $plot v(wide_p)] [raw::vector $plot v(wide_n)]]
+    lassign [measure::sine_linearity $times $input $output 2e6 5e-6 6e-6 51] error amplitude
+    figure span_error_pct $error
+    figure span_input_v $amplitude
+    figure span_full_scale_mv [expr {1000 * [measure::amplitude $times $output 2e6 5e-6 6e-6]}]
 }
 
 # Pairs of operating-point and AC plots, span at 0 and then at 1: a dict of 0 and 1

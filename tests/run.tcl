@@ -591,6 +591,105 @@ check gain_law_without_full_control_fails {
     fails {gain_law {{0.3 -25} {0.8 -6}}} "*no point at vctrl = 1.3 V*"
 }
 
+# settling to an absolute tolerance inside a window, edges up and down
+check settle_between_two_edges {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1200} {incr i} {
+        set t [expr {$i * 1e-8}]
+        lappend times $t
+        if {$t < 6e-6} {
+            lappend values [expr {0.004 * exp(-$t / 0.5e-6)}]
+        } else {
+            lappend values [expr {-0.012 * exp(-($t - 6e-6) / 0.25e-6)}]
+        }
+    }
+    # 4 mV exp(-t/tau) = 1 mV at tau ln 4, and 12 mV at tau ln 12
+    near [measure::settle_between $times $values 1e-3 0 5.99e-6] [expr {0.5e-6 * log(4)}] 1.1e-8
+    near [measure::settle_between $times $values 1e-3 6e-6 12e-6] [expr {0.25e-6 * log(12)}] 1.1e-8
+}
+check settle_between_quiet_is_zero {
+    near [measure::settle_between {0 1 2 3 4 5 6 7 8 9 10} {0 0 0 0 0 0 0 0 0 0 0} 1e-3 0 10] 0 0
+}
+check settle_between_unsettled_fails {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 100} {incr i} {
+        lappend times [expr {$i * 1e-7}]
+        lappend values [expr {0.01 * cos($i)}]
+    }
+    fails {measure::settle_between $times $values 1e-3 0 1e-5} "*not settled*"
+}
+check settle_between_garbled_fails {
+    fails {measure::settle_between {0 1 2} {0 nan 0} 1e-3 0 2} "*no finite number*"
+}
+
+check value_at_between_points {
+    near [measure::value_at {0 1 3} {2 4 0} 0.5] 3.0 1e-12
+    near [measure::value_at {0 1 3} {2 4 0} 2.5] 1.0 1e-12
+    near [measure::value_at {0 1 3} {2 4 0} 3] 0.0 1e-12
+    fails {measure::value_at {0 1 3} {2 4 0} 3.5} "*outside the run*"
+}
+
+# Linearity from a sine run: y = g(A sin(wt + phase)) through a cubic g, on an
+# uneven time grid. The figure must equal linearity_error on the DC grid of the
+# same levels, whatever the output's phase and sign.
+proc cubic_sine {gain cubic phase} {
+    set times {}
+    set input {}
+    set output {}
+    set pi [expr {acos(-1)}]
+    set time 0.0
+    set index 0
+    while {$time <= 2e-6} {
+        lappend times $time
+        set x [expr {sin(2 * $pi * 2e6 * $time)}]
+        set seen [expr {sin(2 * $pi * 2e6 * $time + $phase)}]
+        lappend input $x
+        lappend output [expr {0.9 + $gain * ($seen - $cubic * $seen ** 3)}]
+        set time [expr {$time + ($index % 3 == 0 ? 0.05e-9 : 0.15e-9)}]
+        incr index
+    }
+    return [list $times $input $output]
+}
+set dc_xs {}
+set dc_ys {}
+for {set i 0} {$i < 51} {incr i} {
+    set x [expr {-1.0 + 2.0 * $i / 50}]
+    lappend dc_xs $x
+    lappend dc_ys [expr {$x - 0.05 * $x ** 3}]
+}
+set dc_error [measure::linearity_error $dc_xs $dc_ys]
+check sine_linearity_matches_dc_grid {
+    # x - c x^3 on the grid: c (1 - q) / (1 - c q) with q = sum x^4 / sum x^2 = 0.62368
+    near $dc_error 1.9422 0.001
+    lassign [cubic_sine 0.3 0.05 0.0] times input output
+    lassign [measure::sine_linearity $times $input $output 2e6 0.5e-6 1.5e-6 51] error amplitude
+    near $error $dc_error 0.002
+    near $amplitude 1.0 1e-4
+}
+check sine_linearity_phase_and_sign_free {
+    foreach gain {0.3 -0.3} phase {0.6 -1.2} {
+        lassign [cubic_sine $gain 0.05 $phase] times input output
+        lassign [measure::sine_linearity $times $input $output 2e6 0.5e-6 1.5e-6 51] error
+        near $error $dc_error 0.002
+    }
+}
+check sine_linearity_straight_is_zero {
+    lassign [cubic_sine -0.3 0.0 0.4] times input output
+    near [lindex [measure::sine_linearity $times $input $output 2e6 0.5e-6 1.5e-6 51] 0] 0.0 1e-3
+}
+check sine_linearity_partial_period_fails {
+    lassign [cubic_sine 0.3 0.05 0.0] times input output
+    fails {measure::sine_linearity $times $input $output 2e6 0.5e-6 1.4e-6 51} "*not a whole number of periods*"
+}
+check sine_linearity_garbled_fails {
+    lassign [cubic_sine 0.3 0.05 0.0] times input output
+    set garbled [lreplace $output 100 100 nan]
+    fails {measure::sine_linearity $times $input $garbled 2e6 0.5e-6 1.5e-6 51} "*no finite number*"
+    fails {measure::sine_linearity $times [lrange $input 1 end] $output 2e6 0.5e-6 1.5e-6 51} "*as many*"
+}
+
 foreach name $misses {
     puts "listed miss: $name"
 }
