@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all tone test schematic-runs datasheet-tables tcl-test signoff layout picture wells crossings headroom $(BENCHES)
 .PHONY: noise im3 psrr hd3 datasheet-measurements hold-switch
-.PHONY: control-step calrun-step calibration-plot cal-control
+.PHONY: control-step calrun-step calibration-plot cal-control span-input
 
 # the main job: a 5 MHz tone through the channel with the range toggled
 all: tone
@@ -89,6 +89,15 @@ cal-control: layout
 	set -o pipefail; { echo "Printout of make cal-control (benches/cal_control.sp, 20 samples at ss_cold), generated"; \
 		$(SIGNOFF) sim $(DATASHEET) cal_control --corner ss_cold --samples 20 -j $(MEASURE_CORES) --out $(MEASURED)/cal_control; } \
 		2>&1 | tee doc/cal_control.txt
+
+# input noise and pin capacitance with span at 0 and 1, and vga_att's switch alone, at
+# every corner, outside CI; the printout is kept in doc/span_input.txt
+SPAN_INPUT := build/span_input
+span-input: layout
+	rm -rf $(SPAN_INPUT)
+	set -o pipefail; { echo "Printout of make span-input (benches/span_input.sp, core extracted), generated"; \
+		$(SIGNOFF) sim $(DATASHEET) span_input --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out $(SPAN_INPUT) && \
+		tclsh tcl/datasheet.tcl record span_input $(SPAN_INPUT); } 2>&1 | tee doc/span_input.txt
 
 # the calrun bench at tt and ff_cold with its 1 ns maximum step and with 0.5 ns, outside CI;
 # the printout is kept in doc/calrun_step.txt

@@ -6,10 +6,10 @@ XMPI span_n span vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 XMNI span_n span vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * shunt on v1
-* With span at 1 the shunt works against Cs + Cp, where Cp is what v1 carries in the channel
-* (V1 - V2 is 0.775 of inp - inn at 10 MHz at tt with the switches open, so Cs + Cp = 2.58 pF).
-* The shunt is 3 (Cs + Cp) = 7.75 pF, the switch's own capacitance included, for a step of four.
-XSA1 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 8 units, 56 um: 72 Ohm at ss_cold, 36 fF at v1 when open
+* With span at 1 the shunt works against Cs + Cp, where Cp is what v1 carries in the channel.
+* V1 - V2 is 0.773 of inp - inn at 10 MHz at tt with the switches open, so Cs + Cp = 2.59 pF,
+* and the shunt is 3 (Cs + Cp) = 7.8 pF with the switch's own capacitance, for a step of four.
+XSA1 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 8 units, 56 um: 72 Ohm at ss_cold, at most 38 fF at v1 when open
 XSA2 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; unit
 XSA3 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; unit
 XSA4 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; unit
@@ -17,7 +17,7 @@ XSA5 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=
 XSA6 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; unit
 XSA7 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; unit
 XSA8 v1 span_n shunt1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; unit
-XCA1 shunt1 vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; 5 units of 1.53 pF, returned to vdd like the bias resistor
+XCA1 shunt1 vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; 5 units of 1.53 pF, each under the generator's 30 um limit, returned to vdd like the bias resistor
 XCA2 shunt1 vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; unit
 XCA3 shunt1 vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; unit
 XCA4 shunt1 vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; unit

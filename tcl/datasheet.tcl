@@ -340,6 +340,73 @@ proc control_step {folder} {
     figure low_mv [expr {1000 * [lindex $control end]}]
 }
 
+# input noise and pin capacitance with span at 0 and 1
+
+proc single {plot name} {
+    set values [raw::vector $plot $name]
+    if {[llength $values] != 1} {
+        error "datasheet: [dict get $plot plotname] holds [llength $values] points of $name, not 1"
+    }
+    return [lindex $values 0]
+}
+
+# Seven plots for each span level: op, differential ac, noise, inp alone, inn alone,
+# and vga_att alone at 10 and 100 MHz
+proc span_input_results {folder} {
+    set plots [rawfile $folder span_input.raw]
+    if {[llength $plots] != 14} {
+        error "datasheet: span_input.raw holds [llength $plots] plots, not 7 for each span level"
+    }
+    set results {}
+    foreach want {0 1} {
+        set plots [lassign $plots op ac spectrum alone_p alone_n att_low att_high]
+        set level [single $op v(span)]
+        set supply [single $op v(vdd)]
+        if {($level > $supply / 2) != $want} {
+            error "datasheet: the span pin reads $level V in the run meant for span at $want"
+        }
+        foreach plot [list $ac $alone_p $alone_n $att_low $att_high] expected {10e6 10e6 10e6 10e6 100e6} {
+            set frequency [lindex [single $plot frequency] 0]
+            if {abs($frequency / $expected - 1) > 1e-6} {
+                error "datasheet: [dict get $plot plotname] is at $frequency Hz, not $expected Hz"
+            }
+        }
+
+        set gain [lindex [ratio [difference [raw::vector $ac v(voutp)] [raw::vector $ac v(voutn)]] \
+            [difference [raw::vector $ac v(sp)] [raw::vector $ac v(sn)]]] 0]
+        set density [single $spectrum onoise_spectrum]
+        set sourceDensity [expr {hypot([single $spectrum onoise_rinp], [single $spectrum onoise_rinn])}]
+        measure::CheckNumbers "span_input noise" [list $gain $density $sourceDensity] 3
+
+        # vga_att alone: the current into its v1 from a 1 V source
+        set low [single $att_low i(vatt1)]
+        set high [single $att_high i(vatt1)]
+        set admittance [list [expr {-[lindex $low 0]}] [expr {-[lindex $low 1]}]]
+        set impedance [measure::complex_divide {1.0 0.0} [list [expr {-[lindex $high 0]}] [expr {-[lindex $high 1]}]]]
+
+        dict set results $want [dict create \
+            gain_db [measure::db $gain] \
+            in_nv [expr {1e9 * $density / $gain}] \
+            in_amplifier_nv [expr {1e9 * sqrt($density ** 2 - $sourceDensity ** 2) / $gain}] \
+            out_nv [expr {1e9 * $density}] \
+            inp_pf [measure::pin_capacitance [single $alone_p v(sp)] [single $alone_p v(inp)] 100.0 10e6] \
+            inn_pf [measure::pin_capacitance [single $alone_n v(sn)] [single $alone_n v(inn)] 100.0 10e6] \
+            att_pf [expr {1e12 * [lindex $admittance 1] / (2.0 * acos(-1) * 10e6)}] \
+            att_ohm [lindex $impedance 0]]
+    }
+    return $results
+}
+
+proc span_input {folder} {
+    set results [span_input_results $folder]
+    foreach span {0 1} {
+        foreach key {gain_db in_nv in_amplifier_nv out_nv inp_pf inn_pf att_pf} {
+            figure ${key}_span$span [dict get $results $span $key]
+        }
+    }
+    figure att_on_ohm [dict get $results 1 att_ohm]
+}
+
 proc run_folders {outdirs bench} {
     set folders {}
     foreach outdir $outdirs {
@@ -377,8 +444,55 @@ proc line {text args} {
     puts [format $text {*}$args]
 }
 
+# one column for each corner
+proc record_span_input {folders} {
+    set corners {}
+    set columns {}
+    foreach folder $folders {
+        extracted $folder
+        lappend corners [file tail $folder]
+        lappend columns [span_input_results $folder]
+    }
+    line "== span_input, vga_core extracted and every other block schematic"
+    line "runs: [file dirname [lindex $folders 0]]/CORNER"
+    line "High range, vctrl 1.3 V, 10 MHz. Input noise is referred to the differential source voltage"
+    line "(ahead of its 100 Ohm per side), from .noise about the operating point. A pin's capacitance is"
+    line "taken with its own source driven and the other pin's source held. vga_att alone is driven at v1"
+    line "from an ideal source: its capacitance at 10 MHz, and with span at 1 its resistance as the real"
+    line "part of the impedance at 100 MHz."
+    set format "%-48s[string repeat { %9s} [llength $corners]]"
+    line $format "" {*}$corners
+    foreach {span key words} {
+        0 gain_db "gain from the source, span 0 (dB)"
+        1 gain_db "gain from the source, span 1 (dB)"
+        0 in_nv "input noise, span 0 (nV/rtHz)"
+        1 in_nv "input noise, span 1 (nV/rtHz)"
+        0 in_amplifier_nv "input noise, amplifier alone, span 0 (nV/rtHz)"
+        1 in_amplifier_nv "input noise, amplifier alone, span 1 (nV/rtHz)"
+        0 out_nv "output noise, span 0 (nV/rtHz)"
+        1 out_nv "output noise, span 1 (nV/rtHz)"
+        0 inp_pf "inp capacitance, span 0 (pF)"
+        0 inn_pf "inn capacitance, span 0 (pF)"
+        1 inp_pf "inp capacitance, span 1 (pF)"
+        1 inn_pf "inn capacitance, span 1 (pF)"
+        0 att_pf "vga_att at v1, switch open (pF)"
+        1 att_pf "vga_att at v1, switch closed (pF)"
+        1 att_ohm "vga_att switch resistance (Ohm)"
+    } {
+        set values {}
+        foreach column $columns {
+            lappend values [format %.4g [dict get $column $span $key]]
+        }
+        line $format $words {*}$values
+    }
+}
+
 proc record {bench outdirs} {
     set folders [run_folders $outdirs $bench]
+    if {$bench eq "span_input"} {
+        record_span_input $folders
+        return
+    }
     line "== $bench at tt, 1.8 V, 27 C, vga_core as each run states and every other block schematic"
     switch -- $bench {
         noise {
@@ -512,4 +626,4 @@ if {[lindex $argv 0] eq "record"} {
     exit 0
 }
 
-post_bench datasheet {noise im3 hd3 psrr control_step} $argv
+post_bench datasheet {noise im3 hd3 psrr control_step span_input} $argv

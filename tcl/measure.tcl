@@ -503,3 +503,24 @@ proc measure::median {values} {
     }
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
+
+# Quotient of two complex values {re im}
+proc measure::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        error "measure: division by a zero complex value"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+# Capacitance in pF of a pin driven through a series resistance from source, from the
+# AC voltages at source and pin at frequency
+proc measure::pin_capacitance {source pin resistance frequency} {
+    measure::CheckNumbers "pin_capacitance" [concat $source $pin [list $resistance $frequency]] 6
+    set current [list [expr {([lindex $source 0] - [lindex $pin 0]) / $resistance}] \
+        [expr {([lindex $source 1] - [lindex $pin 1]) / $resistance}]]
+    set admittance [measure::complex_divide $current $pin]
+    return [expr {1e12 * [lindex $admittance 1] / (2.0 * acos(-1) * $frequency)}]
+}

@@ -690,6 +690,30 @@ check sine_linearity_garbled_fails {
     fails {measure::sine_linearity $times [lrange $input 1 end] $output 2e6 0.5e-6 1.5e-6 51} "*as many*"
 }
 
+# pin capacitance: 2.5 pF in parallel with 100 kOhm behind 100 Ohm, at 10 MHz
+proc rc_pin {capacitance resistance} {
+    set omega [expr {2 * acos(-1) * 10e6}]
+    # pin voltage from a 1 V source: Zp / (100 + Zp) with Yp = 1/R + j w C
+    set yp [list [expr {1.0 / $resistance}] [expr {$omega * $capacitance}]]
+    set zp [measure::complex_divide {1.0 0.0} $yp]
+    set pin [measure::complex_divide $zp [list [expr {100.0 + [lindex $zp 0]}] [lindex $zp 1]]]
+    return $pin
+}
+check complex_divide_known {
+    lassign [measure::complex_divide {1.0 2.0} {3.0 -4.0}] re im
+    near $re -0.2 1e-12
+    near $im 0.4 1e-12
+    fails {measure::complex_divide {1 0} {0 0}} "*zero*"
+}
+check pin_capacitance_known {
+    near [measure::pin_capacitance {1.0 0.0} [rc_pin 2.5e-12 1e5] 100.0 10e6] 2.5 1e-9
+    near [measure::pin_capacitance {1.0 0.0} [rc_pin 0.6e-12 1e5] 100.0 10e6] 0.6 1e-9
+}
+check pin_capacitance_garbled_fails {
+    fails {measure::pin_capacitance {1.0 0.0} {nan 0.0} 100.0 10e6} "*no finite number*"
+    fails {measure::pin_capacitance {1.0 0.0} {0.5} 100.0 10e6} "*at least 6*"
+}
+
 foreach name $misses {
     puts "listed miss: $name"
 }
