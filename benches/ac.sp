@@ -16,6 +16,7 @@ vctl csrc 0 dc 1.3
 rctl csrc vctrl 100
 vrange rsrc 0 dc {vdd}
 rrange rsrc range 1k
+
 * the span level is a parameter so that one reset takes it to 1
 .param spanlevel=0
 vspan spansrc 0 dc {spanlevel*vdd}
@@ -37,14 +38,21 @@ cloadn voutn 0 0.5p
 
 .control
 option num_threads=1
+
+* span at 0: the AC plot alone in ac.raw, as the plots and the wells run read it; the
+* first writes replace what a rerun in the same folder finds
+op
+write ac_span.raw v(span) v(vdd)
+ac dec 40 100k 3g
+write ac.raw v(voutp) v(voutn) v(inp) v(inn) v(xdut.v1) v(xdut.v2)
+
+* span at 1
 set appendwrite
-foreach level 0 1
-  alterparam spanlevel=$level
-  reset
-  op
-  write ac.raw v(span) v(vdd)
-  ac dec 40 100k 3g
-  write ac.raw v(voutp) v(voutn) v(inp) v(inn) v(xdut.v1) v(xdut.v2)
-end
+alterparam spanlevel=1
+reset
+op
+write ac_span.raw v(span) v(vdd)
+ac dec 40 100k 3g
+write ac_span.raw v(voutp) v(voutn) v(inp) v(inn) v(xdut.v1) v(xdut.v2)
 .endc
 .end

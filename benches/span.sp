@@ -39,11 +39,11 @@ cloadn voutn 0 0.5p
 
 .control
 option num_threads=1
-set appendwrite
 
 * quiet input: span up at 0.2 us and down at 6 us
 tran 1n 11.8u 0 20n
 write span.raw v(voutp) v(voutn) v(span)
+set appendwrite
 
 * tone: span 0 until 2.5 us, then 1
 alterparam tone=0.025

@@ -91,27 +91,14 @@ proc linearity {folder} {
     figure span_full_scale_mv [expr {1000 * [measure::amplitude $times $output 2e6 5e-6 6e-6]}]
 }
 
-# Pairs of operating-point and AC plots, span at 0 and then at 1: a dict of 0 and 1
-proc span_plots {folder file} {
-    set plots [rawfile $folder $file]
-    if {[llength $plots] != 4} {
-        error "$file: $folder/$file holds [llength $plots] plots, not op and ac for each span level"
+# The span pin's level in an operating-point plot: 0 or 1
+proc span_level {plot file} {
+    if {![string match -nocase "*operating*" [dict get $plot plotname]]} {
+        error "$file holds [dict get $plot plotname] where an operating point belongs"
     }
-    set result {}
-    foreach {op ac} $plots want {0 1} {
-        if {![string match -nocase "*operating*" [dict get $op plotname]]
-            || ![string match -nocase "*ac*" [dict get $ac plotname]]} {
-            error "$file: $folder/$file pairs [dict get $op plotname] with [dict get $ac plotname]"
-        }
-        set level [lindex [raw::vector $op v(span)] 0]
-        set supply [lindex [raw::vector $op v(vdd)] 0]
-        set span [expr {$level > $supply / 2 ? 1 : 0}]
-        if {$span != $want} {
-            error "$file: the span pin reads $level V in the run meant for span at $want"
-        }
-        dict set result $span $ac
-    }
-    return $result
+    set level [lindex [raw::vector $plot v(span)] 0]
+    set supply [lindex [raw::vector $plot v(vdd)] 0]
+    return [expr {$level > $supply / 2 ? 1 : 0}]
 }
 
 # V1 - V2 over inp - inn at frequency, straight between the sweep's points
@@ -126,10 +113,19 @@ proc gate_share {plot frequency} {
     return [measure::value_at $freqs $shares $frequency]
 }
 
+# ac.raw holds the AC plot with span at 0; ac_span.raw the operating points with span
+# at 0 and at 1 and the AC plot with span at 1
 proc ac {folder} {
-    set plots [span_plots $folder ac.raw]
-    foreach span {0 1} suffix {"" _span} {
-        set plot [dict get $plots $span]
+    set spanPlots [rawfile $folder ac_span.raw]
+    if {[llength $spanPlots] != 3} {
+        error "ac: $folder/ac_span.raw holds [llength $spanPlots] plots, not two op and one ac"
+    }
+    lassign $spanPlots low high wide
+    if {[span_level $low ac_span.raw] != 0 || [span_level $high ac_span.raw] != 1} {
+        error "ac: $folder/ac_span.raw does not hold runs with span at 0 and then at 1"
+    }
+    set plots [list [lindex [rawfile $folder ac.raw] 0] $wide]
+    foreach plot $plots suffix {"" _span} {
         set freqs [raw::real [raw::vector $plot frequency]]
         set gains [gains $plot]
         figure bw${suffix}_mhz [expr {[measure::bandwidth $freqs $gains] / 1e6}]
