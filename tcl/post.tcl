@@ -194,7 +194,7 @@ proc span_levels {plot checks} {
         lassign $check time level
         set value [measure::value_at $times $span $time]
         if {($value > $supply / 2) != $level} {
-            error "span: span.raw has the span pin at $value V at $time s, not at $level"
+            error "[dict get $plot plotname]: the span pin reads $value V at $time s, not level $level"
         }
     }
 }
