@@ -151,4 +151,4 @@ Conditional netlist lines break the kit's models
    A first linearity deck held the core-only channel and the whole channel in ``.if`` and ``.else`` branches on a parameter, so that each analysis would simulate only its own circuit. Any ``.if`` in a deck leaves the kit's resistor and capacitor parameters undefined (rrdl, cp1f and others), even in a deck of two resistors, so ngspice stopped. The whole channel now sits beside the core-only channel with its own supply, which is held at 0 through the DC sweep.
 
 Linearity bench slowed by the whole channel
-   With the whole channel powered beside the core-only channel, the linearity bench took 230 s at ss_cold against 38 s, because gmin stepping restarts at every point of the DC sweep and now had the whole channel to solve. With the channel's supply at 0 through the sweep it takes about 160 s. The locked linearity figures are unchanged at every corner (1.2966 % at ss_cold).
+   With the whole channel powered beside the core-only channel, the linearity bench took 230 s of CPU at ss_cold against 38 s, because gmin stepping restarts at every point of the DC sweep and now had the whole channel to solve. With the channel's supply at 0 through the sweep it takes 111 s. The locked linearity figures are unchanged at every corner (1.2966 % at ss_cold).
