@@ -2,7 +2,7 @@
 .subckt vga_att v1 v2 span vdd vss
 
 * span inverter
-XMPI span_n span vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; about 0.3 pF of switch gates, edges of a few ns
+XMPI span_n span vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drives the 16 switch gates with edges near 2 ns at ss_cold
 XMNI span_n span vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * shunt on v1
