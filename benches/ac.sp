@@ -1,4 +1,4 @@
-* bandwidth at full control, high range, 0.5 pF on each output
+* bandwidth at full control, high range, 0.5 pF on each output, span at 0 and at 1
 .include ../circuits/vga_top.spice
 
 * supply and reference
@@ -16,7 +16,10 @@ vctl csrc 0 dc 1.3
 rctl csrc vctrl 100
 vrange rsrc 0 dc {vdd}
 rrange rsrc range 1k
-vspan spansrc 0 dc 0
+
+* the span level is a parameter so that one reset takes it to 1
+.param spanlevel=0
+vspan spansrc 0 dc {spanlevel*vdd}
 rspan spansrc span 1k
 
 * calibration inputs at idle
@@ -35,7 +38,21 @@ cloadn voutn 0 0.5p
 
 .control
 option num_threads=1
+
+* span at 0: the AC plot alone in ac.raw, as the plots and the wells run read it; the
+* first writes replace what a rerun in the same folder finds
+op
+write ac_span.raw v(span) v(vdd)
 ac dec 40 100k 3g
-write ac.raw v(voutp) v(voutn) v(inp) v(inn)
+write ac.raw v(voutp) v(voutn) v(inp) v(inn) v(xdut.v1) v(xdut.v2)
+
+* span at 1
+set appendwrite
+alterparam spanlevel=1
+reset
+op
+write ac_span.raw v(span) v(vdd)
+ac dec 40 100k 3g
+write ac_span.raw v(voutp) v(voutn) v(inp) v(inn) v(xdut.v1) v(xdut.v2)
 .endc
 .end

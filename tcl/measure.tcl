@@ -164,6 +164,12 @@ proc measure::bandwidth {freqs magnitudes} {
 # least-squares fit of offset, cosine and sine weighted by the time step,
 # so a variable simulator step does not bias it.
 proc measure::amplitude {times values frequency start stop} {
+    lassign [measure::sinefit $times $values $frequency $start $stop] offset a b
+    return [expr {hypot($a, $b)}]
+}
+
+# The same fit: returns {offset cosine sine}
+proc measure::sinefit {times values frequency start stop} {
     measure::CheckNumbers "amplitude time" $times 2
     measure::CheckNumbers "amplitude value" $values 2
     if {$stop <= $start} {
@@ -203,7 +209,7 @@ proc measure::amplitude {times values frequency start stop} {
     lassign [measure::Solve3 \
         [list $s11 $s12 $s13 $s12 $s22 $s23 $s13 $s23 $s33] [list $r1 $r2 $r3]] \
         offset a b
-    return [expr {hypot($a, $b)}]
+    return [list $offset $a $b]
 }
 
 # Solve a 3x3 system (row-major matrix) by Cramer's rule
@@ -260,6 +266,47 @@ proc measure::settle_window {times values share start stop} {
         error "measure: settle_window needs a final value that is not zero"
     }
     return [measure::settle $window_times $window_values [expr {$share * abs($final)}] $start]
+}
+
+# Settling inside [start, stop] to within an absolute tolerance of the
+# window's last sample, measured from start
+proc measure::settle_between {times values tolerance start stop} {
+    measure::CheckNumbers "settle_between time" $times 2
+    measure::CheckNumbers "settle_between value" $values 2
+    set window_times {}
+    set window_values {}
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $stop} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+    }
+    if {[llength $window_times] < 10} {
+        error "measure: settle_between has [llength $window_times] points from $start to $stop"
+    }
+    return [measure::settle $window_times $window_values $tolerance $start]
+}
+
+# Value of a waveform at time, straight between its samples
+proc measure::value_at {times values time} {
+    measure::CheckNumbers "value_at time" $times 2
+    measure::CheckNumbers "value_at value" $values 2
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "measure: value_at $time lies outside the run"
+    }
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set t1 [lindex $times $index]
+        if {$t1 >= $time} {
+            set t0 [lindex $times $index-1]
+            set v0 [lindex $values $index-1]
+            set v1 [lindex $values $index]
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $values end]
 }
 
 # Phase margin from a loop gain given as complex values: 180 degrees plus
@@ -359,6 +406,59 @@ proc measure::dft {times values frequency start stop} {
     return [expr {2.0 * hypot($real, $imag) / ($stop - $start)}]
 }
 
+# Linearity of a capacitively coupled path from a sine run, for the same figure as
+# linearity_error on a DC sweep. The output's own fundamental gives the phase of the
+# sine that the core saw, at the input's amplitude. The output is read where that
+# sine crosses each of count evenly spaced levels, on every rising and falling half
+# inside [start, stop], which must hold whole periods. Returns {error_pct amplitude}.
+proc measure::sine_linearity {times input output frequency start stop count} {
+    measure::CheckNumbers "sine_linearity time" $times 2
+    measure::CheckNumbers "sine_linearity input" $input 2
+    measure::CheckNumbers "sine_linearity output" $output 2
+    if {[llength $times] != [llength $input] || [llength $times] != [llength $output]} {
+        error "measure: sine_linearity needs as many times as input and output values"
+    }
+    set periods [expr {($stop - $start) * $frequency}]
+    if {abs($periods - round($periods)) > 1e-6 * max(1.0, $periods) || round($periods) < 1} {
+        error "measure: sine_linearity window of [expr {$stop - $start}] s is not a whole number of periods at $frequency Hz"
+    }
+    if {$count < 3} {
+        error "measure: sine_linearity needs at least 3 levels"
+    }
+    set amplitude [measure::amplitude $times $input $frequency $start $stop]
+    lassign [measure::sinefit $times $output $frequency $start $stop] offset a b
+    if {$amplitude <= 0 || hypot($a, $b) <= 0} {
+        error "measure: sine_linearity finds no tone at $frequency Hz"
+    }
+
+    # a cos(wt) + b sin(wt) = R sin(wt + phase)
+    set phase [expr {atan2($a, $b)}]
+    set pi [expr {acos(-1)}]
+    set omega [expr {2.0 * $pi * $frequency}]
+    set xs {}
+    set ys {}
+    for {set index 0} {$index < $count} {incr index} {
+        set share [expr {-1.0 + 2.0 * $index / ($count - 1)}]
+        set rising [expr {asin($share)}]
+        # both halves of every level, the peaks too, so each level weighs the same
+        foreach angle [list $rising [expr {$pi - $rising}]] {
+            set turn [expr {int(ceil(($omega * $start + $phase - $angle) / (2.0 * $pi)))}]
+            while 1 {
+                set time [expr {($angle - $phase + 2.0 * $pi * $turn) / $omega}]
+                if {$time >= $stop} {
+                    break
+                }
+                if {$time >= $start} {
+                    lappend xs [expr {$amplitude * $share}]
+                    lappend ys [measure::value_at $times $output $time]
+                }
+                incr turn
+            }
+        }
+    }
+    return [list [measure::linearity_error $xs $ys] $amplitude]
+}
+
 # Shortest and longest time step inside [start, stop]
 proc measure::steps {times start stop} {
     measure::CheckNumbers "steps time" $times 2
@@ -402,4 +502,25 @@ proc measure::median {values} {
         return [lindex $sorted $middle]
     }
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# Quotient of two complex values {re im}
+proc measure::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        error "measure: division by a zero complex value"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+# Capacitance in pF of a pin driven through a series resistance from source, from the
+# AC voltages at source and pin at frequency
+proc measure::pin_capacitance {source pin resistance frequency} {
+    measure::CheckNumbers "pin_capacitance" [concat $source $pin [list $resistance $frequency]] 6
+    set current [list [expr {([lindex $source 0] - [lindex $pin 0]) / $resistance}] \
+        [expr {([lindex $source 1] - [lindex $pin 1]) / $resistance}]]
+    set admittance [measure::complex_divide $current $pin]
+    return [expr {1e12 * [lindex $admittance 1] / (2.0 * acos(-1) * $frequency)}]
 }

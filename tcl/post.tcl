@@ -44,6 +44,32 @@ proc sweep {folder} {
         }
         figure gain_${range}_max_db [lindex [dict get $results $range table] end 1]
     }
+
+    # total range: high range, span 0 at full control down to the low range, span 1 at 0.3 V
+    lassign [gain_law [dict get $results high table]] top
+    figure total_range_db [expr {$top - [span_bottom $folder]}]
+}
+
+# Gain in dB of the low range with span at 1 at vctrl = 0.3 V, from sweep_span.raw
+proc span_bottom {folder} {
+    set plots [rawfile $folder sweep_span.raw]
+    if {[llength $plots] != 2} {
+        error "sweep: $folder/sweep_span.raw holds [llength $plots] plots, not op and ac"
+    }
+    lassign $plots op ac
+    if {![string match -nocase "*operating*" [dict get $op plotname]]
+        || ![string match -nocase "*ac*" [dict get $ac plotname]]} {
+        error "sweep: $folder/sweep_span.raw pairs [dict get $op plotname] with [dict get $ac plotname]"
+    }
+    set supply [lindex [raw::vector $op v(vdd)] 0]
+    set control [lindex [raw::vector $op v(vctrl)] 0]
+    if {[lindex [raw::vector $op v(range)] 0] > $supply / 2 || [lindex [raw::vector $op v(span)] 0] < $supply / 2
+        || abs($control - 0.3) > 0.025} {
+        error "sweep: sweep_span.raw was not run in the low range with span at 1 at vctrl = 0.3 V"
+    }
+    set gain [measure::db [lindex [gains $ac] 0]]
+    figure gain_span_low_300mv_db $gain
+    return $gain
 }
 
 proc linearity {folder} {
@@ -52,14 +78,60 @@ proc linearity {folder} {
     set output [difference [raw::vector $plot v(voutp)] [raw::vector $plot v(voutn)]]
     figure error_pct [measure::linearity_error $input $output]
     figure full_scale_mv [expr {1000 * [tcl::mathfunc::max {*}[raw::magnitude $output]]}]
+
+    # span at 1: 2 MHz sine, the last two periods of the run, on the DC sweep's 51 levels
+    set plot [lindex [rawfile $folder linearity_span.raw] 0]
+    set times [raw::vector $plot time]
+    span_levels $plot {{0 1} {5e-6 1}}
+    set input [difference [raw::vector $plot v(inp)] [raw::vector $plot v(inn)]]
+    set output [difference [raw::vector $plot v(wide_p)] [raw::vector $plot v(wide_n)]]
+    lassign [measure::sine_linearity $times $input $output 2e6 5e-6 6e-6 51] error amplitude
+    figure span_error_pct $error
+    figure span_input_v $amplitude
+    figure span_full_scale_mv [expr {1000 * [measure::amplitude $times $output 2e6 5e-6 6e-6]}]
 }
 
-proc ac {folder} {
-    set plot [lindex [rawfile $folder ac.raw] 0]
+# The span pin's level in an operating-point plot: 0 or 1
+proc span_level {plot file} {
+    if {![string match -nocase "*operating*" [dict get $plot plotname]]} {
+        error "$file holds [dict get $plot plotname] where an operating point belongs"
+    }
+    set level [lindex [raw::vector $plot v(span)] 0]
+    set supply [lindex [raw::vector $plot v(vdd)] 0]
+    return [expr {$level > $supply / 2 ? 1 : 0}]
+}
+
+# V1 - V2 over inp - inn at frequency, straight between the sweep's points
+proc gate_share {plot frequency} {
     set freqs [raw::real [raw::vector $plot frequency]]
-    set gains [gains $plot]
-    figure bw_mhz [expr {[measure::bandwidth $freqs $gains] / 1e6}]
-    figure peak_gain_db [measure::db [tcl::mathfunc::max {*}$gains]]
+    set gates [raw::magnitude [difference [raw::vector $plot v(xdut.v1)] [raw::vector $plot v(xdut.v2)]]]
+    set input [raw::magnitude [difference [raw::vector $plot v(inp)] [raw::vector $plot v(inn)]]]
+    set shares {}
+    foreach a $gates b $input {
+        lappend shares [expr {$a / $b}]
+    }
+    return [measure::value_at $freqs $shares $frequency]
+}
+
+# ac.raw holds the AC plot with span at 0; ac_span.raw the operating points with span
+# at 0 and at 1 and the AC plot with span at 1
+proc ac {folder} {
+    set spanPlots [rawfile $folder ac_span.raw]
+    if {[llength $spanPlots] != 3} {
+        error "ac: $folder/ac_span.raw holds [llength $spanPlots] plots, not two op and one ac"
+    }
+    lassign $spanPlots low high wide
+    if {[span_level $low ac_span.raw] != 0 || [span_level $high ac_span.raw] != 1} {
+        error "ac: $folder/ac_span.raw does not hold runs with span at 0 and then at 1"
+    }
+    set plots [list [lindex [rawfile $folder ac.raw] 0] $wide]
+    foreach plot $plots suffix {"" _span} {
+        set freqs [raw::real [raw::vector $plot frequency]]
+        set gains [gains $plot]
+        figure bw${suffix}_mhz [expr {[measure::bandwidth $freqs $gains] / 1e6}]
+        figure peak_gain${suffix}_db [measure::db [tcl::mathfunc::max {*}$gains]]
+        figure gate_share${suffix} [gate_share $plot 10e6]
+    }
 }
 
 # -3 dB bandwidth of V3 - V4 against vctrl, one plot per control level
@@ -113,6 +185,51 @@ proc ramp {folder} {
     figure end_mv [expr {1000 * $end}]
 }
 
+# The span pin must read low or high at the given times: {time level} pairs
+proc span_levels {plot checks} {
+    set times [raw::vector $plot time]
+    set span [raw::vector $plot v(span)]
+    set supply [tcl::mathfunc::max {*}$span]
+    foreach check $checks {
+        lassign $check time level
+        set value [measure::value_at $times $span $time]
+        if {($value > $supply / 2) != $level} {
+            error "[dict get $plot plotname]: the span pin reads $value V at $time s, not level $level"
+        }
+    }
+}
+
+# quiet run: span up at 0.2 us and down at 6 us; tone run: span 0 from 1.0 to
+# 2.4 us and 1 from 4.0 to 5.4 us
+proc span {folder} {
+    set plots [rawfile $folder span.raw]
+    if {[llength $plots] != 2} {
+        error "span: $folder/span.raw holds [llength $plots] plots, not a quiet and a tone run"
+    }
+    lassign $plots quiet tone
+    span_levels $quiet {{0.1e-6 0} {3e-6 1} {11e-6 0}}
+    span_levels $tone {{2.4e-6 0} {4e-6 1}}
+
+    set times [raw::vector $tone time]
+    set output [difference [raw::vector $tone v(voutp)] [raw::vector $tone v(voutn)]]
+    set wide [measure::amplitude $times $output 5e6 4.0e-6 5.4e-6]
+    set narrow [measure::amplitude $times $output 5e6 1.0e-6 2.4e-6]
+    figure step_db [expr {[measure::db $narrow] - [measure::db $wide]}]
+    figure span0_mv [expr {1000 * $narrow}]
+    figure span1_mv [expr {1000 * $wide}]
+
+    set times [raw::vector $quiet time]
+    set output [difference [raw::vector $quiet v(voutp)] [raw::vector $quiet v(voutn)]]
+    foreach {start stop} {0.2e-6 6e-6 6e-6 11.8e-6} {
+        figure settle_us [expr {1e6 * [measure::settle_between $times $output 1e-3 $start $stop]}]
+    }
+    # output offsets before each change and at the end, for review
+    foreach name {offset_span0_mv offset_span1_mv} time {0.2e-6 6e-6} {
+        figure $name [expr {1000 * [measure::value_at $times $output $time]}]
+    }
+    figure offset_end_mv [expr {1000 * [lindex $output end]}]
+}
+
 # settling of the output and V3/V4 common modes, from the later of the
 # supply ramp and iref: 1.1 us on time, 5.1 us late
 proc startup {folder} {
@@ -128,4 +245,4 @@ proc startup {folder} {
     }
 }
 
-post_bench post {sweep linearity ac control_bandwidth tone ramp startup calrun} $argv
+post_bench post {sweep linearity ac control_bandwidth tone ramp startup calrun span} $argv
