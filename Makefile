@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all tone test schematic-runs datasheet-tables tcl-test signoff layout picture wells crossings headroom $(BENCHES)
 .PHONY: noise im3 psrr hd3 datasheet-measurements hold-switch
-.PHONY: control-step calrun-step calibration-plot cal-control
+.PHONY: control-step calrun-step calrun-cells calibration-plot cal-control
 
 # the main job: a 5 MHz tone through the channel with the range toggled
 all: tone
@@ -21,6 +21,15 @@ all: tone
 # Every bench simulates the extracted core, so the core is drawn first.
 $(BENCHES): layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# the sequencer's gate netlist compiled for d_cosim, loaded by the calrun bench
+SEQ_VVP := build/vga_cal_seq_gates.vvp
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+calrun: $(SEQ_VVP)
+$(SEQ_VVP): circuits/vga_cal_seq_gates.v
+	@mkdir -p build
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s vga_cal_seq -o $@ \
+		$(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v $<
 
 # The headroom bench reads device thresholds inside the core, which only the schematic names.
 headroom: layout
@@ -90,15 +99,31 @@ cal-control: layout
 		$(SIGNOFF) sim $(DATASHEET) cal_control --corner ss_cold --samples 20 -j $(MEASURE_CORES) --out $(MEASURED)/cal_control; } \
 		2>&1 | tee doc/cal_control.txt
 
-# the calrun bench at tt and ff_cold with its 1 ns maximum step and with 0.5 ns, outside CI;
-# the printout is kept in doc/calrun_step.txt
+# the calrun bench with the sequencer as transistor-level cells at tt and ff_cold, with its 1 ns
+# maximum step and with 0.5 ns, outside CI; the printout is kept in doc/calrun_step.txt
 CALRUN_STEP := build/calrun_step
+CELLS_CONFIG := benches/sequencer.toml
 calrun-step: layout
 	rm -rf $(CALRUN_STEP)
-	set -o pipefail; { echo "Printout of make calrun-step (benches/calrun.sp at tt and ff_cold, maximum step 1 ns, then 0.5 ns), generated"; \
-		$(SIGNOFF) sim $(CONFIG) calrun --corner tt,ff_cold -j 2 --out $(CALRUN_STEP)/coarse && \
-		$(SIGNOFF) sim $(CONFIG) calrun --corner tt,ff_cold --at maxstep=0.5n -j 2 --out $(CALRUN_STEP)/fine; } \
+	set -o pipefail; { echo "Printout of make calrun-step (benches/calrun_cells.sp at tt and ff_cold, maximum step 1 ns, then 0.5 ns), generated"; \
+		$(SIGNOFF) sim $(CELLS_CONFIG) calrun_cells --corner tt,ff_cold -j 2 --out $(CALRUN_STEP)/coarse && \
+		$(SIGNOFF) sim $(CELLS_CONFIG) calrun_cells --corner tt,ff_cold --at maxstep=0.5n -j 2 --out $(CALRUN_STEP)/fine; } \
 		2>&1 | tee doc/calrun_step.txt
+
+# Both forms of the calrun bench at ss_cold and ff_cold, outside CI, one run at a time so that
+# each CPU time is its own (the signoff command's few seconds included); the printout is kept
+# in doc/calrun_cells.txt
+CALRUN_CELLS := build/calrun_cells
+calrun-cells: layout $(SEQ_VVP)
+	rm -rf $(CALRUN_CELLS)
+	set -o pipefail; { echo "Printout of make calrun-cells (benches/calrun_cells.sp and benches/calrun.sp at ss_cold and ff_cold), generated"; \
+		TIMEFORMAT='CPU %U s user and %S s system, %R s wall'; \
+		for corner in ss_cold ff_cold; do \
+			echo "== cells at $$corner"; \
+			time $(SIGNOFF) sim $(CELLS_CONFIG) calrun_cells --corner $$corner --out $(CALRUN_CELLS)/cells_$$corner || exit 1; \
+			echo "== Icarus at $$corner"; \
+			time $(SIGNOFF) sim $(CONFIG) calrun --corner $$corner --out $(CALRUN_CELLS)/icarus_$$corner || exit 1; \
+		done; } 2>&1 | tee doc/calrun_cells.txt
 
 datasheet-measurements: layout
 	set -o pipefail; { status=0; \
@@ -109,7 +134,7 @@ datasheet-measurements: layout
 		echo "== make hd3"; { $(call MEASURE,hd3); } || status=1; \
 		exit $$status; } 2>&1 | tee doc/measurements.txt
 
-signoff: layout
+signoff: layout $(SEQ_VVP)
 	@echo "== open items (signoff/pending)"
 	@test -f signoff/pending && { grep -v '^#' signoff/pending || echo "none"; }
 	@for config in $(CONFIGS); do \
@@ -161,14 +186,14 @@ plots:
 # a calibration of the whole IP, drawn from the tt run of make calrun-step at the bench's own step
 calibration-plot:
 	@command -v gnuplot > /dev/null || { echo "calibration-plot: gnuplot is missing (apt-get install gnuplot-nox)"; exit 1; }
-	@test -d $(CALRUN_STEP)/coarse/spec/calrun/tt || { echo "calibration-plot: run make calrun-step first"; exit 1; }
-	tclsh tcl/plotdata.tcl calibration $(PLOT_DATA) $(CALRUN_STEP)/coarse/spec/calrun/tt
+	@test -d $(CALRUN_STEP)/coarse/spec/calrun_cells/tt || { echo "calibration-plot: run make calrun-step first"; exit 1; }
+	tclsh tcl/plotdata.tcl calibration $(PLOT_DATA) $(CALRUN_STEP)/coarse/spec/calrun_cells/tt
 	$(call plot_draw,calibration,doc/plot_calibration.png)
 
 # datasheet tables from the last sign-off run (core extracted) and a run of every
 # bench on the schematic netlists, outside CI
 SCHEMATIC_RUN := build/sheet_schematic
-# The calibration benches are left out to save time (calrun alone takes about ten minutes
+# The calibration benches are left out to save time (calibration alone takes about five minutes
 # a corner), so their schematic column reads "not run".
 SCHEMATIC_BENCHES := $(filter-out calibration cal_range hold cal_stability calrun,$(BENCHES))
 schematic-runs: layout
@@ -200,13 +225,15 @@ logic:
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow --corner tt
 
-# The typed netlist is committed, and the flow bench fails when it no longer matches a fresh synthesis.
+# The typed netlist and the gate netlist for Icarus are committed, and the flow bench fails when
+# either no longer matches a fresh synthesis.
 seq-spice:
 	rm -rf $(SEQ_SYNTH)
 	mkdir -p $(SEQ_SYNTH)/home
 	cd $(SEQ_SYNTH) && HOME=$$PWD/home $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 		WORK_HOME=$$PWD SEQ_ROOT=$(CURDIR) NUM_CORES=2 synth > synth.log 2>&1 || { tail -20 synth.log; exit 1; }
 	tclsh circuits/vga_cal_seq_spice.tcl $(SEQ_RESULTS)/1_2_yosys.v circuits/vga_cal_seq.spice
+	tclsh circuits/vga_cal_seq_gates.tcl $(SEQ_RESULTS)/1_2_yosys.v circuits/vga_cal_seq_gates.v
 
 # the typed netlist at transistor level through a reset release, outside CI
 seq-clock:

@@ -51,24 +51,29 @@ foreach name {6_final.odb 6_final.gds 1_2_yosys.v} {
     }
 }
 
-# committed SPICE against a fresh typing of this synthesis
-set typed [file join $work vga_cal_seq.spice]
-if {[catch {exec tclsh [file join $root circuits vga_cal_seq_spice.tcl] [file join $results 1_2_yosys.v] $typed} message]} {
-    fail "typing the netlist: $message"
+# committed SPICE and gate netlist against fresh copies from this synthesis
+proc same_as_committed {generator name} {
+    global root work results
+    set fresh [file join $work $name]
+    if {[catch {exec tclsh [file join $root circuits $generator] [file join $results 1_2_yosys.v] $fresh} message]} {
+        fail "$generator: $message"
+    }
+    set committed [file join $root circuits $name]
+    if {![file readable $committed]} {
+        fail "cannot read $committed"
+    }
+    set channel [open $committed]
+    set old [read $channel]
+    close $channel
+    set channel [open $fresh]
+    set new [read $channel]
+    close $channel
+    if {$old ne $new} {
+        fail "circuits/$name differs from the netlist of this synthesis (make seq-spice)"
+    }
 }
-set committed [file join $root circuits vga_cal_seq.spice]
-if {![file readable $committed]} {
-    fail "cannot read $committed"
-}
-set channel [open $committed]
-set old [read $channel]
-close $channel
-set channel [open $typed]
-set new [read $channel]
-close $channel
-if {$old ne $new} {
-    fail "circuits/vga_cal_seq.spice differs from the netlist of this synthesis (make seq-spice)"
-}
+same_as_committed vga_cal_seq_spice.tcl vga_cal_seq.spice
+same_as_committed vga_cal_seq_gates.tcl vga_cal_seq_gates.v
 
 # violations left by the router, and those of the platform's KLayout rules on the final GDS
 set drc [file join $reports 5_route_drc.rpt]
