@@ -23,9 +23,9 @@ vctl csrc 0 dc 1.3
 rctl csrc vctrl 100
 
 * Reset released at 0.2 us. The clock is digital, rises at 25 ns and every 50 ns after, and
-* stops at 14.5 us, after done, as the IP allows. The range pin is high only for the operating
-* point that sizes the planted offset, and low from 0.1 us to 14 us, so the calibration must
-* select the high range itself.
+* stops at 14.5 us, after done, as the IP allows. The range pin is high only while the planted
+* offset is sized, and low from 0.1 us to 14 us, so the calibration must select the high range
+* itself.
 vclock_rate rate 0 dc 1
 aclock rate free_clk clock_source
 .model clock_source d_osc cntl_array=[0 1] freq_array=[20meg 20meg] duty_cycle=0.5 init_phase=0

@@ -5,12 +5,13 @@
 abridge_in [rst_n cal range] [rst_n_d cal_d range_d] seq_in
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 
-* $ROOT is the project's folder, which signoff fills in. The Makefile builds the file from
-* circuits/vga_cal_seq_gates.v before any bench runs.
+* signoff reads $ROOT as the project's folder and links the file into the run folder. The
+* Makefile compiles it from circuits/vga_cal_seq_gates.v before any bench runs.
 alogic [clk rst_n_d cal_d range_d] [range_sel_d short_d track_d track_n_d sense_en_d busy_d done_d] seq_gates
 .model seq_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/vga_cal_seq_gates.vvp"]
 
-* The bridge is an ideal source, so it only ever drives a buffer's input.
+* The bridge is an ideal source, so it only ever drives a buffer's input. Its high level is
+* the deck's vdd parameter, which the supply source also takes.
 abridge_out [range_sel_d short_d track_d track_n_d sense_en_d done_d]
 + [range_sel_i short_i track_i track_n_i sense_en_i done_i] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p

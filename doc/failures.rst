@@ -140,3 +140,12 @@ Drawn core not symmetric
 
 Main job on a fresh clone
    ``make`` stopped on a fresh clone with "there is no file build/gds/vga_core.gds", because the bench targets ran without drawing the core. Every bench target now depends on the layout target, and CI runs ``make`` on its clean clone before ``make test``.
+
+Sequencer in Icarus inside ngspice
+----------------------------------
+
+Logic lost after the sizing operating point
+   The first deck of the co-simulated calrun kept the old sequence of an op that sizes the planted current and then the transient. Icarus's engine (libvvp) runs only once in a process, so the transient printed "This VVP simulation has already run and can not be reused" and ran with a d_cosim of no ports, and the logic never moved. The deck now has no op of its own. It sizes the current from its own transient and goes on with it (stop, alter, resume).
+
+Planted offset sized with the logic's outputs at 0
+   d_cosim passes nothing from Icarus to the analog side at time zero, so in the operating point every output of the sequencer reads 0, range_sel and track_n included, and the channel sits in the low range. A plant sized there came out four times too large (-165 mV in the high range at tt), and the calrun residual was -2.64 mV, outside the row's 2 mV. The outputs take their reset levels in the first nanosecond and the output offset settles within 20 ns (time constant about 2.5 ns), so the deck now sizes the plant at 20 ns with 6 uA in place and the high range selected. The untrimmed offset then reads -40.01 mV, and the residual -0.116 mV at tt.
