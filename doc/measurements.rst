@@ -88,3 +88,43 @@ Supply rejection
 ----------------
 
 PSRR is the signal gain from the input pins (inp - inn) to voutp - voutn over the gain from an AC source on vdd to the same output, at 1 and 10 MHz. The range pin is pulled up to vdd itself, as a logic high from the same supply would be. The schematic run shows a PSRR of 107 to 151 dB, which is what vga_cal leaves (the same run gave over 200 dB, the numerical floor, before vga_cal joined the channel). The nominal run with the extracted core shows 78 to 103 dB, set by the small asymmetry of the drawn core that also gives the HD2 above (47 to 54 dB before the tracks were arranged for symmetry). The figures in the table come from 20 mismatch samples (fixed seeds 1 to 20, core extracted), and worst means the least PSRR of the samples. Note that the signal gain at 1 MHz is about 1.3 dB under its 10 MHz value, because of the input's high-pass corner.
+
+Calibration run in two forms
+----------------------------
+
+The calrun bench (benches/calrun.sp), which CI runs at every corner, simulates the whole IP with the sequencer's synthesised gate netlist in Icarus inside ngspice (d_cosim). circuits/vga_cal_seq_gates.v is the flow's netlist without its attributes, written by circuits/vga_cal_seq_gates.tcl (``make seq-spice``), and the flow bench fails when a fresh synthesis gives a different one, as it does for circuits/vga_cal_seq.spice. The Makefile compiles it with the kit's Verilog models into build/vga_cal_seq_gates.vvp before the calrun bench or the sign-off needs it. The clock is made on the digital side at 20 MHz, rst_n, cal and range reach the logic through adc_bridge at vdd/2, and short, track, track_n, sense_en, range_sel and done each leave through a dac_bridge with 200 ps edges into a kit buffer at transistor level on the IP's supply. Each buffer has the drive of the cell behind that pin in the synthesised netlist (buf_4 for short and sense_en, buf_2 for range_sel, buf_1 for track, track_n and done). The channel therefore sees real drivers, while no clock edge or cell inside the sequencer reaches the analog solution.
+
+The earlier form, with the 77 cells at transistor level through circuits/vga_ip.spice, is kept as benches/calrun_cells.sp and runs outside CI. ``make calrun-cells`` runs both forms at ss_cold and ff_cold, one run at a time, and keeps the printout in doc/calrun_cells.txt. Every figure in the table is from that printout (build/calrun_cells/cells_CORNER and icarus_CORNER, core extracted, every other block schematic). CPU time is the user time of ``signoff sim`` with one ngspice thread, on a shared machine, and includes a few seconds of the signoff command's own work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner and form
+     - residual (mV)
+     - rst_n release to done (us)
+     - tone step (dB)
+     - CPU time (s)
+   * - ss_cold, cells
+     - -0.0915
+     - 13.126
+     - 12.156
+     - 903
+   * - ss_cold, Icarus
+     - -0.0882
+     - 13.127
+     - 12.156
+     - 87
+   * - ff_cold, cells
+     - -0.0942
+     - 13.125
+     - 12.403
+     - 744
+   * - ff_cold, Icarus
+     - -0.1016
+     - 13.127
+     - 12.403
+     - 87
+
+At ss_cold the two forms agree within 3.3 uV on the residual and 1.7 ns on the time to done, against the 0.2 mV and the one clock period (50 ns) they must meet, and at ff_cold within 7.4 uV and 1.9 ns. The Icarus form takes a tenth of the CPU time at ss_cold. Done rises later in the Icarus form because the kit's Verilog flop switches 1 ns after the clock edge and the bridge and buffer add about 0.7 ns more, where the transistor flop takes 0.4 ns.
+
+The Icarus form differs from the cells form in two details of the run. d_cosim passes nothing from Icarus to the analog side at time zero, so the outputs of the sequencer read 0 in the operating point and the channel sits in the low range there. The deck therefore sizes the planted current from the run itself at 20 ns, with the high range selected, and goes on with it (doc/failures.rst). The untrimmed offset then reads -40.01 mV instead of -40.00 mV. ngspice also lowers trtol from 7 to 1 in a circuit with any XSPICE device, and the deck sets it back to 7 (``set xtrtol=7``), as the cells form runs. With trtol at 1 the ss_cold deck of the table's run, run again by hand, gave -0.0958 mV in 99 s. A 0.5 ns maximum step (``signoff sim signoff/vga.toml calrun --corner ss_cold --at maxstep=0.5n``) gave -0.0915 mV, the same time to done and tone step, in 185 s.
