@@ -152,3 +152,12 @@ Conditional netlist lines break the kit's models
 
 Linearity bench slowed by the whole channel
    With the whole channel powered beside the core-only channel, the linearity bench took 230 s of CPU at ss_cold against 38 s, because gmin stepping restarts at every point of the DC sweep and now had the whole channel to solve. With the channel's supply at 0 through the sweep it takes 111 s. The locked linearity figures are unchanged at every corner (1.2966 % at ss_cold).
+
+Sequencer in Icarus inside ngspice
+----------------------------------
+
+Logic lost after the sizing operating point
+   The first deck of the co-simulated calrun kept the old sequence of an op that sizes the planted current and then the transient. Icarus's engine (libvvp) runs only once in a process, so the transient printed "This VVP simulation has already run and can not be reused" and ran with a d_cosim of no ports, and the logic never moved. The deck now has no op of its own. It sizes the current from its own transient and goes on with it (stop, alter, resume).
+
+Planted offset sized with the logic's outputs at 0
+   d_cosim passes nothing from Icarus to the analog side at time zero, so in the operating point every output of the sequencer reads 0, range_sel and track_n included, and the channel sits in the low range. A plant sized there came out four times too large (-165 mV in the high range at tt), and the calrun residual was -2.64 mV, outside the row's 2 mV. The outputs take their reset levels in the first nanosecond and the output offset settles within 20 ns (time constant about 2.5 ns), so the deck now sizes the plant at 20 ns with 6 uA in place and the high range selected. The untrimmed offset then reads -40.01 mV, and the residual -0.116 mV at tt.
