@@ -20,6 +20,8 @@ vspan spansrc 0 dc 0
 rspan spansrc span 1k
 
 * calibration inputs at idle
+* The supply starts from zero, so there is no calibrated operating point to start from. The
+* phases stay where the sequencer holds them in reset until a calibration runs.
 vshort shsrc 0 dc 0
 rshort shsrc short 1k
 vtrack trsrc 0 dc 0

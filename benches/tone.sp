@@ -20,14 +20,18 @@ rrange rsrc range 1k
 vspan spansrc 0 dc 0
 rspan spansrc span 1k
 
-* calibration inputs at idle
-vshort shsrc 0 dc 0
+* calibration inputs
+* The operating point is solved in the calibrated state, with the short, the sense amplifier and
+* track on, and the phases are released as the sequencer releases them: track at the start, then
+* the short and the sense amplifier 1 us later (20 periods at 20 MHz) once the switch charge has
+* settled.
+vshort shsrc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 rshort shsrc short 1k
-vtrack trsrc 0 dc 0
+vtrack trsrc 0 pwl(0 {vdd} 1n 0)
 rtrack trsrc track 1k
-vtrackn tnsrc 0 dc {vdd}
+vtrackn tnsrc 0 pwl(0 0 1n {vdd})
 rtrackn tnsrc track_n 1k
-vsense sesrc 0 dc 0
+vsense sesrc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 rsense sesrc sense_en 1k
 
 xdut inp inn vctrl range span short track track_n sense_en voutp voutn iref vdd 0 vga_top

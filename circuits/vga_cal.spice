@@ -8,8 +8,12 @@ XMPE sense_n sense_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 XMNE sense_n sense_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input short
-* v1 and v2 sit at vdd, so a lone pMOS with its well at vdd is fully on.
-XMSH v1 short_n v2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 1.5 kOhm against 2 pF of coupling
+* v1 and v2 sit at vdd, so a lone pMOS with its well at vdd is fully on. It must hold V1 - V2
+* near zero against a tone at the pins while the track loop runs, because the sense amplifier
+* rectifies what gets through. At w=2 (about 1.5 kOhm) 11 to 15 % of a 10 MHz tone reached the
+* core and a full-scale tone moved the residual by 0.6 mV. At w=24 under 1.3 % gets through at
+* every corner, and the switch's off capacitance on v1 and v2 costs about 0.05 dB of gain.
+XMSH v1 short_n v2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; about 140 Ohm at tt against 8 kOhm of each coupling capacitor at 10 MHz
 
 * sense switches
 * Small devices, so the outputs see a few fF each while they are open. Closed, they lead into about

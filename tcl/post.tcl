@@ -105,9 +105,10 @@ proc calrun {folder} {
     figure step_db [expr {[measure::db $high] - [measure::db $low]}]
 }
 
-# control held at 0.3 V until 2 us and at 1.3 V from 20 us
+# control held at 0.3 V until 2 us and at 1.3 V from 20 us; the start window
+# begins 0.4 us after the short is released at 1 us
 proc ramp {folder} {
-    lassign [tone_windows $folder ramp.raw 5e6 {0.6e-6 2.0e-6} {20.4e-6 21.8e-6}] start end
+    lassign [tone_windows $folder ramp.raw 5e6 {1.4e-6 2.0e-6} {20.4e-6 21.8e-6}] start end
     figure span_db [expr {[measure::db $end] - [measure::db $start]}]
     figure start_mv [expr {1000 * $start}]
     figure end_mv [expr {1000 * $end}]
