@@ -66,7 +66,9 @@ reset
 
 * Both loops at balance (case 0) and with +40 mV (case 1) and -40 mV (case 2) planted, where the
 * memory devices sit at the ends of their range. Each case measures into its own names, so a
-* failed measure stops the run instead of leaving an earlier value.
+* failed measure stops the run instead of leaving an earlier value. With an offset planted the
+* two halves of the loop differ, and the differential ratio at 10 Hz then reads far under the
+* suppression that the operating point shows (offset_mv_case against 40 mV).
 set phase_worst = 1000
 set cm_worst = 1000
 foreach case 0 1 2
@@ -77,8 +79,6 @@ foreach case 0 1 2
   echo "offset_mv_case_$case = $&offset_mv"
   echo "hold_a_case_$case = $&v(xdut.xcal.ha)"
   echo "hold_b_case_$case = $&v(xdut.xcal.hb)"
-  echo "sense_a_case_$case = $&v(xdut.xcal.ka)"
-  echo "sense_b_case_$case = $&v(xdut.xcal.kb)"
 
   * track loop
   alter vinja ac = 0.5

@@ -9,8 +9,8 @@ riref vdd iref 10meg
 * 10 MHz tone, 0.5 Vpp differential from 100 Ohm per side, from the start to 13.4 us
 * The second source of each pair starts at 13.4 us, a whole number of periods, and cancels the
 * first. The tone stops while the short is still on, because a tone running when the short opens
-* leaves a decaying step across the input's high-pass (about A / (2 pi f tau) at release, and
-* 0.2 mV at the output 1 us later), which would read as residual.
+* leaves a decaying step across the input's high-pass (about A / (2 pi f tau) at release), which
+* read as 0.7 mV of residual at tt 1 us later.
 .param tone=0.125
 vinp sp1 0 dc 0.9 sin(0.9 {tone} 10meg)
 vinpstop sp sp1 dc 0 sin(0 {-tone} 10meg 13.4u)

@@ -129,6 +129,12 @@ Planted offset of the calrun bench sized in the low range
 Typed counter skipped a count at a 5 ns step
    The calrun bench first ran with a 5 ns maximum step, which agreed with 0.5 ns at tt. At ff_cold the track phase then lasted 231 periods instead of 200, so hold had not ended when the bench stopped the clock, and done never rose. The extra 31 periods match one missed borrow in the counter. The sequencer alone (benches/seq_clock.sp) counted right at ff_cold, and so did the whole IP at a 1 ns or a 0.5 ns maximum step, with the same residual within 0.01 uV and the same calibration time. The bench now takes a 1 ns maximum step, checked against 0.5 ns at tt and ff_cold by ``make calrun-step``.
 
+Input short let a tone through to the sense amplifier
+   The first input short was a pfet_01v8 at w=2, about 1.5 kOhm against the 8 kOhm of each 2 pF coupling capacitor at 10 MHz. With the short on, 10.7 % (tt) to 15.2 % (ss_cold, ss_hot) of a 10 MHz differential tone still reached V1 - V2, and a calibration with a full-scale tone at the input left a residual 0.47 mV (tt) and 0.90 mV (ss_cold) away from the quiet one, because the sense amplifier and the core rectify what gets through. The short is now w=24, which lets through 0.6 to 1.2 % and moves the residual by 0.03 and 0.05 mV. Its off capacitance costs 0.04 to 0.06 dB of span-0 gain.
+
+Tone-present calibration read through the input's high-pass
+   The first calsignal deck kept its tone running until after the short opened. A tone that starts at the release acts on the input's high-pass (0.25 us) like a switched-on sine, which leaves a decaying step of about A / (2 pi f tau) across V1 - V2, and the read-out from 1 to 1.5 us after the release still held most of a mV of it. With the wider short the artefact read as a shift of 0.72 mV at tt and 1.22 mV at ss_cold, against 0.03 and 0.05 mV once it was removed. The tone now stops at a zero crossing 0.1 us before the short opens, after settling, track and hold.
+
 Control bandwidth and the drawn core's symmetry
 ------------------------------------------------
 

@@ -88,3 +88,178 @@ Supply rejection
 ----------------
 
 PSRR is the signal gain from the input pins (inp - inn) to voutp - voutn over the gain from an AC source on vdd to the same output, at 1 and 10 MHz. The range pin is pulled up to vdd itself, as a logic high from the same supply would be. The schematic run shows a PSRR of 107 to 151 dB, which is what vga_cal leaves (the same run gave over 200 dB, the numerical floor, before vga_cal joined the channel). The nominal run with the extracted core shows 78 to 103 dB, set by the small asymmetry of the drawn core that also gives the HD2 above (47 to 54 dB before the tracks were arranged for symmetry). The figures in the table come from 20 mismatch samples (fixed seeds 1 to 20, core extracted), and worst means the least PSRR of the samples. Note that the signal gain at 1 MHz is about 1.3 dB under its 10 MHz value, because of the input's high-pass corner.
+
+Channel benches from the calibrated state
+-----------------------------------------
+
+The IP always runs calibrated, so every channel bench now starts from the balance that a quiet calibration reaches, and only the untrimmed yield bench (mismatch) and the benches that run a calibration themselves keep their own phases. Before, the benches held short, sense_en and track low from the start, so the open track switches left the hold nodes wherever leakage put them, about 0.90 V at tt against 1.06 V once calibrated.
+
+The transient benches (tone, ramp, power, im3, hd3 and control_step) solve their operating point with short, sense_en and track on, and release the phases as the sequencer does: track falls at the start, and short and sense_en follow 1 us later (20 periods at 20 MHz). The first tone window still starts 0.5 us after the release, which moves the tone amplitude by under 0.1 % against a window 0.9 us later, and the ramp's first window now runs from 1.4 to 2.0 us. The im3 and hd3 benches take their first guess of the input amplitude from an ac run with the phases idle, and the transient that rescales it starts from the calibrated state.
+
+An ac or noise analysis solves its own operating point, in which open track switches leave the hold nodes to leakage again. The small-signal benches (ac, sweep, range, polarity, control_bandwidth, noise and psrr) therefore first solve an operating point with the phases on, read each hold node's drop from vdd, and then run with the phases off and a bench source behind 1 GOhm from vdd on each hold node, set to that drop. The source stands in for the charge on the hold capacitor. It returns to vdd like the capacitor, so the hold nodes still follow vdd above about 50 Hz, which the supply rejection needs, and its 1 GOhm adds under 1 nV/rtHz at the hold node above 1 MHz. Each sample of a mismatch run calibrates its own offset this way. The sweep calibrates at full control in the high range and holds that correction over the whole sweep and both ranges, as the IP does. The ac bench prints the hold voltage in both operating points (hold_v and held_v), 1.0569 and 1.0560 V at tt and 0.7161 and 0.7167 V at ss_cold.
+
+The model bench may only change the calibration lines of its channel deck, whose control sections run ac and op sweeps with resets. There a second vga_top calibrates throughout (short, sense_en and track on, full control, high range, input at rest), and each hold node of the channel under test is tied to its twin's hold node through a 1 GOhm bench resistor. No ideal element touches the channel, but the twin doubles the cost of the two channel runs.
+
+The start-up bench ramps the supply from zero with uic, so it has no calibrated operating point to start from, and its phases stay where the sequencer holds them in reset. The linearity and headroom benches hold no vga_cal at all, so their figures leave out the 10 uA that each memory device feeds into an output.
+
+The table gives the figures of the power, ac, tone and headroom benches at tt and ss_cold before the change, with the calibrated state and the first input short (w=2), and with the calibrated state and the input short of the next section (w=24). Every run simulates vga_core from its extracted layout and every other block from its schematic, except headroom, which needs the schematic core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt before
+     - tt calibrated
+     - tt calibrated, w=24
+     - ss_cold before
+     - ss_cold calibrated
+     - ss_cold calibrated, w=24
+   * - power, high / low range (mW)
+     - 1.2727 / 1.2727
+     - 1.2728 / 1.2727
+     - 1.2728 / 1.2727
+     - 1.1747 / 1.1747
+     - 1.1748 / 1.1747
+     - POWER_SS
+   * - bandwidth (MHz)
+     - 61.859
+     - 61.868
+     - 61.859
+     - 56.876
+     - 56.876
+     - 56.870
+   * - bandwidth at 85 C, 1.62 V (MHz)
+     - 57.962
+     - 57.955
+     - 57.950
+     - 51.993
+     - 51.991
+     - 51.984
+   * - tone step (dB)
+     - 12.306
+     - 12.310
+     - 12.319
+     - 12.175
+     - 12.176
+     - 12.188
+   * - tone, high / low range (mV)
+     - 25.232 / 6.118
+     - 25.242 / 6.118
+     - 25.134 / 6.086
+     - 38.320 / 9.433
+     - 38.323 / 9.433
+     - 38.191 / 9.387
+
+The power does not move, because the common-mode loop takes back from the output stage's pMOS sources whatever the memory devices feed into the outputs. The headroom bench holds no vga_cal, so its figures are the same in every column: at tt the MP1 drain margin is 406.9 mV, the sink margin 533.1 mV, the pass device 280.1 mV, the fold input cascode, output cascode and mirror 236.5, 441.5 and 130.3 mV and the range switch 186.8 mV, and at ss_cold 110.3, 134.2, 413.4, 354.6, 349.0, 78.1 and 33.1 mV.
+
+The figures come from these runs, the before column from the commit ahead of the change and the others from this one (the calibrated column with XMSH at w=2 in circuits/vga_cal.spice):
+
+    signoff sim signoff/vga.toml power --corner tt --out /tmp/calstate_before/power_tt
+    signoff sim signoff/vga.toml ac --corner tt --out /tmp/calstate_before/ac_tt
+    signoff sim signoff/vga.toml tone --corner tt --out /tmp/calstate_before/tone_tt
+    signoff sim signoff/vga.toml headroom --corner tt --schematic --out /tmp/calstate_before/headroom_tt
+
+and the same at ss_cold, into /tmp/calstate_before, /tmp/calstate_after1 (calibrated, w=2) and /tmp/calstate_final (calibrated, w=24). Every row of the sign-off that these benches feed still holds at every corner it names (FINAL_ROWS).
+
+Calibration with a signal at the input
+--------------------------------------
+
+The input short must hold V1 - V2 near zero while the track loop runs, because the sense amplifier and the core rectify whatever gets through. The first short (pfet_01v8, w=2) let through 10.7 % of a 10 MHz differential tone at tt and 15.2 % at ss_cold and ss_hot. At w=24 the share is 0.85 % at tt and at most 1.2 % at any corner, and the row calibration_short (cal_stability.short_share_pct, at most 2 %) holds it at every corner. The switch's off capacitance on v1 and v2 lowers the span-0 gain at 5 MHz by 0.04 to 0.06 dB.
+
+The calsignal bench runs the sequencer's phases twice at full control in the high range, once with the input quiet and once with a full-scale 10 MHz tone (0.5 Vpp differential at the pins) through settling, track and hold. The tone stops at a zero crossing 0.1 us before the short opens, so that the input's high-pass carries no step into the read-out from 14.5 to 15 us (doc/failures.rst). The row calibration_signal holds the shift of the residual within 0.2 mV at tt and ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - share past the short, w=2 / w=24 (%)
+     - residual shift with the tone, w=2 / w=24 (mV)
+     - span-0 gain at 5 MHz, w=2 / w=24 (dB)
+   * - tt
+     - 10.66 / 0.85
+     - -0.474 / -0.026
+     - -5.934 / -5.980
+   * - ss_cold
+     - 15.18 / 1.20
+     - -0.901 / -0.050
+     - -2.301 / -2.344
+   * - ss_hot
+     - 15.01 / 1.20
+     -
+     - -5.769 / -5.823
+   * - ff_cold
+     - 7.75 / 0.62
+     -
+     - -6.595 / -6.642
+   * - ff_hot
+     - 7.98 / 0.65
+     -
+     - -10.291 / -10.350
+
+The shares come from cal_stability, the residual shifts from calsignal and the gains from range (high_db), each run as ``signoff sim signoff/vga.toml BENCH --corner CORNER`` with the core extracted. The w=2 column ran from a copy of this commit with XMSH at w=2.
+
+The track loop at the ends of the correction range
+---------------------------------------------------
+
+cal_stability now also plants +40 and -40 mV of output offset (sized from the output's response with the phases off, as cal_range does) and prints the worst margin of the three cases under phase_margin_deg and cm_margin_deg. The ends differ only in sign, and the table gives the margins at balance and at the ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - track loop, balance / ends (deg)
+     - common-mode loop, balance / ends (deg)
+     - offset left with 40 mV planted (mV)
+   * - tt
+     - 71.6 / 76.3
+     - 93.3 / 121.1
+     - 0.12
+   * - ss_cold
+     - 61.7 / 60.7
+     - 86.8 / 94.6
+     - 0.11
+   * - ss_hot
+     - 69.1 / 73.1
+     - 98.7 / 118.7
+     - 0.23
+   * - ff_cold
+     - 73.7 / 76.9
+     - 88.5 / 108.8
+     - 0.10
+   * - ff_hot
+     - 75.4 / 76.6
+     - 89.8 / 94.9
+     - 0.32
+
+With an offset planted the two halves of the loop differ, so the differential break no longer gives a clean return ratio, and its reading at 10 Hz falls from 44 to 52 dB at balance to 18 to 25 dB at the ends. The operating point shows that the loop still suppresses the planted 40 mV by 120 to 400 times.
+
+Kick of the sense amplifier's bias
+----------------------------------
+
+The sense amplifier's bias is switched with sense_en, and the switching kicks charge into the outputs and, through the open track switches, towards the hold nodes. The calrun bench at tt (``signoff sim signoff/vga.toml calrun --corner tt``, transistor-level sequencer, core extracted, run from a copy of the commit ahead of this change, with the first input short, whose deck also writes the hold nodes and sense_en) shows both edges. In that bench each edge of sense_en comes with a change of the channel's range (busy selects the high range), so the output figures hold both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - output common mode, peak (mV)
+     - output difference, peak (mV)
+     - hold nodes, common / differential, peak (uV)
+     - hold difference after the edge (uV)
+   * - sense_en on (0.33 us)
+     - -89 / +45
+     - range change to high
+     - +-10 / 3.6
+     - +3.1
+   * - sense_en off (13.33 us)
+     - +133 / -35
+     - +0.10, then the range change to low
+     - +45 / +-9
+     - -0.3
+   * - track off, for scale (12.33 us)
+     - +-0.04
+     - +0.027
+     - -1160 / +496, ending at -80 / -15
+     - -15
+
+The output settles from either edge within about 0.2 us. The kick at turn-on comes before track, so the loop removes it. At turn-off the track switches have been open for 1 us, and only their off capacitance couples the kick to the 3 pF hold capacitors. The hold difference moves by at most 9 uV and ends within 0.3 uV of its value before the edge, about 0.06 uV at the output. The residual in the high range reads -0.1168 mV before the edge and -0.1163 mV from 14.5 us on, and that 0.5 uV includes the leakage drift of the held correction over the same time. The kick therefore changes the residual by under 1 uV, against about 4 uV from the switch charge at hold.
