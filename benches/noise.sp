@@ -58,6 +58,7 @@ alterparam held_a = $drop_a
 alterparam held_b = $drop_b
 alterparam cal = 0
 reset
+destroy all
 
 * high range, then low
 foreach level 1 0

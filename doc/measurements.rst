@@ -98,7 +98,7 @@ The transient benches (tone, ramp, power, im3, hd3 and control_step) solve their
 
 An ac or noise analysis solves its own operating point, in which open track switches leave the hold nodes to leakage again. The small-signal benches (ac, sweep, range, polarity, control_bandwidth, noise and psrr) therefore first solve an operating point with the phases on, read each hold node's drop from vdd, and then run with the phases off and a bench source behind 1 GOhm from vdd on each hold node, set to that drop. The source stands in for the charge on the hold capacitor. It returns to vdd like the capacitor, so the hold nodes still follow vdd above about 50 Hz, which the supply rejection needs, and its 1 GOhm adds under 1 nV/rtHz at the hold node above 1 MHz. Each sample of a mismatch run calibrates its own offset this way. The sweep calibrates at full control in the high range and holds that correction over the whole sweep and both ranges, as the IP does. The ac bench prints the hold voltage in both operating points (hold_v and held_v), 1.0569 and 1.0560 V at tt and 0.7161 and 0.7167 V at ss_cold.
 
-The model bench may only change the calibration lines of its channel deck, whose control sections run ac and op sweeps with resets. There a second vga_top calibrates throughout (short, sense_en and track on, full control, high range, input at rest), and each hold node of the channel under test is tied to its twin's hold node through a 1 GOhm bench resistor. No ideal element touches the channel, but the twin doubles the cost of the two channel runs.
+The model bench's own channel runs (its ac run and its control sweep) keep the phases idle, with the hold nodes at their leakage balance. Their control sections run ac and op sweeps with resets, and only the calibration lines of that deck were open to change, so the held state could come only from the netlist. A second vga_top calibrating throughout (short, sense_en and track on, full control, high range, input at rest), with each hold node of the channel tied to its twin's through a 1 GOhm bench resistor, held the hold nodes at 1.0560 V at tt against the twin's 1.0569 V. It moved the model error at ss_cold from 0.1790 to 0.1791 dB, but every operating point of the sweep then needed gmin stepping, and the bench took 661 s of CPU at ss_cold against 111 s. The model runs therefore stay as they were.
 
 The start-up bench ramps the supply from zero with uic, so it has no calibrated operating point to start from, and its phases stay where the sequencer holds them in reset. The linearity and headroom benches hold no vga_cal at all, so their figures leave out the 10 uA that each memory device feeds into an output.
 

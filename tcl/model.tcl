@@ -320,7 +320,11 @@ vrange rsrc 0 dc {level*vdd}
 rrange rsrc range 1k
 vspan spansrc 0 dc 0
 rspan spansrc span 1k
-* calibration inputs at hold
+* calibration inputs at idle
+* These runs keep the hold nodes at their leakage balance rather than the calibrated one. A twin
+* channel calibrating throughout, with each hold node tied to its twin's through 1 GOhm, moved
+* the model error by 0.0002 dB at ss_cold but cost six times the CPU, because every operating
+* point of the sweep then needed gmin stepping.
 vshort shsrc 0 dc 0
 rshort shsrc short 1k
 vtrack trsrc 0 dc 0
@@ -329,26 +333,6 @@ vtrackn tnsrc 0 dc {vdd}
 rtrackn tnsrc track_n 1k
 vsense sesrc 0 dc 0
 rsense sesrc sense_en 1k
-* held correction
-* Every ac run solves its own operating point, in which open track switches leave the hold
-* nodes to leakage. A twin of the channel calibrates throughout, at full control in the high
-* range with its input at rest, and each hold node is tied to its twin through 1 GOhm, so it
-* sits at the calibrated balance while its hold capacitor ties it to vdd above about 50 Hz.
-xtwin tinp tinn tctrl tphase tlow tphase tphase tlow tphase toutp toutn tiref vdd 0 vga_top
-vtphase tphsrc 0 dc {vdd}
-rtphase tphsrc tphase 1k
-rtlow tlow 0 1k
-vtin tin 0 dc 0.9
-rtinp tin tinp 100
-rtinn tin tinn 100
-vtctrl tcsrc 0 dc 1.3
-rtctrl tcsrc tctrl 100
-itiref vdd tiref dc 10u
-rtiref vdd tiref 10meg
-ctoutp toutp 0 0.5p
-ctoutn toutn 0 0.5p
-rholda xdut.xcal.ha xtwin.xcal.ha 1g
-rholdb xdut.xcal.hb xtwin.xcal.hb 1g
 
 xdut inp inn vctrl range span short track track_n sense_en voutp voutn iref vdd 0 vga_top
 cloadp voutp 0 0.5p
