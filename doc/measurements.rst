@@ -92,7 +92,7 @@ PSRR is the signal gain from the input pins (inp - inn) to voutp - voutn over th
 Channel benches from the calibrated state
 -----------------------------------------
 
-The IP always runs calibrated, so every channel bench now starts from the balance that a quiet calibration reaches, and only the untrimmed yield bench (mismatch) and the benches that run a calibration themselves keep their own phases. Before, the benches held short, sense_en and track low from the start, so the open track switches left the hold nodes wherever leakage put them, about 0.90 V at tt against 1.06 V once calibrated.
+The IP always runs calibrated, so every channel bench now starts from the balance that a quiet calibration reaches, and only the untrimmed yield bench (mismatch) and the benches that run a calibration themselves keep their own phases. Before, the benches held short, sense_en and track low from the start, so the open track switches left the hold nodes wherever leakage put them. In the operating point of the ac deck that was 0.900 V with 21.0 uA in each memory device at tt and 0.810 V with 5.7 uA at ss_cold, against 1.057 V with 10.5 uA and 0.716 V with 10.8 uA once calibrated.
 
 The transient benches (tone, ramp, power, im3, hd3 and control_step) solve their operating point with short, sense_en and track on, and release the phases as the sequencer does: track falls at the start, and short and sense_en follow 1 us later (20 periods at 20 MHz). The first tone window still starts 0.5 us after the release, which moves the tone amplitude by under 0.1 % against a window 0.9 us later, and the ramp's first window now runs from 1.4 to 2.0 us. The im3 and hd3 benches take their first guess of the input amplitude from an ac run with the phases idle, and the transient that rescales it starts from the calibrated state.
 
@@ -120,7 +120,7 @@ The table gives the figures of the power, ac, tone and headroom benches at tt an
      - 1.2728 / 1.2727
      - 1.1747 / 1.1747
      - 1.1748 / 1.1747
-     - POWER_SS
+     - 1.1748 / 1.1747
    * - bandwidth (MHz)
      - 61.859
      - 61.868
@@ -159,7 +159,7 @@ The figures come from these runs, the before column from the commit ahead of the
     signoff sim signoff/vga.toml tone --corner tt --out /tmp/calstate_before/tone_tt
     signoff sim signoff/vga.toml headroom --corner tt --schematic --out /tmp/calstate_before/headroom_tt
 
-and the same at ss_cold, into /tmp/calstate_before, /tmp/calstate_after1 (calibrated, w=2) and /tmp/calstate_final (calibrated, w=24). Every row of the sign-off that these benches feed still holds at every corner it names (FINAL_ROWS).
+and the same at ss_cold, into /tmp/calstate_before, /tmp/calstate_after1 (calibrated, w=2) and /tmp/calstate_final (calibrated, w=24). With the calibrated state and the new short, ac, tone, ramp, sweep, startup, control_bandwidth and cal_range were run at all five corners, power and range at tt and ss_cold, model at every corner (with the twin of the paragraph above, 0.09 to 0.18 dB), hold at ss_hot and ff_hot, calibration at ss_cold with its 40 samples and polarity at ff_cold and ff_hot with 40 samples each (run folders /tmp/calstate_final). Every row of the sign-off that these benches feed still holds at each corner it names.
 
 Calibration with a signal at the input
 --------------------------------------
