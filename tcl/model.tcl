@@ -322,6 +322,10 @@ rrange rsrc range 1k
 vspan spansrc 0 dc {spanlevel*vdd}
 rspan spansrc span 1k
 * calibration inputs at idle
+* These runs keep the hold nodes at their leakage balance rather than the calibrated one. A twin
+* channel calibrating throughout, with each hold node tied to its twin's through 1 GOhm, moved
+* the model error by 0.0002 dB at ss_cold but cost six times the CPU, because every operating
+* point of the sweep then needed gmin stepping.
 vshort shsrc 0 dc 0
 rshort shsrc short 1k
 vtrack trsrc 0 dc 0
