@@ -55,14 +55,15 @@ rrange_wide wrsrc range_wide 1k
 vspan spansrc 0 dc {wide*vdd}
 rspan spansrc span 1k
 
-* calibration inputs at idle
-vshort shsrc 0 dc 0
+* calibration inputs: the channel starts calibrated and the phases are released as the
+* sequencer releases them, track at the start and the short and sense amplifier at 1 us
+vshort shsrc 0 pwl(0 {wide*vdd} 1u {wide*vdd} 1.001u 0)
 rshort shsrc short 1k
-vtrack trsrc 0 dc 0
+vtrack trsrc 0 pwl(0 {wide*vdd} 1n 0)
 rtrack trsrc track 1k
-vtrackn tnsrc 0 dc {wide*vdd}
+vtrackn tnsrc 0 pwl(0 0 1n {wide*vdd})
 rtrackn tnsrc track_n 1k
-vsense sesrc 0 dc 0
+vsense sesrc 0 pwl(0 {wide*vdd} 1u {wide*vdd} 1.001u 0)
 rsense sesrc sense_en 1k
 
 xdut inp inn vctrl_wide range_wide span short track track_n sense_en wide_p wide_n iref_wide vdd_wide 0 vga_top
@@ -75,7 +76,7 @@ dc vdiff -0.125 0.125 0.005
 write linearity.raw v(v1) v(v2) v(voutp) v(voutn)
 alterparam wide=1
 reset
-tran 1n 6u 0 2n
+tran 1n 7u 0 2n
 write linearity_span.raw v(inp) v(inn) v(wide_p) v(wide_n) v(span)
 .endc
 .end

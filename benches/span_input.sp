@@ -21,15 +21,26 @@ rrange rsrc range 1k
 vspan spansrc 0 dc {spanlevel*vdd}
 rspan spansrc span 1k
 
-* calibration inputs at idle
-vshort shsrc 0 dc 0
+* calibration inputs, on for the calibrated operating point and off for the small-signal runs
+.param cal=1 held_a=0.7 held_b=0.7
+vshort shsrc 0 dc {cal*vdd}
 rshort shsrc short 1k
-vtrack trsrc 0 dc 0
+vtrack trsrc 0 dc {cal*vdd}
 rtrack trsrc track 1k
-vtrackn tnsrc 0 dc {vdd}
+vtrackn tnsrc 0 dc {(1-cal)*vdd}
 rtrackn tnsrc track_n 1k
-vsense sesrc 0 dc 0
+vsense sesrc 0 dc {cal*vdd}
 rsense sesrc sense_en 1k
+
+* held correction
+* Each ac run solves its own operating point, in which the open track switches would leave
+* the hold nodes wherever leakage puts them. A bench source behind 1 GOhm stands in for the
+* charge on each hold capacitor, set to the drop from vdd that the calibrated operating point
+* gives. It returns to vdd like the capacitor, so the hold nodes follow vdd in the ac runs.
+vholda vdd holda dc {held_a}
+rholda holda xdut.xcal.ha 1g
+vholdb vdd holdb dc {held_b}
+rholdb holdb xdut.xcal.hb 1g
 
 xdut inp inn vctrl range span short track track_n sense_en voutp voutn iref vdd 0 vga_top
 cloadp voutp 0 0.5p
@@ -44,6 +55,19 @@ xatt att1 att2 span vdd 0 vga_att
 .control
 option num_threads=1
 set appendwrite
+
+* calibrated state
+op
+let drop_a = v(vdd) - v(xdut.xcal.ha)
+let drop_b = v(vdd) - v(xdut.xcal.hb)
+set drop_a = "$&drop_a"
+set drop_b = "$&drop_b"
+alterparam held_a = $drop_a
+alterparam held_b = $drop_b
+alterparam cal = 0
+reset
+destroy all
+
 foreach level 0 1
   alterparam spanlevel=$level
   alterparam drivep=0.5

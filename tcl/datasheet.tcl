@@ -80,77 +80,85 @@ proc noise_results {folder} {
     }
     set results {}
     foreach {op ac spectrum integrated} $plots {
-        set range [range_of $op]
-        set freqs [raw::real [raw::vector $ac frequency]]
-        set gains [ratio [difference [raw::vector $ac v(voutp)] [raw::vector $ac v(voutn)]] \
-            [difference [raw::vector $ac v(sp)] [raw::vector $ac v(sn)]]]
-        set noiseFreqs [raw::real [raw::vector $spectrum frequency]]
-        if {$noiseFreqs ne $freqs} {
-            error "datasheet: the noise and ac sweeps of the $range range have different points"
-        }
-        set output [raw::vector $spectrum onoise_spectrum]
-        set source {}
-        foreach p [raw::vector $spectrum onoise_rinp] n [raw::vector $spectrum onoise_rinn] {
-            lappend source [expr {hypot($p, $n)}]
-        }
-        measure::CheckNumbers "output noise" $output 2
-
-        # our own integral of the output density over 1 to 20 MHz
-        set power 0.0
-        for {set index 1} {$index < [llength $freqs]} {incr index} {
-            set df [expr {[lindex $freqs $index] - [lindex $freqs $index-1]}]
-            set power [expr {$power + $df * ([lindex $output $index] ** 2 + [lindex $output $index-1] ** 2) / 2.0}]
-        }
-        set rms [expr {sqrt($power)}]
-        set totals [noise_totals $integrated]
-        set ngspice [lindex [raw::vector $integrated v(onoise_total)] 0]
-        if {abs($rms / $ngspice - 1) > 0.01} {
-            error "datasheet: $range range output noise of [expr {$rms * 1e6}] uV by trapezoids against ngspice's [expr {$ngspice * 1e6}] uV"
-        }
-
-        # contributors, by instance, as shares of the integrated output power
-        set sum 0.0
-        set instances {}
-        set poly 0.0
-        set loads 0.0
-        dict for {device value} $totals {
-            set share [expr {$value ** 2 / $ngspice ** 2}]
-            set sum [expr {$sum + $share}]
-            set instance [noise_instance $device]
-            set before [expr {[dict exists $instances $instance] ? [dict get $instances $instance] : 0.0}]
-            dict set instances $instance [expr {$before + $share}]
-            # the kit's res_high_po is a head and a body resistor
-            if {[regexp {^r\..*\.(rbody|rhead)$} $device]} {
-                set poly [expr {$poly + $share}]
-                if {[regexp {^r\.xdut\.xout\.xr[hl][pn]\.} $device]} {
-                    set loads [expr {$loads + $share}]
-                }
-            }
-        }
-        if {abs($sum - 1) > 0.01} {
-            error "datasheet: $range range device totals add up to [expr {100 * $sum}] % of the output noise power"
-        }
-        if {$loads <= 0 || $poly <= 0} {
-            error "datasheet: the $range range shows no noise from the kit's poly resistors"
-        }
-
-        set gain [at_frequency $freqs $gains 10e6]
-        set density [at_frequency $freqs $output 10e6]
-        set sourceDensity [at_frequency $freqs $source 10e6]
-        dict set results $range [dict create \
-            gain_db [measure::db $gain] \
-            in_nv [expr {1e9 * $density / $gain}] \
-            in_amplifier_nv [expr {1e9 * sqrt($density ** 2 - $sourceDensity ** 2) / $gain}] \
-            out_nv [expr {1e9 * $density}] \
-            out_uv [expr {1e6 * $rms}] \
-            poly_pct [expr {100 * $poly}] \
-            loads_pct [expr {100 * $loads}] \
-            instances [lsort -real -decreasing -stride 2 -index 1 $instances]]
+        dict set results [range_of $op] [noise_range [range_of $op] $ac $spectrum $integrated]
     }
     if {[lsort [dict keys $results]] ne {high low}} {
         error "datasheet: noise.raw does not hold one run in each range"
     }
     return $results
+}
+
+# One range's noise figures from its ac, spectrum and integrated plots
+proc noise_range {range ac spectrum integrated} {
+    set freqs [raw::real [raw::vector $ac frequency]]
+    set gains [ratio [difference [raw::vector $ac v(voutp)] [raw::vector $ac v(voutn)]] \
+        [difference [raw::vector $ac v(sp)] [raw::vector $ac v(sn)]]]
+    set noiseFreqs [raw::real [raw::vector $spectrum frequency]]
+    if {$noiseFreqs ne $freqs} {
+        error "datasheet: the noise and ac sweeps of the $range range have different points"
+    }
+    set output [raw::vector $spectrum onoise_spectrum]
+    set source {}
+    foreach p [raw::vector $spectrum onoise_rinp] n [raw::vector $spectrum onoise_rinn] {
+        lappend source [expr {hypot($p, $n)}]
+    }
+    measure::CheckNumbers "output noise" $output 2
+
+    # our own integral of the output density over 1 to 20 MHz
+    set power 0.0
+    for {set index 1} {$index < [llength $freqs]} {incr index} {
+        set df [expr {[lindex $freqs $index] - [lindex $freqs $index-1]}]
+        set power [expr {$power + $df * ([lindex $output $index] ** 2 + [lindex $output $index-1] ** 2) / 2.0}]
+    }
+    set rms [expr {sqrt($power)}]
+    set ngspice [lindex [raw::vector $integrated v(onoise_total)] 0]
+    if {abs($rms / $ngspice - 1) > 0.01} {
+        error "datasheet: $range range output noise of [expr {$rms * 1e6}] uV by trapezoids against ngspice's [expr {$ngspice * 1e6}] uV"
+    }
+    lassign [noise_shares $range [noise_totals $integrated] $ngspice] instances poly loads
+
+    set gain [at_frequency $freqs $gains 10e6]
+    set density [at_frequency $freqs $output 10e6]
+    set sourceDensity [at_frequency $freqs $source 10e6]
+    return [dict create \
+        gain_db [measure::db $gain] \
+        in_nv [expr {1e9 * $density / $gain}] \
+        in_amplifier_nv [expr {1e9 * sqrt($density ** 2 - $sourceDensity ** 2) / $gain}] \
+        out_nv [expr {1e9 * $density}] \
+        out_uv [expr {1e6 * $rms}] \
+        poly_pct [expr {100 * $poly}] \
+        loads_pct [expr {100 * $loads}] \
+        instances [lsort -real -decreasing -stride 2 -index 1 $instances]]
+}
+
+# Contributors by instance, as shares of the integrated output power, with the
+# shares of the kit's poly resistors and of the output loads among them
+proc noise_shares {range totals ngspice} {
+    set sum 0.0
+    set instances {}
+    set poly 0.0
+    set loads 0.0
+    dict for {device value} $totals {
+        set share [expr {$value ** 2 / $ngspice ** 2}]
+        set sum [expr {$sum + $share}]
+        set instance [noise_instance $device]
+        set before [expr {[dict exists $instances $instance] ? [dict get $instances $instance] : 0.0}]
+        dict set instances $instance [expr {$before + $share}]
+        # the kit's res_high_po is a head and a body resistor
+        if {[regexp {^r\..*\.(rbody|rhead)$} $device]} {
+            set poly [expr {$poly + $share}]
+            if {[regexp {^r\.xdut\.xout\.xr[hl][pn]\.} $device]} {
+                set loads [expr {$loads + $share}]
+            }
+        }
+    }
+    if {abs($sum - 1) > 0.01} {
+        error "datasheet: $range range device totals add up to [expr {100 * $sum}] % of the output noise power"
+    }
+    if {$loads <= 0 || $poly <= 0} {
+        error "datasheet: the $range range shows no noise from the kit's poly resistors"
+    }
+    return [list $instances $poly $loads]
 }
 
 proc noise {folder} {
@@ -487,128 +495,138 @@ proc record_span_input {folders} {
     }
 }
 
+proc record_noise {folders} {
+    set folder [extracted [lindex $folders 0]]
+    set results [noise_results $folder]
+    line "run, core extracted: $folder"
+    line "Small-signal estimate from .noise about the operating point, vctrl 1.3 V, output voutp - voutn."
+    line "Input-referred to the differential source voltage (ahead of its 100 Ohm per side)."
+    line "%-52s %10s %10s" "" high low
+    foreach {key words} {
+        gain_db "gain from the source at 10 MHz (dB)"
+        in_nv "input noise at 10 MHz, source included (nV/rtHz)"
+        in_amplifier_nv "input noise at 10 MHz, amplifier alone (nV/rtHz)"
+        out_nv "output noise at 10 MHz (nV/rtHz)"
+        out_uv "output noise over 1 to 20 MHz (uV rms)"
+        poly_pct "share of output noise power, res_high_po (%)"
+        loads_pct "share of it in the output loads (%)"
+    } {
+        line "%-52s %10.4g %10.4g" $words [dict get $results high $key] [dict get $results low $key]
+    }
+    foreach range {high low} {
+        line "share of output noise power over 1 to 20 MHz by block, $range range:"
+        set blocks {}
+        foreach {instance share} [dict get $results $range instances] {
+            set block [join [lrange [split $instance .] 0 1] .]
+            set before [expr {[dict exists $blocks $block] ? [dict get $blocks $block] : 0.0}]
+            dict set blocks $block [expr {$before + $share}]
+        }
+        foreach {block share} [lsort -real -decreasing -stride 2 -index 1 $blocks] {
+            line "  %-40s %8.3g %%" $block [expr {100 * $share}]
+        }
+        line "largest single instances, $range range:"
+        foreach {instance share} [lrange [dict get $results $range instances] 0 11] {
+            line "  %-40s %8.3g %%" $instance [expr {100 * $share}]
+        }
+    }
+}
+
+proc record_im3 {folders} {
+    set folder [extracted [lindex $folders 0]]
+    set results [im3_results $folder]
+    line "run, core extracted: $folder"
+    line "Tones at 9.5 and 10.5 MHz, vctrl 1.3 V, high range, each tone's input scaled so that the"
+    line "differential output spans 400 mVpp (peak to peak of the two-tone envelope, 4 times one tone's peak)."
+    line "DFT at each exact frequency over 3 to 7 us (two 2 us periods of the tone pair) on a 0.2 ns step."
+    line "IM3 is the larger of the 8.5 and 11.5 MHz products against the mean tone amplitude."
+    line "OIP3 is the per-tone peak differential output at which the products would equal the tones,"
+    line "A^1.5 / sqrt(Aim3), in dBV as 20 log10 of that peak voltage."
+    foreach {key words} {
+        im3_dbc "IM3, worse product (dBc)"
+        im3_lower_dbc "product at 8.5 MHz (dBc)"
+        im3_upper_dbc "product at 11.5 MHz (dBc)"
+        oip3_dbv "OIP3 (dBV, peak)"
+        oip3_mv "OIP3 (mV peak, differential)"
+        tone_mv "each tone at the output (mV peak)"
+        swing_mvpp "output envelope (mVpp)"
+        input_mv "each tone at the source (mV peak, differential)"
+        floor_dbc "empty bin at 9.75 MHz (dBc)"
+        settle_db "IM3 of the second beat period less the first (dB)"
+        step_ns "time step (ns)"
+        uneven_steps "steps of another length in the window"
+    } {
+        line "%-52s %10.4g" $words [dict get $results $key]
+    }
+}
+
+proc record_hd3 {folders} {
+    set folder [extracted [lindex $folders 0]]
+    set results [hd3_results $folder]
+    line "run, core extracted: $folder"
+    line "10 MHz tone, vctrl 1.3 V, high range, input scaled so that the differential output spans 400 mVpp."
+    line "DFT at 10, 20 and 30 MHz over 3 to 5 us (20 periods) on a 0.2 ns step."
+    foreach {key words} {
+        hd3_dbc "HD3 (dBc)"
+        hd2_dbc "HD2 (dBc)"
+        fundamental_mv "fundamental at the output (mV peak)"
+        swing_mvpp "output swing (mVpp)"
+        input_mv "input at the source (mV peak, differential)"
+        floor_dbc "empty bin at 25 MHz (dBc)"
+        settle_db "HD3 of the second microsecond less the first (dB)"
+        step_ns "time step (ns)"
+        uneven_steps "steps of another length in the window"
+    } {
+        line "%-52s %10.4g" $words [dict get $results $key]
+    }
+}
+
+proc record_psrr {folders outdirs} {
+    set samples {}
+    foreach folder $folders {
+        if {[regexp {_sample_\d+$} $folder]} {
+            lappend samples [extracted $folder]
+        } else {
+            line "nominal run, no mismatch, [core_of $folder]: $folder"
+            dict for {name value} [psrr_results $folder] {
+                line "  %-28s %10.4g" $name $value
+            }
+        }
+    }
+    if {[llength $samples] < 2} {
+        error "datasheet: psrr has [llength $samples] mismatch samples under $outdirs"
+    }
+    line "[llength $samples] mismatch samples with fixed seeds, core extracted: [file dirname [lindex $samples 0]]/tt_sample_*"
+    line "PSRR is the signal gain from inp - inn to voutp - voutn over the gain from vdd to voutp - voutn,"
+    line "high range, range pin pulled up to vdd, at vctrl 1.3 V (full) and 0.8 V (mid). Worst is the least."
+    set table {}
+    foreach folder $samples {
+        dict for {name value} [psrr_results $folder] {
+            dict lappend table $name $value
+        }
+    }
+    line "%-28s %10s %10s %10s" "" worst median best
+    dict for {name values} $table {
+        if {[llength $values] != [llength $samples]} {
+            error "datasheet: $name is missing from some psrr samples"
+        }
+        line "%-28s %10.4g %10.4g %10.4g" $name [measure::worst $values min] \
+            [measure::median $values] [measure::worst $values max]
+    }
+}
+
 proc record {bench outdirs} {
     set folders [run_folders $outdirs $bench]
-    if {$bench eq "span_input"} {
-        record_span_input $folders
-        return
-    }
-    line "== $bench at tt, 1.8 V, 27 C, vga_core as each run states and every other block schematic"
     switch -- $bench {
-        noise {
-            set folder [extracted [lindex $folders 0]]
-            set results [noise_results $folder]
-            line "run, core extracted: $folder"
-            line "Small-signal estimate from .noise about the operating point, vctrl 1.3 V, output voutp - voutn."
-            line "Input-referred to the differential source voltage (ahead of its 100 Ohm per side)."
-            line "%-52s %10s %10s" "" high low
-            foreach {key words} {
-                gain_db "gain from the source at 10 MHz (dB)"
-                in_nv "input noise at 10 MHz, source included (nV/rtHz)"
-                in_amplifier_nv "input noise at 10 MHz, amplifier alone (nV/rtHz)"
-                out_nv "output noise at 10 MHz (nV/rtHz)"
-                out_uv "output noise over 1 to 20 MHz (uV rms)"
-                poly_pct "share of output noise power, res_high_po (%)"
-                loads_pct "share of it in the output loads (%)"
-            } {
-                line "%-52s %10.4g %10.4g" $words [dict get $results high $key] [dict get $results low $key]
-            }
-            foreach range {high low} {
-                line "share of output noise power over 1 to 20 MHz by block, $range range:"
-                set blocks {}
-                foreach {instance share} [dict get $results $range instances] {
-                    set block [join [lrange [split $instance .] 0 1] .]
-                    set before [expr {[dict exists $blocks $block] ? [dict get $blocks $block] : 0.0}]
-                    dict set blocks $block [expr {$before + $share}]
-                }
-                foreach {block share} [lsort -real -decreasing -stride 2 -index 1 $blocks] {
-                    line "  %-40s %8.3g %%" $block [expr {100 * $share}]
-                }
-                line "largest single instances, $range range:"
-                foreach {instance share} [lrange [dict get $results $range instances] 0 11] {
-                    line "  %-40s %8.3g %%" $instance [expr {100 * $share}]
-                }
-            }
+        span_input {
+            record_span_input $folders
         }
-        im3 {
-            set folder [extracted [lindex $folders 0]]
-            set results [im3_results $folder]
-            line "run, core extracted: $folder"
-            line "Tones at 9.5 and 10.5 MHz, vctrl 1.3 V, high range, each tone's input scaled so that the"
-            line "differential output spans 400 mVpp (peak to peak of the two-tone envelope, 4 times one tone's peak)."
-            line "DFT at each exact frequency over 3 to 7 us (two 2 us periods of the tone pair) on a 0.2 ns step."
-            line "IM3 is the larger of the 8.5 and 11.5 MHz products against the mean tone amplitude."
-            line "OIP3 is the per-tone peak differential output at which the products would equal the tones,"
-            line "A^1.5 / sqrt(Aim3), in dBV as 20 log10 of that peak voltage."
-            foreach {key words} {
-                im3_dbc "IM3, worse product (dBc)"
-                im3_lower_dbc "product at 8.5 MHz (dBc)"
-                im3_upper_dbc "product at 11.5 MHz (dBc)"
-                oip3_dbv "OIP3 (dBV, peak)"
-                oip3_mv "OIP3 (mV peak, differential)"
-                tone_mv "each tone at the output (mV peak)"
-                swing_mvpp "output envelope (mVpp)"
-                input_mv "each tone at the source (mV peak, differential)"
-                floor_dbc "empty bin at 9.75 MHz (dBc)"
-                settle_db "IM3 of the second beat period less the first (dB)"
-                step_ns "time step (ns)"
-                uneven_steps "steps of another length in the window"
-            } {
-                line "%-52s %10.4g" $words [dict get $results $key]
-            }
-        }
-        hd3 {
-            set folder [extracted [lindex $folders 0]]
-            set results [hd3_results $folder]
-            line "run, core extracted: $folder"
-            line "10 MHz tone, vctrl 1.3 V, high range, input scaled so that the differential output spans 400 mVpp."
-            line "DFT at 10, 20 and 30 MHz over 3 to 5 us (20 periods) on a 0.2 ns step."
-            foreach {key words} {
-                hd3_dbc "HD3 (dBc)"
-                hd2_dbc "HD2 (dBc)"
-                fundamental_mv "fundamental at the output (mV peak)"
-                swing_mvpp "output swing (mVpp)"
-                input_mv "input at the source (mV peak, differential)"
-                floor_dbc "empty bin at 25 MHz (dBc)"
-                settle_db "HD3 of the second microsecond less the first (dB)"
-                step_ns "time step (ns)"
-                uneven_steps "steps of another length in the window"
-            } {
-                line "%-52s %10.4g" $words [dict get $results $key]
-            }
+        noise - im3 - hd3 {
+            line "== $bench at tt, 1.8 V, 27 C, vga_core as each run states and every other block schematic"
+            record_$bench $folders
         }
         psrr {
-            set samples {}
-            foreach folder $folders {
-                if {[regexp {_sample_\d+$} $folder]} {
-                    lappend samples [extracted $folder]
-                } else {
-                    line "nominal run, no mismatch, [core_of $folder]: $folder"
-                    dict for {name value} [psrr_results $folder] {
-                        line "  %-28s %10.4g" $name $value
-                    }
-                }
-            }
-            if {[llength $samples] < 2} {
-                error "datasheet: psrr has [llength $samples] mismatch samples under $outdirs"
-            }
-            line "[llength $samples] mismatch samples with fixed seeds, core extracted: [file dirname [lindex $samples 0]]/tt_sample_*"
-            line "PSRR is the signal gain from inp - inn to voutp - voutn over the gain from vdd to voutp - voutn,"
-            line "high range, range pin pulled up to vdd, at vctrl 1.3 V (full) and 0.8 V (mid). Worst is the least."
-            set table {}
-            foreach folder $samples {
-                dict for {name value} [psrr_results $folder] {
-                    dict lappend table $name $value
-                }
-            }
-            line "%-28s %10s %10s %10s" "" worst median best
-            dict for {name values} $table {
-                if {[llength $values] != [llength $samples]} {
-                    error "datasheet: $name is missing from some psrr samples"
-                }
-                line "%-28s %10.4g %10.4g %10.4g" $name [measure::worst $values min] \
-                    [measure::median $values] [measure::worst $values max]
-            }
+            line "== $bench at tt, 1.8 V, 27 C, vga_core as each run states and every other block schematic"
+            record_psrr $folders $outdirs
         }
         default {error "datasheet: no record for $bench"}
     }

@@ -321,19 +321,23 @@ vrange rsrc 0 dc {level*vdd}
 rrange rsrc range 1k
 vspan spansrc 0 dc {spanlevel*vdd}
 rspan spansrc span 1k
-* calibration inputs at idle
-* These runs keep the hold nodes at their leakage balance rather than the calibrated one. A twin
-* channel calibrating throughout, with each hold node tied to its twin's through 1 GOhm, moved
-* the model error by 0.0002 dB at ss_cold but cost six times the CPU, because every operating
-* point of the sweep then needed gmin stepping.
-vshort shsrc 0 dc 0
+* calibration inputs, on for the calibrated operating point and off for the small-signal runs
+.param cal=1 held_a=0.7 held_b=0.7
+vshort shsrc 0 dc {cal*vdd}
 rshort shsrc short 1k
-vtrack trsrc 0 dc 0
+vtrack trsrc 0 dc {cal*vdd}
 rtrack trsrc track 1k
-vtrackn tnsrc 0 dc {vdd}
+vtrackn tnsrc 0 dc {(1-cal)*vdd}
 rtrackn tnsrc track_n 1k
-vsense sesrc 0 dc 0
+vsense sesrc 0 dc {cal*vdd}
 rsense sesrc sense_en 1k
+* A bench source behind 1 GOhm stands in for the charge on each hold capacitor, set to the
+* drop from vdd of the calibrated operating point, because every ac run solves its own
+* operating point with the track switches open.
+vholda vdd holda dc {held_a}
+rholda holda xdut.xcal.ha 1g
+vholdb vdd holdb dc {held_b}
+rholdb holdb xdut.xcal.hb 1g
 
 xdut inp inn vctrl range span short track track_n sense_en voutp voutn iref vdd 0 vga_top
 cloadp voutp 0 0.5p
@@ -343,6 +347,17 @@ set plots [simulate channel_ac "$channel_bench
 
 .control
 option num_threads=1
+* calibrated state at full control in the high range, held for the rest of the run
+op
+let drop_a = v(vdd) - v(xdut.xcal.ha)
+let drop_b = v(vdd) - v(xdut.xcal.hb)
+set drop_a = \"\$&drop_a\"
+set drop_b = \"\$&drop_b\"
+alterparam held_a = \$drop_a
+alterparam held_b = \$drop_b
+alterparam cal = 0
+reset
+destroy all
 set appendwrite
 op
 write @RAW@ v(span)
@@ -420,6 +435,17 @@ set plots [simulate channel_sweep "$channel_bench
 
 .control
 option num_threads=1
+* calibrated state at full control in the high range, held for the rest of the run
+op
+let drop_a = v(vdd) - v(xdut.xcal.ha)
+let drop_b = v(vdd) - v(xdut.xcal.hb)
+set drop_a = \"\$&drop_a\"
+set drop_b = \"\$&drop_b\"
+alterparam held_a = \$drop_a
+alterparam held_b = \$drop_b
+alterparam cal = 0
+reset
+destroy all
 set appendwrite
 foreach shunt 0 1
   alterparam spanlevel=\$shunt

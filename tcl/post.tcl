@@ -82,13 +82,13 @@ proc linearity {folder} {
     # span at 1: 2 MHz sine, the last two periods of the run, on the DC sweep's 51 levels
     set plot [lindex [rawfile $folder linearity_span.raw] 0]
     set times [raw::vector $plot time]
-    span_levels $plot {{0 1} {5e-6 1}}
+    span_levels $plot {{0 1} {6e-6 1}}
     set input [difference [raw::vector $plot v(inp)] [raw::vector $plot v(inn)]]
     set output [difference [raw::vector $plot v(wide_p)] [raw::vector $plot v(wide_n)]]
-    lassign [measure::sine_linearity $times $input $output 2e6 5e-6 6e-6 51] error amplitude
+    lassign [measure::sine_linearity $times $input $output 2e6 6e-6 7e-6 51] error amplitude
     figure span_error_pct $error
     figure span_input_v $amplitude
-    figure span_full_scale_mv [expr {1000 * [measure::amplitude $times $output 2e6 5e-6 6e-6]}]
+    figure span_full_scale_mv [expr {1000 * [measure::amplitude $times $output 2e6 6e-6 7e-6]}]
 }
 
 # The span pin's level in an operating-point plot: 0 or 1
@@ -208,24 +208,24 @@ proc span {folder} {
         error "span: $folder/span.raw holds [llength $plots] plots, not a quiet and a tone run"
     }
     lassign $plots quiet tone
-    span_levels $quiet {{0.1e-6 0} {3e-6 1} {11e-6 0}}
-    span_levels $tone {{2.4e-6 0} {4e-6 1}}
+    span_levels $quiet {{1.9e-6 0} {4.8e-6 1} {13.5e-6 0}}
+    span_levels $tone {{3.4e-6 0} {5e-6 1}}
 
     set times [raw::vector $tone time]
     set output [difference [raw::vector $tone v(voutp)] [raw::vector $tone v(voutn)]]
-    set wide [measure::amplitude $times $output 5e6 4.0e-6 5.4e-6]
-    set narrow [measure::amplitude $times $output 5e6 1.0e-6 2.4e-6]
+    set wide [measure::amplitude $times $output 5e6 5.0e-6 6.4e-6]
+    set narrow [measure::amplitude $times $output 5e6 2.0e-6 3.4e-6]
     figure step_db [expr {[measure::db $narrow] - [measure::db $wide]}]
     figure span0_mv [expr {1000 * $narrow}]
     figure span1_mv [expr {1000 * $wide}]
 
     set times [raw::vector $quiet time]
     set output [difference [raw::vector $quiet v(voutp)] [raw::vector $quiet v(voutn)]]
-    foreach {start stop} {0.2e-6 6e-6 6e-6 11.8e-6} {
+    foreach {start stop} {2e-6 7.8e-6 7.8e-6 13.6e-6} {
         figure settle_us [expr {1e6 * [measure::settle_between $times $output 1e-3 $start $stop]}]
     }
     # output offsets before each change and at the end, for review
-    foreach name {offset_span0_mv offset_span1_mv} time {0.2e-6 6e-6} {
+    foreach name {offset_span0_mv offset_span1_mv} time {2e-6 7.8e-6} {
         figure $name [expr {1000 * [measure::value_at $times $output $time]}]
     }
     figure offset_end_mv [expr {1000 * [lindex $output end]}]
