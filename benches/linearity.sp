@@ -6,6 +6,8 @@
 .include ../circuits/vga_replica.spice
 .include ../circuits/vga_out.spice
 .include ../circuits/vga_cmfb.spice
+.include ../circuits/vga_cal.spice
+.include ../circuits/vga_att.spice
 
 * supply and reference
 vdd vdd 0 {vdd}

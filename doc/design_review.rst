@@ -267,3 +267,43 @@ The offset calibration was reviewed as a plan, before it was built, by a reviewe
      - breaks the CI time
      - vga_top stays the analog top with the sequencer's outputs as inputs, driven at idle by the channel benches; vga_ip joins vga_top and vga_cal_seq and is run by the calrun bench alone
      - the channel benches carry vga_cal (about 80 devices) and no sequencer cell; the tone bench at tt took 51 s of CPU before and 42 s after on a shared host
+
+Review of offset calibration as built, and of the wide input span
+-----------------------------------------------------------------
+
+Offset calibration was reviewed once more as built, by reading its netlists, rerunning CI on a clean clone and solving the channel with and without the calibration phases (R12 to R16). The plan's sections on the wide input span and on power-down were then given to a fresh reviewer with the specification, the plan and the circuits, who worked them at their limits by hand and with short runs (P1 to P5). The rows below are the ones that the wide input span and the calibrated benches close. R15, R16, P1, P2 and P5 belong to power-down and wake, which is not built yet, and get their rows with it. Figures are from the runs that each line names, with vga_core extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - id
+     - failing or thin case
+     - severity
+     - fix, or reason for none
+     - covering run, and what it shows
+   * - R12
+     - every channel bench held short, track and sense_en low from the start, so the hold nodes sat at their leakage balance (0.90 V and 21 uA in each memory device at tt, against 1.06 V and 11 uA calibrated), a state the IP never runs in
+     - risk, every channel figure off its operating point
+     - transient benches solve the operating point with the short, sense amplifier and track on and release the phases in the sequencer's order; small-signal benches take the hold voltages from such an operating point and hold them through 1 GOhm from a bench source, which the decks state (doc/measurements.rst)
+     - power, ac, tone and headroom at tt and ss_cold before and after (doc/measurements.rst): power 1.2727 to 1.2728 mW and tone step 12.306 to 12.319 dB at tt, bandwidth 56.88 to 56.87 MHz at ss_cold; the ac bench prints the hold voltages of both operating points
+   * - R13
+     - clean-clone CI took 31.8 to 40.3 minutes, with calrun at 13 to 24 minutes a corner
+     - breaks the CI aim
+     - calrun runs the synthesised gate netlist in Icarus inside ngspice (d_cosim), the clock made on the digital side and the outputs reaching vga_top through kit buffer cells at transistor level; the cells form stays as ``make calrun-cells``
+     - ``make calrun-cells`` (doc/calrun_cells.txt): 87 s of CPU at ss_cold against 903 s, residuals within 3.3 uV and done within 1.7 ns of the cells form; clean-clone CI in @CI_MIN@ minutes
+   * - R14
+     - the track loop's margin was shown at balance only, and 11 % (tt) to 15 % (ss_cold) of a 10 MHz tone got past the input short, moving the residual by -0.47 mV (tt) and -0.90 mV (ss_cold) for a full-scale tone
+     - risk to the residual in use
+     - cal_stability also runs with +40 and -40 mV planted; the input short widened from w=2 to w=24 (0.05 dB of gain); a calsignal bench calibrates with a full-scale 10 MHz tone present
+     - rows calibration_stability (60.7 deg at worst, ss_cold, -40 mV), calibration_short (at most 1.20 % at any corner) and calibration_signal (residual shift -0.026 mV at tt, -0.050 mV at ss_cold); the sense amplifier's bias kick moves the residual by under 1 uV (calrun at tt, doc/measurements.rst)
+   * - P3
+     - V1 already carries about 0.5 pF, so a 6.3 pF shunt gave a span step of 10.96 dB at tt, and a divider ratio from vga_att alone would read 13.5 dB for a true 12.0 dB
+     - breaks the span step, risks the model row
+     - the shunt sized as 3 (Cs + Cp) from the gate share measured in the channel (0.773 of the input at 10 MHz at tt), 7.8 pF a side with the switch; the model takes the span-1 input gain from the channel's own ac run at the gates
+     - span bench: 11.77 to 12.18 dB over the corners (row span_step, 11 to 13 dB); model bench: its error covers both spans (row model)
+   * - P4
+     - the wake count would add about 600 s a corner to the cells form of calrun, and the routed netlist with its clock tree would still cost about 19 minutes a corner
+     - breaks the CI aim
+     - as R13: the cells at transistor level leave CI, and the Icarus form costs about the same whatever the count
+     - as R13

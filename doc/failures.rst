@@ -159,6 +159,12 @@ Conditional netlist lines break the kit's models
 Linearity bench slowed by the whole channel
    With the whole channel powered beside the core-only channel, the linearity bench took 230 s of CPU at ss_cold against 38 s, because gmin stepping restarts at every point of the DC sweep and now had the whole channel to solve. With the channel's supply at 0 through the sweep it takes 111 s. The locked linearity figures are unchanged at every corner (1.2966 % at ss_cold).
 
+Span level read from an ac plot
+   The first model bench that followed the span pin checked the span level of each of its channel ac runs from v(span) in the AC plot. An AC plot holds the small-signal value of every node, which is 0 on a pin with no AC source, so the bench stopped with "the channel's ac run with span at 1 reads the span pin at the other level". Each ac run is now preceded by an operating point whose v(span) the bench checks.
+
+Whole channel in the core's own configuration
+   Once the linearity bench had the whole channel beside the core-only circuit for the span-1 figure, ``signoff run signoff/core.toml`` stopped with "unknown subckt: vga_att", because that configuration lists only the core and the deck included every other block but vga_cal and vga_att. The deck now includes those two as well. In signoff/vga.toml the listed blocks replace the deck's copies, so nothing changes there.
+
 Sequencer in Icarus inside ngspice
 ----------------------------------
 

@@ -58,7 +58,7 @@ if (figure eq "gain") {
         using 1:2 with linespoints pt 7 ps 0.4 lw 1.5 lc rgb colours[i] title labels[i]
 
 } else if (figure eq "model") {
-    set multiplot title "Model against transistors, gain against vctrl\n".run
+    set multiplot title "Gain steps, model against transistors, gain against vctrl\n".run
     set lmargin 9
     set rmargin 3
     set xrange [0:1.3]
@@ -70,7 +70,8 @@ if (figure eq "gain") {
     set tmargin 0
     set format x ""
     set ylabel "gain (dB)"
-    set key bottom right title labels[1] left
+    set yrange [-80:0]
+    set key bottom right maxrows 4 title labels[1] font ",8"
     plot data.'/model_high_0.dat' using 1:2 with points pt 7 ps 0.6 lc rgb colours[1] title "transistors, high range", \
         data.'/model_high_0.dat' using 1:3 with lines lw 1.5 lc rgb colours[1] title "model, high range", \
         data.'/model_low_0.dat' using 1:2 with points pt 6 ps 0.6 lc rgb colours[2] title "transistors, low range", \

@@ -1,6 +1,6 @@
 # Aloft-Gain: variable-gain IF amplifier on SKY130
 
-Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a portable receiver. Its core is a four-quadrant multiplier of four low-voltage composite transistors, which multiplies the IF input (V1 - V2) by a control difference (V3 - V4). The product current is folded into res_high_po loads, and a range pin scales the load by 4:1, so each range gives more than 20 dB of continuous gain span and the low range sits 12 dB under the high one. It runs from 1.62 to 1.98 V over -20 to 85 C and takes a 10 uA reference current. An offset calibration, run by a small synthesised sequencer on a reset release or a rising cal, cancels the output offset at the operating gain and holds the correction in a switched-current memory. The datasheet is doc/datasheet.md.
+Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a portable receiver. Its core is a four-quadrant multiplier of four low-voltage composite transistors, which multiplies the IF input (V1 - V2) by a control difference (V3 - V4). The product current is folded into res_high_po loads, and a range pin scales the load by 4:1, so each range gives more than 20 dB of continuous gain span and the low range sits 12 dB under the high one. A span pin switches a capacitor onto each composite gate, which divides the input by four, so the input full scale grows from +-0.25 to +-1 V differential and the gain steps down by another 12 dB. It runs from 1.62 to 1.98 V over -20 to 85 C and takes a 10 uA reference current. An offset calibration, run by a small synthesised sequencer on a reset release or a rising cal, cancels the output offset at the operating gain and holds the correction in a switched-current memory. The datasheet is doc/datasheet.md.
 
 ```
             +---------------------------- vga_top ----------------------------+
@@ -17,11 +17,12 @@ Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a
            +-------------+     +----------+                +-----------+    |
            | vga_replica |<----| vga_bias |<------------------------- iref  |
            +-------------+     +----------+  nb, nbias, pbias to every block|
-            |  the input short of vga_cal sits between v1 and v2            |
+            |  on v1 and v2: the input short of vga_cal, and vga_att, a     |
+            |  switched 7.8 pF shunt on each gate to vdd <--------- span    |
             +---------------------------------------------------------------+
 
             +---------------------- vga_ip ----------------------+
- inp, inn, vctrl, iref ------------------------>+----------+     |
+ inp, inn, vctrl, span, iref ------------------>+----------+     |
             |   +-------------+   range_sel     | vga_top  |-----------> voutp, voutn
  range -------->| vga_cal_seq |---------------->|          |     |
  clk, rst_n --->| 77 cells of |   short, track, |          |     |
@@ -32,14 +33,14 @@ Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a
             +-----------|----------------------------------------+
                         +--> done
 ```
-
-vga_top is the analog channel and holds vga_cal, whose short, track, track_n and sense_en are CMOS-level inputs like range. vga_ip joins vga_top with vga_cal_seq, which drives those inputs and the channel's range (the range pin, or the high range while it calibrates). The pins of the IP are these.
+vga_top is the analog channel and holds vga_cal and vga_att. The short, track, track_n and sense_en inputs of vga_cal are CMOS-level inputs like range and span. vga_ip joins vga_top with vga_cal_seq, which drives those inputs and the channel's range (the range pin, or the high range while it calibrates). The pins of the IP are these.
 
 | pin | use |
 |---|---|
-| inp, inn | IF input, AC-coupled through 2 pF, full scale +-0.25 V differential at full control |
+| inp, inn | IF input, AC-coupled through 2 pF, full scale +-0.25 V differential at full control with span at 0, +-1 V with span at 1 |
 | vctrl | gain control, 0.3 to 1.3 V, gain rises with vctrl (input resistance 120 kOhm) |
 | range | CMOS level: 1 selects the high range, 0 the low range, 12 dB down |
+| span | CMOS level: 0 for the normal input span, 1 for the wide span (gain 12 dB down, full scale four times wider) |
 | clk | calibration clock, CMOS level, 10 MHz nominal, 20 MHz at most; it must run from two periods before a rising cal or a release of rst_n until done rises, and may stop while done is high |
 | rst_n | active-low reset, asserted at once and released on the second clock edge; its release starts a calibration |
 | cal | a rising edge starts a calibration, and it must stay high for at least two clock periods; a cal while a calibration runs is ignored |
@@ -47,6 +48,19 @@ vga_top is the analog channel and holds vga_cal, whose short, track, track_n and
 | voutp, voutn | differential output, common mode vdd/2, specified with 0.5 pF on each |
 | iref | 10 uA flowing into the pin |
 | vdd, vss | 1.62 to 1.98 V |
+
+## Gain steps
+
+The range and span pins set the gain in three steps 12 dB apart, and vctrl sets it continuously within each step. The low range with span at 0 and the high range with span at 1 give the same gain, but the second takes an input four times larger, so a receiver picks the span by the signal it expects and the range by the gain it needs. The figures are the whole channel's gain at 5 MHz from the model bench's own transistor sweep at tt, 1.8 V (`signoff sim signoff/vga.toml model --corner tt`, core extracted).
+
+| span | range | gain at vctrl 0.3 / 1.3 V (dB) | input full scale at full control |
+|---|---|---|---|
+| 0 | 1 | -25.9 / -0.6 | +-0.25 V differential |
+| 0 | 0 | -38.2 / -12.9 | +-0.25 V differential |
+| 1 | 1 | -37.8 / -12.6 | +-1 V differential |
+| 1 | 0 | -50.1 / -24.9 | +-1 V differential |
+
+The span switch adds a shunt of 7.8 pF (five MIM units) to each gate through a pFET of 56 um, so the 2 pF coupling capacitor now works into about 10.4 pF. The shunt was sized as three times the coupling capacitor plus what the gate node already carries (0.5 to 0.6 pF, measured as the share of the input that reaches the gates in the channel), because a divider sized from the capacitors alone would step by 13.5 dB. The span step is 11.8 to 12.2 dB over the corners (span bench), and the total range from the top of the first step to the bottom of the last is 49.1 to 49.8 dB at 1.62 V. With span at 1 the input high-pass corner falls from about 0.6 to 0.16 MHz and the input-referred noise rises four times, from 54 to 215 nV/rtHz at 10 MHz at tt (doc/span_input.txt).
 
 ## Results
 
@@ -112,22 +126,13 @@ The corners that the specification's ranges allow beyond the sign-off's own (fas
 
 vga_cal holds the input short (a pMOS switch between v1 and v2), a sense amplifier of twelve 10/10 um lvt units a side that reaches voutp and voutn through CMOS switches closed only while sense_en is high, and a pMOS memory device on each output (8/1, 5 kOhm of res_high_po degeneration, 10 uA at balance). While track is high the sense amplifier drives the two memory gates in antiphase, and its outputs carry their own common-mode loop, so that the two integrators cannot drift apart in common mode. In hold the gates keep their voltage on 3 pF MIM capacitors behind CMOS switches of an nfet_01v8_lvt and a pfet_01v8 at l=2, with half-size dummies driven in antiphase. The sequencer (rtl/vga_cal_seq.sv) runs 40 periods of settling with the input shorted, 200 of track and 20 for the switch charge, 13.15 us at 20 MHz, with the high range selected throughout. doc/datasheet.md gives the figures, and doc/design_review.rst the review of the plan (C1 to C6).
 
-The sequencer synthesises to 77 cells of sky130_fd_sc_hd (17 flops) and to 93 cells once the flow has added its clock tree and hold buffers, 1,087 um2 of cells on an 80 x 80 um die. circuits/vga_cal_seq.spice is typed from the synthesised netlist by circuits/vga_cal_seq_spice.tcl (`make seq-spice`), and the flow bench fails when a fresh synthesis would type a different netlist. That netlist has no clock tree, so the calrun bench drives clk with 100 ps edges. Run at transistor level (`make seq-clock`, no wire capacitance), the sequencer draws 4.5 uA at tt while clocked at 20 MHz and 1.1 nA with its clock stopped (10.7 nA at ff_hot).
+The sequencer synthesises to 77 cells of sky130_fd_sc_hd (17 flops) and to 93 cells once the flow has added its clock tree and hold buffers, 1,087 um2 of cells on an 80 x 80 um die. circuits/vga_cal_seq.spice is typed from the synthesised netlist by circuits/vga_cal_seq_spice.tcl, and circuits/vga_cal_seq_gates.v is the same netlist for Icarus, written by circuits/vga_cal_seq_gates.tcl (both by `make seq-spice`). The flow bench fails when a fresh synthesis would give a different one of either.
 
-CPU time of each new bench at ss_cold, one ngspice thread, on this machine:
+The calrun bench, which CI runs at every corner, simulates the whole IP with the gate netlist in Icarus inside ngspice (d_cosim, circuits/vga_cal_seq_cosim.spice). The clock is made on the digital side, and short, track, track_n, sense_en, range_sel and done reach the channel through kit buffer cells at transistor level on the IP's supply, each with the drive of the cell behind that pin, so the channel sees real drivers while no cell inside the sequencer adds to the analog solution. The Makefile compiles the netlist with the kit's cell models into build/vga_cal_seq_gates.vvp before any sign-off. The earlier form, with the 77 cells at transistor level through circuits/vga_ip.spice, runs outside CI as `make calrun-cells`: at ss_cold it gives a residual within 3.3 uV and done within 1.7 ns of the Icarus form, for 903 s of CPU against 87 s (doc/calrun_cells.txt, doc/measurements.rst). That cells form has no clock tree, so it drives clk with 100 ps edges. Run at transistor level (`make seq-clock`, no wire capacitance), the sequencer draws 4.5 uA at tt while clocked at 20 MHz and 1.1 nA with its clock stopped (10.7 nA at ff_hot).
 
-| bench | CPU time |
-|---|---|
-| calibration, 40 samples | 297 s (7.4 s a sample) |
-| cal_range | 12 s |
-| hold | 10 s |
-| cal_stability | 7 s |
-| control_bandwidth | 6 s |
-| calrun (vga_ip, the sequencer as 972 cell transistors, 1 ns maximum step) | about 820 s (wall time of the one-thread run, every core busy) |
-| logic (Icarus) | 8.5 s |
-| flow (OpenROAD flow and the corner timing, two threads) | about 85 s |
+Every channel bench starts from the calibrated state, as the IP always runs. A transient bench solves its operating point with the short, the sense amplifier and track on, which is the balance that a quiet calibration reaches, and releases track at the start and the short and sense amplifier 1 us later, in the sequencer's order. A small-signal bench first solves that operating point, then holds each hold node at its calibrated voltage through 1 GOhm from a bench source while the phases are off, because an ac analysis solves its own operating point and the open track switches would leave the hold nodes to leakage (doc/measurements.rst). Only the untrimmed yield bench (mismatch) keeps the phases off throughout.
 
-The channel benches carry vga_cal but never the sequencer, so their cost per time point changes only by vga_cal's devices. The tone bench took 51 s of CPU at tt before vga_cal and 42 s after, on a shared machine, a difference within that machine's noise.
+The input short is a pfet_01v8 of w=24. It lets through at most 1.2 % of a 10 MHz tone at any corner (row calibration_short), so a full-scale tone at the input during a calibration moves the residual by 0.05 mV at ss_cold (row calibration_signal, calsignal bench). The track loop keeps at least 60.7 deg of margin at balance and with 40 mV of offset planted either way.
 
 ## Control reference
 
@@ -147,11 +152,13 @@ V0, the control voltage at which V3 - V4 crosses zero, and the clamp point below
     make control-step  # settling of V3 - V4 after a control step at CORNER
     make logic      # the sequencer's testbench around the model, in Icarus
     make flow       # the sequencer through the stock OpenROAD flow on sky130hd, slack and violations
-    make seq-spice  # synthesises the sequencer and types circuits/vga_cal_seq.spice from its netlist
+    make seq-spice  # synthesises the sequencer, types circuits/vga_cal_seq.spice and writes circuits/vga_cal_seq_gates.v
     make seq-clock  # the typed sequencer at transistor level through a reset release, at tt
     make hold-switch   # hold switch widths for the smallest step at hold, printout in doc/hold_switch.txt
     make cal-control   # offset over the control range after a calibration at 0.8 V, printout in doc/cal_control.txt
-    make calrun-step   # the calrun bench at tt and ff_cold with a 1 ns and a 0.5 ns maximum step, printout in doc/calrun_step.txt
+    make calrun-step   # the cells form of calrun at tt and ff_cold with a 1 ns and a 0.5 ns maximum step, printout in doc/calrun_step.txt
+    make calrun-cells  # calrun with the sequencer's cells at transistor level and in Icarus, ss_cold and ff_cold, timed, printout in doc/calrun_cells.txt
+    make span-input    # input noise and pin capacitance in both span states and vga_att's switch, every corner, printout in doc/span_input.txt
     make calibration-plot  # draws doc/plot_calibration.png from the tt run of make calrun-step at the bench's step
     make plots      # the sweep, ac, linearity and model benches, drawn into doc/plot_*.png
     make schematic-runs    # every bench with every block schematic, for the datasheet's schematic column
@@ -159,7 +166,7 @@ V0, the control voltage at which V3 - V4 crosses zero, and the clamp point below
 
 The plots are generated files, drawn by doc/plots.gp from the data that tcl/plotdata.tcl takes from the runs, and each names its run, the commit and the core's netlist in its title. Every plot is taken at each corner's own supply. `make plots` also redraws doc/plot_model.png from a model run at tt that it makes, or from the folder given as `MODEL_RUN=...`. It needs gnuplot (`apt-get install gnuplot-nox` on Debian).
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner (power, sweep, range, linearity, ac, mismatch, tone, ramp, cmfb, servo, startup, polarity, reference, control_bandwidth, calibration, cal_range, hold, cal_stability, calrun, headroom). Each of these draws the core first.
+`make BENCH CORNER=ss_cold` runs one bench at one corner (power, sweep, range, linearity, ac, mismatch, tone, ramp, cmfb, servo, startup, polarity, reference, control_bandwidth, calibration, cal_range, hold, cal_stability, calrun, span, calsignal, headroom). Each of these draws the core first.
 
 ## The drawn core
 
@@ -194,7 +201,7 @@ Every block is a hand-written ngspice subcircuit in circuits/, with the reason f
 
 | path | contents |
 |---|---|
-| circuits/ | vga_cell, vga_core, vga_ctrl, vga_replica, vga_out, vga_cmfb, vga_bias, vga_cal, vga_top, vga_ip, and vga_cal_seq.spice, generated by vga_cal_seq_spice.tcl from the flow's netlist |
+| circuits/ | vga_cell, vga_core, vga_ctrl, vga_replica, vga_out, vga_cmfb, vga_bias, vga_cal, vga_att, vga_top, vga_ip; vga_cal_seq.spice and vga_cal_seq_gates.v, generated by vga_cal_seq_spice.tcl and vga_cal_seq_gates.tcl from the flow's netlist; vga_cal_seq_cosim.spice, the gate netlist in Icarus with its kit output buffers |
 | rtl/ | the calibration sequencer, vga_cal_seq.sv |
 | flow/ | the sequencer's settings for the stock OpenROAD flow and the flow bench (flow.tcl) |
 | benches/ | one ngspice deck per figure, and the crossing corners (crossings.toml) |
