@@ -33,6 +33,7 @@ Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a
             +-----------|----------------------------------------+
                         +--> done
 ```
+
 vga_top is the analog channel and holds vga_cal and vga_att. The short, track, track_n and sense_en inputs of vga_cal are CMOS-level inputs like range and span. vga_ip joins vga_top with vga_cal_seq, which drives those inputs and the channel's range (the range pin, or the high range while it calibrates). The pins of the IP are these.
 
 | pin | use |
@@ -76,10 +77,10 @@ Two configurations make the sign-off, and CI runs both. `signoff run signoff/vga
 | bandwidth, 0.5 pF per output (MHz) | at least 30 | 61.9 | 56.9 | 52.0 | 74.1 | 66.9 |
 | bandwidth at 85 C, 1.62 V (MHz, stretch) | at least 50 | 58.0 | 52.0 | 52.0 | 65.7 | 65.7 |
 | yield, 40 samples (share) | at least 0.95 | | 1.0 | | | |
-| model against transistors (dB) | at most 0.5 | 0.11 | 0.18 | 0.13 | 0.10 | 0.08 |
+| model against transistors, both spans (dB) | at most 0.5 | 0.11 | 0.19 | 0.13 | 0.11 | 0.07 |
 | HD3 at 10 MHz, 400 mVpp (dBc, stretch), model | at most -45 | -54.9 | -58.9 | -55.1 | -53.6 | -48.6 |
-| tone step, whole channel (dB) | 12 within 1.5 | 12.31 | 12.18 | 12.10 | 12.41 | 12.32 |
-| ramp span, whole channel (dB) | at least 20 | 25.27 | 25.16 | 25.26 | 25.26 | 26.02 |
+| tone step, whole channel (dB) | 12 within 1.5 | 12.32 | 12.19 | 12.12 | 12.42 | 12.33 |
+| ramp span, whole channel (dB) | at least 20 | 25.28 | 25.17 | 25.26 | 25.26 | 26.02 |
 | CMFB phase margin, high / low (deg) | at least 45 | 64.5 / 65.1 | 68.1 / 68.7 | 68.4 / 68.7 | 60.2 / 61.1 | 60.9 / 61.6 |
 | servo phase margin (deg) | at least 45 | 55.8 | 56.1 | 56.6 | 55.0 | 56.1 |
 | start-up, iref on time / late (us) | at most 10 | 2.96 / 2.90 | 3.15 / 3.10 | 2.86 / 2.80 | 3.03 / 2.97 | 2.79 / 2.72 |
@@ -94,16 +95,24 @@ Two configurations make the sign-off, and CI runs both. `signoff run signoff/vga
 | offset after calibration within 2 mV, high range, 40 samples (share) | at least 0.95 | | 1.0 | | | |
 | residual of a planted +40 / -40 mV offset (mV) | within 2 | 0.11 / -0.11 | 0.09 / -0.09 | 0.23 / -0.23 | 0.09 / -0.09 | 0.31 / -0.31 |
 | drift of the held correction over 10 ms (mV) | within 1 | | | -0.57 | | +0.03 |
-| track loop phase margin (deg) | at least 45 | 71.6 | 61.7 | 69.1 | 73.7 | 75.4 |
+| track loop phase margin, at balance and with +40 / -40 mV planted, worst (deg) | at least 45 | 71.6 | 60.7 | 69.1 | 73.7 | 75.4 |
 | sense amplifier common-mode loop margin (deg) | at least 45 | 93.3 | 86.8 | 98.7 | 88.5 | 89.8 |
-| whole IP: offset after a calibration at 20 MHz, 40 mV planted (mV) | within 2 | -0.12 | -0.09 | -0.23 | -0.09 | -0.31 |
+| share of a 10 MHz tone past the input short (%) | at most 2 | 0.85 | 1.20 | 1.20 | 0.62 | 0.65 |
+| residual shift by a full-scale 10 MHz tone during a calibration (mV) | within 0.2 | -0.026 | -0.050 | | | |
+| whole IP: offset after a calibration at 20 MHz, 40 mV planted (mV) | within 2 | -0.12 | -0.09 | -0.23 | -0.10 | -0.31 |
 | whole IP: rst_n release to done at 20 MHz (us) | at most 25 | 13.13 | 13.13 | 13.13 | 13.13 | 13.13 |
 | whole IP: tone step after the calibration (dB) | 12 within 1.5 | 12.30 | 12.16 | 12.09 | 12.40 | 12.32 |
 | sequencer testbench: failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | |
 | sequencer routed on sky130hd: violations | 0 | 0 | | | | |
 | sequencer setup / hold slack at 20 MHz, slow / fast Liberty (ns) | at least 0 | 28.34 / 29.53, 0.921 / 0.283 | | | | |
+| span step at 0.8 V control, high range (dB) | 11 to 13 | 11.97 | 12.10 | 12.15 | 11.74 | 11.76 |
+| settling after a span change, input quiet, rise / fall (us) | at most 5 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| bandwidth with span at 1 (MHz) | at least 30 | 62.0 | 58.2 | 52.7 | 73.6 | 66.0 |
+| bandwidth with span at 1 at 85 C, 1.62 V (MHz) | at least 30 | 58.2 | 52.7 | 52.7 | 65.2 | 65.2 |
+| linearity over +-1 V of input with span at 1 (% of full scale) | at most 2 | 0.49 | 0.76 | 0.52 | 0.49 | 0.37 |
+| total range at 1.62 V, high range and span 0 at 1.3 V over low range and span 1 at 0.3 V (dB) | at least 45 | 49.35 | 49.41 | 49.47 | 49.08 | 49.77 |
 
-Every figure of the table comes from `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic, vga_cal in the channel of every bench. The datasheet's table beside it gives the same rows with every block schematic (`make schematic-runs`, outside CI). `signoff run signoff/core.toml` gives the same linearity on the extracted core alone. The rows from the gain sign down are the project's own. The model row compares the real-number model, fitted from block runs at the corner, with the model bench's own run of the whole channel, and the HD3 row is the model's figure (doc/model.rst). The start-up times are counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late), the channel's when both output and V3/V4 common modes are within 20 mV of final, the bandgap's when its tap is within 1 % of final. The calibration rows are described below (Offset calibration), and the sequencer's rows run once, as logic and flow have no process corner of their own.
+Every figure of the table comes from `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic, vga_cal in the channel of every bench. The datasheet's table beside it gives the same rows with every block schematic (`make schematic-runs`, outside CI). `signoff run signoff/core.toml` gives the same linearity on the extracted core alone. The rows from the gain sign down are the project's own. The model row compares the real-number model, fitted from block runs at the corner, with the model bench's own run of the whole channel, and the HD3 row is the model's figure (doc/model.rst). The start-up times are counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late), the channel's when both output and V3/V4 common modes are within 20 mV of final, the bandgap's when its tap is within 1 % of final. The calibration rows are described below (Offset calibration), and the sequencer's rows run once, as logic and flow have no process corner of their own. The span rows close the table (Gain steps above). The nominal channel is symmetric, so a span change moves the differential output by under 1 mV and the settling reads 0; the row bites on an asymmetry between the two shunts, and the planted fault of one side's switch driven from the wrong phase of span reads up to 2.06 us there while its step falls to about 0 dB.
 
 In the yield run all 40 samples pass at ss_cold. The worst sample spans 22.79 dB, and the output offset at full control has a sigma of 7.0 mV, its worst sample at -22.0 mV. The V3 - V4 offset at vctrl = 0.3 V has a sigma of 1.15 mV, up from 0.98 mV before the control fold mirrors were shortened for bandwidth (`signoff sim signoff/vga.toml mismatch --corner ss_cold --samples 40`, core extracted). Every sample prints its offsets and span in the mismatch bench's log.
 

@@ -1,6 +1,6 @@
 # Aloft-Gain variable-gain IF amplifier, datasheet
 
-Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a portable receiver, built on SKY130 for a 1.62 to 1.98 V supply and -20 to 85 C. A four-quadrant multiplier of four low-voltage composite cells multiplies the AC-coupled IF input by a control difference that a control interface derives from vctrl. The product current is folded into poly resistor loads, so each range gives more than 25 dB of continuous gain over 0.3 to 1.3 V of control, and a range pin drops the gain by 12 dB. A small bandgap sets the control zero and holds the gain at its 0.3 V value below 0.3 V. The IP takes 1.27 mW at 1.8 V and needs a 10 uA reference current. An offset calibration, run by a small synthesised sequencer on a reset release or a rising cal, cancels the output offset at the operating gain and holds the correction as a current.
+Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a portable receiver, built on SKY130 for a 1.62 to 1.98 V supply and -20 to 85 C. A four-quadrant multiplier of four low-voltage composite cells multiplies the AC-coupled IF input by a control difference that a control interface derives from vctrl. The product current is folded into poly resistor loads, so each range gives more than 25 dB of continuous gain over 0.3 to 1.3 V of control, and a range pin drops the gain by 12 dB. A span pin divides the input by four in front of the core, which widens the input full scale to +-1 V differential and drops the gain by another 12 dB, so the gain is set in three digital steps and continuously within each. A small bandgap sets the control zero and holds the gain at its 0.3 V value below 0.3 V. The IP takes 1.27 mW at 1.8 V and needs a 10 uA reference current. An offset calibration, run by a small synthesised sequencer on a reset release or a rising cal, cancels the output offset at the operating gain and holds the correction as a current.
 
 ```
             +---------------------------- vga_top ----------------------------+
@@ -17,11 +17,12 @@ Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a
            +-------------+     +----------+                +-----------+    |
            | vga_replica |<----| vga_bias |<------------------------- iref  |
            +-------------+     +----------+  nb, nbias, pbias to every block|
-            |  the input short of vga_cal sits between v1 and v2            |
+            |  on v1 and v2: the input short of vga_cal, and vga_att, a     |
+            |  switched 7.8 pF shunt on each gate to vdd <--------- span    |
             +---------------------------------------------------------------+
 
             +---------------------- vga_ip ----------------------+
- inp, inn, vctrl, iref ------------------------>+----------+     |
+ inp, inn, vctrl, span, iref ------------------>+----------+     |
             |   +-------------+   range_sel     | vga_top  |-----------> voutp, voutn
  range -------->| vga_cal_seq |---------------->|          |     |
  clk, rst_n --->| 77 cells of |   short, track, |          |     |
@@ -37,9 +38,10 @@ Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a
 
 | pin | type | direction | range | notes |
 |---|---|---|---|---|
-| inp, inn | analog | input | 0 to vdd DC, +-0.25 V differential full scale at full control | AC-coupled through 2 pF, corner 0.50 to 0.79 MHz, about 2 dB lost in the coupling |
+| inp, inn | analog | input | 0 to vdd DC, +-0.25 V differential full scale at full control with span at 0, +-1 V with span at 1 | AC-coupled through 2 pF, corner 0.50 to 0.79 MHz with span at 0 and about 0.16 MHz with span at 1, about 2 dB lost in the coupling |
 | vctrl | analog | input | 0 to vdd, gain law over 0.3 to 1.3 V | 120 kOhm to vss, gain rises with vctrl, held below 0.3 V |
 | range | digital | input | CMOS level | 1 selects the high range, 0 the low range (12 dB down); the high range is selected while a calibration runs |
+| span | digital | input | CMOS level | 0 for the normal input span, 1 for the wide span (input divided by four, gain 12 dB down) |
 | clk | digital | input | CMOS level, 20 MHz at most | calibration clock, 10 MHz nominal; runs from two periods before a rising cal or a release of rst_n until done rises, may stop while done is high |
 | rst_n | digital | input | CMOS level | active-low reset, asserted at once, released on the second clock edge; its release starts a calibration |
 | cal | digital | input | CMOS level | a rising edge starts a calibration; held high for at least two clock periods; ignored while a calibration runs |
@@ -51,7 +53,7 @@ Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a
 
 ## Conditions
 
-Unless a row says otherwise, figures are for vdd = 1.8 V, 27 C and typical process (corner tt), with iref = 10 uA, a 100 Ohm source resistance on each input, 0.5 pF on each output, the range pin high, vctrl = 1.3 V and the calibration at rest (short, track and sense_en low, as after done). The five sign-off corners are these.
+Unless a row says otherwise, figures are for vdd = 1.8 V, 27 C and typical process (corner tt), with iref = 10 uA, a 100 Ohm source resistance on each input, 0.5 pF on each output, the range pin high, span at 0, vctrl = 1.3 V and the calibration at rest (short, track and sense_en low, as after done) with the correction of a calibration held. The five sign-off corners are these.
 
 | corner | process | vdd | temperature | poly resistors and MIM capacitors |
 |---|---|---|---|---|
@@ -137,6 +139,38 @@ The linearity row measures the output against V1 - V2 (the signal at the composi
 
 ![linearity error](plot_linearity.png)
 
+## Input span and gain steps
+
+With span at 1, vga_att connects a 7.8 pF MIM shunt from each composite gate to vdd through a pFET switch of 56 um (47 to 72 Ohm over the corners). The 2 pF coupling capacitor then works into the shunt as well as the 0.5 to 0.6 pF that the gate node carries, so the signal at the gates falls by four and the input full scale grows from +-0.25 to +-1 V differential, the most that a source on a 1.8 V chip can give. The gain steps down by 12 dB, and with the range pin the gain has three steps 12 dB apart, each with about 25 dB of continuous control. The low range with span at 0 and the high range with span at 1 give the same gain for inputs of different size.
+
+| span | range | gain at vctrl 0.3 / 1.3 V, tt (dB) | input full scale at full control |
+|---|---|---|---|
+| 0 | 1 | -25.9 / -0.6 | +-0.25 V differential |
+| 0 | 0 | -38.2 / -12.9 | +-0.25 V differential |
+| 1 | 1 | -37.8 / -12.6 | +-1 V differential |
+| 1 | 0 | -50.1 / -24.9 | +-1 V differential |
+
+The gains come from the transistor sweep of the model bench at tt (`signoff sim signoff/vga.toml model --corner tt`, core extracted), and the plot shows all four curves with the model beside them.
+
+![gain steps](plot_model.png)
+
+The shunt was sized from the share of the input that reaches the gates in the channel, because the gates' own capacitance is a quarter of the coupling capacitor, and a divider sized from vga_att alone would step by 13.5 dB. The two shunts are one matched pair, and with span at 0 a small pFET holds each shunt at the top of its gate's bias resistor, so closing the switch moves only its own channel charge, the same on both sides. The open switch adds about 40 fF at each gate, which lowers the span-0 gain by about 0.13 dB (40 fF against the 2.6 pF that each gate sees). The figures below are from `signoff run signoff/vga.toml` (core extracted), except the last three rows, which come from `make span-input` (doc/span_input.txt, core extracted, high range, vctrl 1.3 V, 10 MHz, noise from .noise about the operating point).
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| span step at vctrl 0.8 V, high range, 5 MHz (dB, 11 to 13) | 11.97 | 12.10 | 12.15 | 11.74 | 11.76 |
+| bandwidth with span at 1, high range, full control (MHz, at least 30) | 62.0 | 58.2 | 52.7 | 73.6 | 66.0 |
+| the same at 85 C and 1.62 V (MHz, at least 30) | 58.2 | 52.7 | 52.7 | 65.2 | 65.2 |
+| linearity over +-1 V of input with span at 1, full control (% of full scale, at most 2) | 0.49 | 0.76 | 0.52 | 0.49 | 0.37 |
+| total range at 1.62 V, top of the first step over the bottom of the last (dB, at least 45) | 49.35 | 49.41 | 49.47 | 49.08 | 49.77 |
+| input noise, span 0 / span 1 (nV/rtHz) | @N_TT@ | @N_SC@ | @N_SH@ | @N_FC@ | @N_FH@ |
+| capacitance of inp or inn, span 0 / span 1 (pF) | @C_TT@ | @C_SC@ | @C_SH@ | @C_FC@ | @C_FH@ |
+| switch resistance, span at 1 (Ohm) | @R_TT@ | @R_SC@ | @R_SH@ | @R_FC@ | @R_FH@ |
+
+The linearity with span at 1 is taken from a 2 MHz sine of 1 V peak differential through the whole channel, because the coupling capacitors pass no DC. The output is read where that sine crosses the 51 levels of the DC sweep, on both halves of two periods, and the deviation from the best-fit line is given as for the span-0 row. The input noise rises four times with span at 1, as the signal at the gates falls four times against the same amplifier noise, and a receiver should select the wide span only for inputs that need it. The pin capacitance is the input impedance at 10 MHz with the other pin's source held. With span at 1 the high-pass corner of the input falls from 0.6 to 0.16 MHz at tt, because each gate's 100 kOhm now sees about 10 pF.
+
+A span change moves the gates' common mode by the switches' channel charge alone. In the nominal channel the differential output stays within 1 mV through both edges at every corner (row span_settle, at most 5 us, input quiet, high range, vctrl 0.8 V). The settling after a span change decays through the 100 kOhm bias resistors with a time constant of about 1 us with the shunt in.
+
 ## Control bandwidth and gain-step settling
 
 The gain follows vctrl through the control interface, whose slowest node is the gate of its fold mirrors. The small-signal bandwidth from vctrl to V3 - V4, taken inside the whole channel with the core as its load, is 2.6 MHz or more at every corner (row control_bandwidth, at least 1 MHz), so an AGC loop around the IP can close at a few hundred kHz without counting the control path's phase. For a gain step we drive vctrl from 0.35 to 0.8 V at 2 us and back at 8 us, with 10 ns edges through 100 Ohm, and give the time from each edge until V3 - V4 stays within 1 % of its final value. That holds the gain within 0.09 dB. The step down takes longer because 1 % of the small V3 - V4 at 0.35 V (about 21 mV) is a tighter band.
@@ -208,7 +242,7 @@ During a calibration the sequencer (vga_cal_seq, 77 cells of sky130_fd_sc_hd) se
 
 The counts are parameters of rtl/vga_cal_seq.sv. The track loop has a time constant of 0.41 us at ss_hot, its slowest corner, and the first calibration after power-up (hold nodes still at vdd) settles within 6.0 us there, so 10 us of track leaves margin at 20 MHz. clk must run from two periods before a rising cal or a release of rst_n until done rises, cal must stay high for two periods, and clk may stop while done is high, which keeps the clock out of the IF band between calibrations.
 
-The picture shows one calibration of the whole IP (vga_ip, the sequencer as typed standard cells at transistor level) after the release of rst_n, with 40 mV of output offset planted by a current source at the outputs and the range pin held low throughout.
+The picture shows one calibration of the whole IP (vga_ip, the sequencer as typed standard cells at transistor level, the cells form) after the release of rst_n, with 40 mV of output offset planted by a current source at the outputs and the range pin held low throughout.
 
 ![calibration](plot_calibration.png)
 
@@ -219,15 +253,19 @@ The picture shows one calibration of the whole IP (vga_ip, the sequencer as type
 | the same samples read in the low range (mV) | -0.17 | sigma 0.08 | +0.21 | calibration |
 | step at hold, the same samples (uV) | -7 | sigma 5 | +18 | calibration |
 | residual of a planted +40 or -40 mV, every corner (mV) | -0.31 | +-0.11 | +0.31 | cal_range |
-| whole IP after a calibration by the sequencer, 40 mV planted, every corner (mV) | -0.31 | -0.12 | -0.09 | calrun |
-| release of rst_n to done at 20 MHz, every corner (us) | 13.13 | 13.13 | 13.13 | calrun |
-| tone step through the whole IP after the calibration (dB) | 12.09 | 12.30 | 12.40 | calrun |
+| whole IP after a calibration by the sequencer, 40 mV planted, every corner (mV) | -0.31 | -0.12 | -0.09 | calrun (Icarus form) |
+| release of rst_n to done at 20 MHz, every corner (us) | 13.13 | 13.13 | 13.13 | calrun (Icarus form) |
+| tone step through the whole IP after the calibration (dB) | 12.09 | 12.30 | 12.40 | calrun (Icarus form) |
 | drift of the held correction over 10 ms at 85 C (mV) | -0.57 (ss_hot) | | +0.03 (ff_hot) | hold |
-| track loop phase margin, every corner (deg) | 61.7 | 71.6 | 75.4 | cal_stability |
+| track loop phase margin, at balance and with +40 or -40 mV planted, every corner (deg) | 60.7 | 71.6 | 75.4 | cal_stability |
+| share of a 10 MHz tone past the input short, every corner (%) | 0.62 | 0.85 | 1.20 | cal_stability |
+| residual shift by a full-scale 10 MHz tone present through the calibration, tt and ss_cold (mV) | -0.050 | -0.026 | | calsignal |
 | track loop gain at DC, every corner (dB) | 43.5 | 50.2 | 51.7 | cal_stability |
 | track loop unity gain, every corner (kHz) | 389 | 521 | 634 | cal_stability |
 
-The runs are the benches of `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic. Typ is the tt figure, or the sigma where the row is a set of mismatch samples. The benches calibration, cal_range, hold and cal_stability drive short, track, track_n and sense_en from sources with the sequencer's timing, and calrun runs the sequencer itself as the kit's standard cells at transistor level. The sequencer's own checks are in the README (logic and flow rows). Most of the drift is ngspice's default gmin of 1 pS on each junction of the hold nodes. Trial runs of the hold bench with gmin at 1e-15 S, made while the block was sized and not kept as a bench, drifted by at most 0.08 mV, so the table's figures are an upper bound.
+The runs are the benches of `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic. Typ is the tt figure, or the sigma where the row is a set of mismatch samples. The benches calibration, cal_range, hold, cal_stability and calsignal drive short, track, track_n and sense_en from sources with the sequencer's timing. calrun runs the sequencer itself, as its synthesised gate netlist in Icarus inside ngspice, whose outputs reach the channel through kit buffer cells at transistor level (the Icarus form). The same bench with the 77 cells at transistor level (the cells form, `make calrun-cells`, doc/calrun_cells.txt) agrees within 3.3 uV on the residual and 1.7 ns on the time to done at ss_cold, and within 7.4 uV and 1.9 ns at ff_cold. The picture above and `make calrun-step` come from the cells form. The sequencer's own checks are in the README (logic and flow rows). Most of the drift is ngspice's default gmin of 1 pS on each junction of the hold nodes. Trial runs of the hold bench with gmin at 1e-15 S, made while the block was sized and not kept as a bench, drifted by at most 0.08 mV, so the table's figures are an upper bound.
+
+The input short is a pfet_01v8 of w=24, about 140 Ohm at tt against the 8 kOhm of each coupling capacitor at 10 MHz, so a signal present at the input during a calibration barely reaches the core, and a full-scale 10 MHz tone moves the residual by 0.05 mV at ss_cold. Turning the sense amplifier's bias on and off kicks charge into the outputs. In a calrun at tt the output common mode moves by -89 / +45 mV when sense_en rises, before track, and by +133 / -35 mV when it falls, and settles within about 0.2 us either way. The hold nodes see that second edge only through the open track switches: their difference moves by at most 9 uV and ends within 0.3 uV of its value, and the residual moves by under 1 uV (doc/measurements.rst, run on the cells form with the first, narrower input short).
 
 The sense amplifier nulls the output less its own input offset. A calibration in the low range would therefore leave about four times that offset once the high range is selected, which is why the sequencer calibrates in the high range. The calibration bench shows it on the same 40 samples: calibrated with the range low and read in the high range, the residual spreads from -2.82 to +3.47 mV (sigma 1.31 mV), and 5 of the 40 samples fall outside 2 mV (figure residual_low_cal_mv, no row).
 
@@ -248,7 +286,7 @@ The noise bench of `make datasheet-measurements` (doc/measurements.txt, tt, core
 
 ## Model
 
-model/vga_model.sv is the amplifier as a chip simulation sees it, a real-number SystemVerilog module for Icarus Verilog (12 or 13, with -g2012). It reads a parameter file that the model bench fits at one corner from block runs: the control table (V3 and V4 against vctrl, 0 to vdd), Keq and VTeq of the core, c3 from the core's linearity sweep, R m of each range from the output stage, the output pole and the input coupling. The model computes the four cells' square-law currents, bends their sum by 1 - c3 (V1 - V2)^2, scales it by R m and passes it through one pole. A control or input voltage outside the supply is reported with `$error`. The model also follows the calibration: a testbench sets an output offset, and the model shorts its input, tracks the correction with a time constant, and holds it with a step and a drift, all given as module parameters (doc/model.rst). The transistor track loop has a time constant of 0.25 to 0.41 us over the corners (cal_stability bench). doc/model.rst describes the fit and its limits. Against the transistor channel the model stays within 0.08 to 0.18 dB over the corners (row model), and the plot below shows tt. Every plot names its run in its title, and `make plots` draws them.
+model/vga_model.sv is the amplifier as a chip simulation sees it, a real-number SystemVerilog module for Icarus Verilog (12 or 13, with -g2012). It reads a parameter file that the model bench fits at one corner from block runs: the control table (V3 and V4 against vctrl, 0 to vdd), Keq and VTeq of the core, c3 from the core's linearity sweep, R m of each range from the output stage, the output pole and the input coupling. The model computes the four cells' square-law currents, bends their sum by 1 - c3 (V1 - V2)^2, scales it by R m and passes it through one pole. A control or input voltage outside the supply is reported with `$error`. The model also follows the calibration: a testbench sets an output offset, and the model shorts its input, tracks the correction with a time constant, and holds it with a step and a drift, all given as module parameters (doc/model.rst). The transistor track loop has a time constant of 0.25 to 0.41 us over the corners (cal_stability bench). doc/model.rst describes the fit and its limits. The input coupling is fitted for each span from the channel's own ac run at the gates. Against the transistor channel, with the span at 0 and at 1 and in both ranges, the model stays within 0.07 to 0.19 dB over the corners (row model), and the plot of the gain steps above shows tt. Every plot names its run in its title, and `make plots` draws them.
 
 The parameters below are from the model bench of `signoff run signoff/vga.toml`, core extracted.
 
@@ -262,7 +300,6 @@ The parameters below are from the model bench of `signoff run signoff/vga.toml`,
 | ff_hot | 1.432 | 0.122 | 0.231 | -2869 / -693 | 64.4 | -2.28, 0.76 | 0.989 |
 <!-- end of table parameters -->
 
-![model against transistors](plot_model.png)
 
 ## Layout
 
@@ -272,6 +309,6 @@ The multiplier core is the one drawn block (102.1 x 79.1 um, 8,086 um2, DRC clea
 
 ## What was not run
 
-No block but the core has a layout, so every figure includes the core's extracted wiring and no other block's, and the sequencer's typed netlist carries no wire capacitance and no clock tree (the calrun bench drives clk with 100 ps edges for that reason). Noise, distortion and supply rejection were run at tt only. The model holds one supply per fit and has no noise or mismatch, and its only offset is one that a testbench sets.
+No block but the core has a layout, so every figure includes the core's extracted wiring and no other block's, vga_att's shunts and switches included. The sequencer's typed netlist carries no wire capacitance and no clock tree (the cells form of calrun drives clk with 100 ps edges for that reason), and the Icarus form of calrun runs the logic with the kit's unit-delay Verilog models. Noise, distortion and supply rejection were run at tt only. The model holds one supply per fit and has no noise or mismatch, and its only offset is one that a testbench sets.
 
-The benches that run no calibration hold the memory at whatever level the operating point gives its hold nodes (about 0.9 V at tt, against 1.06 V at balance), not at a calibrated state. Both hold nodes sit alike there, so the memory adds only its own mismatch to the untrimmed offset, and the common-mode loop absorbs its current. The track loop's margin is taken at balance only. With 40 mV planted the loop settles cleanly in the cal_range and calrun benches, but no margin was measured there. A signal present at the input during a calibration, and the charge that the sense amplifier's bias gating puts on nbias, were not simulated. The hold switch sweep of `make hold-switch` loads the switch with a stand-in for the sense output (1 MOhm and 30 fF), and the block's own step comes from the same run with the real block.
+Every channel bench but the untrimmed yield bench starts from the calibrated state. The small-signal benches hold each hold node at its calibrated voltage through 1 GOhm from a bench source, which stands in for the held charge in an analysis that solves its own operating point (doc/measurements.rst). The start-up bench ramps the supply with the phases where the sequencer leaves them in reset, and the linearity bench's core-only circuit holds no vga_cal. The hold switch sweep of `make hold-switch` loads the switch with a stand-in for the sense output (1 MOhm and 30 fF), and the block's own step comes from the same run with the real block. The wide input span was run in the high range at mid and full control; the span step at the ends of the control range is not a row (the ac bench's gate shares give 11.83 to 12.18 dB at full control).
