@@ -311,4 +311,4 @@ The multiplier core is the one drawn block (102.1 x 79.1 um, 8,086 um2, DRC clea
 
 No block but the core has a layout, so every figure includes the core's extracted wiring and no other block's, vga_att's shunts and switches included. The sequencer's typed netlist carries no wire capacitance and no clock tree (the cells form of calrun drives clk with 100 ps edges for that reason), and the Icarus form of calrun runs the logic with the kit's unit-delay Verilog models. Noise, distortion and supply rejection were run at tt only. The model holds one supply per fit and has no noise or mismatch, and its only offset is one that a testbench sets.
 
-Every channel bench but the untrimmed yield bench starts from the calibrated state. The small-signal benches hold each hold node at its calibrated voltage through 1 GOhm from a bench source, which stands in for the held charge in an analysis that solves its own operating point (doc/measurements.rst). The start-up bench ramps the supply with the phases where the sequencer leaves them in reset, and the linearity bench's core-only circuit holds no vga_cal. The hold switch sweep of `make hold-switch` loads the switch with a stand-in for the sense output (1 MOhm and 30 fF), and the block's own step comes from the same run with the real block. The wide input span was run in the high range at mid and full control; the span step at the ends of the control range is not a row (the ac bench's gate shares give 11.83 to 12.18 dB at full control).
+Every channel bench but the untrimmed yield bench starts from the calibrated state. The small-signal benches hold each hold node at its calibrated voltage through 1 GOhm from a bench source, which stands in for the held charge in an analysis that solves its own operating point (doc/measurements.rst). The start-up bench ramps the supply with the phases where the sequencer leaves them in reset, and the linearity bench's core-only circuit holds no vga_cal. The hold switch sweep of `make hold-switch` loads the switch with a stand-in for the sense output (1 MOhm and 30 fF), and the block's own step comes from the same run with the real block. The wide input span was run in the high range at mid and full control; the span step at the ends of the control range is not a row (the gate shares at 10 MHz that the ac bench of the same sign-off run prints give 11.79 to 12.14 dB at full control).
