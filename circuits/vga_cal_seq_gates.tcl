@@ -16,24 +16,11 @@ if {[llength $argv] != 2} {
 }
 lassign $argv source target
 
-if {[catch {open $source} channel]} {
-    fail "cannot read $source: $channel"
-}
-set text [read $channel]
-close $channel
-
-# Attributes carry the flow's own paths, so they come out to keep the copy the same on every machine.
-regsub -all {\(\*.*?\*\)} $text {} text
-regsub -all {/\*.*?\*/} $text {} text
-regsub -all -line {//.*$} $text {} text
-
+source [file join [file dirname [info script]] vga_cal_seq_netlist.tcl]
+lassign [read_gate_netlist $source] text ports body
 if {[regexp -all {\mmodule\s} $text] != 1} {
     fail "$source must hold exactly one module"
 }
-if {![regexp {module\s+vga_cal_seq\s*\(([^)]*)\)\s*;(.*)endmodule} $text -> header body]} {
-    fail "$source holds no module vga_cal_seq"
-}
-set ports [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $header]
 if {$ports ne [concat $inputs $outputs]} {
     fail "the module's ports are $ports, not [concat $inputs $outputs]"
 }

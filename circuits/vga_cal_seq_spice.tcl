@@ -30,21 +30,9 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 
-if {[catch {open $source} channel]} {
-    fail "cannot read $source: $channel"
-}
-set text [read $channel]
-close $channel
-
-# attributes and comments out, escaped names kept whole
-regsub -all {\(\*.*?\*\)} $text {} text
-regsub -all {/\*.*?\*/} $text {} text
-regsub -all -line {//.*$} $text {} text
-
-if {![regexp {module\s+vga_cal_seq\s*\(([^)]*)\)\s*;(.*)endmodule} $text -> header body]} {
-    fail "$source holds no module vga_cal_seq"
-}
-set found [lsort [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $header]]
+source [file join [file dirname [info script]] vga_cal_seq_netlist.tcl]
+lassign [read_gate_netlist $source] text found body
+set found [lsort $found]
 if {$found ne [lsort $ports]} {
     fail "the module's ports are $found, not $ports"
 }

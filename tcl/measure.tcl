@@ -247,9 +247,8 @@ proc measure::settle {times values tolerance start} {
     return [expr {$settled - $start}]
 }
 
-# Settling inside the window [start, stop] to within share of the window's
-# final value, the last sample before stop, measured from start
-proc measure::settle_window {times values share start stop} {
+# The samples of a waveform from start to stop, at least ten of them
+proc measure::Window {caller times values start stop} {
     set window_times {}
     set window_values {}
     foreach time $times value $values {
@@ -259,8 +258,15 @@ proc measure::settle_window {times values share start stop} {
         }
     }
     if {[llength $window_times] < 10} {
-        error "measure: settle_window has [llength $window_times] points from $start to $stop"
+        error "measure: $caller has [llength $window_times] points from $start to $stop"
     }
+    return [list $window_times $window_values]
+}
+
+# Settling inside the window [start, stop] to within share of the window's
+# final value, the last sample before stop, measured from start
+proc measure::settle_window {times values share start stop} {
+    lassign [measure::Window settle_window $times $values $start $stop] window_times window_values
     set final [lindex $window_values end]
     if {$final == 0} {
         error "measure: settle_window needs a final value that is not zero"
@@ -273,17 +279,7 @@ proc measure::settle_window {times values share start stop} {
 proc measure::settle_between {times values tolerance start stop} {
     measure::CheckNumbers "settle_between time" $times 2
     measure::CheckNumbers "settle_between value" $values 2
-    set window_times {}
-    set window_values {}
-    foreach time $times value $values {
-        if {$time >= $start && $time <= $stop} {
-            lappend window_times $time
-            lappend window_values $value
-        }
-    }
-    if {[llength $window_times] < 10} {
-        error "measure: settle_between has [llength $window_times] points from $start to $stop"
-    }
+    lassign [measure::Window settle_between $times $values $start $stop] window_times window_values
     return [measure::settle $window_times $window_values $tolerance $start]
 }
 

@@ -343,21 +343,24 @@ xdut inp inn vctrl range span short track track_n sense_en voutp voutn iref vdd 
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 .include $top"
+
+# The channel runs start with an operating point in the calibrated state at full control in
+# the high range, and hold it for the rest of the run.
+set calibrated_state {op
+let drop_a = v(vdd) - v(xdut.xcal.ha)
+let drop_b = v(vdd) - v(xdut.xcal.hb)
+set drop_a = "$&drop_a"
+set drop_b = "$&drop_b"
+alterparam held_a = $drop_a
+alterparam held_b = $drop_b
+alterparam cal = 0
+reset
+destroy all}
 set plots [simulate channel_ac "$channel_bench
 
 .control
 option num_threads=1
-* calibrated state at full control in the high range, held for the rest of the run
-op
-let drop_a = v(vdd) - v(xdut.xcal.ha)
-let drop_b = v(vdd) - v(xdut.xcal.hb)
-set drop_a = \"\$&drop_a\"
-set drop_b = \"\$&drop_b\"
-alterparam held_a = \$drop_a
-alterparam held_b = \$drop_b
-alterparam cal = 0
-reset
-destroy all
+$calibrated_state
 set appendwrite
 op
 write @RAW@ v(span)
@@ -435,17 +438,7 @@ set plots [simulate channel_sweep "$channel_bench
 
 .control
 option num_threads=1
-* calibrated state at full control in the high range, held for the rest of the run
-op
-let drop_a = v(vdd) - v(xdut.xcal.ha)
-let drop_b = v(vdd) - v(xdut.xcal.hb)
-set drop_a = \"\$&drop_a\"
-set drop_b = \"\$&drop_b\"
-alterparam held_a = \$drop_a
-alterparam held_b = \$drop_b
-alterparam cal = 0
-reset
-destroy all
+$calibrated_state
 set appendwrite
 foreach shunt 0 1
   alterparam spanlevel=\$shunt
