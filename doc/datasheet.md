@@ -72,13 +72,13 @@ Each row of the specification is listed with its figure as min / typ / max over 
 |---|---|---|---|---|---|
 | power: supply power in either range, transistors | at most 1.5 | mW | 1.27 | 1.27 |  |
 | span: gain span per range, control 0.3 to 1.3 V, at 1.62 V, core extracted | at least 20 | dB | 25.2 / 25.3 / 26.0 | 25.2 / 25.3 / 26.0 |  |
-| monotonic: smallest gain increase between control steps, each range, at 1.62 V, core extracted | at least 0 | dB | 0.386 / 0.393 to 0.395 / 0.4 | 0.386 / 0.393 to 0.395 / 0.4 |  |
+| monotonic: smallest gain increase between control steps, each range, at 1.62 V, core extracted | at least 0 | dB | 0.383 / 0.393 to 0.395 / 0.4 | 0.386 / 0.393 to 0.395 / 0.407 |  |
 | range_step: high range over low range at mid control, transistors | at least 10.5, at most 13.5 | dB | 12.3 | 12.3 |  |
 | linearity: deviation from the best-fit line over V1-V2 of +-0.25 V at full control, share of full scale, core extracted | at most 2 | % | 0.604 / 0.796 / 1.31 | 0.605 / 0.796 / 1.30 |  |
-| bandwidth: -3 dB bandwidth at maximum gain, high range, 0.5 pF on each output, core extracted | at least 30 | MHz | 53.4 / 63.5 / 76.2 | 52.0 / 61.9 / 74.1 |  |
+| bandwidth: -3 dB bandwidth at maximum gain, high range, 0.5 pF on each output, core extracted | at least 30 | MHz | 53.4 / 63.5 / 76.1 | 52.0 / 61.9 / 74.1 |  |
 | yield: samples with output offset at full control within +-40 mV and span of 20 dB or more, schematic | at least 0.95 | share | 1.0 (ss_cold, mean of 40 samples) | 1.0 (ss_cold, mean of 40 samples) |  |
-| model: model against transistors, gain versus control, each range | at most 0.5 | dB |  |  | 0.0763 / 0.114 / 0.179 |
-| bandwidth_hot: -3 dB bandwidth at 85 C and 1.62 V, core extracted (stretch) | at least 50 | MHz | 53.4 / 59.7 / 67.8 | 52.0 / 58.0 / 65.7 |  |
+| model: model against transistors, gain versus control, each range | at most 0.5 | dB |  |  | 0.0746 / 0.114 / 0.186 |
+| bandwidth_hot: -3 dB bandwidth at 85 C and 1.62 V, core extracted (stretch) | at least 50 | MHz | 53.4 / 59.7 / 67.8 | 52.0 / 57.9 / 65.7 |  |
 | hd3: third harmonic at 10 MHz and 400 mVpp differential output, model (stretch) | at most -45 | dBc |  |  | -58.9 / -54.9 / -48.6 |
 | function_typical: 5 MHz tone through the whole channel with the range pin toggled, transistors | at least 10.5, at most 13.5 | dB | 12.3 | 12.3 |  |
 | function: 5 MHz tone through the whole channel with the range pin toggled, transistors | at least 10.5, at most 13.5 | dB | 12.1 / 12.3 / 12.4 | 12.1 / 12.3 / 12.4 |  |
@@ -86,8 +86,8 @@ Each row of the specification is listed with its figure as min / typ / max over 
 | cmfb_stability: output common-mode loop, each range | at least 45 | deg | 60.1 / 64.5 to 65.1 / 68.7 | 60.2 / 64.5 to 65.1 / 68.7 |  |
 | servo_stability: replica loop that sets the common mode of V3 and V4 | at least 45 | deg | 55.6 / 56.3 / 57.0 | 55.0 / 55.8 / 56.6 |  |
 | startup: output and V3/V4 common modes within 20 mV of final after the supply ramp | at most 10 | us | 2.72 / 2.91 to 2.96 / 3.14 | 2.72 / 2.90 to 2.96 / 3.15 |  |
-| calrun_residual: output offset of the whole IP after a calibration started by the release of rst_n at 20 MHz, 40 mV planted, high range, full control, core extracted | at least -2, at most 2 | mV | not run | -0.307 / -0.116 / -0.0915 |  |
-| calrun_time: release of rst_n to done at 20 MHz, the sequencer as typed standard cells | at most 25 | us | not run | 13.1 / 13.1 / 13.1 |  |
+| calrun_residual: output offset of the whole IP after a calibration started by the release of rst_n at 20 MHz, 40 mV planted, high range, full control, core extracted | at least -2, at most 2 | mV | not run | -0.311 / -0.116 / -0.0882 |  |
+| calrun_time: release of rst_n to done at 20 MHz, the sequencer's gate netlist in Icarus driving the channel through kit buffer cells | at most 25 | us | not run | 13.1 / 13.1 / 13.1 |  |
 | calrun_function: 5 MHz tone through the whole IP after a calibration, with the range pin toggled, transistors | at least 10.5, at most 13.5 | dB | not run | 12.1 / 12.3 / 12.4 |  |
 | sign_at_full_supply: samples whose gain keeps its sign at vctrl = 0.3 V, at 1.98 V, core extracted | at least 0.95 | share | 1.0 (ff_cold, mean of 40 samples; ff_hot, mean of 40 samples) | 1.0 (ff_cold, mean of 40 samples; ff_hot, mean of 40 samples) |  |
 | sign_at_zero_control: samples whose gain keeps its sign at vctrl = 0, at 1.98 V, core extracted | at least 0.95 | share | 1.0 (ff_cold, mean of 40 samples; ff_hot, mean of 40 samples) | 1.0 (ff_cold, mean of 40 samples; ff_hot, mean of 40 samples) |  |
@@ -98,15 +98,23 @@ Each row of the specification is listed with its figure as min / typ / max over 
 | clamp_hold: gain at vctrl = 0 and 0.2 V against its 0.3 V value, each range, core extracted | at least -1, at most 1 | dB | -0.532 / -0.35 to -0.33 / -0.259 | -0.532 / -0.35 to -0.33 / -0.259 |  |
 | calibration_residual: samples whose output offset after a calibration at full control is within +-2 mV in the high range, core extracted | at least 0.95 | share | not run | 1.0 (ss_cold, mean of 40 samples) |  |
 | calibration_range: residual after calibrating a planted output offset of +40 and -40 mV, high range, full control, core extracted | at least -2, at most 2 | mV | not run | -0.308 / -0.113 to 0.113 / 0.308 |  |
-| calibration_hold: drift of the held correction over 10 ms after calibrating a planted 40 mV offset, core extracted | at least -1, at most 1 | mV | not run | -0.568 to 0.0297 (ss_hot; ff_hot) |  |
-| calibration_stability: track loop of the offset calibration, break at the hold nodes, high range, full control | at least 45 | deg | not run | 61.7 / 71.6 / 75.4 |  |
-| calibration_cm_stability: common-mode loop of the sense amplifier's outputs while tracking, high range, full control | at least 45 | deg | not run | 86.8 / 93.3 / 98.7 |  |
+| calibration_hold: drift of the held correction over 10 ms after calibrating a planted 40 mV offset, core extracted | at least -1, at most 1 | mV | not run | -0.568 to 0.0295 (ss_hot; ff_hot) |  |
+| calibration_stability: track loop of the offset calibration, break at the hold nodes, high range, full control, the worst of balance and +40 and -40 mV planted | at least 45 | deg | not run | 60.7 / 71.6 / 75.4 |  |
+| calibration_cm_stability: common-mode loop of the sense amplifier's outputs while tracking, high range, full control, the worst of balance and +40 and -40 mV planted | at least 45 | deg | not run | 86.8 / 93.3 / 98.7 |  |
+| calibration_short: share of a 10 MHz differential tone at the pins that reaches V1 - V2 with the input short on, core extracted | at most 2 | % | not run | 0.617 / 0.849 / 1.20 |  |
+| calibration_signal: residual after a calibration with a full-scale 10 MHz tone at the input throughout, against the same calibration with the input quiet, high range, full control, core extracted | at least -0.2, at most 0.2 | mV | -0.0492 / -0.0252 / -0.0252 | -0.0497 / -0.0257 / -0.0257 |  |
 | sequencer_logic: failed checks of the sequencer's testbench: phase order and counts, residual offset within 2 mV, cal and reset with the clock stopped, short cal pulses, model | at most 0 | cases | not run | 0 |  |
 | sequencer_reset: samples with an unknown output of the sequencer from the first reset on | at most 0 | samples | not run | 0 |  |
 | sequencer_routing: detailed routing violations of the sequencer on sky130hd | at most 0 | violations | not run | 0 |  |
 | sequencer_setup: worst setup slack at 20 MHz with a 5 % derate, routed, at ss_n40C_1v60 and ff_n40C_1v95 | at least 0 | ns | not run | 28.3 to 29.5 |  |
 | sequencer_hold: worst hold slack with a 5 % derate, routed, at ss_n40C_1v60 and ff_n40C_1v95 | at least 0 | ns | not run | 0.283 to 0.921 |  |
 | control_bandwidth: -3 dB bandwidth from vctrl to V3 - V4 at vctrl = 0.35 and 0.8 V, in the channel with its core load, core extracted | at least 1 | MHz | 2.65 / 3.02 to 3.58 / 4.07 | 2.65 / 3.01 to 3.57 / 4.07 |  |
+| span_step: 5 MHz tone gain with span at 0 over span at 1, high range, vctrl = 0.8 V, core extracted | at least 11, at most 13 | dB | 11.9 / 12.1 / 12.3 | 11.7 / 12.0 / 12.1 |  |
+| span_settle: differential output within 1 mV of its final value after span rises and after it falls, input quiet, high range, vctrl = 0.8 V, core extracted | at most 5 | us | 0 / 0 / 0 | 0 / 0 / 0 |  |
+| span_bandwidth: -3 dB bandwidth at maximum gain with span at 1, high range, 0.5 pF on each output, core extracted | at least 30 | MHz | 54.2 / 63.7 / 75.6 | 52.7 / 62.0 / 73.6 |  |
+| span_bandwidth_hot: -3 dB bandwidth at maximum gain with span at 1 at 85 C and 1.62 V, the stretch row's conditions, high range, core extracted | at least 30 | MHz | 54.2 / 59.9 / 67.3 | 52.7 / 58.1 / 65.2 |  |
+| span_linearity: deviation from the best-fit line over +-1 V of input with span at 1 at full control, share of full scale, from a 2 MHz sine through the whole channel, core extracted | at most 2 | % | 0.375 / 0.496 / 0.774 | 0.371 / 0.49 / 0.759 |  |
+| total_range: gain in the high range with span at 0 at vctrl = 1.3 V over the low range with span at 1 at 0.3 V, at 1.62 V, core extracted | at least 45 | dB | 49.2 / 49.5 / 49.9 | 49.1 / 49.3 / 49.8 |  |
 <!-- end of table rows -->
 
 ## Gain law
@@ -120,11 +128,11 @@ The absolute gain is not bound by the specification, and it moves by about 8 dB 
 <!-- table gain, written by tcl/sheet.tcl -->
 | corner | supply (V) | high range at 0.3 / 1.3 V (dB) | low range at 0.3 / 1.3 V (dB) | vctrl for 0 dB, high range | model at 1.3 V, high / low (dB) |
 |---|---|---|---|---|---|
-| tt | 1.8 | -25.70 / -0.43 | -38.01 / -12.73 | none up to 1.3 V | -0.35 / -12.67 |
-| ss_cold | 1.62 | -22.03 / 3.13 | -34.21 / -9.03 | 0.965 V | 3.28 / -8.91 |
-| ss_hot | 1.62 | -25.50 / -0.25 | -37.61 / -12.34 | none up to 1.3 V | -0.15 / -12.29 |
-| ff_cold | 1.98 | -26.39 / -1.14 | -38.81 / -13.54 | none up to 1.3 V | -1.05 / -13.48 |
-| ff_hot | 1.98 | -30.66 / -4.65 | -42.98 / -16.96 | none up to 1.3 V | -4.59 / -16.93 |
+| tt | 1.8 | -25.89 / -0.62 | -38.20 / -12.91 | none up to 1.3 V | -0.53 / -12.86 |
+| ss_cold | 1.62 | -22.20 / 2.96 | -34.38 / -9.20 | 0.980 V | 3.11 / -9.08 |
+| ss_hot | 1.62 | -25.69 / -0.44 | -37.80 / -12.53 | none up to 1.3 V | -0.35 / -12.48 |
+| ff_cold | 1.98 | -26.58 / -1.32 | -38.99 / -13.73 | none up to 1.3 V | -1.24 / -13.66 |
+| ff_hot | 1.98 | -30.89 / -4.87 | -43.22 / -17.20 | none up to 1.3 V | -4.81 / -17.15 |
 <!-- end of table gain -->
 
 The input common mode is set inside the IP. The composite gates sit at vdd through 100 kOhm, and the 2 pF coupling capacitors take any DC level at inp and inn within the supply. The output common mode is held at vdd/2 by the common-mode loop (0.899 V at tt in the model bench's output-stage run).
@@ -291,13 +299,13 @@ model/vga_model.sv is the amplifier as a chip simulation sees it, a real-number 
 The parameters below are from the model bench of `signoff run signoff/vga.toml`, core extracted.
 
 <!-- table parameters, written by tcl/sheet.tcl -->
-| corner | Keq (mA/V2) | VTeq (V) | c3 (1/V2) | R m high / low (Ohm) | pole (MHz) | input coupling (dB, corner MHz) | output common mode (V) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.834 | 0.338 | 0.291 | -3219 / -779 | 60.0 | -2.08, 0.62 | 0.899 |
-| ss_cold | 2.322 | 0.533 | 0.414 | -3539 / -869 | 55.5 | -1.93, 0.52 | 0.809 |
-| ss_hot | 1.529 | 0.305 | 0.289 | -3738 / -925 | 50.6 | -1.88, 0.50 | 0.809 |
-| ff_cold | 2.148 | 0.349 | 0.300 | -2721 / -651 | 71.7 | -2.34, 0.79 | 0.989 |
-| ff_hot | 1.432 | 0.122 | 0.231 | -2869 / -693 | 64.4 | -2.28, 0.76 | 0.989 |
+| corner | Keq (mA/V2) | VTeq (V) | c3 (1/V2) | R m high / low (Ohm) | pole (MHz) | input coupling (dB, corner MHz) | input coupling, wide span (dB, corner MHz) | output common mode (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.834 | 0.338 | 0.291 | -3219 / -779 | 60.1 | -2.27, 0.61 | -14.27, 0.16 | 0.899 |
+| ss_cold | 2.322 | 0.533 | 0.414 | -3539 / -869 | 55.5 | -2.10, 0.51 | -14.23, 0.14 | 0.809 |
+| ss_hot | 1.529 | 0.305 | 0.289 | -3738 / -925 | 50.6 | -2.07, 0.49 | -14.22, 0.13 | 0.809 |
+| ff_cold | 2.148 | 0.349 | 0.300 | -2721 / -651 | 71.8 | -2.53, 0.77 | -14.35, 0.20 | 0.989 |
+| ff_hot | 1.432 | 0.122 | 0.231 | -2869 / -693 | 64.4 | -2.50, 0.79 | -14.34, 0.20 | 0.989 |
 <!-- end of table parameters -->
 
 
