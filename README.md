@@ -61,7 +61,7 @@ The range and span pins set the gain in three steps 12 dB apart, and vctrl sets 
 | 1 | 1 | -37.8 / -12.6 | +-1 V differential |
 | 1 | 0 | -50.1 / -24.9 | +-1 V differential |
 
-The span switch adds a shunt of 7.8 pF (five MIM units) to each gate through a pFET of 56 um, so the 2 pF coupling capacitor now works into about 10.4 pF. The shunt was sized as three times the coupling capacitor plus what the gate node already carries (0.5 to 0.6 pF, measured as the share of the input that reaches the gates in the channel), because a divider sized from the capacitors alone would step by 13.5 dB. The span step is 11.8 to 12.2 dB over the corners (span bench), and the total range from the top of the first step to the bottom of the last is 49.1 to 49.8 dB at 1.62 V. With span at 1 the input high-pass corner falls from about 0.6 to 0.16 MHz and the input-referred noise rises four times, from 54 to 215 nV/rtHz at 10 MHz at tt (doc/span_input.txt).
+The span switch adds a shunt of 7.8 pF (five MIM units) to each gate through a pFET of 56 um, so the 2 pF coupling capacitor now works into about 10.4 pF. The shunt was sized as three times the coupling capacitor plus what the gate node already carries (0.5 to 0.6 pF, measured as the share of the input that reaches the gates in the channel), because a divider sized from the capacitors alone would step by 13.5 dB. The span step is 11.7 to 12.2 dB over the corners (span bench), and the total range from the top of the first step to the bottom of the last is 49.1 to 49.8 dB at 1.62 V (sweep bench), both from `signoff run signoff/vga.toml` with the core extracted. With span at 1 the input high-pass corner falls from about 0.6 to 0.16 MHz and the input-referred noise rises four times, from 54 to 215 nV/rtHz at 10 MHz at tt (`make span-input`, doc/span_input.txt, core extracted).
 
 ## Results
 

@@ -149,7 +149,7 @@ The linearity row measures the output against V1 - V2 (the signal at the composi
 
 ## Input span and gain steps
 
-With span at 1, vga_att connects a 7.8 pF MIM shunt from each composite gate to vdd through a pFET switch of 56 um (47 to 72 Ohm over the corners). The 2 pF coupling capacitor then works into the shunt as well as the 0.5 to 0.6 pF that the gate node carries, so the signal at the gates falls by four and the input full scale grows from +-0.25 to +-1 V differential, the most that a source on a 1.8 V chip can give. The gain steps down by 12 dB, and with the range pin the gain has three steps 12 dB apart, each with about 25 dB of continuous control. The low range with span at 0 and the high range with span at 1 give the same gain for inputs of different size.
+With span at 1, vga_att connects a 7.8 pF MIM shunt from each composite gate to vdd through a pFET switch of 56 um (46 to 72 Ohm over the corners). The 2 pF coupling capacitor then works into the shunt as well as the 0.5 to 0.6 pF that the gate node carries, so the signal at the gates falls by four and the input full scale grows from +-0.25 to +-1 V differential, the most that a source on a 1.8 V chip can give. The gain steps down by 12 dB, and with the range pin the gain has three steps 12 dB apart, each with about 25 dB of continuous control. The low range with span at 0 and the high range with span at 1 give the same gain for inputs of different size.
 
 | span | range | gain at vctrl 0.3 / 1.3 V, tt (dB) | input full scale at full control |
 |---|---|---|---|
@@ -171,9 +171,9 @@ The shunt was sized from the share of the input that reaches the gates in the ch
 | the same at 85 C and 1.62 V (MHz, at least 30) | 58.2 | 52.7 | 52.7 | 65.2 | 65.2 |
 | linearity over +-1 V of input with span at 1, full control (% of full scale, at most 2) | 0.49 | 0.76 | 0.52 | 0.49 | 0.37 |
 | total range at 1.62 V, top of the first step over the bottom of the last (dB, at least 45) | 49.35 | 49.41 | 49.47 | 49.08 | 49.77 |
-| input noise, span 0 / span 1 (nV/rtHz) | @N_TT@ | @N_SC@ | @N_SH@ | @N_FC@ | @N_FH@ |
-| capacitance of inp or inn, span 0 / span 1 (pF) | @C_TT@ | @C_SC@ | @C_SH@ | @C_FC@ | @C_FH@ |
-| switch resistance, span at 1 (Ohm) | @R_TT@ | @R_SC@ | @R_SH@ | @R_FC@ | @R_FH@ |
+| input noise, span 0 / span 1 (nV/rtHz) | 54.1 / 215 | 37.6 / 152 | 63.9 / 259 | 47.3 / 184 | 82.4 / 321 |
+| capacitance of inp or inn, span 0 / span 1 (pF) | 0.46 / 1.62 | 0.48 / 1.81 | 0.48 / 1.81 | 0.45 / 1.43 | 0.45 / 1.43 |
+| switch resistance, span at 1 (Ohm) | 57 | 72 | 72 | 46 | 49 |
 
 The linearity with span at 1 is taken from a 2 MHz sine of 1 V peak differential through the whole channel, because the coupling capacitors pass no DC. The output is read where that sine crosses the 51 levels of the DC sweep, on both halves of two periods, and the deviation from the best-fit line is given as for the span-0 row. The input noise rises four times with span at 1, as the signal at the gates falls four times against the same amplifier noise, and a receiver should select the wide span only for inputs that need it. The pin capacitance is the input impedance at 10 MHz with the other pin's source held. With span at 1 the high-pass corner of the input falls from 0.6 to 0.16 MHz at tt, because each gate's 100 kOhm now sees about 10 pF.
 
