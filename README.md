@@ -131,6 +131,39 @@ The headroom bench gates nothing and shows the margin of each line of the headro
 
 The corners that the specification's ranges allow beyond the sign-off's own (fast process at 1.62 V, slow at 1.98 V, and passives against the process) are in doc/crossings.rst. The noise, intermodulation, HD3 and supply rejection that the datasheet quotes are measured at tt outside CI and described in doc/measurements.rst. The transistor HD3 at tt is -54.9 dBc, and the model's is -54.9 dBc too.
 
+## CPU time
+
+CPU time of every bench of signoff/vga.toml at ss_cold, one ngspice thread, as the user and system time of `signoff sim signoff/vga.toml BENCH --corner ss_cold` on this machine with other runs beside it (so a few seconds of each are the signoff command's own work). A bench whose rows run elsewhere was timed where its rows run, and a bench with mismatch rows was timed with its 40 samples.
+
+| bench | CPU time (s) | notes |
+|---|---|---|
+| calibration | 351 | 40 samples |
+| mismatch | 262 | 40 samples |
+| polarity | 226 | 40 samples at ff_cold (its rows run at ff_cold and ff_hot) |
+| reference | @REF@ | 40 samples for the spread row |
+| model | 200 | block runs, the channel sweep in both spans and ranges, Icarus |
+| sweep | 170 | at 1.62 and 1.98 V |
+| linearity | 121 | the core's DC sweep and the whole channel with span at 1 |
+| calrun | 81 | the sequencer in Icarus; 903 s with its cells at transistor level (`make calrun-cells`) |
+| ramp | 70 | |
+| calsignal | 48 | two calibrations of 15 us |
+| tone | 45 | |
+| startup | 36 | |
+| cal_stability | 31 | balance and +-40 mV planted |
+| span | 25 | |
+| ac | 17 | the corner and 85 C at 1.62 V |
+| cal_range | 13 | |
+| hold | 11 | at ss_hot (its rows run at ss_hot and ff_hot) |
+| power | 10 | |
+| control_bandwidth | 9 | |
+| range | 9 | |
+| cmfb | 7 | |
+| servo | 6 | |
+| logic | 9 | Icarus, no corner |
+| flow | 87 | OpenROAD flow and the corner timing, no corner |
+
+A whole `make test` (the Tcl tests, both sign-off configurations with their faults) took 24 minutes of wall time on this machine's eight cores with nothing else running, of which the channel's rows took 14 minutes and its four faults 8 minutes.
+
 ## Offset calibration
 
 vga_cal holds the input short (a pMOS switch between v1 and v2), a sense amplifier of twelve 10/10 um lvt units a side that reaches voutp and voutn through CMOS switches closed only while sense_en is high, and a pMOS memory device on each output (8/1, 5 kOhm of res_high_po degeneration, 10 uA at balance). While track is high the sense amplifier drives the two memory gates in antiphase, and its outputs carry their own common-mode loop, so that the two integrators cannot drift apart in common mode. In hold the gates keep their voltage on 3 pF MIM capacitors behind CMOS switches of an nfet_01v8_lvt and a pfet_01v8 at l=2, with half-size dummies driven in antiphase. The sequencer (rtl/vga_cal_seq.sv) runs 40 periods of settling with the input shorted, 200 of track and 20 for the switch charge, 13.15 us at 20 MHz, with the high range selected throughout. doc/datasheet.md gives the figures, and doc/design_review.rst the review of the plan (C1 to C6).
@@ -202,7 +235,7 @@ The specification names nfet_01v8 and pfet_01v8 for the composite cell. With tho
 
 ## Tools
 
-The project needs ngspice (45), Tcl 8.6, GNU make, Icarus Verilog 13 (the model alone also runs in 12, but the sequencer's testbench does not), Magic (8.3), Netgen, KLayout (with its Python module for the picture), Yosys, OpenROAD and OpenROAD-flow-scripts under FLOW_HOME for the sequencer, gnuplot for the plots, the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` runs every bench at every corner and with fixed-seed mismatch, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending). Both configurations end SIGNOFF PASS, the pending list is empty, and CI prints that list before the run.
+The project needs ngspice (45, with its XSPICE code models and the ivlng library that runs Icarus inside ngspice for the calrun bench), Tcl 8.6, GNU make, Icarus Verilog 13 (the model alone also runs in 12, but the sequencer's testbench does not), Magic (8.3), Netgen, KLayout (with its Python module for the picture), Yosys, OpenROAD and OpenROAD-flow-scripts under FLOW_HOME for the sequencer, gnuplot for the plots, the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` runs every bench at every corner and with fixed-seed mismatch, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending). Both configurations end SIGNOFF PASS, the pending list is empty, and CI prints that list before the run.
 
 ## Netlists
 
