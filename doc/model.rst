@@ -12,7 +12,7 @@ model/vga_model.sv is the amplifier as the chip's simulations see it. It is writ
 
 Cells 1 and 4 (G = V1, S = V3 and G = V2, S = V4) feed outa, cells 2 and 3 feed outb, and Iout is outa minus outb. While all four cells conduct, the sum is exactly -Keq (V1 - V2)(V3 - V4), and it clips where a cell cuts off. The minus sign comes from S sitting on the source side of each cell, and the output stage's R m is negative as measured, so the channel is non-inverting. The bench checks that the model's phase at 5 MHz agrees with the transistor channel's at every point.
 
-The input coupling term was not in the first plan. The 2 pF coupling capacitors form a divider with the core's input capacitance, which costs about 2 dB (-2.04 dB at tt), so the model takes the mid-band gain a and the corner fc of that divider from the channel's own ac run at the gates (V1 - V2 over inp - inn).
+The input coupling term was not in the first plan. The 2 pF coupling capacitors form a divider with the core's input capacitance, which costs about 2 dB (-2.04 dB at tt), so the model takes the mid-band gain a and the corner fc of that divider from the channel's own ac run at the gates (V1 - V2 over inp - inn). The span pin switches the shunts of vga_att onto the gates, and the model takes a second pair, a and fc with span at 1, from a second ac run of the channel with span at 1. A divider ratio from vga_att alone would leave out the 0.5 to 0.6 pF that the gates already carry and read 13.5 dB for a step that is 12.0 dB in the channel. At tt the fit gives -2.27 dB and 0.61 MHz with span at 0 and -14.27 dB and 0.16 MHz with span at 1.
 
 Ports
 -----
@@ -35,6 +35,9 @@ Ports
    * - range
      - input logic
      - 1 selects the high range, 0 the low range
+   * - span
+     - input logic
+     - 1 divides the input by the wide span's coupling, 0 takes the normal coupling
    * - offset
      - input real
      - output offset in volts at the high range, set by a testbench (0 in the model bench)
@@ -88,8 +91,11 @@ tcl/model.tcl writes vga_model.par into the bench's run folder. Each line holds 
      - output pole
      - -3 dB point of (voutp - voutn) over (V1 - V2) in an ac run of the whole channel at 1.3 V, high range
    * - input_gain, input_corner_hz
-     - mid-band gain and high-pass corner of the input coupling
+     - mid-band gain and high-pass corner of the input coupling, span at 0
      - the same ac run, a straight line of 1/a^2 against 1/f^2 from 1 to 20 MHz
+   * - input_gain_span, input_corner_span_hz
+     - the same with span at 1
+     - a second ac run of the channel with span at 1, fitted the same way
    * - output_cm
      - output common mode (V)
      - the output stage run with equal currents
@@ -102,14 +108,14 @@ We take Keq from the difference of two slopes, Keq = -[d(Ia - Ib)/d(V1 - V2) at 
 The model bench
 ---------------
 
-``make model CORNER=tt`` runs the bench at one corner. It is a command bench (tclsh tcl/model.tcl) that lists every leaf block, so vga_core comes from its extracted layout and the other blocks from their schematics. The transistor curve comes from its own run of the whole channel (every leaf block and circuits/vga_top.spice), in both ranges and from 0.3 to 1.3 V in 50 mV steps, as an operating point and a one-point ac analysis at 5 MHz with 100 Ohm source resistors on the inputs and on vctrl and 0.5 pF loads. The model runs in Icarus over the same points with a 2 mV tone at 5 MHz, and its amplitude and phase come from a correlation over four whole periods. The run folder keeps model_gain.dat (range, vctrl, transistor gain and model gain in dB), vga_model.par and model_fit.txt with the intermediate values.
+``make model CORNER=tt`` runs the bench at one corner. It is a command bench (tclsh tcl/model.tcl) that lists every leaf block, so vga_core comes from its extracted layout and the other blocks from their schematics. The transistor curve comes from its own run of the whole channel (every leaf block and circuits/vga_top.spice), in both ranges and both span settings and from 0.3 to 1.3 V in 50 mV steps, as an operating point and a one-point ac analysis at 5 MHz with 100 Ohm source resistors on the inputs and on vctrl and 0.5 pF loads. The model runs in Icarus over the same points with a 2 mV tone at 5 MHz, and its amplitude and phase come from a correlation over four whole periods. Every channel run starts from an operating point in the calibrated state (full control, high range) and holds the hold nodes there through 1 GOhm from a bench source, as the small-signal benches do. The run folder keeps model_gain.dat (range, span, vctrl, transistor gain and model gain in dB), vga_model.par and model_fit.txt with the intermediate values.
 
-The bench prints error_db, the largest gap between the two curves over both ranges, and hd3_dbc, the model's third harmonic at 10 MHz with the input set for 400 mVpp differential output in the high range at 1.3 V. Any ngspice error line, missing vector, value that is no number, unreadable testbench line or Icarus failure stops it with a non-zero exit.
+The bench prints error_db, the largest gap between the two curves over both ranges and both spans, and hd3_dbc, the model's third harmonic at 10 MHz with the input set for 400 mVpp differential output in the high range at 1.3 V. Any ngspice error line, missing vector, value that is no number, unreadable testbench line or Icarus failure stops it with a non-zero exit.
 
 Results
 -------
 
-From ``signoff run signoff/vga.toml`` (vga_core extracted, the other blocks schematic). One corner takes 63 to 95 s on one core, about half of it in the whole-channel sweep. The gaps are model against transistors, and HD3 is the model's own figure.
+From ``signoff run signoff/vga.toml`` (vga_core extracted, the other blocks schematic). One corner takes about 200 s of CPU at ss_cold, most of it in the whole-channel sweep over both ranges and both spans. The gaps are model against transistors, and HD3 is the model's own figure.
 
 .. list-table::
    :header-rows: 1
@@ -123,6 +129,7 @@ From ``signoff run signoff/vga.toml`` (vga_core extracted, the other blocks sche
      - R m high / low (Ohm)
      - pole (MHz)
      - input gain (dB), corner (MHz)
+     - the same with span at 1
    * - tt
      - 0.114
      - -54.9
@@ -130,17 +137,19 @@ From ``signoff run signoff/vga.toml`` (vga_core extracted, the other blocks sche
      - 0.338
      - 0.291
      - -3219 / -779
-     - 60.0
-     - -2.08, 0.62
+     - 60.1
+     - -2.27, 0.61
+     - -14.27, 0.16
    * - ss_cold
-     - 0.179
+     - 0.186
      - -58.9
      - 2.322
      - 0.533
      - 0.414
      - -3539 / -869
      - 55.5
-     - -1.93, 0.52
+     - -2.10, 0.51
+     - -14.23, 0.14
    * - ss_hot
      - 0.126
      - -55.1
@@ -149,27 +158,30 @@ From ``signoff run signoff/vga.toml`` (vga_core extracted, the other blocks sche
      - 0.289
      - -3738 / -925
      - 50.6
-     - -1.88, 0.50
+     - -2.07, 0.49
+     - -14.22, 0.13
    * - ff_cold
-     - 0.103
+     - 0.106
      - -53.6
      - 2.148
      - 0.349
      - 0.300
      - -2721 / -651
-     - 71.7
-     - -2.34, 0.79
+     - 71.8
+     - -2.53, 0.77
+     - -14.35, 0.20
    * - ff_hot
-     - 0.076
+     - 0.075
      - -48.6
      - 1.432
      - 0.122
      - 0.231
      - -2869 / -693
      - 64.4
-     - -2.28, 0.76
+     - -2.50, 0.79
+     - -14.34, 0.20
 
-The largest gap sits at 0.3 V in the low range at every corner, where the balanced secant leaves the model 0.06 to 0.18 dB low. At 1.3 V the model is 0.03 to 0.16 dB high. HD3 is worst at ff_hot because the gain at full control is lowest there, so 400 mVpp out needs the largest input.
+The largest gap sits at 0.35 V in the low range with span at 1 at every corner, where the balanced secant leaves the model 0.07 to 0.19 dB low. At 1.3 V the model is up to 0.16 dB high. HD3 is worst at ff_hot because the gain at full control is lowest there, so 400 mVpp out needs the largest input.
 
 Planted fault
 -------------
