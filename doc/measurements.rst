@@ -1,7 +1,7 @@
 Datasheet measurements
 ======================
 
-Noise, intermodulation, harmonic distortion and supply rejection are not rows of the specification, but the datasheet quotes them. Four benches measure them at tt (1.8 V, 27 C) with the channel at full control, and ``make datasheet-measurements`` runs them through ``signoff sim benches/datasheet.toml``, so vga_core is simulated from its extracted layout with the kit's models and every other block from its schematic. CI runs none of them and none gates a landing. The whole printout, failures included, is kept in doc/measurements.txt, where every figure is given with the run folder that made it. ``make noise``, ``make im3``, ``make psrr`` and ``make hd3`` run one bench each. The benches keep the conventions of the sign-off benches: 100 Ohm source resistors per side, 0.5 pF on each output, iref of 10 uA from vdd, vctrl through 100 Ohm and the range pin through 1 kOhm.
+Noise, intermodulation, harmonic distortion and supply rejection are not rows of the specification, but the datasheet quotes them. Four benches measure them at tt (1.8 V, 27 C) with the channel at full control, and ``make datasheet-measurements`` runs them through ``signoff sim benches/datasheet.toml``, so vga_core is simulated from its extracted layout with the kit's models and every other block from its schematic. CI runs none of them and none gates a landing. The whole printout, failures included, is kept in doc/measurements.txt, where every figure is given with the run folder that made it. ``make noise``, ``make im3``, ``make psrr`` and ``make hd3`` run one bench each. The benches keep the conventions of the sign-off benches: 100 Ohm source resistors per side, 0.5 pF on each output, iref of 10 uA from vdd, vctrl through 100 Ohm, the range and span pins through 1 kOhm, and the calibrated state of the other channel benches.
 
 Results
 -------
@@ -15,23 +15,23 @@ The figures below are from the run recorded in doc/measurements.txt (build/datas
      - high range
      - low range
    * - gain from the source at 10 MHz, full control (dB)
-     - -0.47
-     - -12.70
+     - -0.65
+     - -12.89
    * - input noise at 10 MHz, source resistors included (nV/rtHz)
-     - 52.9
-     - 56.2
+     - 54.1
+     - 57.5
    * - input noise at 10 MHz, amplifier alone (nV/rtHz)
-     - 52.8
-     - 56.2
+     - 54.1
+     - 57.4
    * - output noise at 10 MHz (nV/rtHz)
-     - 50.1
+     - 50.2
      - 13.0
    * - output noise over 1 to 20 MHz (uV rms)
      - 221
      - 57.5
    * - share of output noise power from res_high_po resistors (%)
-     - 24.0
-     - 31.6
+     - 23.6
+     - 31.2
 
 .. list-table::
    :header-rows: 1
@@ -41,11 +41,11 @@ The figures below are from the run recorded in doc/measurements.txt (build/datas
    * - IM3 at 400 mVpp out, 9.5 and 10.5 MHz tones (dBc)
      - -54.7
    * - OIP3, differential (dBV peak / mV peak)
-     - +7.41 / 2348
+     - +7.38 / 2337
    * - HD3 at 400 mVpp out, 10 MHz (dBc)
-     - -54.9
+     - -54.7
    * - HD2 at 400 mVpp out, 10 MHz (dBc)
-     - -101.5
+     - -101.9
 
 .. list-table::
    :header-rows: 1
@@ -54,24 +54,24 @@ The figures below are from the run recorded in doc/measurements.txt (build/datas
      - worst
      - median
    * - full control (vctrl 1.3 V), 1 MHz
-     - 24.7
-     - 39.6
+     - 26.6
+     - 37.2
    * - full control, 10 MHz
-     - 23.4
-     - 36.9
+     - 24.8
+     - 36.3
    * - mid control (vctrl 0.8 V), 1 MHz
-     - 19.1
-     - 34.8
+     - 20.9
+     - 31.0
    * - mid control, 10 MHz
-     - 17.7
-     - 30.3
+     - 19.0
+     - 29.0
 
 Noise
 -----
 
 The noise bench runs ngspice's .noise about the operating point, with the output taken across voutp and voutn and the differential source as the input. The input-referred density is the output density divided by the gain from the source voltage, ahead of its two 100 Ohm resistors, and the figure for the amplifier alone removes those resistors' share first. The output noise is integrated by trapezoids over 1 to 20 MHz on a 0.1 MHz grid, and the script checks that ngspice's own integral agrees within 1 %. These are small-signal estimates. They hold for the quiescent channel and say nothing of noise under a large signal.
 
-The kit's res_high_po model is a head and a body resistor, and both make thermal noise in .noise. Each high-range load contributes 1.98 % of the output noise power, which is 7.1 nV/rtHz at the output, close to the 7.4 nV/rtHz of 4kTR for its 3.3 kOhm. The output stage (fold diodes, mirrors and their degeneration) gives about 59 % of the output noise power, the core about 37 % and vga_cal 1.2 %. The bias, control and common-mode blocks give almost nothing, because their noise reaches both outputs alike and the nominal netlist is symmetric. With mismatch they would add a little, which this bench does not show.
+The kit's res_high_po model is a head and a body resistor, and both make thermal noise in .noise. Each high-range load contributes 1.97 % of the output noise power, which is 7.1 nV/rtHz at the output, close to the 7.4 nV/rtHz of 4kTR for its 3.3 kOhm. The output stage (fold diodes, mirrors and their degeneration) gives about 59 % of the output noise power, the core about 37 % and vga_cal 0.9 %. The bias, control and common-mode blocks give almost nothing, because their noise reaches both outputs alike and the nominal netlist is symmetric. With mismatch they would add a little, which this bench does not show.
 
 Distortion
 ----------
@@ -80,14 +80,14 @@ Both distortion benches run a transient at a fixed 0.2 ns step (only the last st
 
 In the two-tone bench the 9.5 and 10.5 MHz tones share a 2 us period, and the DFT window from 3 to 7 us holds two of them. The output is 400 mVpp as the peak-to-peak of the two-tone envelope, which is four times the peak of one tone (about 100 mV each). IM3 is the larger of the products at 8.5 and 11.5 MHz against the mean of the two tones. OIP3 is the peak differential amplitude per tone at which the extrapolated products would equal the tones, A^1.5 / sqrt(A_IM3), given in dBV as 20 log10 of that peak voltage. At 2.4 V it lies far beyond the channel's full scale of about 0.27 V, so it is only a way to compare third-order figures.
 
-The HD3 bench drives one 10 MHz tone to 400 mVpp differential at the output (200 mV peak) and takes the DFT at 10, 20 and 30 MHz over 20 periods from 3 to 5 us. Both benches print the level of an empty bin (below -150 dBc) and the figure from each half of the window (equal within 0.001 dB), which show that the DFT leaks nothing and the run had settled.
+The HD3 bench drives one 10 MHz tone to 400 mVpp differential at the output (200 mV peak) and takes the DFT at 10, 20 and 30 MHz over 20 periods from 3 to 5 us. Both benches print the level of an empty bin (-142 dBc for the two tones, -130 dBc for HD3) and the figure from each half of the window (equal within 0.001 dB), which show that the DFT leaks nothing and the run had settled.
 
-The HD2 of -101.5 dBc comes from the small asymmetry left in the drawn core's wiring. The same bench with the schematic core (``signoff sim benches/datasheet.toml hd3 --corner tt --schematic``) gives no HD2 above the floor. Before the core's tracks were arranged for symmetry (doc/failures.rst, drawn core not symmetric) the extracted core gave -59 dBc.
+The HD2 of -101.9 dBc comes from the small asymmetry left in the drawn core's wiring. The same bench with the schematic core (``signoff sim benches/datasheet.toml hd3 --corner tt --schematic``) gives no HD2 above the floor. Before the core's tracks were arranged for symmetry (doc/failures.rst, drawn core not symmetric) the extracted core gave -59 dBc.
 
 Supply rejection
 ----------------
 
-PSRR is the signal gain from the input pins (inp - inn) to voutp - voutn over the gain from an AC source on vdd to the same output, at 1 and 10 MHz. The range pin is pulled up to vdd itself, as a logic high from the same supply would be. The schematic run shows a PSRR of 107 to 151 dB, which is what vga_cal leaves (the same run gave over 200 dB, the numerical floor, before vga_cal joined the channel). The nominal run with the extracted core shows 78 to 103 dB, set by the small asymmetry of the drawn core that also gives the HD2 above (47 to 54 dB before the tracks were arranged for symmetry). The figures in the table come from 20 mismatch samples (fixed seeds 1 to 20, core extracted), and worst means the least PSRR of the samples. Note that the signal gain at 1 MHz is about 1.3 dB under its 10 MHz value, because of the input's high-pass corner.
+PSRR is the signal gain from the input pins (inp - inn) to voutp - voutn over the gain from an AC source on vdd to the same output, at 1 and 10 MHz. The range pin is pulled up to vdd itself, as a logic high from the same supply would be. The schematic run shows a PSRR of 131 to 132 dB, which is what vga_cal and vga_att leave (the same run gave over 200 dB, the numerical floor, before vga_cal joined the channel). The nominal run with the extracted core shows 79 to 103 dB, set by the small asymmetry of the drawn core that also gives the HD2 above (47 to 54 dB before the tracks were arranged for symmetry). The figures in the table come from 20 mismatch samples (fixed seeds 1 to 20, core extracted), and worst means the least PSRR of the samples. Note that the signal gain at 1 MHz is about 1.3 dB under its 10 MHz value, because of the input's high-pass corner.
 
 Calibration run in two forms
 ----------------------------

@@ -129,7 +129,7 @@ The headroom bench gates nothing and shows the margin of each line of the headro
 | range switch overdrive in the low range | at least 0.2 V | 187 mV above | 33 mV above |
 | core cell current against the replica's target | | -0.58 % | -0.92 % |
 
-The corners that the specification's ranges allow beyond the sign-off's own (fast process at 1.62 V, slow at 1.98 V, and passives against the process) are in doc/crossings.rst. The noise, intermodulation, HD3 and supply rejection that the datasheet quotes are measured at tt outside CI and described in doc/measurements.rst. The transistor HD3 at tt is -54.9 dBc, and the model's is -54.9 dBc too.
+The corners that the specification's ranges allow beyond the sign-off's own (fast process at 1.62 V, slow at 1.98 V, and passives against the process) are in doc/crossings.rst. The noise, intermodulation, HD3 and supply rejection that the datasheet quotes are measured at tt outside CI and described in doc/measurements.rst. The transistor HD3 at tt is -54.7 dBc (`make hd3`), and the model's is -54.9 dBc.
 
 ## CPU time
 

@@ -199,34 +199,34 @@ These figures are not rows of the specification. `make datasheet-measurements` r
 
 | figure, vctrl = 1.3 V | high range | low range |
 |---|---|---|
-| input-referred noise density at 10 MHz, from the source voltage (nV/rtHz) | 52.9 | 56.2 |
-| output noise over 1 to 20 MHz, differential (uV rms) | 221 | 57.5 |
+| input-referred noise density at 10 MHz, from the source voltage (nV/rtHz) | 54.1 | 57.5 |
+| output noise over 1 to 20 MHz, differential (uV rms) | 221 | 57.6 |
 
 | figure, high range, vctrl = 1.3 V | transistors | model |
 |---|---|---|
-| HD3 at 10 MHz, 400 mVpp differential output (dBc) | -54.9 | -54.9 |
-| HD2 at 10 MHz, 400 mVpp differential output (dBc) | -101.5 | none (the model is odd) |
+| HD3 at 10 MHz, 400 mVpp differential output (dBc) | -54.7 | -54.9 |
+| HD2 at 10 MHz, 400 mVpp differential output (dBc) | -101.9 | none (the model is odd) |
 | IM3, tones at 9.5 and 10.5 MHz, 400 mVpp envelope (dBc) | -54.7 | not run |
 | output third-order intercept, differential, per tone (dBV peak) | +7.4 | not run |
 
 The transistor HD3 comes from `make hd3` and the model's from the model bench at tt. The HD2 of the transistor channel comes from what is left of the drawn core's asymmetry. With the schematic core it lies under the simulation's floor.
 
-Supply rejection is the signal gain over the gain from an AC source on vdd to the differential output. The nominal netlist with the schematic core gives 151 dB at 1 MHz and 107 dB at 10 MHz at full control, far beyond what mismatch leaves, so the figure comes from 20 mismatch samples with fixed seeds (core extracted).
+Supply rejection is the signal gain over the gain from an AC source on vdd to the differential output. The nominal netlist with the schematic core gives 132 dB at 1 MHz and 131 dB at 10 MHz at full control, far beyond what mismatch leaves, so the figure comes from 20 mismatch samples with fixed seeds (core extracted).
 
 | PSRR, high range, 20 samples (dB) | worst | median |
 |---|---|---|
-| vctrl = 1.3 V, 1 MHz | 24.7 | 39.6 |
-| vctrl = 1.3 V, 10 MHz | 23.4 | 36.9 |
-| vctrl = 0.8 V, 1 MHz | 19.1 | 34.8 |
-| vctrl = 0.8 V, 10 MHz | 17.7 | 30.3 |
+| vctrl = 1.3 V, 1 MHz | 26.6 | 37.2 |
+| vctrl = 1.3 V, 10 MHz | 24.8 | 36.3 |
+| vctrl = 0.8 V, 1 MHz | 20.9 | 31.0 |
+| vctrl = 0.8 V, 10 MHz | 19.0 | 29.0 |
 
-The drawn core was first not symmetric in its wiring, and its nominal HD2 and supply rejection were those of the wiring rather than of mismatch. The input tracks, the X and Y joins and the output lines were then rearranged so that every track has the same neighbours as its image when v1 and v2 and outa and outb are swapped (README, The drawn core). The table compares the nominal channel at tt, with no mismatch and the core extracted, before and after. The runs are `signoff sim benches/datasheet.toml hd3 --corner tt` and `signoff sim benches/datasheet.toml psrr --corner tt`, before on the earlier core and control interface and after within `make datasheet-measurements` (doc/measurements.txt). The after runs also carry the shorter control fold mirrors and vga_cal. Neither matters much here: the new core with the earlier control interface and no vga_cal gave -102.3 dBc and 109.3 / 86.1 dB at full control.
+The drawn core was first not symmetric in its wiring, and its nominal HD2 and supply rejection were those of the wiring rather than of mismatch. The input tracks, the X and Y joins and the output lines were then rearranged so that every track has the same neighbours as its image when v1 and v2 and outa and outb are swapped (README, The drawn core). The table compares the nominal channel at tt, with no mismatch and the core extracted, before and after. The runs are `signoff sim benches/datasheet.toml hd3 --corner tt` and `signoff sim benches/datasheet.toml psrr --corner tt`, before on the earlier core and control interface and after within `make datasheet-measurements` (doc/measurements.txt). The after runs also carry the shorter control fold mirrors, vga_cal, vga_att and the calibrated state. Neither matters much here: the new core with the earlier control interface and no vga_cal gave -102.3 dBc and 109.3 / 86.1 dB at full control.
 
 | nominal, tt, core extracted | before | after |
 |---|---|---|
-| HD2 at 10 MHz, 400 mVpp differential output (dBc) | -59.0 | -101.5 |
-| PSRR at vctrl = 1.3 V, 1 / 10 MHz (dB) | 53.9 / 49.3 | 103.0 / 85.7 |
-| PSRR at vctrl = 0.8 V, 1 / 10 MHz (dB) | 53.3 / 47.3 | 98.0 / 78.2 |
+| HD2 at 10 MHz, 400 mVpp differential output (dBc) | -59.0 | -101.9 |
+| PSRR at vctrl = 1.3 V, 1 / 10 MHz (dB) | 53.9 / 49.3 | 103.4 / 86.6 |
+| PSRR at vctrl = 0.8 V, 1 / 10 MHz (dB) | 53.3 / 47.3 | 98.2 / 78.8 |
 | outa / outb to vdd (fF) | 3.84 / 0.05 | 0.04 / 0.04 |
 | nb to outa / outb (fF) | 1.69 / 5.51 | 1.69 / 1.69 |
 | v2 / v1 to v3 (fF) | 7.88 / 0.25 | 0.22 / 0.25 |
@@ -290,7 +290,7 @@ The hold switches pair an nfet_01v8_lvt half, whose gate sits below both termina
 
 The memory pair carries its 10 uA a side at all times, but the common-mode loop takes the same current off the output stage's pMOS sources, so the supply hardly moves. The power bench gives 1.27 mW at tt with vga_cal at rest (row power, from a transient), and its idle current is 1.8 uA above that of the channel without vga_cal, which is the current of the divider that parks the sense inputs. Over the 40 samples of the calibration bench at ss_cold the supply current after a calibration is 0.07 uA above the one before it, and the sense amplifier adds 13.7 uA while a calibration runs. The sequencer's typed netlist (`make seq-clock`, 10 fF on each output and no wire capacitance) draws 4.5 uA at tt while clocked at 20 MHz (4.0 uA at ss_cold, 5.2 uA at ff_hot) and 1.1 nA with its clock stopped (0.8 nA at ss_cold, 10.7 nA at ff_hot). With the sense switches open, vga_cal leaves the memory devices' drains and the open switches on the outputs, and the bandwidth at ss_hot is 52.0 MHz (row bandwidth), against 52.6 MHz before vga_cal and the shorter control mirrors came in together.
 
-The noise bench of `make datasheet-measurements` (doc/measurements.txt, tt, core extracted) puts 1.22 % of the output noise power over 1 to 20 MHz in vga_cal in the high range and 1.09 % in the low range, with the calibration at rest.
+The noise bench of `make datasheet-measurements` (doc/measurements.txt, tt, core extracted) puts 0.89 % of the output noise power over 1 to 20 MHz in vga_cal in the high range and 0.79 % in the low range, with the calibration at rest and its correction held. vga_att with span at 0 adds under 0.0001 %.
 
 ## Model
 
