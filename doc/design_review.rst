@@ -291,7 +291,7 @@ Offset calibration was reviewed once more as built, by reading its netlists, rer
      - clean-clone CI took 31.8 to 40.3 minutes, with calrun at 13 to 24 minutes a corner
      - breaks the CI aim
      - calrun runs the synthesised gate netlist in Icarus inside ngspice (d_cosim), the clock made on the digital side and the outputs reaching vga_top through kit buffer cells at transistor level; the cells form stays as ``make calrun-cells``
-     - ``make calrun-cells`` (doc/calrun_cells.txt): 87 s of CPU at ss_cold against 903 s, residuals within 3.3 uV and done within 1.7 ns of the cells form; clean-clone CI in @CI_MIN@ minutes
+     - ``make calrun-cells`` (doc/calrun_cells.txt): 87 s of CPU at ss_cold against 903 s, residuals within 3.3 uV and done within 1.7 ns of the cells form; ``make test`` (both configurations with their faults) in 24 minutes of wall time on eight cores
    * - R14
      - the track loop's margin was shown at balance only, and 11 % (tt) to 15 % (ss_cold) of a 10 MHz tone got past the input short, moving the residual by -0.47 mV (tt) and -0.90 mV (ss_cold) for a full-scale tone
      - risk to the residual in use
