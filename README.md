@@ -137,10 +137,10 @@ CPU time of every bench of signoff/vga.toml at ss_cold, one ngspice thread, as t
 
 | bench | CPU time (s) | notes |
 |---|---|---|
+| reference | 1436 | 40 samples for the spread row |
 | calibration | 351 | 40 samples |
 | mismatch | 262 | 40 samples |
 | polarity | 226 | 40 samples at ff_cold (its rows run at ff_cold and ff_hot) |
-| reference | @REF@ | 40 samples for the spread row |
 | model | 200 | block runs, the channel sweep in both spans and ranges, Icarus |
 | sweep | 170 | at 1.62 and 1.98 V |
 | linearity | 121 | the core's DC sweep and the whole channel with span at 1 |
