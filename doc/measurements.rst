@@ -138,7 +138,7 @@ The transient benches (tone, ramp, power, im3, hd3 and control_step) solve their
 
 An ac or noise analysis solves its own operating point, in which open track switches leave the hold nodes to leakage again. The small-signal benches (ac, sweep, range, polarity, control_bandwidth, noise and psrr) therefore first solve an operating point with the phases on, read each hold node's drop from vdd, and then run with the phases off and a bench source behind 1 GOhm from vdd on each hold node, set to that drop. The source stands in for the charge on the hold capacitor. It returns to vdd like the capacitor, so the hold nodes still follow vdd above about 50 Hz, which the supply rejection needs, and its 1 GOhm adds under 1 nV/rtHz at the hold node above 1 MHz. Each sample of a mismatch run calibrates its own offset this way. The sweep calibrates at full control in the high range and holds that correction over the whole sweep and both ranges, as the IP does. The ac bench prints the hold voltage in both operating points (hold_v and held_v), 1.0569 and 1.0560 V at tt and 0.7161 and 0.7167 V at ss_cold.
 
-The model bench's own channel runs (its ac run and its control sweep) keep the phases idle, with the hold nodes at their leakage balance. Their control sections run ac and op sweeps with resets, and only the calibration lines of that deck were open to change, so the held state could come only from the netlist. A second vga_top calibrating throughout (short, sense_en and track on, full control, high range, input at rest), with each hold node of the channel tied to its twin's through a 1 GOhm bench resistor, held the hold nodes at 1.0560 V at tt against the twin's 1.0569 V. It moved the model error at ss_cold from 0.1790 to 0.1791 dB, but every operating point of the sweep then needed gmin stepping, and the bench took 661 s of CPU at ss_cold against 111 s. The model runs therefore stay as they were.
+The model bench's own channel runs (its ac runs and its control sweep) first solve an operating point in the calibrated state at full control in the high range and then hold each hold node through 1 GOhm from a bench source, as the small-signal benches do. A netlist-only way was tried first: a second vga_top calibrating throughout, with each hold node of the channel tied to its twin's through a 1 GOhm bench resistor, held the hold nodes at 1.0560 V at tt against the twin's 1.0569 V and moved the model error at ss_cold from 0.1790 to 0.1791 dB, but every operating point of the sweep then needed gmin stepping, and the bench took 661 s of CPU at ss_cold against 111 s. With the bench source the model error is 0.075 to 0.186 dB over the corners (``signoff run signoff/vga.toml``, both spans), and the bench takes about 200 s at ss_cold with its span sweeps.
 
 The start-up bench ramps the supply from zero with uic, so it has no calibrated operating point to start from, and its phases stay where the sequencer holds them in reset. The linearity and headroom benches hold no vga_cal at all, so their figures leave out the 10 uA that each memory device feeds into an output.
 
@@ -194,12 +194,12 @@ The power does not move, because the common-mode loop takes back from the output
 
 The figures come from these runs, the before column from the commit ahead of the change and the others from this one (the calibrated column with XMSH at w=2 in circuits/vga_cal.spice):
 
-    signoff sim signoff/vga.toml power --corner tt --out /tmp/calstate_before/power_tt
-    signoff sim signoff/vga.toml ac --corner tt --out /tmp/calstate_before/ac_tt
-    signoff sim signoff/vga.toml tone --corner tt --out /tmp/calstate_before/tone_tt
-    signoff sim signoff/vga.toml headroom --corner tt --schematic --out /tmp/calstate_before/headroom_tt
+    signoff sim signoff/vga.toml power --corner tt --out build/calstate_before/power_tt
+    signoff sim signoff/vga.toml ac --corner tt --out build/calstate_before/ac_tt
+    signoff sim signoff/vga.toml tone --corner tt --out build/calstate_before/tone_tt
+    signoff sim signoff/vga.toml headroom --corner tt --schematic --out build/calstate_before/headroom_tt
 
-and the same at ss_cold, into /tmp/calstate_before, /tmp/calstate_after1 (calibrated, w=2) and /tmp/calstate_final (calibrated, w=24). With the calibrated state and the new short, ac, tone, ramp, sweep, startup, control_bandwidth and cal_range were run at all five corners, power and range at tt and ss_cold, model at every corner (with the twin of the paragraph above, 0.09 to 0.18 dB), hold at ss_hot and ff_hot, calibration at ss_cold with its 40 samples and polarity at ff_cold and ff_hot with 40 samples each (run folders /tmp/calstate_final). Every row of the sign-off that these benches feed still holds at each corner it names.
+and the same at ss_cold, into the same folders under build/ for the before state, the calibrated state with w=2 and the calibrated state with w=24. With the calibrated state and the new short, ac, tone, ramp, sweep, startup, control_bandwidth and cal_range were run at all five corners, power and range at tt and ss_cold, model at every corner (with the twin of the paragraph above, 0.09 to 0.18 dB, before the span sweeps and the bench source), hold at ss_hot and ff_hot, calibration at ss_cold with its 40 samples and polarity at ff_cold and ff_hot with 40 samples each. Every row of the sign-off that these benches feed still holds at each corner it names.
 
 Calibration with a signal at the input
 --------------------------------------

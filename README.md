@@ -61,7 +61,7 @@ The range and span pins set the gain in three steps 12 dB apart, and vctrl sets 
 | 1 | 1 | -37.8 / -12.6 | +-1 V differential |
 | 1 | 0 | -50.1 / -24.9 | +-1 V differential |
 
-The span switch adds a shunt of 7.8 pF (five MIM units) to each gate through a pFET of 56 um, so the 2 pF coupling capacitor now works into about 10.4 pF. The shunt was sized as three times the coupling capacitor plus what the gate node already carries (0.5 to 0.6 pF, measured as the share of the input that reaches the gates in the channel), because a divider sized from the capacitors alone would step by 13.5 dB. The span step is 11.7 to 12.2 dB over the corners (span bench), and the total range from the top of the first step to the bottom of the last is 49.1 to 49.8 dB at 1.62 V (sweep bench), both from `signoff run signoff/vga.toml` with the core extracted. With span at 1 the input high-pass corner falls from about 0.6 to 0.16 MHz and the input-referred noise rises four times, from 54 to 215 nV/rtHz at 10 MHz at tt (`make span-input`, doc/span_input.txt, core extracted).
+The span switch adds a shunt of 7.8 pF (five MIM units) to each gate through a pFET of 56 um, so each gate node carries about 8.4 pF against its 2 pF coupling capacitor. The shunt was sized as three times the coupling capacitor plus what the gate node already carries, measured as the share of the input that reaches the gates in the channel, because a divider sized from the capacitors alone would step by about 13.5 dB. The ac bench of `signoff run signoff/vga.toml` prints that share with span at 0 as 0.75 to 0.79 of the input at 10 MHz over the corners, which puts 0.5 to 0.7 pF on each gate. The span step is 11.7 to 12.2 dB over the corners (span bench), and the total range from the top of the first step to the bottom of the last is 49.1 to 49.8 dB at 1.62 V (sweep bench), both from `signoff run signoff/vga.toml` with the core extracted. With span at 1 the input high-pass corner falls from about 0.6 to 0.16 MHz and the input-referred noise rises four times, from 54 to 215 nV/rtHz at 10 MHz at tt (`make span-input`, doc/span_input.txt, core extracted).
 
 ## Results
 
@@ -112,7 +112,7 @@ Two configurations make the sign-off, and CI runs both. `signoff run signoff/vga
 | linearity over +-1 V of input with span at 1 (% of full scale) | at most 2 | 0.49 | 0.76 | 0.52 | 0.49 | 0.37 |
 | total range at 1.62 V, high range and span 0 at 1.3 V over low range and span 1 at 0.3 V (dB) | at least 45 | 49.35 | 49.41 | 49.47 | 49.08 | 49.77 |
 
-Every figure of the table comes from `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic, vga_cal in the channel of every bench. The datasheet's table beside it gives the same rows with every block schematic (`make schematic-runs`, outside CI). `signoff run signoff/core.toml` gives the same linearity on the extracted core alone. The rows from the gain sign down are the project's own. The model row compares the real-number model, fitted from block runs at the corner, with the model bench's own run of the whole channel, and the HD3 row is the model's figure (doc/model.rst). The start-up times are counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late), the channel's when both output and V3/V4 common modes are within 20 mV of final, the bandgap's when its tap is within 1 % of final. The calibration rows are described below (Offset calibration), and the sequencer's rows run once, as logic and flow have no process corner of their own. The span rows close the table (Gain steps above). The nominal channel is symmetric, so a span change moves the differential output by under 1 mV and the settling reads 0; the row bites on an asymmetry between the two shunts, and the planted fault of one side's switch driven from the wrong phase of span reads up to 2.06 us there while its step falls to about 0 dB.
+Every figure of the table comes from `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic, vga_cal in the channel of every bench. The datasheet's table beside it gives the same rows with every block schematic (`make schematic-runs`, outside CI). `signoff run signoff/core.toml` gives the same linearity on the extracted core alone. The rows from the gain sign down are the project's own. The model row compares the real-number model, fitted from block runs at the corner, with the model bench's own run of the whole channel, and the HD3 row is the model's figure (doc/model.rst). The start-up times are counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late), the channel's when both output and V3/V4 common modes are within 20 mV of final, the bandgap's when its tap is within 1 % of final. The calibration rows are described below (Offset calibration), and the sequencer's rows run once, as logic and flow have no process corner of their own. The span rows close the table (Gain steps above). The nominal channel is symmetric, so a span change moves the differential output by under 1 mV and the settling reads 0; the row bites on an asymmetry between the two shunts, and the planted fault of one side's switch driven from the wrong phase of span fails the span step row at every corner in the sign-off's fault check.
 
 In the yield run all 40 samples pass at ss_cold. The worst sample spans 22.79 dB, and the output offset at full control has a sigma of 7.0 mV, its worst sample at -22.0 mV. The V3 - V4 offset at vctrl = 0.3 V has a sigma of 1.15 mV, up from 0.98 mV before the control fold mirrors were shortened for bandwidth (`signoff sim signoff/vga.toml mismatch --corner ss_cold --samples 40`, core extracted). Every sample prints its offsets and span in the mismatch bench's log.
 
@@ -162,7 +162,7 @@ CPU time of every bench of signoff/vga.toml at ss_cold, one ngspice thread, as t
 | logic | 9 | Icarus, no corner |
 | flow | 87 | OpenROAD flow and the corner timing, no corner |
 
-A whole `make test` (the Tcl tests, both sign-off configurations with their faults) took 24 minutes of wall time on this machine's eight cores with nothing else running, of which the channel's rows took 14 minutes and its four faults 8 minutes.
+A whole `make test` (the Tcl tests, both sign-off configurations with their faults) took 24 minutes of wall time on this machine's eight cores with nothing else running, of which the channel's rows took 14 minutes and its four faults 8 minutes. `bash .ci/run` on a clean clone, which also runs `make` and builds everything from source, took 27 minutes.
 
 ## Offset calibration
 

@@ -149,7 +149,7 @@ The linearity row measures the output against V1 - V2 (the signal at the composi
 
 ## Input span and gain steps
 
-With span at 1, vga_att connects a 7.8 pF MIM shunt from each composite gate to vdd through a pFET switch of 56 um (46 to 72 Ohm over the corners). The 2 pF coupling capacitor then works into the shunt as well as the 0.5 to 0.6 pF that the gate node carries, so the signal at the gates falls by four and the input full scale grows from +-0.25 to +-1 V differential, the most that a source on a 1.8 V chip can give. The gain steps down by 12 dB, and with the range pin the gain has three steps 12 dB apart, each with about 25 dB of continuous control. The low range with span at 0 and the high range with span at 1 give the same gain for inputs of different size.
+With span at 1, vga_att connects a 7.8 pF MIM shunt from each composite gate to vdd through a pFET switch of 56 um (46 to 72 Ohm over the corners). The 2 pF coupling capacitor then works into the shunt as well as the 0.5 to 0.7 pF that the gate node carries (from the share of the input at the gates, 0.75 to 0.79 at 10 MHz with span at 0, that the ac bench prints), so the signal at the gates falls by four and the input full scale grows from +-0.25 to +-1 V differential, the most that a source on a 1.8 V chip can give. The gain steps down by 12 dB, and with the range pin the gain has three steps 12 dB apart, each with about 25 dB of continuous control. The low range with span at 0 and the high range with span at 1 give the same gain for inputs of different size.
 
 | span | range | gain at vctrl 0.3 / 1.3 V, tt (dB) | input full scale at full control |
 |---|---|---|---|
@@ -162,7 +162,7 @@ The gains come from the transistor sweep of the model bench at tt (`signoff sim 
 
 ![gain steps](plot_model.png)
 
-The shunt was sized from the share of the input that reaches the gates in the channel, because the gates' own capacitance is a quarter of the coupling capacitor, and a divider sized from vga_att alone would step by 13.5 dB. The two shunts are one matched pair, and with span at 0 a small pFET holds each shunt at the top of its gate's bias resistor, so closing the switch moves only its own channel charge, the same on both sides. The open switch adds about 40 fF at each gate, which lowers the span-0 gain by about 0.13 dB (40 fF against the 2.6 pF that each gate sees). The figures below are from `signoff run signoff/vga.toml` (core extracted), except the last three rows, which come from `make span-input` (doc/span_input.txt, core extracted, high range, vctrl 1.3 V, 10 MHz, noise from .noise about the operating point).
+The shunt was sized from the share of the input that reaches the gates in the channel, because the gates' own capacitance is about a third of the coupling capacitor, and a divider sized from vga_att alone would step by about 13.5 dB. The two shunts are identical, and with span at 0 a small pFET holds each shunt at the top of its gate's bias resistor, so closing the switch moves only its own channel charge, the same on both sides. The open switch adds about 40 fF at each gate, which lowers the span-0 gain by about 0.13 dB (40 fF against the 2.6 pF that each gate sees). The figures below are from `signoff run signoff/vga.toml` (core extracted), except the last three rows, which come from `make span-input` (doc/span_input.txt, core extracted, high range, vctrl 1.3 V, 10 MHz, noise from .noise about the operating point).
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
