@@ -151,13 +151,13 @@ Wide input span
 ---------------
 
 Shunt capacitor units over the generator's limit
-   The first cut of vga_att drew each shunt as two 43.2 um square MIM capacitors, but the kit's Magic generator draws cap_mim_m3_1 no larger than 30 um a side, so the block could not have been drawn as written. Each side now has five units of 27.5 um (1.53 pF each), sized from the gate share measured in the channel: V1 - V2 is 0.773 of inp - inn at 10 MHz at tt with the switches open, so Cs + Cp is 2.59 pF and the shunt, with the switch's own capacitance, is 7.8 pF. The first cut gave a step of 11.93 dB at tt and 11.75 dB at ff_cold at 10 MHz, and the span bench now gives 11.77 to 12.18 dB over the corners (12.01 dB at tt).
+   The first cut of vga_att drew each shunt as two 43.2 um square MIM capacitors, but the kit's Magic generator draws cap_mim_m3_1 no larger than 30 um a side, so the block could not have been drawn as written. Each side now has five units of 27.5 um (1.53 pF each), sized from the gate share measured in the channel: V1 - V2 is 0.773 of inp - inn at 10 MHz at tt with the switches open, so Cs + Cp is 2.59 pF and the shunt, with the switch's own capacitance, is 7.8 pF. The first cut gave a step of 11.93 dB at tt and 11.75 dB at ff_cold at 10 MHz, and the span bench in ``signoff run signoff/vga.toml`` now gives 11.74 to 12.15 dB over the corners (11.97 dB at tt).
 
 Conditional netlist lines break the kit's models
    A first linearity deck held the core-only channel and the whole channel in ``.if`` and ``.else`` branches on a parameter, so that each analysis would simulate only its own circuit. Any ``.if`` in a deck leaves the kit's resistor and capacitor parameters undefined (rrdl, cp1f and others), even in a deck of two resistors, so ngspice stopped. The whole channel now sits beside the core-only channel with its own supply, which is held at 0 through the DC sweep.
 
 Linearity bench slowed by the whole channel
-   With the whole channel powered beside the core-only channel, the linearity bench took 230 s of CPU at ss_cold against 38 s, because gmin stepping restarts at every point of the DC sweep and now had the whole channel to solve. With the channel's supply at 0 through the sweep it takes 111 s. The locked linearity figures are unchanged at every corner (1.2966 % at ss_cold).
+   With the whole channel powered beside the core-only channel, the linearity bench took 230 s of CPU at ss_cold against 38 s, because gmin stepping restarts at every point of the DC sweep and now had the whole channel to solve. With the channel's supply at 0 through the sweep it takes 121 s (CPU table of the README). The locked linearity figures are unchanged at every corner (1.2966 % at ss_cold).
 
 Span level read from an ac plot
    The first model bench that followed the span pin checked the span level of each of its channel ac runs from v(span) in the AC plot. An AC plot holds the small-signal value of every node, which is 0 on a pin with no AC source, so the bench stopped with "the channel's ac run with span at 1 reads the span pin at the other level". Each ac run is now preceded by an operating point whose v(span) the bench checks.
