@@ -5,6 +5,7 @@
 vdd vdd 0 {vdd}
 iiref vdd iref dc 10u
 riref vdd iref 10meg
+renable vdd enable 1k
 
 * input at rest
 vinp sp 0 dc 0.9
@@ -32,7 +33,7 @@ rtrack trsrc track 1k
 vtrackn tnsrc 0 pwl(0 {vdd} 3u {vdd} {3u+e} 0 13u 0 {13u+e} {vdd})
 rtrackn tnsrc track_n 1k
 
-xdut inp inn vctrl range span short track track_n sense_en voutp voutn iref vdd 0 vga_top
+xdut inp inn vctrl range span enable short track track_n sense_en voutp voutn iref vdd 0 vga_top
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 

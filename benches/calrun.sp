@@ -3,15 +3,16 @@
 .include ../circuits/vga_top.spice
 
 * vga_ip with the sequencer's gate netlist in Icarus (circuits/vga_ip.spice holds the cells)
-.subckt vga_ip_cosim inp inn vctrl range span clk rst_n cal done voutp voutn iref vdd vss
+.subckt vga_ip_cosim inp inn vctrl range span enable clk rst_n cal done voutp voutn iref vdd vss
 xsequencer clk rst_n cal range range_sel short track track_n sense_en done vdd vss vga_cal_seq_cosim
-xchannel inp inn vctrl range_sel span short track track_n sense_en voutp voutn iref vdd vss vga_top
+xchannel inp inn vctrl range_sel span enable short track track_n sense_en voutp voutn iref vdd vss vga_top
 .ends vga_ip_cosim
 
 * supply and reference
 vdd vdd 0 {vdd}
 iiref vdd iref dc 10u
 riref vdd iref 10meg
+renable vdd enable 1k
 
 * 5 MHz input from 15 us, 100 mVpp differential from 100 Ohm per side
 vinp sp 0 dc 0.9 sin(0.9 0.025 5meg 15u)
@@ -44,7 +45,7 @@ rrange rsrc range 1k
 vspan spansrc 0 dc 0
 rspan spansrc span 1k
 
-xdut inp inn vctrl range span clk rst_n cal done voutp voutn iref vdd 0 vga_ip_cosim
+xdut inp inn vctrl range span enable clk rst_n cal done voutp voutn iref vdd 0 vga_ip_cosim
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 

@@ -6,6 +6,7 @@
 vdd vdd 0 {vdd}
 iiref vdd iref dc 10u
 riref vdd iref 10meg
+renable vdd enable 1k
 
 * 5 MHz input from 15 us, 100 mVpp differential from 100 Ohm per side
 vinp sp 0 dc 0.9 sin(0.9 0.025 5meg 15u)
@@ -33,7 +34,7 @@ rrange rsrc range 1k
 vspan spansrc 0 dc 0
 rspan spansrc span 1k
 
-xdut inp inn vctrl range span clk rst_n cal done voutp voutn iref vdd 0 vga_ip
+xdut inp inn vctrl range span enable clk rst_n cal done voutp voutn iref vdd 0 vga_ip
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 

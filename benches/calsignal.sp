@@ -5,6 +5,7 @@
 vdd vdd 0 {vdd}
 iiref vdd iref dc 10u
 riref vdd iref 10meg
+renable vdd enable 1k
 
 * 10 MHz tone, 0.5 Vpp differential from 100 Ohm per side, from the start to 13.4 us
 * The second source of each pair starts at 13.4 us, a whole number of periods, and cancels the
@@ -37,7 +38,7 @@ rtrack trsrc track 1k
 vtrackn tnsrc 0 pwl(0 {vdd} 2.5u {vdd} {2.5u+e} 0 12.5u 0 {12.5u+e} {vdd})
 rtrackn tnsrc track_n 1k
 
-xdut inp inn vctrl range span short track track_n sense_en voutp voutn iref vdd 0 vga_top
+xdut inp inn vctrl range span enable short track track_n sense_en voutp voutn iref vdd 0 vga_top
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 

@@ -11,6 +11,7 @@
 vdd vdd 0 {vdd}
 iiref vdd iref dc 10u
 riref vdd iref 10meg
+renable vdd enable 1k
 
 * composite gates held at vdd as in the top level
 xrp vdd v1 0 sky130_fd_pr__res_high_po w=0.35 l=100
@@ -25,12 +26,12 @@ vrange rsrc 0 dc {vdd}
 rrange rsrc range 1k
 
 * signal path
-xbias iref nb nbias pbias vdd 0 vga_bias
-xctrl vctrl v3 v4 vtop nbias pbias vdd 0 vga_ctrl
-xrep vtop nbias pbias vdd 0 vga_replica
+xbias iref enable nb nbias pbias en en_n vdd 0 vga_bias
+xctrl vctrl v3 v4 vtop nbias pbias en en_n vdd 0 vga_ctrl
+xrep vtop nbias pbias en en_n vdd 0 vga_replica
 xcore v1 v2 v3 v4 outa outb nb vdd 0 vga_core
-xout outa outb voutp voutn mid cmc range vdd 0 vga_out
-xcmfb sense cmc nbias vdd 0 vga_cmfb
+xout outa outb voutp voutn mid cmc range en en_n vdd 0 vga_out
+xcmfb sense cmc nbias en en_n vdd 0 vga_cmfb
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 

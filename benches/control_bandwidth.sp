@@ -5,6 +5,7 @@
 vdd vdd 0 {vdd}
 iiref vdd iref dc 10u
 riref vdd iref 10meg
+renable vdd enable 1k
 
 * input held at rest
 vinp sp 0 dc 0.9
@@ -40,7 +41,7 @@ rholda holda xdut.xcal.ha 1g
 vholdb vdd holdb dc {held_b}
 rholdb holdb xdut.xcal.hb 1g
 
-xdut inp inn vctrl range span short track track_n sense_en voutp voutn iref vdd 0 vga_top
+xdut inp inn vctrl range span enable short track track_n sense_en voutp voutn iref vdd 0 vga_top
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 

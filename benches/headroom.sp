@@ -4,6 +4,7 @@
 vdd vdd 0 {vdd}
 iiref vdd iref dc 10u
 riref vdd iref 10meg
+renable vdd enable 1k
 
 * core inputs at the positive end of the linearity sweep
 vdiff dp vdd dc 0.125
@@ -18,12 +19,12 @@ vrange rsrc 0 dc {level*vdd}
 rrange rsrc range 1k
 
 * the channel without its input coupling
-xbias iref nb nbias pbias vdd 0 vga_bias
-xctrl vctrl v3 v4 vtop nbias pbias vdd 0 vga_ctrl
-xreplica vtop nbias pbias vdd 0 vga_replica
+xbias iref enable nb nbias pbias en en_n vdd 0 vga_bias
+xctrl vctrl v3 v4 vtop nbias pbias en en_n vdd 0 vga_ctrl
+xreplica vtop nbias pbias en en_n vdd 0 vga_replica
 xcore v1 v2 v3 v4 outa outb nb vdd 0 vga_core
-xout outa outb voutp voutn mid cmc range vdd 0 vga_out
-xcmfb mid cmc nbias vdd 0 vga_cmfb
+xout outa outb voutp voutn mid cmc range en en_n vdd 0 vga_out
+xcmfb mid cmc nbias en en_n vdd 0 vga_cmfb
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 

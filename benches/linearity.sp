@@ -13,6 +13,8 @@
 vdd vdd 0 {vdd}
 iiref vdd iref dc 10u
 riref vdd iref 10meg
+renable vdd enable 1k
+renable_wide vdd_wide enable_wide 1k
 
 * core inputs driven in antiphase about vdd through 1 kOhm
 vdiff dp vdd dc 0
@@ -26,12 +28,12 @@ vrange rsrc 0 dc {vdd}
 rrange rsrc range 1k
 
 * the channel without its input coupling
-xbias iref nb nbias pbias vdd 0 vga_bias
-xctrl vctrl v3 v4 vtop nbias pbias vdd 0 vga_ctrl
-xreplica vtop nbias pbias vdd 0 vga_replica
+xbias iref enable nb nbias pbias en en_n vdd 0 vga_bias
+xctrl vctrl v3 v4 vtop nbias pbias en en_n vdd 0 vga_ctrl
+xreplica vtop nbias pbias en en_n vdd 0 vga_replica
 xcore v1 v2 v3 v4 outa outb nb vdd 0 vga_core
-xout outa outb voutp voutn mid cmc range vdd 0 vga_out
-xcmfb mid cmc nbias vdd 0 vga_cmfb
+xout outa outb voutp voutn mid cmc range en en_n vdd 0 vga_out
+xcmfb mid cmc nbias en en_n vdd 0 vga_cmfb
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 
@@ -68,7 +70,7 @@ rtrackn tnsrc track_n 1k
 vsense sesrc 0 pwl(0 {wide*vdd} 1u {wide*vdd} 1.001u 0)
 rsense sesrc sense_en 1k
 
-xdut inp inn vctrl_wide range_wide span short track track_n sense_en wide_p wide_n iref_wide vdd_wide 0 vga_top
+xdut inp inn vctrl_wide range_wide span enable_wide short track track_n sense_en wide_p wide_n iref_wide vdd_wide 0 vga_top
 cloadp_wide wide_p 0 0.5p
 cloadn_wide wide_n 0 0.5p
 

@@ -5,6 +5,7 @@
 vdd vdd 0 {vdd}
 iiref vdd iref dc 10u
 riref vdd iref 10meg
+renable vdd enable 1k
 
 * input at rest, AC drive for the gain points
 vinp sp 0 dc 0.9 ac 0.5
@@ -29,7 +30,7 @@ rtrackn tnsrc track_n 1k
 vsense sesrc 0 dc 0
 rsense sesrc sense_en 1k
 
-xdut inp inn vctrl range span short track track_n sense_en voutp voutn iref vdd 0 vga_top
+xdut inp inn vctrl range span enable short track track_n sense_en voutp voutn iref vdd 0 vga_top
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 

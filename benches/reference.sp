@@ -10,18 +10,19 @@
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 iiref vdd iref dc 10u pwl(0 0 {1u + late*4u} 0 {1.1u + late*4u} 10u)
 riref vdd iref 10meg
+renable vdd enable 1k
 
 vctl csrc 0 dc 0.6
 rctl csrc vctrl 100
 
-xbias iref nb nbias pbias vdd 0 vga_bias
-xctrl vctrl v3 v4 vtop nbias pbias vdd 0 vga_ctrl
-xrep vtop nbias pbias vdd 0 vga_replica
+xbias iref enable nb nbias pbias en en_n vdd 0 vga_bias
+xctrl vctrl v3 v4 vtop nbias pbias en en_n vdd 0 vga_ctrl
+xrep vtop nbias pbias en en_n vdd 0 vga_replica
 
 * the core and output stage load v3, v4 and vtop as in the channel
 xcore vdd vdd v3 v4 outa outb nb vdd 0 vga_core
-xout outa outb voutp voutn mid cmc range vdd 0 vga_out
-xcmfb mid cmc nbias vdd 0 vga_cmfb
+xout outa outb voutp voutn mid cmc range en en_n vdd 0 vga_out
+xcmfb mid cmc nbias en en_n vdd 0 vga_cmfb
 vrange rsrc 0 dc {vdd}
 rrange rsrc range 1k
 cloadp voutp 0 0.5p

@@ -11,20 +11,21 @@
 vdd vdd 0 {vdd}
 iiref vdd iref dc 10u
 riref vdd iref 10meg
+renable vdd enable 1k
 
 * full control through a 100 Ohm source
 vctl csrc 0 dc 1.3
 rctl csrc vctrl 100
 
 * blocks, core gates at vdd as in the top level
-xbias iref nb nbias pbias vdd 0 vga_bias
-xctrl vctrl v3 v4 vtop nbias pbias vdd 0 vga_ctrl
-xrep vtop nbias pbias vdd 0 vga_replica
+xbias iref enable nb nbias pbias en en_n vdd 0 vga_bias
+xctrl vctrl v3 v4 vtop nbias pbias en en_n vdd 0 vga_ctrl
+xrep vtop nbias pbias en en_n vdd 0 vga_replica
 xcore vdd vdd v3 v4 outa outb nb vdd 0 vga_core
 
 * output stage as the core's load, high range
-xout outa outb voutp voutn mid cmc range vdd 0 vga_out
-xcmfb mid cmc nbias vdd 0 vga_cmfb
+xout outa outb voutp voutn mid cmc range en en_n vdd 0 vga_out
+xcmfb mid cmc nbias en en_n vdd 0 vga_cmfb
 vrange rsrc 0 dc {vdd}
 rrange rsrc range 1k
 cloadp voutp 0 0.5p

@@ -6,6 +6,7 @@
 vdd vdd 0 pwl(0 0 1u {vdd})
 iiref vdd iref pwl(0 0 {1u + late*4u} 0 {1.1u + late*4u} 10u)
 riref vdd iref 10meg
+renable vdd enable 1k
 
 vinp sp 0 dc 0
 vinn sn 0 dc 0
@@ -31,7 +32,7 @@ rtrackn tnsrc track_n 1k
 vsense sesrc 0 dc 0
 rsense sesrc sense_en 1k
 
-xdut inp inn vctrl range span short track track_n sense_en voutp voutn iref vdd 0 vga_top
+xdut inp inn vctrl range span enable short track track_n sense_en voutp voutn iref vdd 0 vga_top
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 

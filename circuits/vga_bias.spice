@@ -1,5 +1,11 @@
 * vga_bias: bias lines nb, nbias and pbias from the reference current
-.subckt vga_bias iref nb nbias pbias vdd vss
+.subckt vga_bias iref enable nb nbias pbias en en_n vdd vss
+
+* enable buffer
+XMPE1 en_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNE1 en_n enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPE2 en en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the switch gates of every block
+XMNE2 en en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference input, wide-swing cascode biased by the resistor drop
 XR1 iref ref vss sky130_fd_pr__res_high_po w=0.69 l=40 ; about 19 kOhm, its 0.19 V drop sets the Vds of XMN0 and XMNA

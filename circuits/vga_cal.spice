@@ -1,5 +1,5 @@
 * vga_cal: output offset calibration, input short, sense amplifier and current memory
-.subckt vga_cal v1 v2 voutp voutn short track track_n sense_en nbias pbias vdd vss
+.subckt vga_cal v1 v2 voutp voutn short track track_n sense_en nbias pbias en en_n vdd vss
 
 * control inverters
 XMPS short_n short vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -1,5 +1,5 @@
 * vga_cmfb: output common-mode error amplifier
-.subckt vga_cmfb mid cmc nbias vdd vss
+.subckt vga_cmfb mid cmc nbias en en_n vdd vss
 
 * half-supply reference
 XRT1 vdd top vss sky130_fd_pr__res_high_po w=0.69 l=100 ; two units a side, about 95 kOhm and 9.5 uA at 1.8 V

@@ -1,5 +1,5 @@
 * vga_ctrl: control voltage to the V3 - V4 difference
-.subckt vga_ctrl vctrl v3 v4 vtop nbias pbias vdd vss
+.subckt vga_ctrl vctrl v3 v4 vtop nbias pbias en en_n vdd vss
 
 * control divider
 XRV1 vctrl half vss sky130_fd_pr__res_high_po w=0.69 l=127 ; 60 kOhm, halves vctrl with XRV2

@@ -1,5 +1,5 @@
 * vga_out: current fold, output loads and range switch
-.subckt vga_out outa outb voutp voutn mid cmc range vdd vss
+.subckt vga_out outa outb voutp voutn mid cmc range en en_n vdd vss
 
 * fold diodes at outa, cascoded
 XMDA1 kina outa sda1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.625 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 4 units make 192 squares, outa peaks near 0.7 V in ss_cold

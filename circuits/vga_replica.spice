@@ -1,5 +1,5 @@
 * vga_replica: replica cell servo that sets vtop
-.subckt vga_replica vtop nbias pbias vdd vss
+.subckt vga_replica vtop nbias pbias en en_n vdd vss
 
 * quarter-size replica cell, G at vdd
 * Each device is a quarter of its core counterpart, built from the core's own finger width

@@ -130,15 +130,16 @@ set bench_supply {
 vdd vdd 0 {vdd}
 iiref vdd iref dc 10u
 riref vdd iref 10meg
+renable vdd enable 1k
 }
 
 # Control table. The core's gates draw no DC current, so V3 and V4 are left unloaded, and
 # the pin is driven directly because the table is indexed by the pin voltage from 0 to vdd.
 set plots [simulate control "$bench_supply
 vctl vctrl 0 dc 0
-xbias iref nb nbias pbias vdd 0 vga_bias
-xctrl vctrl v3 v4 vtop nbias pbias vdd 0 vga_ctrl
-xreplica vtop nbias pbias vdd 0 vga_replica
+xbias iref enable nb nbias pbias en en_n vdd 0 vga_bias
+xctrl vctrl v3 v4 vtop nbias pbias en en_n vdd 0 vga_ctrl
+xreplica vtop nbias pbias en en_n vdd 0 vga_replica
 
 .control
 option num_threads=1
@@ -177,12 +178,12 @@ ediff dn vdd dp vdd -1
 vv3 v3 0 dc 0
 vv4 v4 0 dc 0
 vrange range 0 dc {vdd}
-xbias iref nb nbias pbias vdd 0 vga_bias
+xbias iref enable nb nbias pbias en en_n vdd 0 vga_bias
 xcore dp dn v3 v4 corea coreb nb vdd 0 vga_core
 vammeter_a corea outa dc 0
 vammeter_b coreb outb dc 0
-xout outa outb voutp voutn mid cmc range vdd 0 vga_out
-xcmfb mid cmc nbias vdd 0 vga_cmfb
+xout outa outb voutp voutn mid cmc range en en_n vdd 0 vga_out
+xcmfb mid cmc nbias en en_n vdd 0 vga_cmfb
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 
@@ -239,7 +240,7 @@ set plots [simulate cell "$bench_supply
 vg g 0 dc {vdd}
 vs s 0 dc {vdd}
 vd d 0 dc $fold_voltage
-xbias iref nb nbias pbias vdd 0 vga_bias
+xbias iref enable nb nbias pbias en en_n vdd 0 vga_bias
 xcell g s d nb vdd 0 vga_cell
 
 .control
@@ -276,9 +277,9 @@ set plots [simulate output "$bench_supply
 vrange range 0 dc {level*vdd}
 ia vdd outa dc $side_current
 ib vdd outb dc $side_current
-xbias iref nb nbias pbias vdd 0 vga_bias
-xout outa outb voutp voutn mid cmc range vdd 0 vga_out
-xcmfb mid cmc nbias vdd 0 vga_cmfb
+xbias iref enable nb nbias pbias en en_n vdd 0 vga_bias
+xout outa outb voutp voutn mid cmc range en en_n vdd 0 vga_out
+xcmfb mid cmc nbias en en_n vdd 0 vga_cmfb
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 
@@ -339,7 +340,7 @@ rholda holda xdut.xcal.ha 1g
 vholdb vdd holdb dc {held_b}
 rholdb holdb xdut.xcal.hb 1g
 
-xdut inp inn vctrl range span short track track_n sense_en voutp voutn iref vdd 0 vga_top
+xdut inp inn vctrl range span enable short track track_n sense_en voutp voutn iref vdd 0 vga_top
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 .include $top"
