@@ -35,6 +35,8 @@ ibg 0 xctrl.bgg dc 0 ac 0
 vcl xctrl.cg xctrl.gate dc 0 ac 0
 icl 0 xctrl.cg dc 0 ac 0
 
+.csparam mismatch_sample = {MC_MM_SWITCH}
+
 .control
 option num_threads=1
 save xctrl.ref xctrl.cref xctrl.half xctrl.bge xctrl.bgg xctrl.gate xctrl.cg i(vbg) i(vcl)
@@ -50,6 +52,11 @@ echo "ref_mv = $&ref_mv"
 echo "cref_mv = $&cref_mv"
 echo "v0_mv = $&v0_mv"
 echo "clamp_point_mv = $&clamp_point_mv"
+
+* A mismatch sample is run for the spread of the taps alone, so it stops here.
+if mismatch_sample = 1
+  quit
+end
 
 * bandgap loop
 alter vbg ac = 1
