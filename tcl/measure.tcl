@@ -283,6 +283,34 @@ proc measure::settle_between {times values tolerance start stop} {
     return [measure::settle $window_times $window_values $tolerance $start]
 }
 
+# Settling of a tone's amplitude: one fit a period from start to stop, each
+# against the amplitude of the last three periods. Returns the end of the
+# last period that lies outside tolerance_db, measured from start.
+proc measure::tone_settle {times values frequency start stop tolerance_db} {
+    set period [expr {1.0 / $frequency}]
+    set count [expr {int(floor(($stop - $start) / $period + 1e-9))}]
+    if {$count < 10} {
+        error "measure: tone_settle needs at least ten periods from $start to $stop"
+    }
+    set final [measure::amplitude $times $values $frequency [expr {$stop - 3 * $period}] $stop]
+    if {$final <= 0} {
+        error "measure: tone_settle finds no tone at the end of the window"
+    }
+    set settled 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        set from [expr {$start + $index * $period}]
+        set to [expr {$from + $period}]
+        set amplitude [measure::amplitude $times $values $frequency $from $to]
+        if {$amplitude <= 0 || abs(20 * log10($amplitude / $final)) > $tolerance_db} {
+            set settled [expr {$to - $start}]
+        }
+    }
+    if {$settled > 0.9 * ($stop - $start)} {
+        error "measure: the tone has not settled by the end of the run"
+    }
+    return $settled
+}
+
 # Value of a waveform at time, straight between its samples
 proc measure::value_at {times values time} {
     measure::CheckNumbers "value_at time" $times 2

@@ -624,6 +624,41 @@ check settle_between_garbled_fails {
     fails {measure::settle_between {0 1 2} {0 nan 0} 1e-3 0 2} "*no finite number*"
 }
 
+# a 5 MHz tone whose amplitude moves as exp(-t / 1 us) towards its final value, from start = 1 us
+proc tone_with_envelope {envelope} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1200} {incr i} {
+        set t [expr {$i * 1e-8}]
+        set x [expr {max($t - 1e-6, 0) / 1e-6}]
+        lappend times $t
+        lappend values [expr {[apply $envelope $x] * sin(2 * acos(-1) * 5e6 * $t) + 0.01}]
+    }
+    return [list $times $values]
+}
+check tone_settle_rising {
+    # 1 - exp(-x) reaches -0.5 dB at x = ln(1 / (1 - 10^(-0.5/20))) = 2.884, so the last period
+    # outside ends between 2.8 and 3.0 us after start
+    lassign [tone_with_envelope {x {expr {1 - exp(-$x)}}}] times values
+    set settled [measure::tone_settle $times $values 5e6 1e-6 12e-6 0.5]
+    near $settled 2.9e-6 0.11e-6
+}
+check tone_settle_falling {
+    # 1 + exp(-x) comes within 0.5 dB at x = -ln(10^(0.5/20) - 1) = 2.825
+    lassign [tone_with_envelope {x {expr {1 + exp(-$x)}}}] times values
+    set settled [measure::tone_settle $times $values 5e6 1e-6 12e-6 0.5]
+    near $settled 2.9e-6 0.11e-6
+}
+check tone_settle_unsettled_fails {
+    lassign [tone_with_envelope {x {expr {0.1 * $x}}}] times values
+    fails {measure::tone_settle $times $values 5e6 1e-6 12e-6 0.5} "*not settled*"
+}
+check tone_settle_garbled_fails {
+    lassign [tone_with_envelope {x {expr {1.0}}}] times values
+    lset values 500 nan
+    fails {measure::tone_settle $times $values 5e6 1e-6 12e-6 0.5} "*no finite number*"
+}
+
 check value_at_between_points {
     near [measure::value_at {0 1 3} {2 4 0} 0.5] 3.0 1e-12
     near [measure::value_at {0 1 3} {2 4 0} 2.5] 1.0 1e-12
