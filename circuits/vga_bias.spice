@@ -2,10 +2,13 @@
 .subckt vga_bias iref enable nb nbias pbias en en_n vdd vss
 
 * enable buffer
-XMPE1 en_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNE1 en_n enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPE2 en en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the switch gates of every block
-XMNE2 en en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Sized for up to 1 pF of switch gates on each of en and en_n across the channel, which gives
+* edges of 2 to 4 ns at ss_cold. The pMOS devices are l=0.25 because at l=0.15 an open one
+* leaks about 57 nA per um at ff_hot.
+XMPE1 en_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; drives en_n and the second stage
+XMNE1 en_n enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about the pMOS drive
+XMPE2 en en_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same load on en as on en_n
+XMNE2 en en_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about the pMOS drive
 
 * reference input, wide-swing cascode biased by the resistor drop
 XR1 iref ref vss sky130_fd_pr__res_high_po w=0.69 l=40 ; about 19 kOhm, its 0.19 V drop sets the Vds of XMN0 and XMNA
@@ -27,6 +30,12 @@ XMP2 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.5
 XMB1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; nb unit, 2.5 uA
 XMB2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; nb unit, 2.5 uA
 XMB3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the nbias unit itself at 5 uA
+
+* power-down
+XMXR ref en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; takes a reference current that keeps flowing, about 20 mV at ss_cold
+XMXP pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds a line whose sources are already off, l=0.5 for low leakage when open
+XMXB nb en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMXP
+XMXN nbias en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMXP
 
 Cw_iref iref vss 10f ; estimated wire load
 Cw_nb nb vss 20f ; estimated wire load

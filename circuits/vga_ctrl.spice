@@ -3,7 +3,8 @@
 
 * control divider
 XRV1 vctrl half vss sky130_fd_pr__res_high_po w=0.69 l=127 ; 60 kOhm, halves vctrl with XRV2
-XRV2 half vss vss sky130_fd_pr__res_high_po w=0.69 l=127 ; 60 kOhm, same device as XRV1 so the ratio holds at every corner
+XRV2 half foot vss sky130_fd_pr__res_high_po w=0.69 l=127 ; 60 kOhm, same device as XRV1 so the ratio holds at every corner
+XMXF foot en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 100 Ohm, moves half by under 0.7 mV at vctrl = 1.3 V, 0.1 nA open at ff_hot
 
 * reference core
 * The taps are I times a res_high_po string, and I is (VBE + (R2/R1) VT ln 8)/R2, so the taps
@@ -102,6 +103,12 @@ XMM2 gate dm vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.
 XMCL vdd cg half vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; sources the 5 uA needed at vctrl = 0 with little gate drive
 XCC gate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; about 2 pF dominant pole, 60 deg at ff_cold once the standard-threshold pair gave the loop its full gain
 XRK gate cg vss sky130_fd_pr__res_high_po w=1.41 l=2 ; carries no DC current, gives the reference bench its series break point
+
+* power-down
+* su is held low as well, because the start-up would otherwise pull bge against XMXG.
+XMXG bge en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long enough that its leakage into bge is a few pA
+XMXS su en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; su already sits near vss in operation
+XMXC gate en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the clamp follower off
 
 Cw_vctrl vctrl vss 10f ; estimated wire load
 Cw_v3 v3 vss 10f ; estimated wire load

@@ -53,6 +53,13 @@ XMCL low low vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.625 ad=1.74 as=1.74 pd=
 XMP vtop err vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; lvt keeps err high enough for the cascode, wide for 0.15 V headroom at ff_hot
 XCC vtop err sky130_fd_pr__cap_mim_m3_1 w=26 l=26 ; Miller capacitor, about 1.4 pF, 56 deg at ff_cold
 
+* power-down
+* vtop goes to vdd rather than vss. XMP then has no voltage across it, and S at vdd lets MN2
+* hold Y high in the replica and in every core cell, so MP1 stays off whatever G does. With
+* vtop at vss Y floats, and the core drew 1.1 mA at tt while its gates were still at vdd.
+XMXE err en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; few pA into err when open
+XMXT vtop en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the loads carry no current in power-down
+
 Cw_vtop vtop vss 10f ; estimated wire load
 Cw_nbias nbias vss 5f ; estimated wire load
 Cw_pbias pbias vss 5f ; estimated wire load

@@ -173,3 +173,12 @@ Logic lost after the sizing operating point
 
 Planted offset sized with the logic's outputs at 0
    d_cosim passes nothing from Icarus to the analog side at time zero, so in the operating point every output of the sequencer reads 0, range_sel and track_n included, and the channel sits in the low range. A plant sized there came out four times too large (-165 mV in the high range at tt), and the calrun residual was -2.64 mV, outside the row's 2 mV. The outputs take their reset levels in the first nanosecond and the output offset settles within 20 ns (time constant about 2.5 ns), so the deck now sizes the plant at 20 ns with 6 uA in place and the high range selected. The untrimmed offset then reads -40.01 mV, and the residual -0.116 mV at tt.
+
+Power-down
+----------
+
+Enable buffer leaking at minimum length
+   A pfet_01v8 at l=0.15 leaks about 57 nA per um of width at ff_hot when it is open with the whole supply across it. With the buffer widened to drive the channel's switch gates (8 um per pMOS), one of its two inverters would have left about 0.45 uA flowing in either state of enable. The pMOS devices are l=0.25 instead, which leaks about 5 pA per um.
+
+Y floating with vtop at vss
+   A trial that pulled vtop to vss in power-down left Y of every cell floating, since MN2 then has its gate at vss and the sinks are off. With the composite gates still at vdd, the core drew 1.1 mA at tt. vtop now goes to vdd, so MN2 holds Y high and MP1 stays off in the replica and in the core whatever G does, and the pass device has no voltage across it.
