@@ -51,7 +51,7 @@ cloadn voutn 0 0.5p
 .param attdrive=0
 vatt1 att1 0 dc {vdd} ac {attdrive}
 vatt2 att2 0 dc {vdd}
-xatt att1 att2 span vdd 0 vga_att
+xatt att1 att2 span vdd vdd vdd 0 vga_att
 
 .control
 option num_threads=1

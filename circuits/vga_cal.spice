@@ -27,7 +27,8 @@ XSPN voutn sense_n sn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58
 * park at the output common mode, cascode bias
 * The pair inputs wait at vdd/2, so closing the sense switches puts no charge step on the outputs.
 * cg sits 0.11 vdd above the output common mode, which leaves the pair about 0.18 V of Vds at ss_cold.
-XRK1 vdd cg vss sky130_fd_pr__res_high_po w=0.35 l=390 ; about 1 MOhm in all, under 2 uA at rest
+XSK head en_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; opens the string in power-down, 1.2 kOhm drops 2 mV
+XRK1 head cg vss sky130_fd_pr__res_high_po w=0.35 l=390 ; about 1 MOhm in all, under 2 uA at rest
 XRK2 cg park vss sky130_fd_pr__res_high_po w=0.35 l=110
 XRK3 park vss vss sky130_fd_pr__res_high_po w=0.35 l=500 ; half the string
 XKP sp sense_n park vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -111,6 +112,8 @@ XMRS ref bon vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 * park the pair outputs at vdd
 * With sense_en low the open track switches see vdd on their pair side. Only their pMOS halves
 * then leak, at Vgs = 0, and both hold nodes leak the same way, so the drift is mostly common mode.
+* In power-down track stays high, so the same pull-ups charge both hold nodes to vdd and the
+* memory devices turn off by their own gates, with no switch in their sources.
 XUA oa sense_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XUB ob sense_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

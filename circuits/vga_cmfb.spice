@@ -2,7 +2,8 @@
 .subckt vga_cmfb mid cmc nbias en en_n vdd vss
 
 * half-supply reference
-XRT1 vdd top vss sky130_fd_pr__res_high_po w=0.69 l=100 ; two units a side, about 95 kOhm and 9.5 uA at 1.8 V
+XSW head en_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; opens the divider in power-down, 240 Ohm at ss_cold moves ref by about 1 mV
+XRT1 head top vss sky130_fd_pr__res_high_po w=0.69 l=100 ; two units a side, about 95 kOhm and 9.5 uA at 1.8 V
 XRT2 top ref vss sky130_fd_pr__res_high_po w=0.69 l=100 ; unit
 XRB1 ref bottom vss sky130_fd_pr__res_high_po w=0.69 l=100 ; unit
 XRB2 bottom vss vss sky130_fd_pr__res_high_po w=0.69 l=100 ; unit

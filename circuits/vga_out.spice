@@ -67,10 +67,12 @@ XRSB4 ssb4 vss vss sky130_fd_pr__res_high_po w=5.7 l=17 ; unit
 * cb sits one cascode Vgs above n1, and n1 takes a quarter of vdd - cb. The ratio of two
 * res_high_po pieces sets n1, so it does not move with the resistor corner. A larger share
 * leaves the input cascodes short of Vds at ff_hot, a smaller one starves the mirrors at ss_hot.
-XRCT vdd cb vss sky130_fd_pr__res_high_po w=0.69 l=400 ; about 190 kOhm, 4 to 7 uA
+XSC head en_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; opens the string in power-down, under 600 Ohm and 3 mV at 7 uA
+XRCT head cb vss sky130_fd_pr__res_high_po w=0.69 l=400 ; about 190 kOhm, 4 to 7 uA
 XKB cb cb n1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; cascode density at 5 uA, so the diode and mirror drains sit near n1
 XRCB n1 vss vss sky130_fd_pr__res_high_po w=0.69 l=100 ; about 47 kOhm, n1 near 0.2 V at ss_cold
 XCB cb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds cb against the cascode gate currents
+XOC cb en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; cascodes off in power-down
 
 * pMOS sources
 XMPA1 voutp cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; lvt keeps cmc near 0.71 V at ss_cold, above the error amplifier floor
@@ -81,6 +83,11 @@ XMPB1 voutn cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=
 XMPB2 voutn cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; unit
 XMPB3 voutn cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; unit
 XMPB4 voutn cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; unit
+
+* power-down pulls
+XOM cmc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; pMOS sources off
+XOP voutp en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, so the outputs see under 1 fF each in use
+XON voutn en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * high range loads
 XRHP voutp mid vss sky130_fd_pr__res_high_po w=1.41 l=13 ; about 3.3 kOhm including the contact head, the gain the stage had before its mirrors were cascoded
