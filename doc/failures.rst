@@ -173,3 +173,12 @@ Logic lost after the sizing operating point
 
 Planted offset sized with the logic's outputs at 0
    d_cosim passes nothing from Icarus to the analog side at time zero, so in the operating point every output of the sequencer reads 0, range_sel and track_n included, and the channel sits in the low range. A plant sized there came out four times too large (-165 mV in the high range at tt), and the calrun residual was -2.64 mV, outside the row's 2 mV. The outputs take their reset levels in the first nanosecond and the output offset settles within 20 ns (time constant about 2.5 ns), so the deck now sizes the plant at 20 ns with 6 uA in place and the high range selected. The untrimmed offset then reads -40.01 mV, and the residual -0.116 mV at tt.
+
+Power-down
+----------
+
+Span shunts left floating with span at 1
+   The first cut of the power-down hold-up was a transmission gate from each shunt to the switched top of the bias resistors, driven by span and its plain inverse. With span at 1 in power-down the switch gates sit at vss, and once V1 falls to vss the switches have no gate drive left, so both shunts floated. At ff_hot shunt1 still sat at 0.19 V 38 us after enable fell. The span inverter is now a NAND of span and en, so in power-down the switches open and the transmission gate's nMOS ties both shunts to the top at vss whatever level span takes. A span pin left between the rails then draws no current either.
+
+Divider switch moved the output common mode
+   A pfet_01v8 at w=20 l=0.35 on top of the CMFB divider dropped about 3 mV at tt, which moved ref and the output common mode by 1.6 mV (vcm_error_mv from -0.70 to -2.33 in the cmfb bench) and the range switch margin of the headroom bench by the same amount. At w=40 the shift is 0.8 mV. Longer than 0.15 um is needed because a w=4 l=0.15 pfet_01v8 leaks 147 nA at ff_hot with the supply across it, against 90 fA at l=0.35.
