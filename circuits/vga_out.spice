@@ -88,6 +88,9 @@ XMPB4 voutn cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=
 XOM cmc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; pMOS sources off
 XOP voutp en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, so the outputs see under 1 fF each in use
 XON voutn en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* With the cascodes off nothing else holds the fold gates, and core leakage floated outa near 1 V.
+XOA outa en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XOB outb en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * high range loads
 XRHP voutp mid vss sky130_fd_pr__res_high_po w=1.41 l=13 ; about 3.3 kOhm including the contact head, the gain the stage had before its mirrors were cascoded

@@ -182,3 +182,6 @@ Span shunts left floating with span at 1
 
 Divider switch moved the output common mode
    A pfet_01v8 at w=20 l=0.35 on top of the CMFB divider dropped about 3 mV at tt, which moved ref and the output common mode by 1.6 mV (vcm_error_mv from -0.70 to -2.33 in the cmfb bench) and the range switch margin of the headroom bench by the same amount. At w=40 the shift is 0.8 mV. Longer than 0.15 um is needed because a w=4 l=0.15 pfet_01v8 leaks 147 nA at ff_hot with the supply across it, against 90 fA at l=0.35.
+
+Fold gates floating in power-down
+   With cb pulled to vss, the cascodes cut the fold diodes off from their own gates, and nothing else held outa and outb. Core leakage floated outa to 0.92 V at tt and 1.09 V at ff_hot, with the diode and mirror devices on behind their off cascodes. A small nMOS on each of outa and outb now pulls it to vss in power-down, which adds 6 nA of core leakage at ff_hot.
