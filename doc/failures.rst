@@ -182,3 +182,12 @@ Enable buffer leaking at minimum length
 
 Y floating with vtop at vss
    A trial that pulled vtop to vss in power-down left Y of every cell floating, since MN2 then has its gate at vss and the sinks are off. With the composite gates still at vdd, the core drew 1.1 mA at tt. vtop now goes to vdd, so MN2 holds Y high and MP1 stays off in the replica and in the core whatever G does, and the pass device has no voltage across it.
+
+Span shunts left floating with span at 1
+   The first cut of the power-down hold-up was a transmission gate from each shunt to the switched top of the bias resistors, driven by span and its plain inverse. With span at 1 in power-down the switch gates sit at vss, and once V1 falls to vss the switches have no gate drive left, so both shunts floated. At ff_hot shunt1 still sat at 0.19 V 38 us after enable fell. The span inverter is now a NAND of span and en, so in power-down the switches open and the transmission gate's nMOS ties both shunts to the top at vss whatever level span takes. A span pin left between the rails then draws no current either.
+
+Divider switch moved the output common mode
+   A pfet_01v8 at w=20 l=0.35 on top of the CMFB divider dropped about 3 mV at tt, which moved ref and the output common mode by 1.6 mV (vcm_error_mv from -0.70 to -2.33 in the cmfb bench) and the range switch margin of the headroom bench by the same amount. At w=40 the shift is 0.8 mV. Longer than 0.15 um is needed because a w=4 l=0.15 pfet_01v8 leaks 147 nA at ff_hot with the supply across it, against 90 fA at l=0.35.
+
+Fold gates floating in power-down
+   With cb pulled to vss, the cascodes cut the fold diodes off from their own gates, and nothing else held outa and outb. Core leakage floated outa to 0.92 V at tt and 1.09 V at ff_hot, with the diode and mirror devices on behind their off cascodes. A small nMOS on each of outa and outb now pulls it to vss in power-down, which adds 6 nA of core leakage at ff_hot.
