@@ -6,6 +6,8 @@
 // An output offset and its calibration are currents into the loads: short joins V1 and V2, the
 // correction follows the output with the loop's time constant while the memory tracks, and it takes
 // a step of k times itself at hold and drifts after it.
+// With enable low both outputs sit at vss and the correction is lost, because the memory gates go to
+// vdd. They go there too while track is closed with the sense amplifier off, as through the wake count.
 // Every parameter comes from the file that tcl/model.tcl fits at the corner, the calibration's from the bench.
 
 `timescale 1ns / 1fs
@@ -24,6 +26,7 @@ module vga_model #(
     input real vdd,
     input logic range,
     input logic span,
+    input logic enable,
     input real offset,
     input logic short,
     input logic track,
@@ -140,7 +143,7 @@ module vga_model #(
     endfunction
 
     // pin checks, one report per excursion
-    bit control_out, positive_out, negative_out, supply_off, range_unknown, span_unknown, switch_unknown;
+    bit control_out, positive_out, negative_out, supply_off, range_unknown, span_unknown, enable_unknown, switch_unknown;
 
     task automatic check_pins;
         if (vctrl < 0.0 || vctrl > vdd) begin
@@ -179,6 +182,12 @@ module vga_model #(
             span_unknown = 1;
         end else
             span_unknown = 0;
+        if (enable !== 1'b0 && enable !== 1'b1) begin
+            if (!enable_unknown)
+                $error("vga_model: enable is %b, the amplifier is taken as powered down", enable);
+            enable_unknown = 1;
+        end else
+            enable_unknown = 0;
         if (^{short, track, track_n, sense_en} === 1'bx || track === track_n) begin
             if (!switch_unknown)
                 $error("vga_model: short %b, track %b, track_n %b, sense_en %b, the memory is taken as open",
@@ -228,9 +237,15 @@ module vga_model #(
                       * (1.0 - c3 * (v1 - v2) * (v1 - v2));
 
             // offset memory: track, step at hold, then drift
-            if (track === 1'b1 && track_n === 1'b0) begin
+            if (enable !== 1'b1) begin
+                correction = 0.0;
+                memory_closed = 0;
+                held = 0;
+            end else if (track === 1'b1 && track_n === 1'b0) begin
                 if (sense_en === 1'b1)
                     correction += track_gain * output_difference;
+                else
+                    correction = 0.0;
                 memory_closed = 1;
             end else begin
                 if (memory_closed)
@@ -245,8 +260,14 @@ module vga_model #(
             rm = range ? rm_high : rm_low;
             output_difference = pole_decay * output_difference
                                 + (1.0 - pole_decay) * rm * (product + (offset - correction) / rm_high);
-            voutp = output_cm + 0.5 * output_difference;
-            voutn = output_cm - 0.5 * output_difference;
+            if (enable === 1'b1) begin
+                voutp = output_cm + 0.5 * output_difference;
+                voutn = output_cm - 0.5 * output_difference;
+            end else begin
+                output_difference = 0.0;
+                voutp = 0.0;
+                voutn = 0.0;
+            end
         end
     end
 

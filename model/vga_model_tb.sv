@@ -12,7 +12,7 @@ module vga_model_tb;
     wire real voutp, voutn;
 
     vga_model #(.PARAMETERS(PARAMETER_FILE), .STEP_NS(STEP_NS)) dut (
-        .inp(inp), .inn(inn), .vctrl(vctrl), .vdd(vdd), .range(range), .span(span),
+        .inp(inp), .inn(inn), .vctrl(vctrl), .vdd(vdd), .range(range), .span(span), .enable(1'b1),
         .offset(0.0), .short(1'b0), .track(1'b0), .track_n(1'b1), .sense_en(1'b0),
         .voutp(voutp), .voutn(voutn)
     );

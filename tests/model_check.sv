@@ -7,11 +7,11 @@ module model_check;
     parameter PARAMETER_FILE = "tests/cases/model_known.par";
 
     real inp, inn, vctrl, vdd;
-    logic range, span;
+    logic range, span, enable;
     wire real voutp, voutn;
 
     vga_model #(.PARAMETERS(PARAMETER_FILE)) dut (
-        .inp(inp), .inn(inn), .vctrl(vctrl), .vdd(vdd), .range(range), .span(span),
+        .inp(inp), .inn(inn), .vctrl(vctrl), .vdd(vdd), .range(range), .span(span), .enable(enable),
         .offset(0.0), .short(1'b0), .track(1'b0), .track_n(1'b1), .sense_en(1'b0),
         .voutp(voutp), .voutn(voutn)
     );
@@ -28,6 +28,7 @@ module model_check;
         vctrl = 0.75;
         range = 1;
         span = 0;
+        enable = 1;
         inp = 0.9;
         inn = 0.9;
         #10;
@@ -56,6 +57,13 @@ module model_check;
         #10;
         compare("gain_high_span", voutp - voutn, 0.55e-3);
         span = 0;
+
+        // powered down, both outputs at vss
+        enable = 0;
+        #10;
+        compare("powered_down_voutp", voutp, 0.0);
+        compare("powered_down_voutn", voutn, 0.0);
+        enable = 1;
 
         // each must give one report
         vctrl = 2.0;

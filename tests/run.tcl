@@ -535,8 +535,8 @@ check model_known_gain_in_icarus {
     exec iverilog -g2012 -o $binary [file join $root model vga_model.sv] [file join $root tests model_check.sv] 2>@1
     set output [exec sh -c "cd '$root' && vvp -n '$binary'" 2>@1]
     set passes [regexp -all -line {^ok } $output]
-    if {$passes != 7 || [regexp -line {^FAIL.*$} $output line]} {
-        error "model_check: $passes of 7 checks passed\n$output"
+    if {$passes != 9 || [regexp -line {^FAIL.*$} $output line]} {
+        error "model_check: $passes of 9 checks passed\n$output"
     }
     foreach pattern {
         {vctrl = 2.0000 V lies outside the supply (0 to 1.8000 V)}
