@@ -22,10 +22,23 @@ if {[llength $argv] > 0} {
 }
 file mkdir $folder
 
-# The model goes first, so the sequencer takes its time unit.
+# The sequencer instantiates the kit's clock-gating cell, which comes from the kit's own
+# Verilog models, functional and without delays.
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+foreach name {primitives.v sky130_fd_sc_hd.v} {
+    if {![file readable [file join $cells $name]]} {
+        fail "cannot read the kit's cell models [file join $cells $name]"
+    }
+}
+
+# The model goes first and the kit's models set their own time unit, which the sequencer takes.
 set binary [file join $folder cal_seq_tb.vvp]
-set sources [lmap path {model/vga_model.sv rtl/vga_cal_seq.sv tests/cal_seq_tb.sv} {file join $root $path}]
-if {[catch {exec iverilog -g2012 -o $binary {*}$sources 2>@1} message]} {
+set sources [list [file join $root model vga_model.sv] [file join $cells primitives.v] [file join $cells sky130_fd_sc_hd.v]]
+lappend sources [file join $root rtl vga_cal_seq.sv] [file join $root tests cal_seq_tb.sv]
+if {[catch {exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $binary {*}$sources 2>@1} message]} {
     fail "iverilog: $message"
 }
 

@@ -5,6 +5,7 @@
 module cal_seq_tb;
 
     parameter PARAMETER_FILE = "tests/cases/model_known.par";
+    parameter int WAKE_CYCLES = 200;
     parameter int SETTLE_CYCLES = 40;
     parameter int TRACK_CYCLES = 200;
     parameter int HOLD_CYCLES = 20;
@@ -16,16 +17,19 @@ module cal_seq_tb;
     localparam real LIMIT_V = 2e-3;
     localparam int LONGEST_CYCLES = 500;
     localparam real SIGNAL_V = 0.2;
+    // two synchroniser edges and the idle state before the wake count
+    localparam int START_EDGES = 3;
+    localparam int START_TO_DONE = START_EDGES + WAKE_CYCLES + SETTLE_CYCLES + TRACK_CYCLES + HOLD_CYCLES;
+    localparam real START_LIMIT_NS = 25000.0;
 
-    logic clk, rst_n, cal, range;
+    logic clk, rst_n, enable, cal, range;
     wire range_sel, short, track, track_n, sense_en, busy, done;
     real inp, inn, vctrl, vdd, offset;
     wire real voutp, voutn;
 
-    vga_cal_seq #(
-        .SETTLE_CYCLES(SETTLE_CYCLES), .TRACK_CYCLES(TRACK_CYCLES), .HOLD_CYCLES(HOLD_CYCLES)
-    ) sequencer (
-        .clk(clk), .rst_n(rst_n), .cal(cal), .range(range), .range_sel(range_sel),
+    // The sequencer keeps its own counts, so the checks hold the RTL as delivered to the ones above.
+    vga_cal_seq sequencer (
+        .clk(clk), .rst_n(rst_n), .enable(enable), .cal(cal), .range(range), .range_sel(range_sel),
         .short(short), .track(track), .track_n(track_n), .sense_en(sense_en), .busy(busy), .done(done)
     );
 
@@ -33,7 +37,7 @@ module cal_seq_tb;
         .PARAMETERS(PARAMETER_FILE), .STEP_NS(1.0), .TRACK_TAU_NS(TRACK_TAU_NS),
         .HOLD_STEP(HOLD_STEP), .DRIFT_V_PER_S(DRIFT_V_PER_S)
     ) amplifier (
-        .inp(inp), .inn(inn), .vctrl(vctrl), .vdd(vdd), .range(range_sel), .span(1'b0), .offset(offset),
+        .inp(inp), .inn(inn), .vctrl(vctrl), .vdd(vdd), .range(range_sel), .span(1'b0), .enable(enable), .offset(offset),
         .short(short), .track(track), .track_n(track_n), .sense_en(sense_en),
         .voutp(voutp), .voutn(voutn)
     );
@@ -45,6 +49,26 @@ module cal_seq_tb;
         failures++;
         $display("FAIL %s: %s", case_name, message);
     endtask
+
+    task automatic summary;
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    endtask
+
+    // A case that waits for an output that never comes ends the run, so a broken sequencer
+    // cannot hang the bench.
+    initial begin
+        string seen;
+        forever begin
+            seen = case_name;
+            #(8 * PERIOD_NS * (LONGEST_CYCLES + 10));
+            if (case_name == seen) begin
+                fail("no progress, the run ends here");
+                summary();
+            end
+        end
+    end
 
     // clock, stopped and restarted by the cases
     bit clock_on;
@@ -60,10 +84,17 @@ module cal_seq_tb;
     always @(posedge clk)
         edges++;
 
-    // Outputs are sampled every 5 ns, so the rules are checked with the clock stopped too.
+    // The gated clock inside the sequencer must stay still while enable is low.
+    always @(posedge sequencer.gated_clk)
+        if (enable !== 1'b1)
+            fail("the clock inside the sequencer ran with enable low");
+
+    // Outputs are sampled every 5 ns, so the rules are checked with the clock stopped too. The
+    // samples sit 50 ps off the grid of the stimulus, so none of them races an input change.
     bit reset_seen, unknown_now;
-    bit [4:0] broken;
+    bit [6:0] broken;
     initial begin
+        #0.05;
         forever begin
             #5;
             if (reset_seen) begin
@@ -76,11 +107,14 @@ module cal_seq_tb;
                     unknown_now = 1;
                 end else begin
                     unknown_now = 0;
-                    rule(0, short == busy && sense_en == busy, "short and sense_en differ from busy");
+                    rule(0, short == sense_en && (busy || !short), "short and sense_en differ or are on while not busy");
                     rule(1, track_n == !track, "track_n is not the inverse of track");
-                    rule(2, !track || short, "track without the short");
+                    rule(2, track || short || done, "track open in reset or in the wake count");
                     rule(3, range_sel == (busy || range), "range_sel is neither high while busy nor the range pin");
                     rule(4, !(done && busy), "done while busy");
+                    rule(5, !(done && track), "track while done");
+                    rule(6, (rst_n && enable) || {short, track, busy, done} == 4'b0100,
+                         "outputs left their reset levels while rst_n or enable is low");
                 end
             end
         end
@@ -92,19 +126,31 @@ module cal_seq_tb;
         broken[index] = !holds;
     endtask
 
-    // phase edges of the latest calibration, in clock edges
-    int busy_rise, track_rise, track_fall, busy_fall, done_rise, calibrations, checked;
+    // phase edges of the latest calibration and the latest start, in clock edges
+    int busy_rise, short_rise, track_rise, track_fall, short_fall, busy_fall, done_rise, calibrations, checked;
+    int start_edge;
+    real start_ns, done_ns;
     always @(posedge busy) begin
         busy_rise = edges;
         calibrations++;
     end
+    always @(posedge short) short_rise = edges;
     always @(posedge track) track_rise = edges;
     always @(negedge track) track_fall = edges;
+    always @(negedge short) short_fall = edges;
     always @(negedge busy) busy_fall = edges;
-    always @(posedge done) done_rise = edges;
+    always @(posedge done) begin
+        done_rise = edges;
+        done_ns = $realtime;
+    end
+    always @(posedge (rst_n && enable)) begin
+        start_edge = edges;
+        start_ns = $realtime;
+    end
 
-    // Wait for one whole calibration and check its phases, or see that none starts.
-    task automatic calibration(input bit required);
+    // Wait for one whole calibration and check its phases, or see that none starts. A calibration
+    // after a start (woken) begins with the wake count and is timed from the start.
+    task automatic calibration(input bit required, input bit woken = 0);
         fork
             wait (busy === 1'b1);
             #(4 * PERIOD_NS * (LONGEST_CYCLES + 10));
@@ -128,16 +174,32 @@ module cal_seq_tb;
         if (calibrations != checked + 1)
             fail($sformatf("%0d calibrations ran, one expected", calibrations - checked));
         checked = calibrations;
-        if (track_rise - busy_rise != SETTLE_CYCLES)
-            fail($sformatf("settle took %0d cycles, not %0d", track_rise - busy_rise, SETTLE_CYCLES));
+        if (short_rise - busy_rise != (woken ? WAKE_CYCLES : 0))
+            fail($sformatf("the wake count took %0d cycles, not %0d", short_rise - busy_rise, woken ? WAKE_CYCLES : 0));
+        if (track_rise - short_rise != SETTLE_CYCLES)
+            fail($sformatf("settle took %0d cycles, not %0d", track_rise - short_rise, SETTLE_CYCLES));
         if (track_fall - track_rise != TRACK_CYCLES)
             fail($sformatf("track took %0d cycles, not %0d", track_fall - track_rise, TRACK_CYCLES));
-        if (busy_fall - track_fall != HOLD_CYCLES)
-            fail($sformatf("the short outlasted track by %0d cycles, not %0d", busy_fall - track_fall, HOLD_CYCLES));
+        if (short_fall - track_fall != HOLD_CYCLES)
+            fail($sformatf("the short outlasted track by %0d cycles, not %0d", short_fall - track_fall, HOLD_CYCLES));
+        if (busy_fall != short_fall)
+            fail("busy and the short did not fall together");
         if (done !== 1'b1 || done_rise != busy_fall)
             fail("done did not rise as busy fell");
         if (busy_fall - busy_rise > LONGEST_CYCLES)
             fail($sformatf("the calibration took %0d cycles", busy_fall - busy_rise));
+        if (woken) begin
+            $display("case %s: start to done %0d clock edges, %.1f periods", case_name,
+                     done_rise - start_edge, (done_ns - start_ns) / PERIOD_NS);
+            if (done_rise - start_edge != START_TO_DONE)
+                fail($sformatf("done rose %0d clock edges after the start, not %0d", done_rise - start_edge, START_TO_DONE));
+        end
+    endtask
+
+    // Time from a start to done, for cases whose clock ran throughout.
+    task automatic start_time_limit;
+        if (done_ns - start_ns > START_LIMIT_NS)
+            fail($sformatf("done rose %.1f ns after the start, over %.1f ns", done_ns - start_ns, START_LIMIT_NS));
     endtask
 
     // output offset with the input difference taken away, in the range that range_sel selects
@@ -165,9 +227,63 @@ module cal_seq_tb;
     endtask
 
     task automatic idle_outputs;
-        if ({short, track, track_n, sense_en, busy, done} !== 6'b001000)
+        if ({short, track, track_n, sense_en, busy, done} !== 6'b010000)
             fail($sformatf("outputs short %b track %b track_n %b sense_en %b busy %b done %b in reset",
                            short, track, track_n, sense_en, busy, done));
+    endtask
+
+    // Power down off a clock edge, check the reset levels and the outputs at vss, and keep the
+    // clock running for a while so that a leak through the clock gate would show.
+    task automatic power_down;
+        #(0.3 * PERIOD_NS);
+        enable = 0;
+        #1;
+        idle_outputs();
+        #(3 * PERIOD_NS);
+        if (voutp != 0.0 || voutn != 0.0)
+            fail($sformatf("outputs at %.4f and %.4f V with enable low, not at vss", voutp, voutn));
+        #(40 * PERIOD_NS);
+        idle_outputs();
+        checked = calibrations;
+    endtask
+
+    // Wake and calibrate afresh. Halfway through the wake count the held correction must be gone,
+    // so the output reads the whole offset with the input quiet.
+    task automatic wake_and_calibrate;
+        real reading;
+        inp = 0.5 * vdd;
+        inn = 0.5 * vdd;
+        @(negedge clk) enable = 1;
+        wait (busy === 1'b1);
+        #(0.5 * WAKE_CYCLES * PERIOD_NS);
+        reading = voutp - voutn;
+        if (short !== 1'b0 || track !== 1'b1)
+            fail("not in the wake count halfway through it");
+        if (reading > offset + 0.5 * LIMIT_V || reading < offset - 0.5 * LIMIT_V)
+            fail($sformatf("the output reads %.4f mV in the wake count, not the whole offset of %.4f mV",
+                           1e3 * reading, 1e3 * offset));
+        signal();
+        calibration(1, 1);
+        start_time_limit();
+        residual(LIMIT_V, "residual");
+    endtask
+
+    // wait until the sequencer is a few cycles into a phase
+    localparam int WAKE = 0, SETTLE = 1, TRACK = 2, HOLD = 3, DONE = 4;
+    string phase_names [0:4] = '{"wake", "settle", "track", "hold", "done"};
+
+    task automatic enter(input int phase);
+        case (phase)
+            WAKE: wait (busy === 1'b1 && short === 1'b0);
+            SETTLE: wait (short === 1'b1 && track === 1'b0);
+            TRACK: wait (short === 1'b1 && track === 1'b1);
+            HOLD: begin
+                wait (short === 1'b1 && track === 1'b1);
+                wait (track === 1'b0);
+            end
+            default: wait (done === 1'b1);
+        endcase
+        repeat (5) @(posedge clk);
     endtask
 
     real offsets [0:5] = '{40e-3, -40e-3, 22e-3, -22e-3, 5e-3, -1e-3};
@@ -182,6 +298,7 @@ module cal_seq_tb;
         inn = 0.5 * vdd;
         clock_on = 1;
         rst_n = 1;
+        enable = 1;
 
         case_name = "reset_at_power_up";
         #0.2;
@@ -195,7 +312,8 @@ module cal_seq_tb;
         signal();
         #(4 * PERIOD_NS);
         @(negedge clk) rst_n = 1;
-        calibration(1);
+        calibration(1, 1);
+        start_time_limit();
         residual(LIMIT_V, "residual");
 
         // offsets of both signs, each calibrated by a cal pulse
@@ -290,7 +408,7 @@ module cal_seq_tb;
         idle_outputs();
         checked = calibrations;
         @(negedge clk) rst_n = 1;
-        calibration(1);
+        calibration(1, 1);
         residual(LIMIT_V, "residual");
 
         case_name = "reset_in_hold";
@@ -305,7 +423,7 @@ module cal_seq_tb;
         #(2 * PERIOD_NS);
         checked = calibrations;
         @(negedge clk) rst_n = 1;
-        calibration(1);
+        calibration(1, 1);
         residual(LIMIT_V, "residual");
 
         case_name = "reset_with_clock_stopped";
@@ -321,14 +439,93 @@ module cal_seq_tb;
         #1000;
         idle_outputs();
         clock_on = 1;
-        calibration(1);
+        calibration(1, 1);
+        residual(LIMIT_V, "residual");
+
+        // power-down in every phase, each woken into a fresh calibration of another offset
+        for (int phase = WAKE; phase <= DONE; phase++) begin
+            case_name = {"enable_low_in_", phase_names[phase]};
+            offset = offsets[phase];
+            if (phase == WAKE) begin
+                @(negedge clk) enable = 0;
+                #(3 * PERIOD_NS);
+                @(negedge clk) enable = 1;
+            end else if (phase != DONE)
+                @(negedge clk) pulse_cal(3 * PERIOD_NS);
+            enter(phase);
+            power_down();
+            wake_and_calibrate();
+        end
+
+        case_name = "enable_with_clock_stopped";
+        offset = -33e-3;
+        power_down();
+        wait (clk == 0);
+        clock_on = 0;
+        #1000;
+        enable = 1;
+        #2000;
+        idle_outputs();
+        if (calibrations != checked)
+            fail("a calibration started with the clock stopped");
+        clock_on = 1;
+        inp = 0.5 * vdd;
+        inn = 0.5 * vdd;
+        calibration(1, 1);
+        residual(LIMIT_V, "residual");
+
+        case_name = "released_together";
+        offset = 28e-3;
+        @(negedge clk) begin
+            rst_n = 0;
+            enable = 0;
+        end
+        #(10 * PERIOD_NS);
+        idle_outputs();
+        checked = calibrations;
+        @(negedge clk) begin
+            rst_n = 1;
+            enable = 1;
+        end
+        calibration(1, 1);
+        start_time_limit();
+        residual(LIMIT_V, "residual");
+
+        case_name = "enable_released_before_rst_n";
+        offset = -17e-3;
+        @(negedge clk) begin
+            rst_n = 0;
+            enable = 0;
+        end
+        #(10 * PERIOD_NS);
+        @(negedge clk) enable = 1;
+        #(30 * PERIOD_NS);
+        idle_outputs();
+        checked = calibrations;
+        @(negedge clk) rst_n = 1;
+        calibration(1, 1);
+        start_time_limit();
+        residual(LIMIT_V, "residual");
+
+        case_name = "rst_n_released_before_enable";
+        offset = 9e-3;
+        @(negedge clk) begin
+            rst_n = 0;
+            enable = 0;
+        end
+        #(10 * PERIOD_NS);
+        @(negedge clk) rst_n = 1;
+        #(30 * PERIOD_NS);
+        idle_outputs();
+        checked = calibrations;
+        @(negedge clk) enable = 1;
+        calibration(1, 1);
+        start_time_limit();
         residual(LIMIT_V, "residual");
 
         case_name = "summary";
         #1000;
-        $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
-        $finish;
+        summary();
     end
 
 endmodule
