@@ -3,7 +3,7 @@
 # usage: tclsh circuits/vga_cal_seq_gates.tcl 1_2_yosys.v circuits/vga_cal_seq_gates.v
 
 # d_cosim connects the module by position, so the order is fixed here
-set inputs {clk rst_n cal range}
+set inputs {clk rst_n enable cal range}
 set outputs {range_sel short track track_n sense_en busy done}
 
 proc fail {message} {

@@ -2,7 +2,7 @@
 # Types the flow's gate netlist of vga_cal_seq as a SPICE subcircuit of sky130_fd_sc_hd cells
 # usage: tclsh circuits/vga_cal_seq_spice.tcl 1_2_yosys.v circuits/vga_cal_seq.spice
 
-set ports {clk rst_n cal range range_sel short track track_n sense_en busy done}
+set ports {clk rst_n enable cal range range_sel short track track_n sense_en busy done}
 set supplies {VPWR vdd VPB vdd VGND vss VNB vss}
 
 proc fail {message} {

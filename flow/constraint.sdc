@@ -15,7 +15,9 @@ set_timing_derate -late 1.05
 set_input_delay [expr {0.2 * $period}] -clock clk [get_ports {cal range}]
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
 set_load 0.02 [all_outputs]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {cal range rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {cal range rst_n enable}]
 
-# cal and rst_n are asynchronous and enter through two flops
-set_false_path -from [get_ports {cal rst_n}]
+# The pins cal, rst_n and enable are asynchronous. cal enters through two flops and rst_n and
+# enable through the reset synchroniser. enable also gates the clock, in a latch that is open only
+# while clk is low, so the gated clock cannot glitch and needs no gating check.
+set_false_path -from [get_ports {cal rst_n enable}]
