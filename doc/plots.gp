@@ -101,8 +101,8 @@ if (figure eq "gain") {
     set multiplot title "Calibration of the whole IP after a reset release, 20 MHz clock, 40 mV of offset planted\n".run
     set lmargin 9
     set rmargin 3
-    set xrange [0:15]
-    set xtics 1
+    set xrange [0:25]
+    set xtics 2
 
     set size 1, 0.5
     set origin 0, 0.38

@@ -237,7 +237,7 @@ proc calibration {out folders} {
     set rows {}
     set next 0.0
     foreach time $times offset $offsets short [lindex $phases 0] track [lindex $phases 1] done [lindex $phases 2] {
-        if {$time > 15e-6} {
+        if {$time > 25e-6} {
             break
         }
         if {$time < $next} {
@@ -248,7 +248,7 @@ proc calibration {out folders} {
             $short $track $done]
     }
     if {[llength $rows] < 100} {
-        error "plotdata: $folder/calrun.raw holds [llength $rows] points before 15 us"
+        error "plotdata: $folder/calrun.raw holds [llength $rows] points before 25 us"
     }
     write_table [file join $out calibration.dat] "time_us offset_mv short_v track_v done_v" $rows
     write_settings $out calibration calrun $folders [list [conditions $folder]]

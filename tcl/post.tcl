@@ -171,9 +171,9 @@ proc tone {folder} {
     figure low_mv [expr {1000 * $low}]
 }
 
-# after the calibration: high range from 16.2 to 17.6 us, low range from 19.4 to 20.8 us
+# after the calibration: high range from 26.2 to 27.6 us, low range from 29.4 to 30.8 us
 proc calrun {folder} {
-    lassign [tone_windows $folder calrun.raw 5e6 {16.2e-6 17.6e-6} {19.4e-6 20.8e-6}] high low
+    lassign [tone_windows $folder calrun.raw 5e6 {26.2e-6 27.6e-6} {29.4e-6 30.8e-6}] high low
     figure step_db [expr {[measure::db $high] - [measure::db $low]}]
 }
 
