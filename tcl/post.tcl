@@ -171,10 +171,14 @@ proc tone {folder} {
     figure low_mv [expr {1000 * $low}]
 }
 
-# after the calibration: high range from 16.2 to 17.6 us, low range from 19.4 to 20.8 us
+# after the calibration that the release of rst_n starts: high range from 25.6 to 27.0 us, low
+# range from 27.8 to 29.2 us; after the one that the rising enable starts: high range from 58.6
+# to 60.0 us, low range from 60.6 to 62.0 us
 proc calrun {folder} {
-    lassign [tone_windows $folder calrun.raw 5e6 {16.2e-6 17.6e-6} {19.4e-6 20.8e-6}] high low
+    lassign [tone_windows $folder calrun.raw 5e6 {25.6e-6 27.0e-6} {27.8e-6 29.2e-6}] high low
     figure step_db [expr {[measure::db $high] - [measure::db $low]}]
+    lassign [tone_windows $folder calrun.raw 5e6 {58.6e-6 60.0e-6} {60.6e-6 62.0e-6}] high low
+    figure wake_step_db [expr {[measure::db $high] - [measure::db $low]}]
 }
 
 # control held at 0.3 V until 2 us and at 1.3 V from 20 us; the start window
