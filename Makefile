@@ -64,8 +64,9 @@ wells: layout
 CROSSINGS := ff_cold_low,ff_hot_low,ss_cold_high,ss_hot_high,ff_res_high,ss_res_low
 crossings: layout
 	set -o pipefail; { $(SIGNOFF) sim benches/crossings.toml tone linearity ac cmfb servo startup sweep reference \
-		--corner $(CROSSINGS) --samples 0 --out build/crossings && \
-		$(SIGNOFF) sim benches/crossings.toml headroom --corner $(CROSSINGS) --schematic --out build/crossings_headroom; } \
+		cal_range span wake --corner $(CROSSINGS) --samples 0 --out build/crossings && \
+		$(SIGNOFF) sim benches/crossings.toml headroom --corner $(CROSSINGS) --schematic --out build/crossings_headroom && \
+		$(SIGNOFF) sim benches/crossings.toml powerdown --corner $(CROSSINGS) --out build/crossings_powerdown; } \
 		2>&1 | tee doc/crossings.txt
 
 # datasheet measurements at tt, outside CI; the printout is kept in doc/measurements.txt

@@ -250,4 +250,20 @@ proc startup {folder} {
     }
 }
 
-post_bench post {sweep linearity ac control_bandwidth tone ramp startup calrun span} $argv
+# enable rises at 0.5 us: the later of the output common mode within 20 mV and
+# the tone's gain within 0.5 dB of their values at the end of the run
+proc wake {folder} {
+    set plot [lindex [rawfile $folder wake.raw] 0]
+    set times [raw::vector $plot time]
+    set output [difference [raw::vector $plot v(voutp)] [raw::vector $plot v(voutn)]]
+    set common [average [raw::vector $plot v(voutp)] [raw::vector $plot v(voutn)]]
+    set rise 0.5e-6
+    set gain_settle [measure::tone_settle $times $output 5e6 $rise [lindex $times end] 0.5]
+    set common_settle [measure::settle $times $common 0.02 $rise]
+    figure settle_us [expr {1e6 * max($gain_settle, $common_settle)}]
+    figure gain_settle_us [expr {1e6 * $gain_settle}]
+    figure cm_settle_us [expr {1e6 * $common_settle}]
+    figure final_cm_mv [expr {1000 * [lindex $common end]}]
+}
+
+post_bench post {sweep linearity ac control_bandwidth tone ramp startup calrun span wake} $argv
