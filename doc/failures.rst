@@ -173,3 +173,21 @@ Logic lost after the sizing operating point
 
 Planted offset sized with the logic's outputs at 0
    d_cosim passes nothing from Icarus to the analog side at time zero, so in the operating point every output of the sequencer reads 0, range_sel and track_n included, and the channel sits in the low range. A plant sized there came out four times too large (-165 mV in the high range at tt), and the calrun residual was -2.64 mV, outside the row's 2 mV. The outputs take their reset levels in the first nanosecond and the output offset settles within 20 ns (time constant about 2.5 ns), so the deck now sizes the plant at 20 ns with 6 uA in place and the high range selected. The untrimmed offset then reads -40.01 mV, and the residual -0.116 mV at tt.
+
+Power-down and wake
+-------------------
+
+Reset rule raced the stimulus
+   The first run of the testbench's new rule, that every output keeps its reset level while rst_n or enable is low, failed in each reset case although the sequencer was right. The outputs were sampled every 5 ns on the same grid as the stimulus, so a sample could see rst_n fall before the flops had reset in the same time step. The samples now sit 50 ps off that grid.
+
+String case items in Icarus
+   The first power-down cases picked the phase to wait for with a ``case`` on a string. Icarus 13 stopped each comparison with "VVP ERROR: %cmp/u operand width mismatch", no item matched, and the run waited forever. The phases are integers now.
+
+Testbench set the sequencer's counts
+   The testbench passed its own counts to the sequencer, so a wake count of 199 typed into the RTL as a slip on a copy still passed the logic bench. The sequencer now runs with its own defaults, and the testbench holds them to the counts that it expects. The same slip now fails every wake and every start-to-done count.
+
+A broken sequence hung the testbench
+   With the reset taken from rst_n alone (another slip tried on a copy), the power-down cases waited forever for a wake that never came, and the logic bench never printed its figures. A watchdog now ends the run with a failure when a case makes no progress for 4080 clock periods.
+
+Typed sequencer lost wake periods at a 5 ns step
+   The seq_clock deck first kept its 5 ns maximum step and gave 22.38 us from the release of rst_n to done, 15 periods short, all of them in the wake count. At a 1 ns and at a 0.2 ns step the count fell by one every edge and the wake count ended on the 207th edge of the run, as the RTL does. The flops are now clocked through the clock-gating cell, whose output rises in about 420 ps into the 18 flops of the synthesised netlist (it has no clock tree) and is no breakpoint of any source, so a coarse step misses edges. The deck now takes a 1 ns maximum step, as the cells form of calrun does.
