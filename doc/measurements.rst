@@ -92,7 +92,7 @@ PSRR is the signal gain from the input pins (inp - inn) to voutp - voutn over th
 Calibration run in two forms
 ----------------------------
 
-The calrun bench (benches/calrun.sp), which CI runs at every corner, simulates the whole IP with the sequencer's synthesised gate netlist in Icarus inside ngspice (d_cosim). circuits/vga_cal_seq_gates.v is the flow's netlist without its attributes, written by circuits/vga_cal_seq_gates.tcl (``make seq-spice``), and the flow bench fails when a fresh synthesis gives a different one, as it does for circuits/vga_cal_seq.spice. The Makefile compiles it with the kit's Verilog models into build/vga_cal_seq_gates.vvp before the calrun bench or the sign-off needs it. The clock is made on the digital side at 20 MHz, rst_n, cal and range reach the logic through adc_bridge at vdd/2, and short, track, track_n, sense_en, range_sel and done each leave through a dac_bridge with 200 ps edges into a kit buffer at transistor level on the IP's supply. Each buffer has the drive of the cell behind that pin in the synthesised netlist (buf_4 for short and sense_en, buf_2 for range_sel, buf_1 for track, track_n and done). The channel therefore sees real drivers, while no clock edge or cell inside the sequencer reaches the analog solution.
+The calrun bench (benches/calrun.sp), which CI runs at every corner, simulates the whole IP with the sequencer's synthesised gate netlist in Icarus inside ngspice (d_cosim). circuits/vga_cal_seq_gates.v is the flow's netlist without its attributes, written by circuits/vga_cal_seq_gates.tcl (``make seq-spice``), and the flow bench fails when a fresh synthesis gives a different one, as it does for circuits/vga_cal_seq.spice. The Makefile compiles it with the kit's Verilog models into build/vga_cal_seq_gates.vvp before the calrun bench or the sign-off needs it. The clock is made on the digital side at 20 MHz, rst_n, enable, cal and range reach the logic through adc_bridge at vdd/2, and short, track, track_n, sense_en, range_sel and done each leave through a dac_bridge with 200 ps edges into a kit buffer at transistor level on the IP's supply. Each buffer has the drive of the cell behind that pin in the synthesised netlist (buf_4 for short, buf_2 for range_sel, buf_1 for track, track_n, sense_en and done). The channel therefore sees real drivers, while no clock edge or cell inside the sequencer reaches the analog solution.
 
 The earlier form, with the 77 cells at transistor level through circuits/vga_ip.spice, is kept as benches/calrun_cells.sp and runs outside CI. ``make calrun-cells`` runs both forms at ss_cold and ff_cold, one run at a time, and keeps the printout in doc/calrun_cells.txt. Every figure in the table is from that printout (build/calrun_cells/cells_CORNER and icarus_CORNER, core extracted, every other block schematic). CPU time is the user time of ``signoff sim`` with one ngspice thread, on a shared machine, and includes a few seconds of the signoff command's own work.
 
