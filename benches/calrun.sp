@@ -30,8 +30,9 @@ rctl csrc vctrl 100
 *   32 us    clock restarted, two periods and more before the rising enable
 *   33 us    enable rises: wake count, then the calibration afresh
 *   57 us    clock stopped after done
-* The range pin is high only while the planted offset is sized and for the high-range tone
-* windows, so each calibration must select the high range itself.
+* The range pin is high only while the planted offset is sized and from shortly after each done
+* (24 us and 57 us) until the tone's low-range window, so each calibration must select the high
+* range itself, and each residual is read in the high range.
 vclock_rate rate 0 dc 1
 aclock rate free_clk clock_source
 .model clock_source d_osc cntl_array=[0 1] freq_array=[20meg 20meg] duty_cycle=0.5 init_phase=0
@@ -47,8 +48,8 @@ venable ensrc 0 pwl(0 {vdd} 29.5u {vdd} 29.501u 0 33u 0 33.001u {vdd})
 renable ensrc enable 1k
 vcal calsrc 0 dc 0
 rcal calsrc cal 1k
-vrange rsrc 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0 25u 0 25.001u {vdd} 27.2u {vdd} 27.201u 0
-+ 58u 0 58.001u {vdd} 60.2u {vdd} 60.201u 0)
+vrange rsrc 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0 24u 0 24.001u {vdd} 27.2u {vdd} 27.201u 0
++ 57u 0 57.001u {vdd} 60.2u {vdd} 60.201u 0)
 rrange rsrc range 1k
 vspan spansrc 0 dc 0
 rspan spansrc span 1k

@@ -64,6 +64,14 @@ meas tran late avg i(vdd) from=4.5u to=5u
 let idd_drift_ua = 1e6 * (early - late)
 echo "idd_drift_ua = $&idd_drift_ua"
 
+* pins while the IP runs, before enable falls
+meas tran vctrl_running avg i(vctl) from=0.1u to=0.29u
+meas tran iref_running avg v(iref) from=0.1u to=0.29u
+let vctrl_pin_on_ua = -1e6 * vctrl_running
+let iref_pin_on_mv = 1000 * iref_running
+echo "vctrl_pin_on_ua = $&vctrl_pin_on_ua"
+echo "iref_pin_on_mv = $&iref_pin_on_mv"
+
 * pins and outputs while off
 meas tran vctrl_current avg i(vctl) from=6.5u to=7.5u
 meas tran iref_level avg v(iref) from=4u to=5u

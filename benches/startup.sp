@@ -22,12 +22,13 @@ rspan spansrc span 1k
 
 * calibration inputs at idle
 * The supply starts from zero, so there is no calibrated operating point to start from. The
-* phases stay where the sequencer holds them in reset until a calibration runs.
+* phases stay where the sequencer holds them in reset and through its wake count: track high
+* with the short and the sense amplifier off, so both memory devices are off.
 vshort shsrc 0 dc 0
 rshort shsrc short 1k
-vtrack trsrc 0 dc 0
+vtrack trsrc 0 pwl(0 0 1u {vdd})
 rtrack trsrc track 1k
-vtrackn tnsrc 0 pwl(0 0 1u {vdd})
+vtrackn tnsrc 0 dc 0
 rtrackn tnsrc track_n 1k
 vsense sesrc 0 dc 0
 rsense sesrc sense_en 1k

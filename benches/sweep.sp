@@ -68,10 +68,15 @@ foreach level 1 0
   reset
   foreach control 0 0.2 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3
     alter vctl dc=$control
-    op
-    write sweep.raw v(vctrl) v(range) v(vdd)
+    * The ac run keeps its own operating point as a plot, so no point is solved twice. The
+    * ac plot is written first and destroyed, and the operating point behind it next. A
+    * reset clears the option, so it is set before every run.
+    option keepopinfo
     ac lin 1 5meg 5meg
     write sweep.raw v(voutp) v(voutn) v(inp) v(inn)
+    destroy
+    write sweep.raw v(vctrl) v(range) v(vdd)
+    destroy
   end
 end
 
@@ -80,9 +85,10 @@ alterparam level=0
 alterparam spanlevel=1
 reset
 alter vctl dc=0.3
-op
-write sweep_span.raw v(vctrl) v(range) v(span) v(vdd)
+option keepopinfo
 ac lin 1 5meg 5meg
 write sweep_span.raw v(voutp) v(voutn) v(inp) v(inn)
+destroy
+write sweep_span.raw v(vctrl) v(range) v(span) v(vdd)
 .endc
 .end

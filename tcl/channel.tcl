@@ -45,20 +45,25 @@ proc gains {plot} {
     return $result
 }
 
+# An ac plot followed by the operating point that its run kept
+proc ac_pair {bench file ac op} {
+    if {![string match -nocase "*ac analysis*" [dict get $ac plotname]]
+        || ![string match -nocase "*operating*" [dict get $op plotname]]} {
+        error "$bench: $file pairs [dict get $ac plotname] with [dict get $op plotname]"
+    }
+}
+
 # Gain in dB against control for each range, from the sweep bench's pairs of
-# operating-point and AC plots: a dict of high and low, rows of {control gain}
-# in control order
+# AC plots and the operating points that the AC runs kept: a dict of high and
+# low, rows of {control gain} in control order
 proc sweep_tables {folder} {
     set plots [rawfile $folder sweep.raw]
     if {[llength $plots] % 2 != 0 || [llength $plots] == 0} {
-        error "sweep: $folder/sweep.raw holds [llength $plots] plots, not pairs of op and ac"
+        error "sweep: $folder/sweep.raw holds [llength $plots] plots, not pairs of ac and op"
     }
     set tables [dict create high {} low {}]
-    foreach {op ac} $plots {
-        if {![string match -nocase "*operating*" [dict get $op plotname]]
-            || ![string match -nocase "*ac*" [dict get $ac plotname]]} {
-            error "sweep: $folder/sweep.raw pairs [dict get $op plotname] with [dict get $ac plotname]"
-        }
+    foreach {ac op} $plots {
+        ac_pair sweep $folder/sweep.raw $ac $op
         # the pin sits a few mV under the set point, so it is put on the
         # deck's 50 mV grid
         set control [expr {round(20.0 * [lindex [raw::vector $op v(vctrl)] 0]) / 20.0}]

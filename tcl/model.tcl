@@ -448,19 +448,22 @@ foreach shunt 0 1
     reset
     foreach control $controls
       alter vctl dc=\$control
-      op
-      write @RAW@ v(vctrl) v(range) v(span) v(vdd)
+      * Each ac run keeps its operating point as a plot, written after the ac plot, so no
+      * point is solved twice. A reset clears the option, so it is set before every run.
+      option keepopinfo
       ac lin 1 5meg 5meg
       write @RAW@ v(voutp) v(voutn) v(inp) v(inn)
+      destroy
+      write @RAW@ v(vctrl) v(range) v(span) v(vdd)
+      destroy
     end
   end
 end
 .endc" [expr {8 * [llength $controls]}]]
 set curve {}
-foreach {op ac} $plots {
-    if {![string match -nocase "*operating*" [dict get $op plotname]]
-        || ![string match -nocase "*ac*" [dict get $ac plotname]]} {
-        fail "channel_sweep pairs [dict get $op plotname] with [dict get $ac plotname]"
+foreach {ac op} $plots {
+    if {[catch {ac_pair channel_sweep channel_sweep.raw $ac $op} message]} {
+        fail $message
     }
     set control [lindex [vector $op v(vctrl)] 0]
     set level [expr {[lindex [vector $op v(range)] 0] > $vdd / 2 ? 1 : 0}]

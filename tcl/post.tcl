@@ -54,13 +54,10 @@ proc sweep {folder} {
 proc span_bottom {folder} {
     set plots [rawfile $folder sweep_span.raw]
     if {[llength $plots] != 2} {
-        error "sweep: $folder/sweep_span.raw holds [llength $plots] plots, not op and ac"
+        error "sweep: $folder/sweep_span.raw holds [llength $plots] plots, not ac and op"
     }
-    lassign $plots op ac
-    if {![string match -nocase "*operating*" [dict get $op plotname]]
-        || ![string match -nocase "*ac*" [dict get $ac plotname]]} {
-        error "sweep: $folder/sweep_span.raw pairs [dict get $op plotname] with [dict get $ac plotname]"
-    }
+    lassign $plots ac op
+    ac_pair sweep $folder/sweep_span.raw $ac $op
     set supply [lindex [raw::vector $op v(vdd)] 0]
     set control [lindex [raw::vector $op v(vctrl)] 0]
     if {[lindex [raw::vector $op v(range)] 0] > $supply / 2 || [lindex [raw::vector $op v(span)] 0] < $supply / 2
