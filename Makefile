@@ -7,6 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := power sweep range linearity ac mismatch tone ramp cmfb servo startup polarity reference
 BENCHES += control_bandwidth calibration cal_range hold cal_stability calrun span calsignal
+BENCHES += powerdown wake cal_start
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -205,7 +206,7 @@ calibration-plot:
 SCHEMATIC_RUN := build/sheet_schematic
 # The calibration benches are left out to save time (calibration alone takes about five minutes
 # a corner), so their schematic column reads "not run".
-SCHEMATIC_BENCHES := $(filter-out calibration cal_range hold cal_stability calrun,$(BENCHES))
+SCHEMATIC_BENCHES := $(filter-out calibration cal_range hold cal_stability calrun cal_start,$(BENCHES))
 schematic-runs: layout
 	$(SIGNOFF) sim $(CONFIG) $(SCHEMATIC_BENCHES) model --schematic --out $(SCHEMATIC_RUN) -j 4
 

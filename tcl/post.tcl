@@ -178,6 +178,13 @@ proc calrun {folder} {
     figure wake_step_db [expr {[measure::db $high] - [measure::db $low]}]
 }
 
+# the cells form, a release of rst_n alone: high range from 26.2 to 27.6 us, low range from
+# 29.4 to 30.8 us
+proc calrun_cells {folder} {
+    lassign [tone_windows $folder calrun.raw 5e6 {26.2e-6 27.6e-6} {29.4e-6 30.8e-6}] high low
+    figure step_db [expr {[measure::db $high] - [measure::db $low]}]
+}
+
 # control held at 0.3 V until 2 us and at 1.3 V from 20 us; the start window
 # begins 0.4 us after the short is released at 1 us
 proc ramp {folder} {
@@ -263,4 +270,4 @@ proc wake {folder} {
     figure final_cm_mv [expr {1000 * [lindex $common end]}]
 }
 
-post_bench post {sweep linearity ac control_bandwidth tone ramp startup calrun span wake} $argv
+post_bench post {sweep linearity ac control_bandwidth tone ramp startup calrun calrun_cells span wake} $argv
