@@ -271,7 +271,7 @@ The offset calibration was reviewed as a plan, before it was built, by a reviewe
 Review of offset calibration as built, and of the wide input span
 -----------------------------------------------------------------
 
-Offset calibration was reviewed once more as built, by reading its netlists, rerunning CI on a clean clone and solving the channel with and without the calibration phases (R12 to R16). The plan's sections on the wide input span and on power-down were then given to a fresh reviewer with the specification, the plan and the circuits, who worked them at their limits by hand and with short runs (P1 to P5). The rows below are the ones that the wide input span and the calibrated benches close. R15, R16, P1, P2 and P5 belong to power-down and wake, which is not built yet, and get their rows with it. Figures are from the runs that each line names, with vga_core extracted and the other blocks as schematics.
+Offset calibration was reviewed once more as built, by reading its netlists, rerunning CI on a clean clone and solving the channel with and without the calibration phases (R12 to R16). The plan's sections on the wide input span and on power-down were then given to a fresh reviewer with the specification, the plan and the circuits, who worked them at their limits by hand and with short runs (P1 to P5). The rows below are the ones that the wide input span, the calibrated benches and power-down close. Figures are from the runs that each line names, with vga_core extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +307,28 @@ Offset calibration was reviewed once more as built, by reading its netlists, rer
      - breaks the CI aim
      - as R13: the cells at transistor level leave CI, and the Icarus form costs about the same whatever the count
      - as R13
+   * - R15
+     - the crossings of the specification (slow and cold, fast and hot at low supply, passives against transistors) were last run before vga_cal joined the channel
+     - leaves the corners open for the calibration
+     - ``make crossings`` reruns each block's shortest bench at the six crossings with vga_cal and vga_att in the channel and the power-down gating in place, adding cal_range, span, wake and powerdown to the channel's benches
+     - doc/crossings.rst and doc/crossings.txt: every row that the benches feed is met at every crossing; the thinnest figures are a span step of 11.71 dB, a wake of 7.0 us (both slow transistors with low passives) and 0.42 uA in power-down (fast, 85 C, 1.62 V)
+   * - R16
+     - the release of rst_n at power-on started a calibration after 40 settle periods (2 us at 20 MHz), while the bandgap can take 8.8 us to start, so a calibration could track a channel still starting
+     - breaks the residual at power-on
+     - every start (a release of rst_n or a rising enable) first counts WAKE_CYCLES = 200 periods with track high and the short and sense amplifier off, then calibrates
+     - logic bench (row sequencer_logic): the wake count checked in periods for both starts; calrun (rows calrun_residual and calrun_wake_residual): -0.31 to -0.09 mV after a release of rst_n and after a rising enable at every corner
+   * - P1
+     - a 240-period wake count would put done 25.125 us after the release of rst_n at 20 MHz, over the row calrun_time
+     - breaks calrun_time
+     - WAKE_CYCLES = 200, 10 us at 20 MHz
+     - calrun (rows calrun_time and calrun_wake_time): 23.13 us from the release of rst_n and from the rising enable to done at every corner; the logic bench counts 463 edges from a start to done
+   * - P2
+     - a sequencer clocked at 20 MHz in reset draws 4.28 uA at tt, and a span switch left with the supply across it in power-down leaks about 1.5 uA at ff_hot
+     - breaks the power-down current at tt
+     - the kit's clock-gating cell on enable inside the sequencer; the span shunts held at the switched top of the bias resistors, which falls to vss, and the span gate made span NAND en so that the switches open in power-down whatever span does; the reference current fed from its own supply in the powerdown bench
+     - powerdown (rows powerdown_current_typical and powerdown_current): 0.22 to 0.52 uA at the five corners with clk at 10 MHz, iref flowing or stopped; the gated sequencer draws 71 nA at tt with clk at 10 MHz against 5.9 uA clocked in reset (``make seq-clock``); the planted fault of the CMFB divider left on vdd is caught
+   * - P5
+     - left to leakage, the hold nodes can come back from power-down at vss, where each memory device carries about 100 uA and the output common mode at ff_hot sits 277 mV high
+     - breaks the wake row in a case the plan allowed
+     - the sequencer holds track high with sense_en low in reset and through the wake count, so the parked sense outputs charge both hold nodes to vdd; no switch in the memory sources
+     - powerdown: both hold nodes at vdd at every corner in power-down; wake (row wake_settle): 5.0 to 7.2 us at the five corners; cal_start (row calibration_from_vss): a calibration started with both hold nodes at vss ends at -0.09 to -0.31 mV

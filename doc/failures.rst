@@ -206,3 +206,13 @@ A broken sequence hung the testbench
 
 Typed sequencer lost wake periods at a 5 ns step
    The seq_clock deck first kept its 5 ns maximum step and gave 22.38 us from the release of rst_n to done, 15 periods short, all of them in the wake count. At a 1 ns and at a 0.2 ns step the count fell by one every edge and the wake count ended on the 207th edge of the run, as the RTL does. The flops are now clocked through the clock-gating cell, whose output rises in about 420 ps into the 18 flops of the synthesised netlist (it has no clock tree) and is no breakpoint of any source, so a coarse step misses edges. The deck now takes a 1 ns maximum step, as the cells form of calrun does.
+
+Residual read in the low range
+   The first deck of the two-case calrun kept the range pin low until the tone's high-range window, which now began after the residual window. Once done had risen, range_sel followed the pin, so both residuals were read in the low range, a quarter of the high-range figure (-0.028 mV at tt against -0.116 mV). The pin now goes high shortly after each done, before the residual window.
+
+Operating point option lost on reset
+   The first cut of the sweep without its separate operating points set ``option keepopinfo`` once at the top of the control block. The ``reset`` between ranges cleared it, the ac runs kept no operating point, and every write of the DC values failed, so the bench gave no figure. The option is now set before every ac run.
+
+calrun_cells post read the two-case windows
+   After calrun gained its wake case, the cells form (which runs the release of rst_n alone, 31 us) still used the calrun post script, whose tone windows reach 62 us, and ``make calrun-cells`` stopped after its first 25-minute run. The cells form has its own post procedure now.
+

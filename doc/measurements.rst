@@ -94,7 +94,7 @@ Calibration run in two forms
 
 The calrun bench (benches/calrun.sp), which CI runs at every corner, simulates the whole IP with the sequencer's synthesised gate netlist in Icarus inside ngspice (d_cosim). circuits/vga_cal_seq_gates.v is the flow's netlist without its attributes, written by circuits/vga_cal_seq_gates.tcl (``make seq-spice``), and the flow bench fails when a fresh synthesis gives a different one, as it does for circuits/vga_cal_seq.spice. The Makefile compiles it with the kit's Verilog models into build/vga_cal_seq_gates.vvp before the calrun bench or the sign-off needs it. The clock is made on the digital side at 20 MHz, rst_n, enable, cal and range reach the logic through adc_bridge at vdd/2, and short, track, track_n, sense_en, range_sel and done each leave through a dac_bridge with 200 ps edges into a kit buffer at transistor level on the IP's supply. Each buffer has the drive of the cell behind that pin in the synthesised netlist (buf_4 for short, buf_2 for range_sel, buf_1 for track, track_n, sense_en and done). The channel therefore sees real drivers, while no clock edge or cell inside the sequencer reaches the analog solution.
 
-The earlier form, with the 77 cells at transistor level through circuits/vga_ip.spice, is kept as benches/calrun_cells.sp and runs outside CI. ``make calrun-cells`` runs both forms at ss_cold and ff_cold, one run at a time, and keeps the printout in doc/calrun_cells.txt. Every figure in the table is from that printout (build/calrun_cells/cells_CORNER and icarus_CORNER, core extracted, every other block schematic). CPU time is the user time of ``signoff sim`` with one ngspice thread, on a shared machine, and includes a few seconds of the signoff command's own work.
+The earlier form, with the cells at transistor level through circuits/vga_ip.spice, is kept as benches/calrun_cells.sp and runs outside CI. The table below was run with the sequencer of 77 cells before the wake count went in, so its times to done are 13.13 us (see the end of this section for the present sequencer). ``make calrun-cells`` runs both forms at ss_cold and ff_cold, one run at a time, and keeps the printout in doc/calrun_cells.txt. Every figure in the table is from that printout (build/calrun_cells/cells_CORNER and icarus_CORNER, core extracted, every other block schematic). CPU time is the user time of ``signoff sim`` with one ngspice thread, on a shared machine, and includes a few seconds of the signoff command's own work.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,8 @@ The earlier form, with the 77 cells at transistor level through circuits/vga_ip.
 
 At ss_cold the two forms agree within 3.3 uV on the residual and 1.7 ns on the time to done, against the 0.2 mV and the one clock period (50 ns) they must meet, and at ff_cold within 7.4 uV and 1.9 ns. The Icarus form takes a tenth of the CPU time at ss_cold. Done rises later in the Icarus form because the kit's Verilog flop switches 1 ns after the clock edge and the bridge and buffer add about 0.7 ns more, where the transistor flop takes 0.4 ns.
 
+With the wake count and the clock-gating cell the sequencer has 102 cells, and the Icarus form of calrun also runs a wake from power-down, while the cells form keeps the release of rst_n alone. The first run of ``make calrun-cells`` after that change ran the cells form at ss_cold to its end (1455 s of CPU) and then failed in its post script, which still read the tone windows of the two-case Icarus bench, and the make target stopped there. That printout is kept in doc/calrun_cells_failed.txt. The same run folder read with the cells form's own windows (``tclsh tcl/post.tcl calrun_cells``) gives a residual of -0.0924 mV, 23.126 us to done and a 12.158 dB tone step, against -0.0885 mV, 23.127 us and 12.154 dB in the Icarus form at ss_cold (``signoff sim signoff/vga.toml calrun``).
+
 The Icarus form differs from the cells form in two details of the run. d_cosim passes nothing from Icarus to the analog side at time zero, so the outputs of the sequencer read 0 in the operating point and the channel sits in the low range there. The deck therefore sizes the planted current from the run itself at 20 ns, with the high range selected, and goes on with it (doc/failures.rst). The untrimmed offset then reads -40.01 mV instead of -40.00 mV. ngspice also lowers trtol from 7 to 1 in a circuit with any XSPICE device, and the deck sets it back to 7 (``set xtrtol=7``), as the cells form runs. With trtol at 1 the ss_cold deck of the table's run, run again by hand in ngspice, gave -0.0958 mV in 71 s. A 0.5 ns maximum step (``signoff sim signoff/vga.toml calrun --corner ss_cold --at maxstep=0.5n``) gave -0.0915 mV, the same time to done and tone step, in 185 s.
 
 Channel benches from the calibrated state
@@ -140,7 +142,7 @@ An ac or noise analysis solves its own operating point, in which open track swit
 
 The model bench's own channel runs (its ac runs and its control sweep) first solve an operating point in the calibrated state at full control in the high range and then hold each hold node through 1 GOhm from a bench source, as the small-signal benches do. A netlist-only way was tried first: a second vga_top calibrating throughout, with each hold node of the channel tied to its twin's through a 1 GOhm bench resistor, held the hold nodes at 1.0560 V at tt against the twin's 1.0569 V and moved the model error at ss_cold from 0.1790 to 0.1791 dB, but every operating point of the sweep then needed gmin stepping, and the bench took 661 s of CPU at ss_cold against 111 s. With the bench source the model error is 0.075 to 0.186 dB over the corners (``signoff run signoff/vga.toml``, both spans), and the bench takes about 200 s at ss_cold with its span sweeps.
 
-The start-up bench ramps the supply from zero with uic, so it has no calibrated operating point to start from, and its phases stay where the sequencer holds them in reset. The linearity and headroom benches hold no vga_cal at all, so their figures leave out the 10 uA that each memory device feeds into an output.
+The start-up bench ramps the supply from zero with uic, so it has no calibrated operating point to start from, and its phases stay where the sequencer holds them in reset, track high with the short and the sense amplifier off. The linearity and headroom benches hold no vga_cal at all, so their figures leave out the 10 uA that each memory device feeds into an output.
 
 The table gives the figures of the power, ac, tone and headroom benches at tt and ss_cold before the change, with the calibrated state and the first input short (w=2), and with the calibrated state and the input short of the next section (w=24). Every run simulates vga_core from its extracted layout and every other block from its schematic, except headroom, which needs the schematic core.
 
@@ -303,3 +305,15 @@ The sense amplifier's bias is switched with sense_en, and the switching kicks ch
      - -15
 
 The output settles from either edge within about 0.2 us. The kick at turn-on comes before track, so the loop removes it. At turn-off the track switches have been open for 1 us, and only their off capacitance couples the kick to the 3 pF hold capacitors. The hold difference moves by at most 9 uV and ends within 0.3 uV of its value before the edge, about 0.06 uV at the output. The residual in the high range reads -0.1168 mV before the edge and -0.1163 mV from 14.5 us on, and that 0.5 uV includes the leakage drift of the held correction over the same time. The kick therefore changes the residual by under 1 uV, against about 4 uV from the switch charge at hold.
+
+Power-down gating
+-----------------
+
+The power-down switches were checked against the channel as it stood before them. The headroom bench (``signoff sim signoff/vga.toml headroom --corner CORNER --schematic``) moves no margin by more than 0.89 mV at any of the five corners. The largest move is the range switch's overdrive margin, 0.82 to 0.89 mV up, because the switch on top of the CMFB divider lifts the output common mode by about 0.8 mV. The core cell current against the replica's target moves by under 0.0001 %. The tone step at tt reads 12.319 dB before and 12.320 dB after, and the power bench 1.2727 mW in both.
+
+With enable at 0 the hold nodes sit at vdd at every corner (powerdown bench), because the sequencer holds track high in reset and the parked sense outputs reach them. The start-up bench now holds the phases the same way while the supply ramps. Its settling moved from 2.72 to 3.15 us to 2.72 to 3.14 us over the corners (``signoff sim signoff/vga.toml startup`` at the five corners), and the bandgap's from 5.70 to 8.76 us to 5.70 to 8.76 us.
+
+The powerdown bench averages the supply current while a slow tail is still falling. In a longer run at tt made while the bench was written (enable falling at 1 us, 13 us in all, not kept as a bench) the current fell from 0.47 uA 2 us after enable to 0.22 uA after 5 us and 0.13 uA after 11 us. The bench's windows end 4.7 and 7.2 us after enable falls, so its figures are upper bounds. The same run with clock edges of 1 ns instead of 100 ps gave the same current within 1.5 nA for 12 % less CPU, and the bench keeps the sharp edges of the other decks that run the typed cells.
+
+The sweep bench and the model bench's channel sweep used to solve an operating point before every ac run, which solves its own. Each ac run now keeps its operating point (``option keepopinfo``), which the deck writes after the ac plot, and the scripts pair the two. At ss_cold the sweep figures and the model error (0.18668 dB) are the same to the printed digits, and the CPU time fell from about 170 to 89 s for the sweep and from about 200 to 130 s for the model bench.
+

@@ -1,6 +1,6 @@
 # Aloft-Gain: variable-gain IF amplifier on SKY130
 
-Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a portable receiver. Its core is a four-quadrant multiplier of four low-voltage composite transistors, which multiplies the IF input (V1 - V2) by a control difference (V3 - V4). The product current is folded into res_high_po loads, and a range pin scales the load by 4:1, so each range gives more than 20 dB of continuous gain span and the low range sits 12 dB under the high one. A span pin switches a capacitor onto each composite gate, which divides the input by four, so the input full scale grows from +-0.25 to +-1 V differential and the gain steps down by another 12 dB. It runs from 1.62 to 1.98 V over -20 to 85 C and takes a 10 uA reference current. An offset calibration, run by a small synthesised sequencer on a reset release or a rising cal, cancels the output offset at the operating gain and holds the correction in a switched-current memory. The datasheet is doc/datasheet.md.
+Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a portable receiver. Its core is a four-quadrant multiplier of four low-voltage composite transistors, which multiplies the IF input (V1 - V2) by a control difference (V3 - V4). The product current is folded into res_high_po loads, and a range pin scales the load by 4:1, so each range gives more than 20 dB of continuous gain span and the low range sits 12 dB under the high one. A span pin switches a capacitor onto each composite gate, which divides the input by four, so the input full scale grows from +-0.25 to +-1 V differential and the gain steps down by another 12 dB. It runs from 1.62 to 1.98 V over -20 to 85 C and takes a 10 uA reference current. An offset calibration, run by a small synthesised sequencer after every start and on a rising cal, cancels the output offset at the operating gain and holds the correction in a switched-current memory. An enable pin powers the whole IP down between bursts, and the IP calibrates again after every wake. The datasheet is doc/datasheet.md.
 
 ```
             +---------------------------- vga_top ----------------------------+
@@ -16,16 +16,18 @@ Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a
             |   ^ vtop                             +-----+ | memory    |    | sense_en
            +-------------+     +----------+                +-----------+    |
            | vga_replica |<----| vga_bias |<------------------------- iref  |
-           +-------------+     +----------+  nb, nbias, pbias to every block|
+           +-------------+     +----------+<----------------------- enable  |
+            |  nb, nbias, pbias, and en, en_n for power-down, to every block|
             |  on v1 and v2: the input short of vga_cal, and vga_att, a     |
             |  switched 7.8 pF shunt on each gate to vdd <--------- span    |
             +---------------------------------------------------------------+
 
             +---------------------- vga_ip ----------------------+
  inp, inn, vctrl, span, iref ------------------>+----------+     |
-            |   +-------------+   range_sel     | vga_top  |-----------> voutp, voutn
+ enable ----------------+---------------------->|          |     |
+            |   +-------v-----+   range_sel     | vga_top  |-----------> voutp, voutn
  range -------->| vga_cal_seq |---------------->|          |     |
- clk, rst_n --->| 77 cells of |   short, track, |          |     |
+ clk, rst_n --->| 102 cells of|   short, track, |          |     |
  cal ---------->| sky130_fd_  |   track_n,      |          |     |
             |   | sc_hd       |   sense_en      |          |     |
             |   |             |---------------->|          |     |
@@ -34,7 +36,7 @@ Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a
                         +--> done
 ```
 
-vga_top is the analog channel and holds vga_cal and vga_att. The short, track, track_n and sense_en inputs of vga_cal are CMOS-level inputs like range and span. vga_ip joins vga_top with vga_cal_seq, which drives those inputs and the channel's range (the range pin, or the high range while it calibrates). The pins of the IP are these.
+vga_top is the analog channel and holds vga_cal and vga_att. The short, track, track_n and sense_en inputs of vga_cal are CMOS-level inputs like range and span. vga_ip joins vga_top with vga_cal_seq, which drives those inputs and the channel's range (the range pin, or the high range while it calibrates). vga_bias buffers the enable pin into en and en_n for every block, and with enable at 0 each block holds its bias lines and loop nodes at the rails that turn its devices off (section Power-down). The pins of the IP are these.
 
 | pin | use |
 |---|---|
@@ -42,8 +44,9 @@ vga_top is the analog channel and holds vga_cal and vga_att. The short, track, t
 | vctrl | gain control, 0.3 to 1.3 V, gain rises with vctrl (input resistance 120 kOhm) |
 | range | CMOS level: 1 selects the high range, 0 the low range, 12 dB down |
 | span | CMOS level: 0 for the normal input span, 1 for the wide span (gain 12 dB down, full scale four times wider) |
-| clk | calibration clock, CMOS level, 10 MHz nominal, 20 MHz at most; it must run from two periods before a rising cal or a release of rst_n until done rises, and may stop while done is high |
-| rst_n | active-low reset, asserted at once and released on the second clock edge; its release starts a calibration |
+| enable | CMOS level: 1 runs the IP, 0 powers it down; a rising enable starts the wake count and then a calibration |
+| clk | calibration clock, CMOS level, 10 MHz nominal, 20 MHz at most; it must run from two periods before a rising cal, a rising enable or a release of rst_n until done rises, and may stop while done is high or enable is 0 |
+| rst_n | active-low reset, asserted at once and released on the second clock edge; its release starts the wake count and then a calibration |
 | cal | a rising edge starts a calibration, and it must stay high for at least two clock periods; a cal while a calibration runs is ignored |
 | done | high once a calibration has ended and the correction is held |
 | voutp, voutn | differential output, common mode vdd/2, specified with 0.5 pF on each |
@@ -69,82 +72,89 @@ Two configurations make the sign-off, and CI runs both. `signoff run signoff/vga
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| power, either range (mW), vga_cal at rest | at most 1.5 | 1.27 | | | | |
-| span at 1.62 V, high / low range (dB) | at least 20 | 25.26 / 25.27 | 25.16 / 25.18 | 25.26 / 25.27 | 25.20 / 25.21 | 25.98 / 25.99 |
+| power, either range (mW), vga_cal at rest | at most 1.5 | 1.27 |  |  |  |  |
+| span at 1.62 V, high / low range (dB) | at least 20 | 25.25 / 25.27 | 25.16 / 25.18 | 25.25 / 25.27 | 25.18 / 25.19 | 25.96 / 25.96 |
 | smallest step at 1.62 V, high / low (dB) | at least 0 | 0.39 / 0.39 | 0.39 / 0.39 | 0.40 / 0.40 | 0.39 / 0.39 | 0.40 / 0.40 |
-| range step at 0.8 V control (dB) | 12 within 1.5 | 12.31 | | | | |
-| linearity at full control (% of full scale) | at most 2 | 0.80 | 1.30 | 0.87 | 0.80 | 0.61 |
-| bandwidth, 0.5 pF per output (MHz) | at least 30 | 61.9 | 56.9 | 52.0 | 74.1 | 66.9 |
-| bandwidth at 85 C, 1.62 V (MHz, stretch) | at least 50 | 58.0 | 52.0 | 52.0 | 65.7 | 65.7 |
-| yield, 40 samples (share) | at least 0.95 | | 1.0 | | | |
-| model against transistors, both spans (dB) | at most 0.5 | 0.11 | 0.19 | 0.13 | 0.11 | 0.07 |
+| range step at 0.8 V control (dB) | 12 within 1.5 | 12.31 |  |  |  |  |
+| linearity at full control (% of full scale) | at most 2 | 0.80 | 1.30 | 0.87 | 0.80 | 0.60 |
+| bandwidth, 0.5 pF per output (MHz) | at least 30 | 61.8 | 56.8 | 52.0 | 74.0 | 66.8 |
+| bandwidth at 85 C, 1.62 V (MHz, stretch) | at least 50 | 57.9 | 52.0 | 52.0 | 65.7 | 65.7 |
+| yield, 40 samples (share) | at least 0.95 |  | 1.0 |  |  |  |
+| model against transistors, both spans (dB) | at most 0.5 | 0.11 | 0.19 | 0.13 | 0.11 | 0.08 |
 | HD3 at 10 MHz, 400 mVpp (dBc, stretch), model | at most -45 | -54.9 | -58.9 | -55.1 | -53.6 | -48.6 |
 | tone step, whole channel (dB) | 12 within 1.5 | 12.32 | 12.19 | 12.12 | 12.42 | 12.33 |
-| ramp span, whole channel (dB) | at least 20 | 25.28 | 25.17 | 25.26 | 25.26 | 26.02 |
+| ramp span, whole channel (dB) | at least 20 | 25.28 | 25.17 | 25.26 | 25.26 | 26.01 |
 | CMFB phase margin, high / low (deg) | at least 45 | 64.5 / 65.1 | 68.1 / 68.7 | 68.4 / 68.7 | 60.2 / 61.1 | 60.9 / 61.6 |
 | servo phase margin (deg) | at least 45 | 55.8 | 56.1 | 56.6 | 55.0 | 56.1 |
-| start-up, iref on time / late (us) | at most 10 | 2.96 / 2.90 | 3.15 / 3.10 | 2.86 / 2.80 | 3.03 / 2.97 | 2.79 / 2.72 |
-| gain sign at 0.3 V control, 1.98 V, 40 samples (share) | at least 0.95 | | | | 1.0 | 1.0 |
-| gain sign at 0 V control, 1.98 V, 40 samples (share) | at least 0.95 | | | | 1.0 | 1.0 |
-| gain at 0 and 0.2 V control against 0.3 V, at 1.62 / 1.98 V (dB) | within 1 | -0.35 / -0.33 | -0.28 / -0.26 | -0.41 / -0.40 | -0.40 / -0.32 | -0.53 / -0.50 |
+| start-up, iref on time / late (us) | at most 10 | 2.96 / 2.90 | 3.14 / 3.10 | 2.85 / 2.80 | 3.03 / 2.97 | 2.79 / 2.72 |
+| gain sign at 0.3 V control, 1.98 V, 40 samples (share) | at least 0.95 |  |  |  | 1.0 | 1.0 |
+| gain sign at 0 V control, 1.98 V, 40 samples (share) | at least 0.95 |  |  |  | 1.0 | 1.0 |
+| gain at 0 and 0.2 V control against 0.3 V, at 1.62 / 1.98 V (dB) | within 1 | -0.36 / -0.34 | -0.28 / -0.26 | -0.42 / -0.40 | -0.42 / -0.34 | -0.57 / -0.53 |
 | bandgap loop phase margin (deg) | at least 45 | 61.9 | 60.0 | 65.1 | 59.1 | 64.9 |
-| clamp loop phase margin at 0 V control (deg) | at least 45 | 64.6 | 64.9 | 68.5 | 60.6 | 65.4 |
+| clamp loop phase margin at 0 V control (deg) | at least 45 | 64.7 | 64.9 | 68.5 | 60.6 | 65.4 |
 | bandgap start-up, iref on time / late (us) | at most 10 | 7.55 / 7.49 | 8.76 / 8.72 | 7.71 / 7.66 | 6.43 / 6.37 | 5.78 / 5.70 |
-| spread of the bandgap tap, 40 samples (sigma / mean) | at most 0.015 | | 0.0116 | | | |
-| control bandwidth at vctrl = 0.35 / 0.8 V (MHz) | at least 1 | 3.01 / 3.57 | 2.99 / 3.76 | 2.65 / 3.09 | 3.42 / 4.07 | 2.84 / 3.16 |
-| offset after calibration within 2 mV, high range, 40 samples (share) | at least 0.95 | | 1.0 | | | |
-| residual of a planted +40 / -40 mV offset (mV) | within 2 | 0.11 / -0.11 | 0.09 / -0.09 | 0.23 / -0.23 | 0.09 / -0.09 | 0.31 / -0.31 |
-| drift of the held correction over 10 ms (mV) | within 1 | | | -0.57 | | +0.03 |
-| track loop phase margin, at balance and with +40 / -40 mV planted, worst (deg) | at least 45 | 71.6 | 60.7 | 69.1 | 73.7 | 75.4 |
+| spread of the bandgap tap, 40 samples (sigma / mean) | at most 0.015 |  | 0.0121 |  |  |  |
+| control bandwidth at vctrl = 0.35 / 0.8 V (MHz) | at least 1 | 3.01 / 3.57 | 2.99 / 3.76 | 2.65 / 3.09 | 3.42 / 4.06 | 2.84 / 3.16 |
+| offset after calibration within 2 mV, high range, 40 samples (share) | at least 0.95 |  | 1.0 |  |  |  |
+| residual of a planted +40 or -40 mV offset (mV) | within 2 | +-0.11 | +-0.09 | +-0.23 | +-0.09 | +-0.31 |
+| drift of the held correction over 10 ms (mV) | within 1 |  |  | -0.57 |  | +0.03 |
+| track loop phase margin, at balance and with +40 / -40 mV planted, worst (deg) | at least 45 | 71.6 | 60.8 | 69.1 | 73.7 | 75.4 |
 | sense amplifier common-mode loop margin (deg) | at least 45 | 93.3 | 86.8 | 98.7 | 88.5 | 89.8 |
 | share of a 10 MHz tone past the input short (%) | at most 2 | 0.85 | 1.20 | 1.20 | 0.62 | 0.65 |
-| residual shift by a full-scale 10 MHz tone during a calibration (mV) | within 0.2 | -0.026 | -0.050 | | | |
-| whole IP: offset after a calibration at 20 MHz, 40 mV planted (mV) | within 2 | -0.12 | -0.09 | -0.23 | -0.10 | -0.31 |
-| whole IP: rst_n release to done at 20 MHz (us) | at most 25 | 13.13 | 13.13 | 13.13 | 13.13 | 13.13 |
-| whole IP: tone step after the calibration (dB) | 12 within 1.5 | 12.30 | 12.16 | 12.09 | 12.40 | 12.32 |
-| sequencer testbench: failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | |
-| sequencer routed on sky130hd: violations | 0 | 0 | | | | |
-| sequencer setup / hold slack at 20 MHz, slow / fast Liberty (ns) | at least 0 | 28.34 / 29.53, 0.921 / 0.283 | | | | |
-| span step at 0.8 V control, high range (dB) | 11 to 13 | 11.97 | 12.10 | 12.15 | 11.74 | 11.76 |
-| settling after a span change, input quiet, rise / fall (us) | at most 5 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| residual shift by a full-scale 10 MHz tone during a calibration (mV) | within 0.2 | -0.026 | -0.050 |  |  |  |
+| whole IP: offset after a calibration from the release of rst_n at 20 MHz, 40 mV planted (mV) | within 2 | -0.12 | -0.09 | -0.23 | -0.10 | -0.31 |
+| whole IP: rst_n release to done at 20 MHz (us) | at most 25 | 23.13 | 23.13 | 23.13 | 23.13 | 23.13 |
+| whole IP: tone step after the calibration (dB) | 12 within 1.5 | 12.29 | 12.15 | 12.09 | 12.40 | 12.32 |
+| whole IP: offset after the calibration that a rising enable starts (mV) | within 2 | -0.12 | -0.09 | -0.23 | -0.09 | -0.31 |
+| whole IP: rising enable to done at 20 MHz (us) | at most 25 | 23.13 | 23.13 | 23.13 | 23.13 | 23.13 |
+| whole IP: tone step after that calibration (dB) | 12 within 1.5 | 12.29 | 12.15 | 12.09 | 12.40 | 12.32 |
+| sequencer testbench: failed checks / unknown outputs | 0 / 0 | 0 / 0 |  |  |  |  |
+| sequencer routed on sky130hd: violations | 0 | 0 |  |  |  |  |
+| sequencer setup / hold slack at 20 MHz, slow / fast Liberty (ns) | at least 0 | 28.34 / 29.53, 0.920 / 0.276 |  |  |  |  |
+| span step at 0.8 V control, high range (dB) | 11 to 13 | 11.97 | 12.10 | 12.15 | 11.74 | 11.77 |
+| settling after a span change, input quiet, rise / fall (us) | at most 5 | 0 | 0 | 0 | 0 | 0 |
 | bandwidth with span at 1 (MHz) | at least 30 | 62.0 | 58.2 | 52.7 | 73.6 | 66.0 |
-| bandwidth with span at 1 at 85 C, 1.62 V (MHz) | at least 30 | 58.2 | 52.7 | 52.7 | 65.2 | 65.2 |
+| bandwidth with span at 1 at 85 C, 1.62 V (MHz) | at least 30 | 58.1 | 52.7 | 52.7 | 65.2 | 65.2 |
 | linearity over +-1 V of input with span at 1 (% of full scale) | at most 2 | 0.49 | 0.76 | 0.52 | 0.49 | 0.37 |
-| total range at 1.62 V, high range and span 0 at 1.3 V over low range and span 1 at 0.3 V (dB) | at least 45 | 49.35 | 49.41 | 49.47 | 49.08 | 49.77 |
+| total range at 1.62 V, high range and span 0 at 1.3 V over low range and span 1 at 0.3 V (dB) | at least 45 | 49.35 | 49.41 | 49.49 | 49.06 | 49.77 |
+| power-down supply current, clk at 10 MHz, higher of iref flowing and stopped (uA) | at most 1 at tt, 10 at every corner | 0.24 | 0.22 | 0.26 | 0.23 | 0.52 |
+| wake: enable to output common mode within 20 mV and gain within 0.5 dB (us) | at most 10 | 6.0 | 7.0 | 7.2 | 5.0 | 5.2 |
+| residual of a planted 40 mV after a calibration from hold nodes at vss (mV) | within 2 | -0.11 | -0.09 | -0.23 | -0.09 | -0.31 |
 
-Every figure of the table comes from `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic, vga_cal in the channel of every bench. The datasheet's table beside it gives the same rows with every block schematic (`make schematic-runs`, outside CI). `signoff run signoff/core.toml` gives the same linearity on the extracted core alone. The rows from the gain sign down are the project's own. The model row compares the real-number model, fitted from block runs at the corner, with the model bench's own run of the whole channel, and the HD3 row is the model's figure (doc/model.rst). The start-up times are counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late), the channel's when both output and V3/V4 common modes are within 20 mV of final, the bandgap's when its tap is within 1 % of final. The calibration rows are described below (Offset calibration), and the sequencer's rows run once, as logic and flow have no process corner of their own. The span rows close the table (Gain steps above). The nominal channel is symmetric, so a span change moves the differential output by under 1 mV and the settling reads 0; the row bites on an asymmetry between the two shunts, and the planted fault of one side's switch driven from the wrong phase of span fails the span step row at every corner in the sign-off's fault check.
+Every figure of the table comes from `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic, vga_cal in the channel of every bench. The start-up rows and the six whole-IP rows were rerun with `signoff sim signoff/vga.toml startup calrun` at the five corners after their decks changed (the start-up bench now holds track high as the sequencer does in reset, and the calrun bench reads both residuals in the high range), and those reruns give their figures. The power-down rows close the table (section Power-down). The datasheet's table beside it gives the same rows with every block schematic (`make schematic-runs`, outside CI). `signoff run signoff/core.toml` gives the same linearity on the extracted core alone. The rows from the gain sign down are the project's own. The model row compares the real-number model, fitted from block runs at the corner, with the model bench's own run of the whole channel, and the HD3 row is the model's figure (doc/model.rst). The start-up times are counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late), the channel's when both output and V3/V4 common modes are within 20 mV of final, the bandgap's when its tap is within 1 % of final. The calibration rows are described below (Offset calibration), and the sequencer's rows run once, as logic and flow have no process corner of their own. The span rows close the table (Gain steps above). The nominal channel is symmetric, so a span change moves the differential output by under 1 mV and the settling reads 0; the row bites on an asymmetry between the two shunts, and the planted fault of one side's switch driven from the wrong phase of span fails the span step row at every corner in the sign-off's fault check.
 
 In the yield run all 40 samples pass at ss_cold. The worst sample spans 22.79 dB, and the output offset at full control has a sigma of 7.0 mV, its worst sample at -22.0 mV. The V3 - V4 offset at vctrl = 0.3 V has a sigma of 1.15 mV, up from 0.98 mV before the control fold mirrors were shortened for bandwidth (`signoff sim signoff/vga.toml mismatch --corner ss_cold --samples 40`, core extracted). Every sample prints its offsets and span in the mismatch bench's log.
 
 Magic extracts the p-well pockets only as area capacitance, 0.12 fF/um2 against the 0.29 fF/um2 of the kit's pw2dn junction at tt. `make wells CORNER=ss_hot` runs the ac bench again with the difference added at X and Y of every cell of the extracted core, as kit n+ diffusion diodes sized for the pw2dn zero-bias capacitance (the pw2dn model itself injects false current). The bandwidth moves from 53.25 to 53.19 MHz at ss_hot and from 63.24 to 63.16 MHz at tt, because X and Y are low-impedance nodes.
 
-The headroom bench gates nothing and shows the margin of each line of the headroom table in the architecture (Architecture of the variable-gain IF amplifier, section Headroom and device flavours), together with the lines the cascoded output mirrors added. It reads device thresholds inside the core, so `make headroom` runs it on the schematic core. At tt and ss_cold:
+The headroom bench gates nothing and shows the margin of each line of the headroom table in the architecture (Architecture of the variable-gain IF amplifier, section Headroom and device flavours), together with the lines the cascoded output mirrors added. It reads device thresholds inside the core, so `make headroom` runs it on the schematic core. At tt and ss_cold, with the power-down switches in place (`signoff sim signoff/vga.toml headroom --schematic` at each corner):
 
 | line | limit | tt | ss_cold |
 |---|---|---|---|
-| MP1 drain, D under Y + abs(Vtp) - 50 mV at the peak cell current | margin above 0 | 405 mV | 108 mV |
-| IB sink drain voltage | at least 75 mV | 532 mV above | 133 mV above |
-| servo pass device, vdd - vtop | at least 0.15 V | 281 mV above | 414 mV above |
-| fold input cascode, output cascode, mirror | margin above 0 | 237, 440, 130 mV | 355, 347, 78 mV |
-| range switch overdrive in the low range | at least 0.2 V | 187 mV above | 33 mV above |
-| core cell current against the replica's target | | -0.58 % | -0.92 % |
+| MP1 drain, D under Y + abs(Vtp) - 50 mV at the peak cell current | margin above 0 | 407 mV | 110 mV |
+| IB sink drain voltage | at least 75 mV | 533 mV above | 134 mV above |
+| servo pass device, vdd - vtop | at least 0.15 V | 280 mV above | 413 mV above |
+| fold input cascode, output cascode, mirror | margin above 0 | 237, 441, 130 mV | 355, 348, 78 mV |
+| range switch overdrive in the low range | at least 0.2 V | 188 mV above | 34 mV above |
+| core cell current against the replica's target | | -0.95 % | -1.16 % |
 
 The corners that the specification's ranges allow beyond the sign-off's own (fast process at 1.62 V, slow at 1.98 V, and passives against the process) are in doc/crossings.rst. The noise, intermodulation, HD3 and supply rejection that the datasheet quotes are measured at tt outside CI and described in doc/measurements.rst. The transistor HD3 at tt is -54.7 dBc (`make hd3`), and the model's is -54.9 dBc.
 
 ## CPU time
 
-CPU time of every bench of signoff/vga.toml at ss_cold, one ngspice thread, as the user and system time of `signoff sim signoff/vga.toml BENCH --corner ss_cold` on this machine with other runs beside it (so a few seconds of each are the signoff command's own work). A bench whose rows run elsewhere was timed where its rows run, and a bench with mismatch rows was timed with its 40 samples.
+CPU time of every bench of signoff/vga.toml at ss_cold, one ngspice thread, as the user and system time of `signoff sim signoff/vga.toml BENCH --corner ss_cold` on this machine with other runs beside it (so a few seconds of each are the signoff command's own work). A bench whose rows run elsewhere was timed where its rows run, and a bench with mismatch rows was timed with its 40 samples. calrun, model, sweep, reference, powerdown, wake and cal_start were timed after the power-down work (the sweep and the model bench now take each operating point from their ac runs, and the reference bench's samples stop after the taps); the other benches keep the times measured before it.
 
 | bench | CPU time (s) | notes |
 |---|---|---|
-| reference | 1436 | 40 samples for the spread row |
 | calibration | 351 | 40 samples |
 | mismatch | 262 | 40 samples |
 | polarity | 226 | 40 samples at ff_cold (its rows run at ff_cold and ff_hot) |
-| model | 200 | block runs, the channel sweep in both spans and ranges, Icarus |
-| sweep | 170 | at 1.62 and 1.98 V |
+| calrun | 208 | the sequencer in Icarus, a release of rst_n and a wake from power-down, 62 us |
+| model | 130 | block runs, the channel sweep in both spans and ranges, Icarus |
 | linearity | 121 | the core's DC sweep and the whole channel with span at 1 |
-| calrun | 81 | the sequencer in Icarus; 903 s with its cells at transistor level (`make calrun-cells`) |
+| powerdown | 105 | the whole IP with the sequencer's cells at transistor level; the mean of a run of four corners side by side |
+| reference | 93 | 40 samples for the spread row, each stopping after the taps |
+| sweep | 89 | at 1.62 and 1.98 V |
 | ramp | 70 | |
 | calsignal | 48 | two calibrations of 15 us |
 | tone | 45 | |
@@ -153,8 +163,10 @@ CPU time of every bench of signoff/vga.toml at ss_cold, one ngspice thread, as t
 | span | 25 | |
 | ac | 17 | the corner and 85 C at 1.62 V |
 | cal_range | 13 | |
+| wake | 11 | |
 | hold | 11 | at ss_hot (its rows run at ss_hot and ff_hot) |
 | power | 10 | |
+| cal_start | 9 | |
 | control_bandwidth | 9 | |
 | range | 9 | |
 | cmfb | 7 | |
@@ -166,15 +178,33 @@ A whole `make test` (the Tcl tests, both sign-off configurations with their faul
 
 ## Offset calibration
 
-vga_cal holds the input short (a pMOS switch between v1 and v2), a sense amplifier of twelve 10/10 um lvt units a side that reaches voutp and voutn through CMOS switches closed only while sense_en is high, and a pMOS memory device on each output (8/1, 5 kOhm of res_high_po degeneration, 10 uA at balance). While track is high the sense amplifier drives the two memory gates in antiphase, and its outputs carry their own common-mode loop, so that the two integrators cannot drift apart in common mode. In hold the gates keep their voltage on 3 pF MIM capacitors behind CMOS switches of an nfet_01v8_lvt and a pfet_01v8 at l=2, with half-size dummies driven in antiphase. The sequencer (rtl/vga_cal_seq.sv) runs 40 periods of settling with the input shorted, 200 of track and 20 for the switch charge, 13.15 us at 20 MHz, with the high range selected throughout. doc/datasheet.md gives the figures, and doc/design_review.rst the review of the plan (C1 to C6).
+vga_cal holds the input short (a pMOS switch between v1 and v2), a sense amplifier of twelve 10/10 um lvt units a side that reaches voutp and voutn through CMOS switches closed only while sense_en is high, and a pMOS memory device on each output (8/1, 5 kOhm of res_high_po degeneration, 10 uA at balance). While track is high the sense amplifier drives the two memory gates in antiphase, and its outputs carry their own common-mode loop, so that the two integrators cannot drift apart in common mode. In hold the gates keep their voltage on 3 pF MIM capacitors behind CMOS switches of an nfet_01v8_lvt and a pfet_01v8 at l=2, with half-size dummies driven in antiphase. The sequencer (rtl/vga_cal_seq.sv) runs 40 periods of settling with the input shorted, 200 of track and 20 for the switch charge, 13.15 us at 20 MHz, with the high range selected throughout. After every start (a release of rst_n or a rising enable) it first counts 200 periods with track high and the short and sense amplifier off, while the channel wakes, so done rises 23.1 us after the start at 20 MHz. doc/datasheet.md gives the figures, and doc/design_review.rst the review of the plan (C1 to C6).
 
-The sequencer synthesises to 77 cells of sky130_fd_sc_hd (17 flops) and to 93 cells once the flow has added its clock tree and hold buffers, 1,087 um2 of cells on an 80 x 80 um die. circuits/vga_cal_seq.spice is typed from the synthesised netlist by circuits/vga_cal_seq_spice.tcl, and circuits/vga_cal_seq_gates.v is the same netlist for Icarus, written by circuits/vga_cal_seq_gates.tcl (both by `make seq-spice`). The flow bench fails when a fresh synthesis would give a different one of either.
+The sequencer synthesises to 102 cells of sky130_fd_sc_hd (18 flops and the kit's clock-gating cell on enable) and to 124 cells once the flow has added its clock tree and hold buffers, 1,301 um2 of cells on an 80 x 80 um die. circuits/vga_cal_seq.spice is typed from the synthesised netlist by circuits/vga_cal_seq_spice.tcl, and circuits/vga_cal_seq_gates.v is the same netlist for Icarus, written by circuits/vga_cal_seq_gates.tcl (both by `make seq-spice`). The flow bench fails when a fresh synthesis would give a different one of either.
 
-The calrun bench, which CI runs at every corner, simulates the whole IP with the gate netlist in Icarus inside ngspice (d_cosim, circuits/vga_cal_seq_cosim.spice). The clock is made on the digital side, and short, track, track_n, sense_en, range_sel and done reach the channel through kit buffer cells at transistor level on the IP's supply, each with the drive of the cell behind that pin, so the channel sees real drivers while no cell inside the sequencer adds to the analog solution. The Makefile compiles the netlist with the kit's cell models into build/vga_cal_seq_gates.vvp before any sign-off. The earlier form, with the 77 cells at transistor level through circuits/vga_ip.spice, runs outside CI as `make calrun-cells`: at ss_cold it gives a residual within 3.3 uV and done within 1.7 ns of the Icarus form, for 903 s of CPU against 87 s (doc/calrun_cells.txt, doc/measurements.rst). That cells form has no clock tree, so it drives clk with 100 ps edges. Run at transistor level (`make seq-clock`, no wire capacitance), the sequencer draws 4.5 uA at tt while clocked at 20 MHz and 1.1 nA with its clock stopped (10.7 nA at ff_hot).
+The calrun bench, which CI runs at every corner, simulates the whole IP with the gate netlist in Icarus inside ngspice (d_cosim, circuits/vga_cal_seq_cosim.spice). The clock is made on the digital side, and short, track, track_n, sense_en, range_sel and done reach the channel through kit buffer cells at transistor level on the IP's supply, each with the drive of the cell behind that pin, so the channel sees real drivers while no cell inside the sequencer adds to the analog solution. The Makefile compiles the netlist with the kit's cell models into build/vga_cal_seq_gates.vvp before any sign-off. The earlier form, with the cells at transistor level through circuits/vga_ip.spice, runs outside CI as `make calrun-cells` with the release of rst_n alone (doc/calrun_cells.txt, doc/measurements.rst). That cells form has no clock tree, so it drives clk with 100 ps edges. Run at transistor level (`make seq-clock`, no wire capacitance), the sequencer draws 6.3 uA at tt while it calibrates at 20 MHz, 1.35 nA with its clock stopped after done, and 71 nA held in reset with enable low and clk at 10 MHz (142 nA at 20 MHz), where the clock-gating cell's own input stage is all that still switches.
 
 Every channel bench starts from the calibrated state, as the IP always runs. A transient bench solves its operating point with the short, the sense amplifier and track on, which is the balance that a quiet calibration reaches, and releases track at the start and the short and sense amplifier 1 us later, in the sequencer's order. A small-signal bench first solves that operating point, then holds each hold node at its calibrated voltage through 1 GOhm from a bench source while the phases are off, because an ac analysis solves its own operating point and the open track switches would leave the hold nodes to leakage (doc/measurements.rst). Only the untrimmed yield bench (mismatch) keeps the phases off throughout.
 
 The input short is a pfet_01v8 of w=24. It lets through at most 1.2 % of a 10 MHz tone at any corner (row calibration_short), so a full-scale tone at the input during a calibration moves the residual by 0.05 mV at ss_cold (row calibration_signal, calsignal bench). The track loop keeps at least 60.7 deg of margin at balance and with 40 mV of offset planted either way.
+
+## Power-down
+
+With enable at 0 the IP is off. vga_bias buffers the pin into en and en_n, and each block turns its own currents off.
+
+| block | in power-down |
+|---|---|
+| vga_bias | master gate line of the reference mirror to vss, so a reference current that keeps flowing leaves through the pin's resistor and that switch; nb and nbias to vss, pbias to vdd |
+| vga_ctrl | bandgap mirror gate to vdd with the start-up node held low, clamp follower gate to vss, control divider foot opened |
+| vga_replica | pass device gate and vtop to vdd, so MN2 holds Y high in every cell |
+| vga_top | bias resistors of V1 and V2 hung from a switched top that falls to vss, so MN1 of every cell is off |
+| vga_att | span gate made span NAND en, so the switches open, and the shunts held at the switched top through transmission gates |
+| vga_out | cascode string opened and cb to vss, outa and outb to vss, cmc to vdd, voutp and voutn pulled to vss |
+| vga_cmfb | vdd/2 divider opened at its top |
+| vga_cal | park string opened; the memory devices are turned off by their gates, which the parked sense outputs charge to vdd while track is high |
+| vga_cal_seq | held in reset with track high and short, sense_en and done low; its clock stopped inside by the kit's clock-gating cell |
+
+The series switches that carry a current (the control divider's foot, the divider tops and the cascode and park strings) move no margin of the headroom bench by more than 0.9 mV at any corner (doc/measurements.rst). With enable at 1 none of this draws current. The powerdown bench runs the whole IP with the sequencer's cells at transistor level and clk at 10 MHz, and the wake bench starts the channel from power-down with the hold nodes where the sequencer leaves them. Every start, including a rising enable, is followed by the wake count and a calibration, which the calrun bench shows at every corner (Offset calibration above, and doc/datasheet.md, section Power-down and wake). A planted slip that leaves the CMFB divider's top on vdd is caught by the power-down row at every corner in the sign-off's fault check.
 
 ## Control reference
 

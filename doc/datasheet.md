@@ -1,6 +1,6 @@
 # Aloft-Gain variable-gain IF amplifier, datasheet
 
-Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a portable receiver, built on SKY130 for a 1.62 to 1.98 V supply and -20 to 85 C. A four-quadrant multiplier of four low-voltage composite cells multiplies the AC-coupled IF input by a control difference that a control interface derives from vctrl. The product current is folded into poly resistor loads, so each range gives more than 25 dB of continuous gain over 0.3 to 1.3 V of control, and a range pin drops the gain by 12 dB. A span pin divides the input by four in front of the core, which widens the input full scale to +-1 V differential and drops the gain by another 12 dB, so the gain is set in three digital steps and continuously within each. A small bandgap sets the control zero and holds the gain at its 0.3 V value below 0.3 V. The IP takes 1.27 mW at 1.8 V and needs a 10 uA reference current. An offset calibration, run by a small synthesised sequencer on a reset release or a rising cal, cancels the output offset at the operating gain and holds the correction as a current.
+Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a portable receiver, built on SKY130 for a 1.62 to 1.98 V supply and -20 to 85 C. A four-quadrant multiplier of four low-voltage composite cells multiplies the AC-coupled IF input by a control difference that a control interface derives from vctrl. The product current is folded into poly resistor loads, so each range gives more than 25 dB of continuous gain over 0.3 to 1.3 V of control, and a range pin drops the gain by 12 dB. A span pin divides the input by four in front of the core, which widens the input full scale to +-1 V differential and drops the gain by another 12 dB, so the gain is set in three digital steps and continuously within each. A small bandgap sets the control zero and holds the gain at its 0.3 V value below 0.3 V. The IP takes 1.27 mW at 1.8 V and needs a 10 uA reference current. An offset calibration, run by a small synthesised sequencer after every start and on a rising cal, cancels the output offset at the operating gain and holds the correction as a current. An enable pin turns the whole IP off between bursts, and every wake ends with a fresh calibration.
 
 ```
             +---------------------------- vga_top ----------------------------+
@@ -16,16 +16,18 @@ Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a
             |   ^ vtop                             +-----+ | memory    |    | sense_en
            +-------------+     +----------+                +-----------+    |
            | vga_replica |<----| vga_bias |<------------------------- iref  |
-           +-------------+     +----------+  nb, nbias, pbias to every block|
+           +-------------+     +----------+<----------------------- enable  |
+            |  nb, nbias, pbias, and en, en_n for power-down, to every block|
             |  on v1 and v2: the input short of vga_cal, and vga_att, a     |
             |  switched 7.8 pF shunt on each gate to vdd <--------- span    |
             +---------------------------------------------------------------+
 
             +---------------------- vga_ip ----------------------+
  inp, inn, vctrl, span, iref ------------------>+----------+     |
-            |   +-------------+   range_sel     | vga_top  |-----------> voutp, voutn
+ enable ----------------+---------------------->|          |     |
+            |   +-------v-----+   range_sel     | vga_top  |-----------> voutp, voutn
  range -------->| vga_cal_seq |---------------->|          |     |
- clk, rst_n --->| 77 cells of |   short, track, |          |     |
+ clk, rst_n --->| 102 cells of|   short, track, |          |     |
  cal ---------->| sky130_fd_  |   track_n,      |          |     |
             |   | sc_hd       |   sense_en      |          |     |
             |   |             |---------------->|          |     |
@@ -42,11 +44,12 @@ Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a
 | vctrl | analog | input | 0 to vdd, gain law over 0.3 to 1.3 V | 120 kOhm to vss, gain rises with vctrl, held below 0.3 V |
 | range | digital | input | CMOS level | 1 selects the high range, 0 the low range (12 dB down); the high range is selected while a calibration runs |
 | span | digital | input | CMOS level | 0 for the normal input span, 1 for the wide span (input divided by four, gain 12 dB down) |
-| clk | digital | input | CMOS level, 20 MHz at most | calibration clock, 10 MHz nominal; runs from two periods before a rising cal or a release of rst_n until done rises, may stop while done is high |
-| rst_n | digital | input | CMOS level | active-low reset, asserted at once, released on the second clock edge; its release starts a calibration |
+| enable | digital | input | CMOS level | 1 runs the IP, 0 powers it down (section Power-down and wake); a rising enable starts the wake count and then a calibration |
+| clk | digital | input | CMOS level, 20 MHz at most | calibration clock, 10 MHz nominal; runs from two periods before a rising cal, a rising enable or a release of rst_n until done rises, may stop while done is high or enable is 0 |
+| rst_n | digital | input | CMOS level | active-low reset, asserted at once, released on the second clock edge; its release starts the wake count and then a calibration |
 | cal | digital | input | CMOS level | a rising edge starts a calibration; held high for at least two clock periods; ignored while a calibration runs |
 | done | digital | output | CMOS level | high once a calibration has ended and the correction is held |
-| voutp, voutn | analog | output | common mode vdd/2, +-0.27 V differential full scale | specified with 0.5 pF on each pin |
+| voutp, voutn | analog | output | common mode vdd/2, +-0.27 V differential full scale | specified with 0.5 pF on each pin; pulled to vss in power-down |
 | iref | current | input | 10 uA | sunk into the pin from a source at vdd |
 | vdd | supply | | 1.62 to 1.98 V | |
 | vss | ground | | 0 V | |
@@ -236,19 +239,21 @@ With mismatch the supply rejection hardly moves (the 20-sample table above), bec
 
 ## Offset calibration
 
-The untrimmed output offset at full control has a sigma of about 7 mV at ss_cold, and its worst sample reaches about -22 mV (row yield). A calibration cancels it at the operating gain and holds the correction as a current, in the switched-current memory of "Performance Improvement of Current Memory for Low Power Wireless Communication MODEM" (Sections II and III). It runs on the release of rst_n or a rising cal, needs no input from the user beyond a running clock, and leaves nothing on the outputs between calibrations.
+The untrimmed output offset at full control has a sigma of about 7 mV at ss_cold, and its worst sample reaches about -22 mV (row yield). A calibration cancels it at the operating gain and holds the correction as a current, in the switched-current memory of "Performance Improvement of Current Memory for Low Power Wireless Communication MODEM" (Sections II and III). It runs after every start (a release of rst_n or a rising enable) and on a rising cal, needs no input from the user beyond a running clock, and leaves nothing on the outputs between calibrations.
 
-During a calibration the sequencer (vga_cal_seq, 77 cells of sky130_fd_sc_hd) selects the high range whatever the range pin says, shorts V1 to V2 behind the coupling capacitors and turns on a sense amplifier that reaches voutp and voutn through series switches. After the output has settled it closes the memory switches (track). The sense amplifier then drives the gates of two pMOS memory devices, one feeding each output, in antiphase until the output difference is null. The switches open (hold), and after the switch charge has settled the short and the sense amplifier are released and done rises. Track always ends before the short is released, so the input never reaches a tracking memory, and a cal that rises while a calibration runs is ignored. The held correction is a current into the loads, so it holds across a range change, but it does not follow the part of the offset that moves with vctrl.
+During a calibration the sequencer (vga_cal_seq, 102 cells of sky130_fd_sc_hd) selects the high range whatever the range pin says, shorts V1 to V2 behind the coupling capacitors and turns on a sense amplifier that reaches voutp and voutn through series switches. After the output has settled it closes the memory switches (track). The sense amplifier then drives the gates of two pMOS memory devices, one feeding each output, in antiphase until the output difference is null. The switches open (hold), and after the switch charge has settled the short and the sense amplifier are released and done rises. Track always ends before the short is released, so the input never reaches a tracking memory, and a cal that rises while a calibration runs is ignored. The held correction is a current into the loads, so it holds across a range change, but it does not follow the part of the offset that moves with vctrl.
 
 | phase | clock periods | at 20 MHz (us) | at 10 MHz (us) |
 |---|---|---|---|
-| cal or the release of rst_n to busy (synchroniser) | 3 edges | 0.15 | 0.3 |
+| cal, the release of rst_n or a rising enable to busy (synchroniser) | 3 edges | 0.15 | 0.3 |
+| wake, after a start only: track high, short and sense amplifier off | 200 | 10.0 | 20.0 |
 | settle: short and sense amplifier on | 40 | 2.0 | 4.0 |
 | track | 200 | 10.0 | 20.0 |
 | hold: switch charge settles | 20 | 1.0 | 2.0 |
-| whole calibration, to done | 263 | 13.15 | 26.3 |
+| a calibration on cal, to done | 263 | 13.15 | 26.3 |
+| a start, to done | 463 edges | 23.1 | 46.3 |
 
-The counts are parameters of rtl/vga_cal_seq.sv. The track loop has a time constant of 0.41 us at ss_hot, its slowest corner, and the first calibration after power-up (hold nodes still at vdd) settles within 6.0 us there, so 10 us of track leaves margin at 20 MHz. clk must run from two periods before a rising cal or a release of rst_n until done rises, cal must stay high for two periods, and clk may stop while done is high, which keeps the clock out of the IF band between calibrations.
+The counts are parameters of rtl/vga_cal_seq.sv, and the sequencer's testbench checks each of them in clock periods. A start counts the wake time first, because the bandgap can take 8.8 us to settle after the supply or enable rises, and a calibration must not track a channel that is still starting. The track loop has a time constant of 0.41 us at ss_hot, its slowest corner, and the first calibration after power-up (hold nodes still at vdd) settles within 6.0 us there, so 10 us of track leaves margin at 20 MHz. clk must run from two periods before a rising cal, a rising enable or a release of rst_n until done rises, cal must stay high for two periods, and clk may stop while done is high, which keeps the clock out of the IF band between calibrations.
 
 The picture shows one calibration of the whole IP (vga_ip, the sequencer as typed standard cells at transistor level, the cells form) after the release of rst_n, with 40 mV of output offset planted by a current source at the outputs and the range pin held low throughout.
 
@@ -261,9 +266,11 @@ The picture shows one calibration of the whole IP (vga_ip, the sequencer as type
 | the same samples read in the low range (mV) | -0.17 | sigma 0.08 | +0.21 | calibration |
 | step at hold, the same samples (uV) | -7 | sigma 5 | +18 | calibration |
 | residual of a planted +40 or -40 mV, every corner (mV) | -0.31 | +-0.11 | +0.31 | cal_range |
-| whole IP after a calibration by the sequencer, 40 mV planted, every corner (mV) | -0.31 | -0.12 | -0.09 | calrun (Icarus form) |
-| release of rst_n to done at 20 MHz, every corner (us) | 13.13 | 13.13 | 13.13 | calrun (Icarus form) |
-| tone step through the whole IP after the calibration (dB) | 12.09 | 12.30 | 12.40 | calrun (Icarus form) |
+| whole IP after a calibration by the sequencer from the release of rst_n, 40 mV planted, every corner (mV) | -0.31 | -0.12 | -0.09 | calrun (Icarus form) |
+| the same after a rising enable from power-down, every corner (mV) | -0.31 | -0.12 | -0.09 | calrun (Icarus form) |
+| release of rst_n or rising enable to done at 20 MHz, every corner (us) | 23.13 | 23.13 | 23.13 | calrun (Icarus form) |
+| tone step through the whole IP after either calibration (dB) | 12.09 | 12.29 | 12.40 | calrun (Icarus form) |
+| residual of a planted 40 mV after a calibration from hold nodes at vss, every corner (mV) | -0.31 | -0.11 | -0.09 | cal_start |
 | drift of the held correction over 10 ms at 85 C (mV) | -0.57 (ss_hot) | | +0.03 (ff_hot) | hold |
 | track loop phase margin, at balance and with +40 or -40 mV planted, every corner (deg) | 60.7 | 71.6 | 75.4 | cal_stability |
 | share of a 10 MHz tone past the input short, every corner (%) | 0.62 | 0.85 | 1.20 | cal_stability |
@@ -271,7 +278,7 @@ The picture shows one calibration of the whole IP (vga_ip, the sequencer as type
 | track loop gain at DC, every corner (dB) | 43.5 | 50.2 | 51.7 | cal_stability |
 | track loop unity gain, every corner (kHz) | 389 | 521 | 634 | cal_stability |
 
-The runs are the benches of `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic. Typ is the tt figure, or the sigma where the row is a set of mismatch samples. The benches calibration, cal_range, hold, cal_stability and calsignal drive short, track, track_n and sense_en from sources with the sequencer's timing. calrun runs the sequencer itself, as its synthesised gate netlist in Icarus inside ngspice, whose outputs reach the channel through kit buffer cells at transistor level (the Icarus form). The same bench with the 77 cells at transistor level (the cells form, `make calrun-cells`, doc/calrun_cells.txt) agrees within 3.3 uV on the residual and 1.7 ns on the time to done at ss_cold, and within 7.4 uV and 1.9 ns at ff_cold. The picture above and `make calrun-step` come from the cells form. The sequencer's own checks are in the README (logic and flow rows). Most of the drift is ngspice's default gmin of 1 pS on each junction of the hold nodes. Trial runs of the hold bench with gmin at 1e-15 S, made while the block was sized and not kept as a bench, drifted by at most 0.08 mV, so the table's figures are an upper bound.
+The runs are the benches of `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic. Typ is the tt figure, or the sigma where the row is a set of mismatch samples. The benches calibration, cal_range, hold, cal_stability and calsignal drive short, track, track_n and sense_en from sources with the sequencer's timing. calrun runs the sequencer itself, as its synthesised gate netlist in Icarus inside ngspice, whose outputs reach the channel through kit buffer cells at transistor level (the Icarus form). The same bench with the 102 cells at transistor level and the release of rst_n alone (the cells form, `make calrun-cells`, doc/calrun_cells.txt) gives -0.092 mV and 23.126 us at ss_cold against -0.088 mV and 23.127 us in the Icarus form. The picture above and `make calrun-step` come from the cells form of the sequencer before the wake count went in (13.13 us to done), and were not rerun with it. The sequencer's own checks are in the README (logic and flow rows). Most of the drift is ngspice's default gmin of 1 pS on each junction of the hold nodes. Trial runs of the hold bench with gmin at 1e-15 S, made while the block was sized and not kept as a bench, drifted by at most 0.08 mV, so the table's figures are an upper bound.
 
 The input short is a pfet_01v8 of w=24, about 140 Ohm at tt against the 8 kOhm of each coupling capacitor at 10 MHz, so a signal present at the input during a calibration barely reaches the core, and a full-scale 10 MHz tone moves the residual by 0.05 mV at ss_cold. Turning the sense amplifier's bias on and off kicks charge into the outputs. In a calrun at tt the output common mode moves by -89 / +45 mV when sense_en rises, before track, and by +133 / -35 mV when it falls, and settles within about 0.2 us either way. The hold nodes see that second edge only through the open track switches: their difference moves by at most 9 uV and ends within 0.3 uV of its value, and the residual moves by under 1 uV (doc/measurements.rst, run on the cells form with the first, narrower input short).
 
@@ -291,6 +298,25 @@ The hold switches pair an nfet_01v8_lvt half, whose gate sits below both termina
 The memory pair carries its 10 uA a side at all times, but the common-mode loop takes the same current off the output stage's pMOS sources, so the supply hardly moves. The power bench gives 1.27 mW at tt with vga_cal at rest (row power, from a transient), and its idle current is 1.8 uA above that of the channel without vga_cal, which is the current of the divider that parks the sense inputs. Over the 40 samples of the calibration bench at ss_cold the supply current after a calibration is 0.07 uA above the one before it, and the sense amplifier adds 13.7 uA while a calibration runs. The sequencer's typed netlist (`make seq-clock`, 10 fF on each output and no wire capacitance) draws 4.5 uA at tt while clocked at 20 MHz (4.0 uA at ss_cold, 5.2 uA at ff_hot) and 1.1 nA with its clock stopped (0.8 nA at ss_cold, 10.7 nA at ff_hot). With the sense switches open, vga_cal leaves the memory devices' drains and the open switches on the outputs, and the bandwidth at ss_hot is 52.0 MHz (row bandwidth), against 52.6 MHz before vga_cal and the shorter control mirrors came in together.
 
 The noise bench of `make datasheet-measurements` (doc/measurements.txt, tt, core extracted) puts 0.89 % of the output noise power over 1 to 20 MHz in vga_cal in the high range and 0.79 % in the low range, with the calibration at rest and its correction held. vga_att with span at 0 adds under 0.0001 %.
+
+## Power-down and wake
+
+With enable at 0 the IP draws leakage only. vga_bias buffers the pin into en and en_n, and every block holds its bias lines and loop nodes at the rail that turns its devices off: the master gate line of the reference mirror, nb and nbias go to vss and pbias to vdd, the bandgap's mirror gate goes to vdd with its start-up node held low, the clamp follower is turned off and the control divider's foot is opened, the servo's pass device gate and vtop go to vdd, and the dividers and bias strings of vga_out, vga_cmfb and vga_cal are opened by series switches. The bias resistors of V1 and V2 hang from a switched top that falls to vss, so MN1 of every cell is off, and the span shunts follow that top through their hold-ups, so the open span switches have no voltage across them. In the sequencer, enable resets the state at once and the kit's clock-gating cell stops the clock inside, so clk may keep running. The sequencer holds track high with the short and the sense amplifier off, which charges both hold nodes to vdd and turns the memory devices off by their own gates.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
+|---|---|---|---|---|---|---|
+| supply current with enable at 0, iref flowing (uA) | 0.243 | 0.218 | 0.264 | 0.230 | 0.519 | powerdown |
+| the same, iref stopped (uA) | 0.171 | 0.149 | 0.181 | 0.169 | 0.439 | powerdown |
+| wake, enable to output common mode within 20 mV and gain within 0.5 dB (us) | 6.0 | 7.0 | 7.2 | 5.0 | 5.2 | wake |
+| rising enable to done at 20 MHz (us) | 23.13 | 23.13 | 23.13 | 23.13 | 23.13 | calrun (Icarus form) |
+| iref pin with enable at 0 and 10 uA flowing (mV) | 219 | 238 | 262 | 183 | 200 | powerdown |
+| outputs with enable at 0 (mV) | 0.00 | 0.00 | 0.01 | 0.00 | 0.22 | powerdown |
+
+The powerdown and wake figures are from `signoff run signoff/vga.toml` (core extracted, every other block schematic), and the calrun figures from `signoff sim signoff/vga.toml calrun` at the five corners once its residual windows had moved into the high range.
+
+The powerdown bench runs the whole IP (vga_ip, the sequencer as its 102 typed cells at transistor level) with clk at 10 MHz, span at 0, range at 1 and vctrl at 0.8 V, and averages i(vdd) over 3.7 to 4.7 us after enable falls with the reference current flowing from its own supply, and again over 1.5 to 2.5 us after the reference current stops. The current is still falling slowly then (by about 0.02 to 0.04 uA over the first window), so these figures are upper bounds of the settled current. The sequencer's cells take 71 nA of it at tt with clk at 10 MHz (142 nA at 20 MHz), almost all in the clock-gating cell's own input stage, against 5.9 uA for a sequencer clocked in reset (`make seq-clock`, doc/measurements.rst). With a reference current that keeps flowing, it leaves the iref pin through the pin's 19 kOhm resistor and a switch to vss, so the pin sits near 0.2 V. The vctrl pin sinks 6.62 uA through the 120 kOhm control divider at 0.8 V while the IP runs (powerdown bench, tt) and 6 to 9 nA in power-down (7.2 nA at tt, still falling at the end of the run), because the divider's foot is open. Both outputs are pulled to vss by small nMOS devices, and the span, range and vctrl pins may take any level while enable is 0.
+
+On a rising enable the bandgap starts through its own start-up circuit, the bias lines follow, V1 and V2 recharge to vdd through their bias resistors (a time constant of about 0.25 us, 1.0 us with span at 1) and the loops settle. The bandgap is the slowest part, as after the supply ramp (row reference_startup, 5.7 to 8.8 us over the corners), and the gain follows it. The wake bench starts from power-down, solved as an operating point with enable at 0 and the hold nodes at vdd as the sequencer leaves them, and takes the final common mode and gain from the end of the same run (14 us, high range, vctrl = 0.8 V, a 5 MHz tone of 100 mVpp differential). The sequencer counts 200 periods of its clock after every start before it calibrates, 10 us at 20 MHz, so a start always calibrates a channel that has settled. From a rising enable to done takes 23.1 us at 20 MHz and 46.3 us at 10 MHz (463 clock edges, the sequencer's testbench). A fall of enable during a calibration ends it and discards the correction, and the next wake calibrates afresh. The calrun bench shows both starts at every corner, a release of rst_n with enable high and a rising enable after 3.5 us of power-down, each followed by the residual and a tone with the range toggled (rows calrun and calrun_wake). Left to leakage through a long power-down with the sequencer's track off, the hold nodes could come back at vss, where each memory device carries about 100 uA. A calibration started from there still ends within the residual limit (cal_start bench, row calibration_from_vss), though the sequencer never leaves them there.
 
 ## Model
 
@@ -319,4 +345,4 @@ The multiplier core is the one drawn block (102.1 x 79.1 um, 8,086 um2, DRC clea
 
 No block but the core has a layout, so every figure includes the core's extracted wiring and no other block's, vga_att's shunts and switches included. The sequencer's typed netlist carries no wire capacitance and no clock tree (the cells form of calrun drives clk with 100 ps edges for that reason), and the Icarus form of calrun runs the logic with the kit's unit-delay Verilog models. Noise, distortion and supply rejection were run at tt only. The model holds one supply per fit and has no noise or mismatch, and its only offset is one that a testbench sets.
 
-Every channel bench but the untrimmed yield bench starts from the calibrated state. The small-signal benches hold each hold node at its calibrated voltage through 1 GOhm from a bench source, which stands in for the held charge in an analysis that solves its own operating point (doc/measurements.rst). The start-up bench ramps the supply with the phases where the sequencer leaves them in reset, and the linearity bench's core-only circuit holds no vga_cal. The hold switch sweep of `make hold-switch` loads the switch with a stand-in for the sense output (1 MOhm and 30 fF), and the block's own step comes from the same run with the real block. The wide input span was run in the high range at mid and full control; the span step at the ends of the control range is not a row (the gate shares at 10 MHz that the ac bench of the same sign-off run prints give 11.79 to 12.14 dB at full control).
+Every channel bench but the untrimmed yield bench starts from the calibrated state. The small-signal benches hold each hold node at its calibrated voltage through 1 GOhm from a bench source, which stands in for the held charge in an analysis that solves its own operating point (doc/measurements.rst). The start-up bench ramps the supply with the phases where the sequencer leaves them in reset, and the linearity bench's core-only circuit holds no vga_cal. The hold switch sweep of `make hold-switch` loads the switch with a stand-in for the sense output (1 MOhm and 30 fF), and the block's own step comes from the same run with the real block. Power-down and wake were run on the nominal netlists at the corners and crossings, with no mismatch. The vctrl pin current in power-down was still falling at the end of the powerdown run. The wide input span was run in the high range at mid and full control; the span step at the ends of the control range is not a row (the gate shares at 10 MHz that the ac bench of the same sign-off run prints give 11.79 to 12.14 dB at full control).
