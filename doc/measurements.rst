@@ -315,5 +315,7 @@ With enable at 0 the hold nodes sit at vdd at every corner (powerdown bench), be
 
 The powerdown bench averages the supply current while a slow tail is still falling. In a longer run at tt made while the bench was written (enable falling at 1 us, 13 us in all, not kept as a bench) the current fell from 0.47 uA 2 us after enable to 0.22 uA after 5 us and 0.13 uA after 11 us. The bench's windows end 4.7 and 7.2 us after enable falls, so its figures are upper bounds. The same run with clock edges of 1 ns instead of 100 ps gave the same current within 1.5 nA for 12 % less CPU, and the bench keeps the sharp edges of the other decks that run the typed cells.
 
+The sequencer's typed cells alone (``make seq-clock``, tt, one ngspice thread, 10 fF on each output and no wire capacitance) draw 71.0 nA held in reset with enable low and clk at 10 MHz and 141.9 nA at 20 MHz, where only the clock-gating cell's own input stage still switches, against 5.91 uA held in reset with enable high and clk at 20 MHz, as an ungated clock would leave it. They draw 6.26 uA while calibrating at 20 MHz and 1.35 nA with the clock stopped after done. The printout of that run is not kept in the project.
+
 The sweep bench and the model bench's channel sweep used to solve an operating point before every ac run, which solves its own. Each ac run now keeps its operating point (``option keepopinfo``), which the deck writes after the ac plot, and the scripts pair the two. At ss_cold the sweep figures and the model error (0.18668 dB) are the same to the printed digits, and the CPU time fell from about 170 to 89 s for the sweep and from about 200 to 130 s for the model bench.
 

@@ -121,7 +121,7 @@ Two configurations make the sign-off, and CI runs both. `signoff run signoff/vga
 | wake: enable to output common mode within 20 mV and gain within 0.5 dB (us) | at most 10 | 6.0 | 7.0 | 7.2 | 5.0 | 5.2 |
 | residual of a planted 40 mV after a calibration from hold nodes at vss (mV) | within 2 | -0.11 | -0.09 | -0.23 | -0.09 | -0.31 |
 
-Every figure of the table comes from `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic, vga_cal in the channel of every bench. The start-up rows and the six whole-IP rows were rerun with `signoff sim signoff/vga.toml startup calrun` at the five corners after their decks changed (the start-up bench now holds track high as the sequencer does in reset, and the calrun bench reads both residuals in the high range), and those reruns give their figures. The power-down rows close the table (section Power-down). The datasheet's table beside it gives the same rows with every block schematic (`make schematic-runs`, outside CI). `signoff run signoff/core.toml` gives the same linearity on the extracted core alone. The rows from the gain sign down are the project's own. The model row compares the real-number model, fitted from block runs at the corner, with the model bench's own run of the whole channel, and the HD3 row is the model's figure (doc/model.rst). The start-up times are counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late), the channel's when both output and V3/V4 common modes are within 20 mV of final, the bandgap's when its tap is within 1 % of final. The calibration rows are described below (Offset calibration), and the sequencer's rows run once, as logic and flow have no process corner of their own. The span rows close the table (Gain steps above). The nominal channel is symmetric, so a span change moves the differential output by under 1 mV and the settling reads 0; the row bites on an asymmetry between the two shunts, and the planted fault of one side's switch driven from the wrong phase of span fails the span step row at every corner in the sign-off's fault check.
+Every figure of the table comes from `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic, vga_cal in the channel of every bench. The table is from the run that `bash .ci/run` made on a clean clone of the commit that added power-down. The power-down rows close the table (section Power-down). The datasheet's table beside it gives the same rows with every block schematic (`make schematic-runs`, outside CI). `signoff run signoff/core.toml` gives the same linearity on the extracted core alone. The rows from the gain sign down are the project's own. The model row compares the real-number model, fitted from block runs at the corner, with the model bench's own run of the whole channel, and the HD3 row is the model's figure (doc/model.rst). The start-up times are counted from the later of the supply ramp and iref (1.1 us, or 5.1 us when iref arrives late), the channel's when both output and V3/V4 common modes are within 20 mV of final, the bandgap's when its tap is within 1 % of final. The calibration rows are described below (Offset calibration), and the sequencer's rows run once, as logic and flow have no process corner of their own. The span rows close the table (Gain steps above). The nominal channel is symmetric, so a span change moves the differential output by under 1 mV and the settling reads 0; the row bites on an asymmetry between the two shunts, and the planted fault of one side's switch driven from the wrong phase of span fails the span step row at every corner in the sign-off's fault check.
 
 In the yield run all 40 samples pass at ss_cold. The worst sample spans 22.79 dB, and the output offset at full control has a sigma of 7.0 mV, its worst sample at -22.0 mV. The V3 - V4 offset at vctrl = 0.3 V has a sigma of 1.15 mV, up from 0.98 mV before the control fold mirrors were shortened for bandwidth (`signoff sim signoff/vga.toml mismatch --corner ss_cold --samples 40`, core extracted). Every sample prints its offsets and span in the mismatch bench's log.
 
@@ -174,7 +174,7 @@ CPU time of every bench of signoff/vga.toml at ss_cold, one ngspice thread, as t
 | logic | 9 | Icarus, no corner |
 | flow | 87 | OpenROAD flow and the corner timing, no corner |
 
-A whole `make test` (the Tcl tests, both sign-off configurations with their faults) took 24 minutes of wall time on this machine's eight cores with nothing else running, of which the channel's rows took 14 minutes and its four faults 8 minutes. `bash .ci/run` on a clean clone, which also runs `make` and builds everything from source, took 27 minutes.
+`bash .ci/run` on a clean clone, which also runs `make`, builds everything from source and runs both sign-off configurations with their faults, took 24 minutes 55 seconds of wall time on this machine's eight cores (116 minutes of CPU), of which the channel's rows took 756 s and its five faults 536 s. The faults run side by side, and the model bench's fault, which reruns the model bench at the five corners one after another, is the longest of them.
 
 ## Offset calibration
 

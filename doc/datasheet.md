@@ -75,49 +75,56 @@ Each row of the specification is listed with its figure as min / typ / max over 
 |---|---|---|---|---|---|
 | power: supply power in either range, transistors | at most 1.5 | mW | 1.27 | 1.27 |  |
 | span: gain span per range, control 0.3 to 1.3 V, at 1.62 V, core extracted | at least 20 | dB | 25.2 / 25.3 / 26.0 | 25.2 / 25.3 / 26.0 |  |
-| monotonic: smallest gain increase between control steps, each range, at 1.62 V, core extracted | at least 0 | dB | 0.383 / 0.393 to 0.395 / 0.4 | 0.386 / 0.393 to 0.395 / 0.407 |  |
+| monotonic: smallest gain increase between control steps, each range, at 1.62 V, core extracted | at least 0 | dB | 0.386 / 0.393 to 0.394 / 0.4 | 0.386 / 0.393 to 0.394 / 0.4 |  |
 | range_step: high range over low range at mid control, transistors | at least 10.5, at most 13.5 | dB | 12.3 | 12.3 |  |
-| linearity: deviation from the best-fit line over V1-V2 of +-0.25 V at full control, share of full scale, core extracted | at most 2 | % | 0.604 / 0.796 / 1.31 | 0.605 / 0.796 / 1.30 |  |
-| bandwidth: -3 dB bandwidth at maximum gain, high range, 0.5 pF on each output, core extracted | at least 30 | MHz | 53.4 / 63.5 / 76.1 | 52.0 / 61.9 / 74.1 |  |
+| linearity: deviation from the best-fit line over V1-V2 of +-0.25 V at full control, share of full scale, core extracted | at most 2 | % | 0.604 / 0.795 / 1.31 | 0.605 / 0.795 / 1.30 |  |
+| bandwidth: -3 dB bandwidth at maximum gain, high range, 0.5 pF on each output, core extracted | at least 30 | MHz | 53.4 / 63.5 / 76.1 | 52.0 / 61.8 / 74.0 |  |
 | yield: samples with output offset at full control within +-40 mV and span of 20 dB or more, schematic | at least 0.95 | share | 1.0 (ss_cold, mean of 40 samples) | 1.0 (ss_cold, mean of 40 samples) |  |
-| model: model against transistors, gain versus control, each range | at most 0.5 | dB |  |  | 0.0746 / 0.114 / 0.186 |
-| bandwidth_hot: -3 dB bandwidth at 85 C and 1.62 V, core extracted (stretch) | at least 50 | MHz | 53.4 / 59.7 / 67.8 | 52.0 / 57.9 / 65.7 |  |
+| model: model against transistors, gain versus control, each range | at most 0.5 | dB |  |  | 0.0768 / 0.114 / 0.187 |
+| bandwidth_hot: -3 dB bandwidth at 85 C and 1.62 V, core extracted (stretch) | at least 50 | MHz | 53.4 / 59.6 / 67.8 | 52.0 / 57.9 / 65.7 |  |
 | hd3: third harmonic at 10 MHz and 400 mVpp differential output, model (stretch) | at most -45 | dBc |  |  | -58.9 / -54.9 / -48.6 |
 | function_typical: 5 MHz tone through the whole channel with the range pin toggled, transistors | at least 10.5, at most 13.5 | dB | 12.3 | 12.3 |  |
 | function: 5 MHz tone through the whole channel with the range pin toggled, transistors | at least 10.5, at most 13.5 | dB | 12.1 / 12.3 / 12.4 | 12.1 / 12.3 / 12.4 |  |
 | gain_curve: gain traced by a slow control ramp through the whole channel, transistors | at least 20 | dB | 25.2 / 25.3 / 26.0 | 25.2 / 25.3 / 26.0 |  |
 | cmfb_stability: output common-mode loop, each range | at least 45 | deg | 60.1 / 64.5 to 65.1 / 68.7 | 60.2 / 64.5 to 65.1 / 68.7 |  |
-| servo_stability: replica loop that sets the common mode of V3 and V4 | at least 45 | deg | 55.6 / 56.3 / 57.0 | 55.0 / 55.8 / 56.6 |  |
-| startup: output and V3/V4 common modes within 20 mV of final after the supply ramp | at most 10 | us | 2.72 / 2.91 to 2.96 / 3.14 | 2.72 / 2.90 to 2.96 / 3.15 |  |
-| calrun_residual: output offset of the whole IP after a calibration started by the release of rst_n at 20 MHz, 40 mV planted, high range, full control, core extracted | at least -2, at most 2 | mV | not run | -0.311 / -0.116 / -0.0882 |  |
-| calrun_time: release of rst_n to done at 20 MHz, the sequencer's gate netlist in Icarus driving the channel through kit buffer cells | at most 25 | us | not run | 13.1 / 13.1 / 13.1 |  |
+| servo_stability: replica loop that sets the common mode of V3 and V4 | at least 45 | deg | 55.5 / 56.3 / 57.0 | 55.0 / 55.8 / 56.6 |  |
+| startup: output and V3/V4 common modes within 20 mV of final after the supply ramp | at most 10 | us | 2.72 / 2.91 to 2.96 / 3.14 | 2.72 / 2.90 to 2.96 / 3.14 |  |
+| calrun_residual: output offset of the whole IP after a calibration started by the release of rst_n at 20 MHz, 40 mV planted, high range, full control, core extracted | at least -2, at most 2 | mV | not run | -0.311 / -0.116 / -0.0885 |  |
+| calrun_time: release of rst_n to done at 20 MHz, the sequencer's gate netlist in Icarus driving the channel through kit buffer cells | at most 25 | us | not run | 23.1 / 23.1 / 23.1 |  |
 | calrun_function: 5 MHz tone through the whole IP after a calibration, with the range pin toggled, transistors | at least 10.5, at most 13.5 | dB | not run | 12.1 / 12.3 / 12.4 |  |
+| calrun_wake_residual: output offset of the whole IP after the calibration that a rising enable starts from power-down, through the wake count at 20 MHz, 40 mV planted, high range, full control, core extracted | at least -2, at most 2 | mV | not run | -0.311 / -0.116 / -0.0889 |  |
+| calrun_wake_time: rising enable to done at 20 MHz, the wake count and the calibration, the sequencer's gate netlist in Icarus driving the channel through kit buffer cells | at most 25 | us | not run | 23.1 / 23.1 / 23.1 |  |
+| calrun_wake_function: 5 MHz tone through the whole IP after the calibration that follows a wake, with the range pin toggled, transistors | at least 10.5, at most 13.5 | dB | not run | 12.1 / 12.3 / 12.4 |  |
 | sign_at_full_supply: samples whose gain keeps its sign at vctrl = 0.3 V, at 1.98 V, core extracted | at least 0.95 | share | 1.0 (ff_cold, mean of 40 samples; ff_hot, mean of 40 samples) | 1.0 (ff_cold, mean of 40 samples; ff_hot, mean of 40 samples) |  |
 | sign_at_zero_control: samples whose gain keeps its sign at vctrl = 0, at 1.98 V, core extracted | at least 0.95 | share | 1.0 (ff_cold, mean of 40 samples; ff_hot, mean of 40 samples) | 1.0 (ff_cold, mean of 40 samples; ff_hot, mean of 40 samples) |  |
 | reference_stability: phase margin of the bandgap loop that sets ref and cref in the control interface, schematic | at least 45 | deg | 59.1 / 61.9 / 65.1 | 59.1 / 61.9 / 65.1 |  |
-| clamp_stability: phase margin of the clamp loop on the halved control node at vctrl = 0, where the clamp acts, schematic | at least 45 | deg | 60.6 / 64.6 / 68.5 | 60.6 / 64.6 / 68.5 |  |
-| reference_spread: spread of the ref tap (V0/2) over mismatch samples, schematic | at most 0.015 | share | 0.0116 (ss_cold, sigma/mean of 40 samples) | 0.0116 (ss_cold, sigma/mean of 40 samples) |  |
+| clamp_stability: phase margin of the clamp loop on the halved control node at vctrl = 0, where the clamp acts, schematic | at least 45 | deg | 60.6 / 64.7 / 68.5 | 60.6 / 64.7 / 68.5 |  |
+| reference_spread: spread of the ref tap (V0/2) over mismatch samples, schematic | at most 0.015 | share | 0.0121 (ss_cold, sigma/mean of 40 samples) | 0.0121 (ss_cold, sigma/mean of 40 samples) |  |
 | reference_startup: bandgap tap within 1 % of its final value after the supply ramp, with iref on time and late, schematic | at most 10 | us | 5.70 / 7.50 to 7.55 / 8.76 | 5.70 / 7.49 to 7.55 / 8.76 |  |
-| clamp_hold: gain at vctrl = 0 and 0.2 V against its 0.3 V value, each range, core extracted | at least -1, at most 1 | dB | -0.532 / -0.35 to -0.33 / -0.259 | -0.532 / -0.35 to -0.33 / -0.259 |  |
+| clamp_hold: gain at vctrl = 0 and 0.2 V against its 0.3 V value, each range, core extracted | at least -1, at most 1 | dB | -0.565 / -0.361 to -0.338 / -0.263 | -0.565 / -0.361 to -0.338 / -0.263 |  |
 | calibration_residual: samples whose output offset after a calibration at full control is within +-2 mV in the high range, core extracted | at least 0.95 | share | not run | 1.0 (ss_cold, mean of 40 samples) |  |
 | calibration_range: residual after calibrating a planted output offset of +40 and -40 mV, high range, full control, core extracted | at least -2, at most 2 | mV | not run | -0.308 / -0.113 to 0.113 / 0.308 |  |
-| calibration_hold: drift of the held correction over 10 ms after calibrating a planted 40 mV offset, core extracted | at least -1, at most 1 | mV | not run | -0.568 to 0.0295 (ss_hot; ff_hot) |  |
-| calibration_stability: track loop of the offset calibration, break at the hold nodes, high range, full control, the worst of balance and +40 and -40 mV planted | at least 45 | deg | not run | 60.7 / 71.6 / 75.4 |  |
+| calibration_hold: drift of the held correction over 10 ms after calibrating a planted 40 mV offset, core extracted | at least -1, at most 1 | mV | not run | -0.568 to 0.0296 (ss_hot; ff_hot) |  |
+| calibration_stability: track loop of the offset calibration, break at the hold nodes, high range, full control, the worst of balance and +40 and -40 mV planted | at least 45 | deg | not run | 60.8 / 71.6 / 75.4 |  |
 | calibration_cm_stability: common-mode loop of the sense amplifier's outputs while tracking, high range, full control, the worst of balance and +40 and -40 mV planted | at least 45 | deg | not run | 86.8 / 93.3 / 98.7 |  |
 | calibration_short: share of a 10 MHz differential tone at the pins that reaches V1 - V2 with the input short on, core extracted | at most 2 | % | not run | 0.617 / 0.849 / 1.20 |  |
-| calibration_signal: residual after a calibration with a full-scale 10 MHz tone at the input throughout, against the same calibration with the input quiet, high range, full control, core extracted | at least -0.2, at most 0.2 | mV | -0.0492 / -0.0252 / -0.0252 | -0.0497 / -0.0257 / -0.0257 |  |
+| calibration_signal: residual after a calibration with a full-scale 10 MHz tone at the input throughout, against the same calibration with the input quiet, high range, full control, core extracted | at least -0.2, at most 0.2 | mV | -0.0494 / -0.0252 / -0.0252 | -0.0499 / -0.0257 / -0.0257 |  |
 | sequencer_logic: failed checks of the sequencer's testbench: phase order and counts, residual offset within 2 mV, cal and reset with the clock stopped, short cal pulses, model | at most 0 | cases | not run | 0 |  |
 | sequencer_reset: samples with an unknown output of the sequencer from the first reset on | at most 0 | samples | not run | 0 |  |
 | sequencer_routing: detailed routing violations of the sequencer on sky130hd | at most 0 | violations | not run | 0 |  |
 | sequencer_setup: worst setup slack at 20 MHz with a 5 % derate, routed, at ss_n40C_1v60 and ff_n40C_1v95 | at least 0 | ns | not run | 28.3 to 29.5 |  |
-| sequencer_hold: worst hold slack with a 5 % derate, routed, at ss_n40C_1v60 and ff_n40C_1v95 | at least 0 | ns | not run | 0.283 to 0.921 |  |
-| control_bandwidth: -3 dB bandwidth from vctrl to V3 - V4 at vctrl = 0.35 and 0.8 V, in the channel with its core load, core extracted | at least 1 | MHz | 2.65 / 3.02 to 3.58 / 4.07 | 2.65 / 3.01 to 3.57 / 4.07 |  |
+| sequencer_hold: worst hold slack with a 5 % derate, routed, at ss_n40C_1v60 and ff_n40C_1v95 | at least 0 | ns | not run | 0.276 to 0.92 |  |
+| control_bandwidth: -3 dB bandwidth from vctrl to V3 - V4 at vctrl = 0.35 and 0.8 V, in the channel with its core load, core extracted | at least 1 | MHz | 2.65 / 3.02 to 3.58 / 4.07 | 2.65 / 3.01 to 3.57 / 4.06 |  |
 | span_step: 5 MHz tone gain with span at 0 over span at 1, high range, vctrl = 0.8 V, core extracted | at least 11, at most 13 | dB | 11.9 / 12.1 / 12.3 | 11.7 / 12.0 / 12.1 |  |
 | span_settle: differential output within 1 mV of its final value after span rises and after it falls, input quiet, high range, vctrl = 0.8 V, core extracted | at most 5 | us | 0 / 0 / 0 | 0 / 0 / 0 |  |
-| span_bandwidth: -3 dB bandwidth at maximum gain with span at 1, high range, 0.5 pF on each output, core extracted | at least 30 | MHz | 54.2 / 63.7 / 75.6 | 52.7 / 62.0 / 73.6 |  |
+| span_bandwidth: -3 dB bandwidth at maximum gain with span at 1, high range, 0.5 pF on each output, core extracted | at least 30 | MHz | 54.2 / 63.6 / 75.6 | 52.7 / 62.0 / 73.6 |  |
 | span_bandwidth_hot: -3 dB bandwidth at maximum gain with span at 1 at 85 C and 1.62 V, the stretch row's conditions, high range, core extracted | at least 30 | MHz | 54.2 / 59.9 / 67.3 | 52.7 / 58.1 / 65.2 |  |
-| span_linearity: deviation from the best-fit line over +-1 V of input with span at 1 at full control, share of full scale, from a 2 MHz sine through the whole channel, core extracted | at most 2 | % | 0.375 / 0.496 / 0.774 | 0.371 / 0.49 / 0.759 |  |
-| total_range: gain in the high range with span at 0 at vctrl = 1.3 V over the low range with span at 1 at 0.3 V, at 1.62 V, core extracted | at least 45 | dB | 49.2 / 49.5 / 49.9 | 49.1 / 49.3 / 49.8 |  |
+| span_linearity: deviation from the best-fit line over +-1 V of input with span at 1 at full control, share of full scale, from a 2 MHz sine through the whole channel, core extracted | at most 2 | % | 0.375 / 0.496 / 0.775 | 0.37 / 0.49 / 0.76 |  |
+| total_range: gain in the high range with span at 0 at vctrl = 1.3 V over the low range with span at 1 at 0.3 V, at 1.62 V, core extracted | at least 45 | dB | 49.2 / 49.5 / 49.9 | 49.1 / 49.4 / 49.8 |  |
+| powerdown_current_typical: supply current of the whole IP with enable at 0 and clk running at 10 MHz, span 0, range 1, the higher of iref flowing and stopped, the sequencer's cells at transistor level, core extracted | at most 1 | uA | 0.242 | 0.243 |  |
+| powerdown_current: supply current of the whole IP with enable at 0 and clk running at 10 MHz, span 0, range 1, the higher of iref flowing and stopped, the sequencer's cells at transistor level, core extracted | at most 10 | uA | 0.217 / 0.242 / 0.518 | 0.218 / 0.243 / 0.519 |  |
+| wake_settle: rising enable to the output common mode within 20 mV and the gain of a 5 MHz tone within 0.5 dB of their final values, high range, vctrl = 0.8 V, from power-down with the hold nodes at vdd, core extracted | at most 10 | us | 5.00 / 6.00 / 7.20 | 5.00 / 6.00 / 7.20 |  |
+| calibration_from_vss: residual of a planted 40 mV offset after a calibration that starts with both hold nodes at vss, where leakage alone could leave them, high range, full control, core extracted | at least -2, at most 2 | mV | not run | -0.308 / -0.114 / -0.0879 |  |
 <!-- end of table rows -->
 
 ## Gain law
@@ -131,11 +138,11 @@ The absolute gain is not bound by the specification, and it moves by about 8 dB 
 <!-- table gain, written by tcl/sheet.tcl -->
 | corner | supply (V) | high range at 0.3 / 1.3 V (dB) | low range at 0.3 / 1.3 V (dB) | vctrl for 0 dB, high range | model at 1.3 V, high / low (dB) |
 |---|---|---|---|---|---|
-| tt | 1.8 | -25.89 / -0.62 | -38.20 / -12.91 | none up to 1.3 V | -0.53 / -12.86 |
-| ss_cold | 1.62 | -22.20 / 2.96 | -34.38 / -9.20 | 0.980 V | 3.11 / -9.08 |
-| ss_hot | 1.62 | -25.69 / -0.44 | -37.80 / -12.53 | none up to 1.3 V | -0.35 / -12.48 |
-| ff_cold | 1.98 | -26.58 / -1.32 | -38.99 / -13.73 | none up to 1.3 V | -1.24 / -13.66 |
-| ff_hot | 1.98 | -30.89 / -4.87 | -43.22 / -17.20 | none up to 1.3 V | -4.81 / -17.15 |
+| tt | 1.8 | -25.87 / -0.61 | -38.18 / -12.90 | none up to 1.3 V | -0.52 / -12.85 |
+| ss_cold | 1.62 | -22.20 / 2.96 | -34.38 / -9.20 | 0.979 V | 3.12 / -9.07 |
+| ss_hot | 1.62 | -25.67 / -0.41 | -37.77 / -12.51 | none up to 1.3 V | -0.32 / -12.46 |
+| ff_cold | 1.98 | -26.56 / -1.32 | -38.98 / -13.72 | none up to 1.3 V | -1.23 / -13.66 |
+| ff_hot | 1.98 | -30.84 / -4.84 | -43.16 / -17.16 | none up to 1.3 V | -4.78 / -17.13 |
 <!-- end of table gain -->
 
 The input common mode is set inside the IP. The composite gates sit at vdd through 100 kOhm, and the 2 pF coupling capacitors take any DC level at inp and inn within the supply. The output common mode is held at vdd/2 by the common-mode loop (0.899 V at tt in the model bench's output-stage run).
@@ -295,7 +302,7 @@ The untrimmed offset of the same samples spreads from -21.0 to 8.3 mV (sigma 6.8
 
 The hold switches pair an nfet_01v8_lvt half, whose gate sits below both terminals in hold so that it never leaks, with a pfet_01v8 half at l=2, which leaks about 1 pA at ff_hot where a minimum-length device leaks 1 nA. Half-size dummies driven in antiphase and 3 pF MIM hold capacitors keep the step at hold small. The step is k times the held correction whatever the widths, because the channel charges of both halves move the same way with the held voltage, and over held voltages of +-0.27 V about balance k stays under 0.04 % at every corner (`make hold-switch`, doc/hold_switch.txt, schematic). For the part of the step that does not depend on the held voltage, the same run sweeps the switch widths without dummies (l = 2 um, 3 pF) and finds the pMOS width that cancels it: Wp = 3.87 Wn - 0.80 (um) at tt, against Wp = 5.62 Wn + 1.6 in the reference's own process (Table 3). This balance moves strongly with the corner (Wp = 6.45 Wn - 0.82 at ss_hot, 1.62 Wn - 0.51 at ff_cold, and no zero at ss_cold, where the pMOS half sits near its threshold), which is why the block relies on dummies and a large hold capacitor rather than on the ratio.
 
-The memory pair carries its 10 uA a side at all times, but the common-mode loop takes the same current off the output stage's pMOS sources, so the supply hardly moves. The power bench gives 1.27 mW at tt with vga_cal at rest (row power, from a transient), and its idle current is 1.8 uA above that of the channel without vga_cal, which is the current of the divider that parks the sense inputs. Over the 40 samples of the calibration bench at ss_cold the supply current after a calibration is 0.07 uA above the one before it, and the sense amplifier adds 13.7 uA while a calibration runs. The sequencer's typed netlist (`make seq-clock`, 10 fF on each output and no wire capacitance) draws 4.5 uA at tt while clocked at 20 MHz (4.0 uA at ss_cold, 5.2 uA at ff_hot) and 1.1 nA with its clock stopped (0.8 nA at ss_cold, 10.7 nA at ff_hot). With the sense switches open, vga_cal leaves the memory devices' drains and the open switches on the outputs, and the bandwidth at ss_hot is 52.0 MHz (row bandwidth), against 52.6 MHz before vga_cal and the shorter control mirrors came in together.
+The memory pair carries its 10 uA a side at all times, but the common-mode loop takes the same current off the output stage's pMOS sources, so the supply hardly moves. The power bench gives 1.27 mW at tt with vga_cal at rest (row power, from a transient), and its idle current is 1.8 uA above that of the channel without vga_cal, which is the current of the divider that parks the sense inputs. Over the 40 samples of the calibration bench at ss_cold the supply current after a calibration is 0.07 uA above the one before it, and the sense amplifier adds 13.7 uA while a calibration runs. The sequencer's typed netlist (`make seq-clock`, 10 fF on each output and no wire capacitance) draws 6.3 uA at tt while it calibrates at 20 MHz and 1.35 nA with its clock stopped after done, both at tt with the 102 cells of the present sequencer (the 77 cells before the wake count drew 4.0 uA at ss_cold and 5.2 uA at ff_hot clocked, and 0.8 nA at ss_cold and 10.7 nA at ff_hot stopped; those corners were not rerun). With the sense switches open, vga_cal leaves the memory devices' drains and the open switches on the outputs, and the bandwidth at ss_hot is 52.0 MHz (row bandwidth), against 52.6 MHz before vga_cal and the shorter control mirrors came in together.
 
 The noise bench of `make datasheet-measurements` (doc/measurements.txt, tt, core extracted) puts 0.89 % of the output noise power over 1 to 20 MHz in vga_cal in the high range and 0.79 % in the low range, with the calibration at rest and its correction held. vga_att with span at 0 adds under 0.0001 %.
 
@@ -327,11 +334,11 @@ The parameters below are from the model bench of `signoff run signoff/vga.toml`,
 <!-- table parameters, written by tcl/sheet.tcl -->
 | corner | Keq (mA/V2) | VTeq (V) | c3 (1/V2) | R m high / low (Ohm) | pole (MHz) | input coupling (dB, corner MHz) | input coupling, wide span (dB, corner MHz) | output common mode (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.834 | 0.338 | 0.291 | -3219 / -779 | 60.1 | -2.27, 0.61 | -14.27, 0.16 | 0.899 |
-| ss_cold | 2.322 | 0.533 | 0.414 | -3539 / -869 | 55.5 | -2.10, 0.51 | -14.23, 0.14 | 0.809 |
-| ss_hot | 1.529 | 0.305 | 0.289 | -3738 / -925 | 50.6 | -2.07, 0.49 | -14.22, 0.13 | 0.809 |
-| ff_cold | 2.148 | 0.349 | 0.300 | -2721 / -651 | 71.8 | -2.53, 0.77 | -14.35, 0.20 | 0.989 |
-| ff_hot | 1.432 | 0.122 | 0.231 | -2869 / -693 | 64.4 | -2.50, 0.79 | -14.34, 0.20 | 0.989 |
+| tt | 1.834 | 0.338 | 0.291 | -3219 / -778 | 60.0 | -2.26, 0.61 | -14.28, 0.16 | 0.898 |
+| ss_cold | 2.322 | 0.533 | 0.414 | -3539 / -869 | 55.4 | -2.10, 0.51 | -14.23, 0.14 | 0.808 |
+| ss_hot | 1.529 | 0.305 | 0.289 | -3738 / -925 | 50.6 | -2.06, 0.49 | -14.22, 0.13 | 0.808 |
+| ff_cold | 2.148 | 0.349 | 0.300 | -2721 / -651 | 71.7 | -2.53, 0.77 | -14.35, 0.20 | 0.988 |
+| ff_hot | 1.432 | 0.122 | 0.231 | -2869 / -693 | 64.4 | -2.48, 0.80 | -14.34, 0.20 | 0.988 |
 <!-- end of table parameters -->
 
 
