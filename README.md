@@ -204,7 +204,7 @@ With enable at 0 the IP is off. vga_bias buffers the pin into en and en_n, and e
 | vga_cal | park string opened; the memory devices are turned off by their gates, which the parked sense outputs charge to vdd while track is high |
 | vga_cal_seq | held in reset with track high and short, sense_en and done low; its clock stopped inside by the kit's clock-gating cell |
 
-The series switches that carry a current (the control divider's foot, the divider tops and the cascode and park strings) move no margin of the headroom bench by more than 0.9 mV at any corner (doc/measurements.rst). With enable at 1 none of this draws current. The powerdown bench runs the whole IP with the sequencer's cells at transistor level and clk at 10 MHz, and the wake bench starts the channel from power-down with the hold nodes where the sequencer leaves them. Every start, including a rising enable, is followed by the wake count and a calibration, which the calrun bench shows at every corner (Offset calibration above, and doc/datasheet.md, section Power-down and wake). A planted slip that leaves the CMFB divider's top on vdd is caught by the power-down row at every corner in the sign-off's fault check.
+The series switches that carry a current (the control divider's foot, the divider tops and the cascode and park strings) move no margin of the headroom bench by more than 0.9 mV at any corner (doc/measurements.rst). With enable at 1 none of this draws current. The powerdown bench runs the whole IP with the sequencer's cells at transistor level and clk at 10 MHz, and the wake bench starts the channel from power-down with the hold nodes where the sequencer leaves them. Every start, including a rising enable, is followed by the wake count and a calibration, which the calrun bench shows at every corner (Offset calibration above, and doc/datasheet.md, section Power-down and wake). A planted slip that leaves the CMFB divider's top on vdd is caught by the typical power-down row in the sign-off's fault check, which reruns that row at tt (9.7 uA against 1 uA in the CI run).
 
 ## Control reference
 
