@@ -216,3 +216,6 @@ Operating point option lost on reset
 calrun_cells post read the two-case windows
    After calrun gained its wake case, the cells form (which runs the release of rst_n alone, 31 us) still used the calrun post script, whose tone windows reach 62 us, and ``make calrun-cells`` stopped after its first 25-minute run. The cells form has its own post procedure now.
 
+calrun_cells past the time-out
+   The next run of ``make calrun-cells`` took 1804 s of CPU in the cells form at ss_cold, where the run before had finished in 1455 s, and the signoff command ended it at its 30-minute time-out. The typed sequencer has 102 cells now and the run is 31 us long, so a corner sits near the default time-out. benches/sequencer.toml doubles it (patience = 2); that setting has not been run yet.
+

@@ -127,7 +127,7 @@ The earlier form, with the cells at transistor level through circuits/vga_ip.spi
 
 At ss_cold the two forms agree within 3.3 uV on the residual and 1.7 ns on the time to done, against the 0.2 mV and the one clock period (50 ns) they must meet, and at ff_cold within 7.4 uV and 1.9 ns. The Icarus form takes a tenth of the CPU time at ss_cold. Done rises later in the Icarus form because the kit's Verilog flop switches 1 ns after the clock edge and the bridge and buffer add about 0.7 ns more, where the transistor flop takes 0.4 ns.
 
-With the wake count and the clock-gating cell the sequencer has 102 cells, and the Icarus form of calrun also runs a wake from power-down, while the cells form keeps the release of rst_n alone. The first run of ``make calrun-cells`` after that change ran the cells form at ss_cold to its end (1455 s of CPU) and then failed in its post script, which still read the tone windows of the two-case Icarus bench, and the make target stopped there. That printout is kept in doc/calrun_cells_failed.txt. The same run folder read with the cells form's own windows (``tclsh tcl/post.tcl calrun_cells``) gives a residual of -0.0924 mV, 23.126 us to done and a 12.158 dB tone step, against -0.0885 mV, 23.127 us and 12.154 dB in the Icarus form at ss_cold (``signoff sim signoff/vga.toml calrun``).
+With the wake count and the clock-gating cell the sequencer has 102 cells, and the Icarus form of calrun also runs a wake from power-down, while the cells form keeps the release of rst_n alone. The first run of ``make calrun-cells`` after that change ran the cells form at ss_cold to its end (1455 s of CPU) and then failed in its post script, which still read the tone windows of the two-case Icarus bench, and the make target stopped there. That printout is kept in doc/calrun_cells_failed.txt. A second run of the make target, once the cells form had its own post procedure, hit the signoff command's 30-minute time-out in the same cells run at ss_cold (1804 s of CPU) and stopped there; its printout is doc/calrun_cells.txt. benches/sequencer.toml now doubles the time-out (patience = 2), and the make target has not been run with it, so neither form was compared at ff_cold with the present sequencer. The same run folder read with the cells form's own windows (``tclsh tcl/post.tcl calrun_cells``) gives a residual of -0.0924 mV, 23.126 us to done and a 12.158 dB tone step, against -0.0885 mV, 23.127 us and 12.154 dB in the Icarus form at ss_cold (``signoff sim signoff/vga.toml calrun``).
 
 The Icarus form differs from the cells form in two details of the run. d_cosim passes nothing from Icarus to the analog side at time zero, so the outputs of the sequencer read 0 in the operating point and the channel sits in the low range there. The deck therefore sizes the planted current from the run itself at 20 ns, with the high range selected, and goes on with it (doc/failures.rst). The untrimmed offset then reads -40.01 mV instead of -40.00 mV. ngspice also lowers trtol from 7 to 1 in a circuit with any XSPICE device, and the deck sets it back to 7 (``set xtrtol=7``), as the cells form runs. With trtol at 1 the ss_cold deck of the table's run, run again by hand in ngspice, gave -0.0958 mV in 71 s. A 0.5 ns maximum step (``signoff sim signoff/vga.toml calrun --corner ss_cold --at maxstep=0.5n``) gave -0.0915 mV, the same time to done and tone step, in 185 s.
 

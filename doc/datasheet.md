@@ -285,7 +285,7 @@ The picture shows one calibration of the whole IP (vga_ip, the sequencer as type
 | track loop gain at DC, every corner (dB) | 43.5 | 50.2 | 51.7 | cal_stability |
 | track loop unity gain, every corner (kHz) | 389 | 521 | 634 | cal_stability |
 
-The runs are the benches of `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic. Typ is the tt figure, or the sigma where the row is a set of mismatch samples. The benches calibration, cal_range, hold, cal_stability and calsignal drive short, track, track_n and sense_en from sources with the sequencer's timing. calrun runs the sequencer itself, as its synthesised gate netlist in Icarus inside ngspice, whose outputs reach the channel through kit buffer cells at transistor level (the Icarus form). The same bench with the 102 cells at transistor level and the release of rst_n alone (the cells form, `make calrun-cells`, doc/calrun_cells.txt) gives -0.092 mV and 23.126 us at ss_cold against -0.088 mV and 23.127 us in the Icarus form. The picture above and `make calrun-step` come from the cells form of the sequencer before the wake count went in (13.13 us to done), and were not rerun with it. The sequencer's own checks are in the README (logic and flow rows). Most of the drift is ngspice's default gmin of 1 pS on each junction of the hold nodes. Trial runs of the hold bench with gmin at 1e-15 S, made while the block was sized and not kept as a bench, drifted by at most 0.08 mV, so the table's figures are an upper bound.
+The runs are the benches of `signoff run signoff/vga.toml`, with vga_core extracted and every other block schematic. Typ is the tt figure, or the sigma where the row is a set of mismatch samples. The benches calibration, cal_range, hold, cal_stability and calsignal drive short, track, track_n and sense_en from sources with the sequencer's timing. calrun runs the sequencer itself, as its synthesised gate netlist in Icarus inside ngspice, whose outputs reach the channel through kit buffer cells at transistor level (the Icarus form). The same bench with the 102 cells at transistor level and the release of rst_n alone (the cells form, `make calrun-cells`, doc/calrun_cells.txt) gives -0.092 mV and 23.126 us at ss_cold against -0.088 mV and 23.127 us in the Icarus form (the cells run of a `make calrun-cells` that then stopped in its post script, doc/measurements.rst; the ff_cold comparison was not rerun). The picture above and `make calrun-step` come from the cells form of the sequencer before the wake count went in (13.13 us to done), and were not rerun with it. The sequencer's own checks are in the README (logic and flow rows). Most of the drift is ngspice's default gmin of 1 pS on each junction of the hold nodes. Trial runs of the hold bench with gmin at 1e-15 S, made while the block was sized and not kept as a bench, drifted by at most 0.08 mV, so the table's figures are an upper bound.
 
 The input short is a pfet_01v8 of w=24, about 140 Ohm at tt against the 8 kOhm of each coupling capacitor at 10 MHz, so a signal present at the input during a calibration barely reaches the core, and a full-scale 10 MHz tone moves the residual by 0.05 mV at ss_cold. Turning the sense amplifier's bias on and off kicks charge into the outputs. In a calrun at tt the output common mode moves by -89 / +45 mV when sense_en rises, before track, and by +133 / -35 mV when it falls, and settles within about 0.2 us either way. The hold nodes see that second edge only through the open track switches: their difference moves by at most 9 uV and ends within 0.3 uV of its value, and the residual moves by under 1 uV (doc/measurements.rst, run on the cells form with the first, narrower input short).
 
