@@ -38,6 +38,9 @@ Ports
    * - span
      - input logic
      - 1 divides the input by the wide span's coupling, 0 takes the normal coupling
+   * - enable
+     - input logic
+     - 1 runs the amplifier, 0 powers it down: both outputs at 0 V and the held correction cleared
    * - offset
      - input real
      - output offset in volts at the high range, set by a testbench (0 in the model bench)
@@ -63,6 +66,8 @@ The offset and the correction are both currents into the loads, so they are writ
    hold    correction steps by k times itself as track falls, then drifts at a fixed rate
 
 tau, k and the drift rate are module parameters (TRACK_TAU_NS, default 1 us, HOLD_STEP and DRIFT_V_PER_S, both 0 by default), because they come from the calibration's own transistor runs and not from the model bench. track equal to track_n, or an unknown level on a calibration input, is reported once per excursion and leaves the memory open. The sequencer's testbench (tests/cal_seq_tb.sv) sets k to 1.4 % and the drift to 0.1 V/s.
+
+With enable low the outputs sit at 0 V, as the output stage's pull-downs hold them, and the correction is cleared, because the sequencer charges both memory gates to vdd in power-down. The correction is cleared too while track is closed with the sense amplifier off, which is how the sequencer holds the memory through its wake count. The model wakes at once when enable rises. It has none of the channel's wake time (5.0 to 7.2 us over the corners, wake bench), so a chip simulation that needs it must wait for done, which the wake count already puts 10 us or more after the start.
 
 Parameters
 ----------

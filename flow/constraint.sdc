@@ -18,6 +18,8 @@ set_load 0.02 [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {cal range rst_n enable}]
 
 # The pins cal, rst_n and enable are asynchronous. cal enters through two flops and rst_n and
-# enable through the reset synchroniser. enable also gates the clock, in a latch that is open only
-# while clk is low, so the gated clock cannot glitch and needs no gating check.
+# enable through the reset synchroniser. enable also gates the clock in a latch that is open only
+# while clk is low. An enable edge close to a rising clk edge can only shorten the first or last
+# gated pulse, while the reset that enable asserts or releases with it keeps every flop in reset
+# or behind the two-flop release, so no gating check is kept.
 set_false_path -from [get_ports {cal rst_n enable}]

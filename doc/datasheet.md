@@ -327,7 +327,7 @@ On a rising enable the bandgap starts through its own start-up circuit, the bias
 
 ## Model
 
-model/vga_model.sv is the amplifier as a chip simulation sees it, a real-number SystemVerilog module for Icarus Verilog (12 or 13, with -g2012). It reads a parameter file that the model bench fits at one corner from block runs: the control table (V3 and V4 against vctrl, 0 to vdd), Keq and VTeq of the core, c3 from the core's linearity sweep, R m of each range from the output stage, the output pole and the input coupling. The model computes the four cells' square-law currents, bends their sum by 1 - c3 (V1 - V2)^2, scales it by R m and passes it through one pole. A control or input voltage outside the supply is reported with `$error`. The model also follows the calibration: a testbench sets an output offset, and the model shorts its input, tracks the correction with a time constant, and holds it with a step and a drift, all given as module parameters (doc/model.rst). The transistor track loop has a time constant of 0.25 to 0.41 us over the corners (cal_stability bench). doc/model.rst describes the fit and its limits. The input coupling is fitted for each span from the channel's own ac run at the gates. Against the transistor channel, with the span at 0 and at 1 and in both ranges, the model stays within 0.07 to 0.19 dB over the corners (row model), and the plot of the gain steps above shows tt. Every plot names its run in its title, and `make plots` draws them.
+model/vga_model.sv is the amplifier as a chip simulation sees it, a real-number SystemVerilog module for Icarus Verilog (12 or 13, with -g2012). It reads a parameter file that the model bench fits at one corner from block runs: the control table (V3 and V4 against vctrl, 0 to vdd), Keq and VTeq of the core, c3 from the core's linearity sweep, R m of each range from the output stage, the output pole and the input coupling. The model computes the four cells' square-law currents, bends their sum by 1 - c3 (V1 - V2)^2, scales it by R m and passes it through one pole. A control or input voltage outside the supply is reported with `$error`. With its enable input low the model's outputs sit at 0 V and the held correction is cleared, and it wakes at once, without the channel's wake time. The model also follows the calibration: a testbench sets an output offset, and the model shorts its input, tracks the correction with a time constant, and holds it with a step and a drift, all given as module parameters (doc/model.rst). The transistor track loop has a time constant of 0.25 to 0.41 us over the corners (cal_stability bench). doc/model.rst describes the fit and its limits. The input coupling is fitted for each span from the channel's own ac run at the gates. Against the transistor channel, with the span at 0 and at 1 and in both ranges, the model stays within 0.07 to 0.19 dB over the corners (row model), and the plot of the gain steps above shows tt. Every plot names its run in its title, and `make plots` draws them.
 
 The parameters below are from the model bench of `signoff run signoff/vga.toml`, core extracted.
 
