@@ -332,3 +332,8 @@ Offset calibration was reviewed once more as built, by reading its netlists, rer
      - breaks the wake row in a case the plan allowed
      - the sequencer holds track high with sense_en low in reset and through the wake count, so the parked sense outputs charge both hold nodes to vdd; no switch in the memory sources
      - powerdown: both hold nodes at vdd at every corner in power-down; wake (row wake_settle): 5.0 to 7.2 us at the five corners; cal_start (row calibration_from_vss): a calibration started with both hold nodes at vss ends at -0.09 to -0.31 mV
+   * - R17
+     - with rst_n and enable tied high, flops power up anywhere: done high uncalibrated, or calibration during bandgap start-up
+     - risk at power-on
+     - pin tables: rst_n or enable low until vdd is up and clk runs
+     - none, read from the RTL

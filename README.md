@@ -46,7 +46,7 @@ vga_top is the analog channel and holds vga_cal and vga_att. The short, track, t
 | span | CMOS level: 0 for the normal input span, 1 for the wide span (gain 12 dB down, full scale four times wider) |
 | enable | CMOS level: 1 runs the IP, 0 powers it down; a rising enable starts the wake count and then a calibration |
 | clk | calibration clock, CMOS level, 10 MHz nominal, 20 MHz at most; it must run from two periods before a rising cal, a rising enable or a release of rst_n until done rises, and may stop while done is high or enable is 0 |
-| rst_n | active-low reset, asserted at once and released on the second clock edge; its release starts the wake count and then a calibration |
+| rst_n | active-low reset, asserted at once and released on the second clock edge; its release starts the wake count and then a calibration; the sequencer has no power-on reset, so rst_n (or enable) must be held low until vdd is up and clk runs |
 | cal | a rising edge starts a calibration, and it must stay high for at least two clock periods; a cal while a calibration runs is ignored |
 | done | high once a calibration has ended and the correction is held |
 | voutp, voutn | differential output, common mode vdd/2, specified with 0.5 pF on each |

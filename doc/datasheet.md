@@ -46,7 +46,7 @@ Aloft-Gain is an analog-controlled variable-gain amplifier for the IF strip of a
 | span | digital | input | CMOS level | 0 for the normal input span, 1 for the wide span (input divided by four, gain 12 dB down) |
 | enable | digital | input | CMOS level | 1 runs the IP, 0 powers it down (section Power-down and wake); a rising enable starts the wake count and then a calibration |
 | clk | digital | input | CMOS level, 20 MHz at most | calibration clock, 10 MHz nominal; runs from two periods before a rising cal, a rising enable or a release of rst_n until done rises, may stop while done is high or enable is 0 |
-| rst_n | digital | input | CMOS level | active-low reset, asserted at once, released on the second clock edge; its release starts the wake count and then a calibration |
+| rst_n | digital | input | CMOS level | active-low reset, asserted at once, released on the second clock edge; its release starts the wake count and then a calibration; hold rst_n (or enable) low until vdd is up and clk runs, because the sequencer has no power-on reset |
 | cal | digital | input | CMOS level | a rising edge starts a calibration; held high for at least two clock periods; ignored while a calibration runs |
 | done | digital | output | CMOS level | high once a calibration has ended and the correction is held |
 | voutp, voutn | analog | output | common mode vdd/2, +-0.27 V differential full scale | specified with 0.5 pF on each pin; pulled to vss in power-down |
@@ -246,7 +246,7 @@ With mismatch the supply rejection hardly moves (the 20-sample table above), bec
 
 ## Offset calibration
 
-The untrimmed output offset at full control has a sigma of about 7 mV at ss_cold, and its worst sample reaches about -22 mV (row yield). A calibration cancels it at the operating gain and holds the correction as a current, in the switched-current memory of "Performance Improvement of Current Memory for Low Power Wireless Communication MODEM" (Sections II and III). It runs after every start (a release of rst_n or a rising enable) and on a rising cal, needs no input from the user beyond a running clock, and leaves nothing on the outputs between calibrations.
+The untrimmed output offset at full control has a sigma of about 7 mV at ss_cold, and its worst sample reaches about -22 mV (row yield). A calibration cancels it at the operating gain and holds the correction as a current, in the switched-current memory of "Performance Improvement of Current Memory for Low Power Wireless Communication MODEM" (Sections II and III). It runs after every start (a release of rst_n or a rising enable) and on a rising cal, needs no input from the user beyond a running clock and a reset while the supply rises, and leaves nothing on the outputs between calibrations.
 
 During a calibration the sequencer (vga_cal_seq, 102 cells of sky130_fd_sc_hd) selects the high range whatever the range pin says, shorts V1 to V2 behind the coupling capacitors and turns on a sense amplifier that reaches voutp and voutn through series switches. After the output has settled it closes the memory switches (track). The sense amplifier then drives the gates of two pMOS memory devices, one feeding each output, in antiphase until the output difference is null. The switches open (hold), and after the switch charge has settled the short and the sense amplifier are released and done rises. Track always ends before the short is released, so the input never reaches a tracking memory, and a cal that rises while a calibration runs is ignored. The held correction is a current into the loads, so it holds across a range change, but it does not follow the part of the offset that moves with vctrl.
 
@@ -260,7 +260,7 @@ During a calibration the sequencer (vga_cal_seq, 102 cells of sky130_fd_sc_hd) s
 | a calibration on cal, to done | 263 | 13.15 | 26.3 |
 | a start, to done | 463 edges | 23.1 | 46.3 |
 
-The counts are parameters of rtl/vga_cal_seq.sv, and the sequencer's testbench checks each of them in clock periods. A start counts the wake time first, because the bandgap can take 8.8 us to settle after the supply or enable rises, and a calibration must not track a channel that is still starting. The track loop has a time constant of 0.41 us at ss_hot, its slowest corner, and the first calibration after power-up (hold nodes still at vdd) settles within 6.0 us there, so 10 us of track leaves margin at 20 MHz. clk must run from two periods before a rising cal, a rising enable or a release of rst_n until done rises, cal must stay high for two periods, and clk may stop while done is high, which keeps the clock out of the IF band between calibrations.
+The counts are parameters of rtl/vga_cal_seq.sv, and the sequencer's testbench checks each of them in clock periods. A start counts the wake time first, because the bandgap can take 8.8 us to settle after the supply or enable rises, and a calibration must not track a channel that is still starting. The track loop has a time constant of 0.41 us at ss_hot, its slowest corner, and the first calibration after power-up (hold nodes still at vdd) settles within 6.0 us there, so 10 us of track leaves margin at 20 MHz. clk must run from two periods before a rising cal, a rising enable or a release of rst_n until done rises, cal must stay high for two periods, and clk may stop while done is high, which keeps the clock out of the IF band between calibrations. The sequencer has no power-on reset: rst_n or enable must be held low until vdd is up and clk runs, or the sequencer starts in whatever phase its flops power up in.
 
 The picture shows one calibration of the whole IP (vga_ip, the sequencer as typed standard cells at transistor level, the cells form) after the release of rst_n, with 40 mV of output offset planted by a current source at the outputs and the range pin held low throughout.
 
