@@ -174,7 +174,7 @@ CPU time of every bench of signoff/vga.toml at ss_cold, one ngspice thread, as t
 | logic | 9 | Icarus, no corner |
 | flow | 87 | OpenROAD flow and the corner timing, no corner |
 
-`bash .ci/run` on a clean clone, which also runs `make`, builds everything from source and runs both sign-off configurations with their faults, took 24 minutes 55 seconds of wall time on this machine's eight cores (116 minutes of CPU), of which the channel's rows took 756 s and its five faults 536 s. The faults run side by side, and the model bench's fault, which reruns the model bench at the five corners one after another, is the longest of them.
+`bash .ci/run` on a clean clone, which also runs `make`, builds everything from source and runs both sign-off configurations with their faults, took 39 minutes 9 seconds of wall time on eight cores in its latest run, of which the channel's rows took 1310 s and its five faults 723 s. That is over the 30-minute aim, and the cause was not found: an earlier clean-clone run with the same circuits and benches took 24 minutes 55 seconds (116 minutes of CPU, 756 s for the rows and 536 s for the faults). The CPU table above was not measured again. The faults run side by side, and the model bench's fault, which reruns the model bench at the five corners one after another, is the longest of them.
 
 ## Offset calibration
 
